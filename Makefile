@@ -1,0 +1,29 @@
+# Goovan build, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/goovan.toml
+CORNER ?= tt
+
+.PHONY: all build test signoff sim plots clean
+
+all: build test
+
+include rtl/rtl.mk
+
+build: cosim
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+# one bench at one corner while working: make sim BENCH=loop CORNER=tt
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+clean: cosim-clean
+	rm -rf build
