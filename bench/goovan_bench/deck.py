@@ -6,7 +6,9 @@ TREF = 1 / 300e6
 
 DRIVERS = """* BENCH DRIVERS
 * A clock or logic level reaches the IP through two inverters of kit devices,
-* so every input edge has a real slope and source impedance.
+* so every input edge has a real slope and source impedance. They run from
+* their own supply vddb, which the power figure leaves out.
+Vvddb vddb 0 {vdd}
 .subckt bench_buf a y vdd vss
 Nn1 m a vss vss nmos_lvt nfin=3 l=21n
 Np1 m a vdd vdd pmos_lvt nfin=3 l=21n
@@ -33,7 +35,7 @@ def pwl_clock(edges, period, rise=20e-12, duty=0.5):
 def clock_source(name, node, edges, period):
     return (f"V{name} {name}_src 0 PWL({pwl_clock(edges, period)})\n"
             f"R{name} {name}_src {name}_in 100\n"
-            f"X{name}_buf {name}_in {node} vdd 0 bench_buf\n")
+            f"X{name}_buf {name}_in {node} vddb 0 bench_buf\n")
 
 
 def level_source(name, node, high):
@@ -60,5 +62,5 @@ def logic_block(ref_clk, samp, rst_n, hold, preset_code, dac_nodes):
     raw = [f"lga_{index}" for index in range(7)]
     lines.append(f"alg_out [{' '.join(outputs)}] [{' '.join(raw)}] lg_dac")
     for index, node in enumerate(dac_nodes):
-        lines.append(f"Xlg_buf{index} lga_{index} {node} vdd 0 bench_buf")
+        lines.append(f"Xlg_buf{index} lga_{index} {node} vddb 0 bench_buf")
     return "\n".join(lines) + "\n"
