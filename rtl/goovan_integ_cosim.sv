@@ -1,0 +1,18 @@
+// Co-simulation wrapper of the integral path with one input and one output vector.
+module goovan_integ_cosim (
+  input  logic [10:0] din,        // {preset_code, hold, samp, rst_n, ref_clk}
+  output logic [6:0]  dout        // dac
+);
+
+  goovan_integ integ (
+    .ref_clk     (din[0]),
+    .rst_n       (din[1]),
+    .samp        (din[2]),
+    .hold        (din[3]),
+    .preset_code (din[10:4]),
+    .gain_acq    (6'd16),
+    .gain_trk    (6'd1),
+    .dac         (dout)
+  );
+
+endmodule

@@ -1,0 +1,445 @@
+import os
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+RTL = REPO / "rtl"
+BENCH = REPO / "tests" / "rtl" / "tb_integ.sv"
+DEMO_DECK = REPO / "bench" / "cosim" / "demo.sp"
+COSIM_LIBRARY = REPO / "build" / "rtl" / "goovan_integ_cosim.so"
+LIBRARY_NAME = "goovan_integ_cosim.so"
+
+ACC_MAX = 4095
+RESET_ACC = 64 * 32 + 16
+SHORT_RUN = 4
+RUN_MAX = 7
+TREF = 1.0 / 300e6
+VDD = 0.7
+
+
+class BenchError(Exception):
+    pass
+
+
+# REFERENCE MODEL
+
+class IntegModel:
+    """Cycle model of goovan_integ, one call per rising edge of ref_clk."""
+
+    def __init__(self):
+        self.sync = 0
+        self._reset()
+
+    def _reset(self):
+        self.acc = RESET_ACC
+        self.error = 0
+        self.dac = 64
+        self.samp_last = 0
+        self.run_length = 0
+        self.short_runs = 0
+
+    @property
+    def tracking(self):
+        return self.short_runs == 2
+
+    def edge(self, rst_n, hold, samp, preset, gain_acq=16, gain_trk=1):
+        if not rst_n:
+            self.sync = 0
+            self._reset()
+            return self.dac
+        released = self.sync >> 1
+        self.sync = ((self.sync << 1) | 1) & 3
+        if not released:
+            self._reset()
+        elif hold:
+            self.acc = preset * 32 + 16
+            self.error = 0
+            self.dac = preset
+            self.samp_last = 0
+            self.run_length = 0
+            self.short_runs = 0
+        else:
+            change = self.run_length > 0 and samp != self.samp_last
+            short_end = change and self.run_length <= SHORT_RUN
+            switch = short_end and self.short_runs == 1
+            gain = gain_trk if (self.tracking or switch) else gain_acq
+            acc = self.acc + gain if samp else self.acc - gain
+            self.acc = min(max(acc, 0), ACC_MAX)
+            total = self.error + (self.acc & 31)
+            self.error = total & 31
+            self.dac = min(127, (self.acc >> 5) + (total >> 5))
+            self.samp_last = samp
+            if change and not self.tracking:
+                self.short_runs = self.short_runs + 1 if short_end else 0
+            self.run_length = 1 if change else min(self.run_length + 1, RUN_MAX)
+        return self.dac
+
+
+# ICARUS VECTOR BENCH
+
+def vector(rst_n=1, hold=0, samp=1, preset=64, gain_acq=16, gain_trk=1):
+    return (rst_n, hold, samp, preset, gain_acq, gain_trk)
+
+
+def released(preset=64, **fields):
+    """Reset, then hold the preset for two cycles past the reset synchronizer."""
+    return [vector(rst_n=0, hold=1, preset=preset, **fields)] + \
+        [vector(hold=1, preset=preset, **fields)] * 4
+
+
+def parse_trace(lines, expected_cycles):
+    """Turn the bench trace into (reset snapshot, cycle rows); any x, z or stray line fails."""
+    reset = None
+    rows = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 4 or fields[0] not in ("reset", "cycle"):
+            raise BenchError(f"unparsed trace line: {line!r}")
+        try:
+            values = tuple(int(field, 2) for field in fields[1:])
+        except ValueError as exc:
+            raise BenchError(f"unknown bit in trace line: {line!r}") from exc
+        if fields[0] == "reset":
+            if reset is not None or rows:
+                raise BenchError("reset snapshot out of place")
+            reset = values
+        else:
+            rows.append(values)
+    if reset is None:
+        raise BenchError("trace has no reset snapshot")
+    if len(rows) != expected_cycles:
+        raise BenchError(f"trace has {len(rows)} cycles, expected {expected_cycles}")
+    return reset, rows
+
+
+@pytest.fixture(scope="session")
+def icarus_bench(tmp_path_factory):
+    work = tmp_path_factory.mktemp("integ_icarus")
+    image = work / "tb_integ.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), str(BENCH), str(RTL / "goovan_integ.sv")],
+        capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return work, image
+
+
+def run_vectors(icarus_bench, vectors):
+    """Run the vectors one per cycle; returns the reset snapshot and a (dac, acc, error) row per cycle."""
+    work, image = icarus_bench
+    stimulus = work / "stimulus.txt"
+    trace = work / "trace.txt"
+    stimulus.write_text("".join(" ".join(str(v) for v in row) + "\n" for row in vectors))
+    if trace.exists():
+        trace.unlink()
+    result = subprocess.run(
+        ["vvp", "-n", str(image), f"+stimulus={stimulus}", f"+trace={trace}"],
+        capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or "FATAL" in result.stdout or not trace.exists():
+        raise BenchError(result.stdout + result.stderr)
+    return parse_trace(trace.read_text().splitlines(), len(vectors))
+
+
+# KNOWN ANSWERS
+
+def test_ramp_from_preset_at_acquisition_gain(icarus_bench):
+    _, rows = run_vectors(icarus_bench, released() + [vector(samp=1)] * 8)
+    ramp = rows[5:]
+    # 64 + 1/2 code, then +1/2 code a cycle
+    assert [acc for _, acc, _ in ramp] == [2064 + 16 * k for k in range(1, 9)]
+    assert [dac for dac, _, _ in ramp] == [65, 65, 66, 67, 67, 67, 68, 69]
+
+
+def test_ramp_down_at_acquisition_gain(icarus_bench):
+    _, rows = run_vectors(icarus_bench, released() + [vector(samp=0)] * 4)
+    assert [acc for _, acc, _ in rows[5:]] == [2048, 2032, 2016, 2000]
+    assert [dac for dac, _, _ in rows[5:]] == [64, 63, 63, 63]
+
+
+def steps_from(rows, first):
+    """Accumulator step taken by each decision from row first on."""
+    accs = [acc for _, acc, _ in rows[first - 1:]]
+    return [after - before for before, after in zip(accs, accs[1:])]
+
+
+def test_alternating_decisions_switch_at_second_short_run(icarus_bench):
+    alternating = [1, 0, 1, 0, 1, 0]
+    long_run = [1] * 12 + [0] * 3
+    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in alternating + long_run])
+    # The first decision after release is no sign change, the second ends a
+    # short run, and the third ends the second short run and already steps by
+    # the tracking gain.
+    assert [acc for _, acc, _ in rows[5:11]] == [2080, 2064, 2065, 2064, 2065, 2064]
+    assert steps_from(rows, 5)[:6] == [16, -16, 1, -1, 1, -1]
+
+    # a long run after the switch keeps the tracking gain
+    assert steps_from(rows, 11) == [1] * 12 + [-1] * 3
+
+
+def test_slipping_cycles_keep_acquisition_gain(icarus_bench):
+    # Runs of 12 overflow a 3-bit run counter that does not saturate (12 mod 8
+    # is 4, a short run).
+    slip = ([1] * 12 + [0] * 12) * 3
+    settle = [1, 0, 1, 0]
+    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in slip + settle])
+    assert steps_from(rows, 5)[:len(slip)] == [16 if s else -16 for s in slip]
+    assert steps_from(rows, 5)[len(slip):] == [16, -16, 1, -1]
+
+
+def test_long_run_between_short_runs_delays_switch(icarus_bench):
+    samples = [1] * 3 + [0] * 6 + [1] * 3 + [0] * 3 + [1] * 3
+    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in samples])
+    assert steps_from(rows, 5) == [16] * 3 + [-16] * 6 + [16] * 3 + [-16] * 3 + [1] * 3
+
+
+@pytest.mark.parametrize("length, switched", [(4, True), (5, False)])
+def test_short_run_limit(icarus_bench, length, switched):
+    samples = [1] * length + [0] * length + [1] * 2
+    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in samples])
+    last = [1, 1] if switched else [16, 16]
+    assert steps_from(rows, 5) == [16] * length + [-16] * length + last
+
+
+@pytest.mark.parametrize("restart", ["hold", "reset"])
+def test_hold_and_reset_return_to_acquisition_gain(icarus_bench, restart):
+    alternating = [vector(samp=s) for s in [1, 0, 1, 0]]
+    vectors = released() + alternating
+    if restart == "hold":
+        vectors += [vector(hold=1, samp=0)]
+    else:
+        vectors += [vector(rst_n=0, samp=0)] + [vector(samp=0)] * 2
+    restarted = len(vectors)
+    # The first decision after the restart is a 1 against a stored samp_last
+    # of 0, and still it must not count as a sign change.
+    vectors += alternating
+    _, rows = run_vectors(icarus_bench, vectors)
+    assert steps_from(rows, 5)[:4] == [16, -16, 1, -1]
+    assert rows[restarted - 1][1] == RESET_ACC
+    assert steps_from(rows, restarted) == [16, -16, 1, -1]
+
+
+def test_saturation_at_top(icarus_bench):
+    vectors = released(preset=126) + [vector(samp=1, preset=126)] * 40
+    _, rows = run_vectors(icarus_bench, vectors)
+    accs = [acc for _, acc, _ in rows[5:]]
+    assert rows[4] == (126, 4048, 0)
+    assert accs[:3] == [4064, 4080, 4095]
+    assert set(accs[2:]) == {4095}
+    assert set(dac for dac, _, _ in rows[5:]) == {127}
+
+
+def test_saturation_at_bottom(icarus_bench):
+    vectors = released(preset=1) + [vector(samp=0, preset=1)] * 40
+    _, rows = run_vectors(icarus_bench, vectors)
+    accs = [acc for _, acc, _ in rows[5:]]
+    assert accs[:3] == [32, 16, 0]
+    assert set(accs[2:]) == {0}
+    assert set(dac for dac, _, _ in rows[7:]) == {0}
+
+
+@pytest.mark.parametrize("preset", [64, 37])
+def test_delta_sigma_average_is_exact(icarus_bench, preset):
+    # One step of -11/32 leaves the fraction at 5/32, then zero gain freezes it.
+    vectors = released(preset=preset)
+    vectors += [vector(samp=0, preset=preset, gain_acq=11)]
+    vectors += [vector(samp=0, preset=preset, gain_acq=0, gain_trk=0)] * 64
+    _, rows = run_vectors(icarus_bench, vectors)
+    frozen = rows[6:]
+    assert {acc for _, acc, _ in frozen} == {preset * 32 + 5}
+    for start in (0, 7, 32):
+        window = [dac for dac, _, _ in frozen[start:start + 32]]
+        assert len(window) == 32
+        assert sum(window) == 32 * preset + 5
+        assert set(window) == {preset, preset + 1}
+
+
+def test_hold_loads_preset(icarus_bench):
+    vectors = released() + [vector(samp=1)] * 6
+    vectors += [vector(hold=1, samp=1, preset=93), vector(hold=1, samp=0, preset=93)]
+    vectors += [vector(samp=1, preset=93)] * 2
+    _, rows = run_vectors(icarus_bench, vectors)
+    assert rows[10][0] != 93
+    assert rows[11] == (93, 93 * 32 + 16, 0)
+    assert rows[12] == (93, 93 * 32 + 16, 0)
+    assert [dac for dac, _, _ in rows[13:]] == [94, 94]
+
+
+def test_reset_release_takes_two_edges(icarus_bench):
+    vectors = [vector(rst_n=0, samp=1)] * 2 + [vector(samp=1)] * 4
+    _, rows = run_vectors(icarus_bench, vectors)
+    assert [acc for _, acc, _ in rows] == [2064, 2064, 2064, 2064, 2080, 2096]
+
+
+def test_icarus_reset_leaves_no_unknown_bits(icarus_bench):
+    vectors = [vector(rst_n=0, samp=0)] * 3 + [vector(samp=s % 2) for s in range(12)]
+    reset, rows = run_vectors(icarus_bench, vectors)
+    # parse_trace already rejects x and z, so the values prove every bit known
+    assert reset == (64, RESET_ACC, 0)
+    assert all(row[0] in range(128) for row in rows)
+
+
+def test_random_vectors_match_model(icarus_bench):
+    generator = random.Random(7)
+    vectors = []
+    for cycle in range(3000):
+        rst_n = 0 if cycle < 2 or generator.random() < 0.002 else 1
+        hold = 1 if cycle < 6 or generator.random() < 0.01 else 0
+        bias = 0.5 + 0.45 * np.sin(cycle / 97.0)
+        vectors.append(vector(rst_n=rst_n, hold=hold, samp=int(generator.random() < bias),
+                              preset=generator.choice([0, 3, 64, 100, 127]),
+                              gain_acq=generator.choice([16, 32, 5]),
+                              gain_trk=generator.choice([1, 2])))
+    _, rows = run_vectors(icarus_bench, vectors)
+    model = IntegModel()
+    switches = clears = 0
+    for cycle, (row, stimulus) in enumerate(zip(rows, vectors)):
+        tracking, short_runs = model.tracking, model.short_runs
+        model.edge(*stimulus)
+        assert row == (model.dac, model.acc, model.error), f"cycle {cycle}"
+        switches += model.tracking and not tracking
+        clears += short_runs == 1 and model.short_runs == 0 and model.run_length == 1
+    # both ways out of a single short run are taken
+    assert switches >= 10
+    assert clears >= 10
+
+
+# MISSING OR GARBLED INPUT
+
+def test_trace_with_unknown_bit_fails():
+    with pytest.raises(BenchError):
+        parse_trace(["reset 1000000 100000010000 00000", "cycle 10x0000 100000010000 00000"], 1)
+
+
+def test_trace_short_or_unparsed_fails():
+    good = ["reset 1000000 100000010000 00000", "cycle 1000000 100000010000 00000"]
+    with pytest.raises(BenchError):
+        parse_trace(good, 2)
+    with pytest.raises(BenchError):
+        parse_trace(good + ["cycle 1000000"], 2)
+    with pytest.raises(BenchError):
+        parse_trace(good[1:], 1)
+
+
+def test_missing_stimulus_fails(icarus_bench):
+    work, image = icarus_bench
+    result = subprocess.run(
+        ["vvp", "-n", str(image), f"+stimulus={work / 'absent.txt'}", f"+trace={work / 'unused.txt'}"],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 or "FATAL" in result.stdout
+
+
+# STATIC CHECKS
+
+def test_verilator_lint_clean():
+    result = subprocess.run(
+        ["verilator", "--lint-only", "-Wall", "--top-module", "goovan_integ_cosim",
+         str(RTL / "goovan_integ.sv"), str(RTL / "goovan_integ_cosim.sv")],
+        capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+
+
+def test_synthesis_has_no_latch(tmp_path):
+    script = (f"read_slang {RTL / 'goovan_integ.sv'} {RTL / 'goovan_integ_cosim.sv'} "
+              "--top goovan_integ_cosim; synth -top goovan_integ_cosim; "
+              "select -assert-none t:$dlatch t:$_DLATCH_*; "
+              "select -assert-count 32 t:$_DFF_* t:$_DFFE_*")
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# NGSPICE CO-SIMULATION
+
+DEMO_CYCLES = 40
+
+
+def demo_vectors():
+    """The demo deck's stimulus, sampled at each rising edge of ref_clk."""
+    vectors = []
+    for cycle in range(DEMO_CYCLES):
+        rst_n = int(cycle >= 2)
+        hold = int(cycle <= 5 or 31 <= cycle <= 32)
+        samp = int(cycle <= 13 or 21 <= cycle <= 22 or 25 <= cycle <= 30)
+        vectors.append(vector(rst_n=rst_n, hold=hold, samp=samp, preset=100))
+    return vectors
+
+
+def run_demo(workdir, library):
+    """Run the demo deck in workdir; returns time and the dac code decoded from the bridge outputs."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    if library is not None:
+        shutil.copy(library, workdir / LIBRARY_NAME)
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    shutil.copy(DEMO_DECK, workdir / "demo.sp")
+    result = subprocess.run(["ngspice", "-b", "demo.sp"], cwd=workdir,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (workdir / "demo.log").write_text(log)
+    # d_cosim only prints a message when its library fails to load, and the
+    # run then goes on with every output at 0.
+    for marker in ("Cannot open", "failed to load", "rror"):
+        if marker in log:
+            raise BenchError(f"ngspice reported '{marker}':\n{log[-2000:]}")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode}")
+    data_path = workdir / "demo.dat"
+    if not data_path.exists():
+        raise BenchError("no demo.dat written")
+    lines = data_path.read_text().splitlines()
+    header = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(header) or data.shape[0] < 1000:
+        raise BenchError("garbled demo.dat")
+    time = data[:, header.index("time")]
+    if time[-1] < DEMO_CYCLES * TREF * 0.999:
+        raise BenchError(f"transient stopped at {time[-1]:.4g} s")
+    code = np.zeros(len(time), dtype=int)
+    for bit in range(7):
+        level = data[:, header.index(f"v(dac{bit})")]
+        code += (level > VDD / 2).astype(int) << bit
+    return time, code
+
+
+@pytest.fixture(scope="session")
+def cosim_library():
+    result = subprocess.run(["make", "-f", "rtl/rtl.mk", "cosim"], cwd=REPO,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert COSIM_LIBRARY.is_file(), "make cosim built no library"
+    return COSIM_LIBRARY
+
+
+def test_cosim_demo_steps_at_rising_edges(cosim_library, tmp_path):
+    time, code = run_demo(tmp_path / "demo", cosim_library)
+
+    # code settled in the middle of every cycle
+    settled = [int(code[np.searchsorted(time, cycle * TREF + TREF / 2)]) for cycle in range(DEMO_CYCLES)]
+    assert settled[4:14] == [100, 100, 101, 101, 102, 103, 103, 103, 104, 105]
+    assert settled[23:31] == [101, 101, 101, 101, 101, 101, 101, 102]
+    model = IntegModel()
+    assert settled == [model.edge(*row) for row in demo_vectors()]
+
+    # every change within 40 ps after a rising edge (crossing 5 ps after the period start)
+    changes = time[1:][np.diff(code) != 0]
+    assert len(changes) >= 15
+    after_edge = changes - np.floor(changes / TREF) * TREF
+    assert np.all(after_edge > 5e-12)
+    assert np.all(after_edge < 45e-12)
+
+
+def test_cosim_demo_fails_without_library(tmp_path):
+    with pytest.raises(BenchError):
+        run_demo(tmp_path / "demo", None)
+
+
+def test_cosim_library_build_fails_on_bad_top(tmp_path):
+    result = subprocess.run(
+        [str(REPO / "bench" / "cosim" / "vlnggen.sh"), str(tmp_path / "bad.so"), "nothere",
+         str(RTL / "goovan_integ.sv")],
+        capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert not (tmp_path / "bad.so").exists()
