@@ -12,8 +12,6 @@ module goovan_integ (
 
   localparam logic [6:0]  RESET_CODE = 7'd64;
   localparam logic [11:0] ACC_MAX    = 12'hfff;
-  localparam logic [2:0]  SHORT_RUN  = 3'd4;     // longest run that counts as short
-  localparam logic [2:0]  RUN_MAX    = 3'd7;
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -29,27 +27,25 @@ module goovan_integ (
   logic [11:0] acc;               // 7 integer, 5 fractional bits
   logic [4:0]  error;
   logic        samp_last;
-  logic [2:0]  run_length;        // equal decisions in a row, 0 until the first one
-  logic [1:0]  short_runs;        // sign changes in a row that ended a short run
+  logic        decided;           // a decision was taken since release
+  logic [2:0]  shift;             // gain_acq halvings, 6 at most
 
   // GAIN
-  // A slipping loop holds each sign for half a beat period, so a single sign
-  // change says nothing about lock. The gain drops only once two sign changes
-  // in a row have each ended a run of at most SHORT_RUN decisions.
-  logic       tracking;
+  // Gear shifting: every sign change of samp halves the gain, down to
+  // gain_trk. The decision at the sign change already steps by the halved
+  // gain. A slipping loop also changes sign every half beat, so it loses gain
+  // in the same way.
   logic       sign_change;
-  logic       short_end;
-  logic       switch_now;
+  logic       floor_reached;
+  logic [2:0] shift_next;
+  logic [5:0] halved;
   logic [5:0] gain;
 
-  assign tracking    = short_runs == 2'd2;
-  assign sign_change = (run_length != 3'd0) && (samp != samp_last);
-  assign short_end   = sign_change && (run_length <= SHORT_RUN);
-  assign switch_now  = short_end && (short_runs == 2'd1);
-
-  // The decision that completes the switch already steps by gain_trk, to
-  // avoid a full acquisition step back across the lock point.
-  assign gain = (tracking || switch_now) ? gain_trk : gain_acq;
+  assign sign_change   = decided && (samp != samp_last);
+  assign floor_reached = (gain_acq >> shift) <= gain_trk;
+  assign shift_next    = (sign_change && !floor_reached) ? shift + 3'd1 : shift;
+  assign halved        = gain_acq >> shift_next;
+  assign gain          = (halved > gain_trk) ? halved : gain_trk;
 
   // ACCUMULATE AND SATURATE
   logic signed [13:0] acc_sum;
@@ -77,26 +73,6 @@ module goovan_integ (
     dac_next  = code_sum[7] ? 7'd127 : code_sum[6:0];
   end
 
-  // RUN COUNTERS
-  logic [2:0] run_length_next;
-  logic [1:0] short_runs_next;
-
-  always_comb begin
-    if (sign_change)
-      run_length_next = 3'd1;
-    else if (run_length == RUN_MAX)
-      run_length_next = RUN_MAX;
-    else
-      run_length_next = run_length + 3'd1;
-
-    if (tracking || !sign_change)
-      short_runs_next = short_runs;
-    else if (short_end)
-      short_runs_next = short_runs + 2'd1;
-    else
-      short_runs_next = 2'd0;
-  end
-
   // REGISTERS
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
@@ -104,22 +80,22 @@ module goovan_integ (
       error      <= 5'd0;
       dac        <= RESET_CODE;
       samp_last  <= 1'b0;
-      run_length <= 3'd0;
-      short_runs <= 2'd0;
+      decided    <= 1'b0;
+      shift      <= 3'd0;
     end else if (hold) begin
       acc        <= {preset_code, 5'b10000};
       error      <= 5'd0;
       dac        <= preset_code;
       samp_last  <= 1'b0;
-      run_length <= 3'd0;
-      short_runs <= 2'd0;
+      decided    <= 1'b0;
+      shift      <= 3'd0;
     end else begin
       acc        <= acc_next;
       error      <= error_sum[4:0];
       dac        <= dac_next;
       samp_last  <= samp;
-      run_length <= run_length_next;
-      short_runs <= short_runs_next;
+      decided    <= 1'b1;
+      shift      <= shift_next;
     end
 
 endmodule

@@ -16,8 +16,6 @@ LIBRARY_NAME = "goovan_integ_cosim.so"
 
 ACC_MAX = 4095
 RESET_ACC = 64 * 32 + 16
-SHORT_RUN = 4
-RUN_MAX = 7
 TREF = 1.0 / 300e6
 VDD = 0.7
 
@@ -40,12 +38,9 @@ class IntegModel:
         self.error = 0
         self.dac = 64
         self.samp_last = 0
-        self.run_length = 0
-        self.short_runs = 0
-
-    @property
-    def tracking(self):
-        return self.short_runs == 2
+        self.decided = False
+        self.shift = 0
+        self.gain = None
 
     def edge(self, rst_n, hold, samp, preset, gain_acq=16, gain_trk=1):
         if not rst_n:
@@ -57,26 +52,21 @@ class IntegModel:
         if not released:
             self._reset()
         elif hold:
+            self._reset()
             self.acc = preset * 32 + 16
-            self.error = 0
             self.dac = preset
-            self.samp_last = 0
-            self.run_length = 0
-            self.short_runs = 0
         else:
-            change = self.run_length > 0 and samp != self.samp_last
-            short_end = change and self.run_length <= SHORT_RUN
-            switch = short_end and self.short_runs == 1
-            gain = gain_trk if (self.tracking or switch) else gain_acq
-            acc = self.acc + gain if samp else self.acc - gain
+            change = self.decided and samp != self.samp_last
+            if change and (gain_acq >> self.shift) > gain_trk:
+                self.shift += 1
+            self.gain = max(gain_acq >> self.shift, gain_trk)
+            acc = self.acc + self.gain if samp else self.acc - self.gain
             self.acc = min(max(acc, 0), ACC_MAX)
             total = self.error + (self.acc & 31)
             self.error = total & 31
             self.dac = min(127, (self.acc >> 5) + (total >> 5))
             self.samp_last = samp
-            if change and not self.tracking:
-                self.short_runs = self.short_runs + 1 if short_end else 0
-            self.run_length = 1 if change else min(self.run_length + 1, RUN_MAX)
+            self.decided = True
         return self.dac
 
 
@@ -166,47 +156,43 @@ def steps_from(rows, first):
     return [after - before for before, after in zip(accs, accs[1:])]
 
 
-def test_alternating_decisions_switch_at_second_short_run(icarus_bench):
-    alternating = [1, 0, 1, 0, 1, 0]
-    long_run = [1] * 12 + [0] * 3
+def test_alternating_decisions_halve_the_gain(icarus_bench):
+    # A 3-bit shift that kept counting past the floor would wrap to 0 within
+    # these twelve decisions.
+    alternating = [1, 0] * 6
+    long_run = [1] * 12
     _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in alternating + long_run])
-    # The first decision after release is no sign change, the second ends a
-    # short run, and the third ends the second short run and already steps by
-    # the tracking gain.
-    assert [acc for _, acc, _ in rows[5:11]] == [2080, 2064, 2065, 2064, 2065, 2064]
-    assert steps_from(rows, 5)[:6] == [16, -16, 1, -1, 1, -1]
+    # The first decision after release is no sign change, and every later
+    # decision that is one already steps by the halved gain.
+    assert [acc for _, acc, _ in rows[5:11]] == [2080, 2072, 2076, 2074, 2075, 2074]
+    assert steps_from(rows, 5)[:12] == [16, -8, 4, -2] + [1, -1] * 4
 
-    # a long run after the switch keeps the tracking gain
-    assert steps_from(rows, 11) == [1] * 12 + [-1] * 3
-
-
-def test_slipping_cycles_keep_acquisition_gain(icarus_bench):
-    # Runs of 12 overflow a 3-bit run counter that does not saturate (12 mod 8
-    # is 4, a short run).
-    slip = ([1] * 12 + [0] * 12) * 3
-    settle = [1, 0, 1, 0]
-    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in slip + settle])
-    assert steps_from(rows, 5)[:len(slip)] == [16 if s else -16 for s in slip]
-    assert steps_from(rows, 5)[len(slip):] == [16, -16, 1, -1]
+    # a long run at the floor keeps the tracking gain
+    assert steps_from(rows, 17) == [1] * 12
 
 
-def test_long_run_between_short_runs_delays_switch(icarus_bench):
-    samples = [1] * 3 + [0] * 6 + [1] * 3 + [0] * 3 + [1] * 3
-    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in samples])
-    assert steps_from(rows, 5) == [16] * 3 + [-16] * 6 + [16] * 3 + [-16] * 3 + [1] * 3
+def test_slipping_cycles_halve_the_gain_each_half_beat(icarus_bench):
+    slip = [1] * 12 + [0] * 12 + [1] * 12
+    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in slip])
+    assert steps_from(rows, 5) == [16] * 12 + [-8] * 12 + [4] * 12
 
 
-@pytest.mark.parametrize("length, switched", [(4, True), (5, False)])
-def test_short_run_limit(icarus_bench, length, switched):
-    samples = [1] * length + [0] * length + [1] * 2
-    _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in samples])
-    last = [1, 1] if switched else [16, 16]
-    assert steps_from(rows, 5) == [16] * length + [-16] * length + last
+@pytest.mark.parametrize("gain_acq, gain_trk, steps", [
+    (5, 1, [5, -2, 1, -1, 1, -1]),
+    (5, 3, [5, -3, 3, -3, 3, -3]),
+    (32, 1, [32, -16, 8, -4, 2, -1, 1, -1]),
+    (16, 2, [16, -8, 4, -2, 2, -2]),
+])
+def test_halved_gain_is_floored_and_held_at_gain_trk(icarus_bench, gain_acq, gain_trk, steps):
+    gains = dict(gain_acq=gain_acq, gain_trk=gain_trk)
+    samples = [1, 0] * (len(steps) // 2)
+    _, rows = run_vectors(icarus_bench, released(**gains) + [vector(samp=s, **gains) for s in samples])
+    assert steps_from(rows, 5) == steps
 
 
 @pytest.mark.parametrize("restart", ["hold", "reset"])
 def test_hold_and_reset_return_to_acquisition_gain(icarus_bench, restart):
-    alternating = [vector(samp=s) for s in [1, 0, 1, 0]]
+    alternating = [vector(samp=s) for s in [1, 0, 1, 0, 1, 0]]
     vectors = released() + alternating
     if restart == "hold":
         vectors += [vector(hold=1, samp=0)]
@@ -217,9 +203,9 @@ def test_hold_and_reset_return_to_acquisition_gain(icarus_bench, restart):
     # of 0, and still it must not count as a sign change.
     vectors += alternating
     _, rows = run_vectors(icarus_bench, vectors)
-    assert steps_from(rows, 5)[:4] == [16, -16, 1, -1]
+    assert steps_from(rows, 5)[:6] == [16, -8, 4, -2, 1, -1]
     assert rows[restarted - 1][1] == RESET_ACC
-    assert steps_from(rows, restarted) == [16, -16, 1, -1]
+    assert steps_from(rows, restarted) == [16, -8, 4, -2, 1, -1]
 
 
 def test_saturation_at_top(icarus_bench):
@@ -295,16 +281,19 @@ def test_random_vectors_match_model(icarus_bench):
                               gain_trk=generator.choice([1, 2])))
     _, rows = run_vectors(icarus_bench, vectors)
     model = IntegModel()
-    switches = clears = 0
+    halvings = floors = restarts = 0
     for cycle, (row, stimulus) in enumerate(zip(rows, vectors)):
-        tracking, short_runs = model.tracking, model.short_runs
+        shift = model.shift
         model.edge(*stimulus)
         assert row == (model.dac, model.acc, model.error), f"cycle {cycle}"
-        switches += model.tracking and not tracking
-        clears += short_runs == 1 and model.short_runs == 0 and model.run_length == 1
-    # both ways out of a single short run are taken
-    assert switches >= 10
-    assert clears >= 10
+        gain_acq, gain_trk = stimulus[4:]
+        halvings += model.shift > shift
+        floors += model.gain == gain_trk > gain_acq >> model.shift
+        restarts += shift > 0 and model.shift == 0
+    # every gain case is taken
+    assert halvings >= 50
+    assert floors >= 100
+    assert restarts >= 10
 
 
 # MISSING OR GARBLED INPUT
@@ -346,7 +335,7 @@ def test_synthesis_has_no_latch(tmp_path):
     script = (f"read_slang {RTL / 'goovan_integ.sv'} {RTL / 'goovan_integ_cosim.sv'} "
               "--top goovan_integ_cosim; synth -top goovan_integ_cosim; "
               "select -assert-none t:$dlatch t:$_DLATCH_*; "
-              "select -assert-count 32 t:$_DFF_* t:$_DFFE_*")
+              "select -assert-count 31 t:$_DFF_* t:$_DFFE_*")
     result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -363,7 +352,7 @@ def demo_vectors():
     for cycle in range(DEMO_CYCLES):
         rst_n = int(cycle >= 2)
         hold = int(cycle <= 5 or 31 <= cycle <= 32)
-        samp = int(cycle <= 13 or 21 <= cycle <= 22 or 25 <= cycle <= 30)
+        samp = int(cycle <= 9 or 13 <= cycle <= 14 or cycle == 16 or 25 <= cycle <= 30)
         vectors.append(vector(rst_n=rst_n, hold=hold, samp=samp, preset=100))
     return vectors
 
@@ -418,8 +407,8 @@ def test_cosim_demo_steps_at_rising_edges(cosim_library, tmp_path):
 
     # code settled in the middle of every cycle
     settled = [int(code[np.searchsorted(time, cycle * TREF + TREF / 2)]) for cycle in range(DEMO_CYCLES)]
-    assert settled[4:14] == [100, 100, 101, 101, 102, 103, 103, 103, 104, 105]
-    assert settled[23:31] == [101, 101, 101, 101, 101, 101, 101, 102]
+    assert settled[4:17] == [100, 100, 101, 101, 102, 103, 102, 102, 102, 101, 102, 102, 102]
+    assert settled[31:40] == [100, 100, 100, 99, 99, 99, 98, 97, 97]
     model = IntegModel()
     assert settled == [model.edge(*row) for row in demo_vectors()]
 

@@ -11,10 +11,12 @@ vref_clk ref_clk 0 pulse(0 {vdd} 0 10p 10p {tref/2-10p} {tref})
 vrst_n rst_n 0 pwl(0 0 {1.5*tref} 0 {1.5*tref+10p} {vdd})
 vhold hold 0 pwl(0 {vdd} {5.5*tref} {vdd} {5.5*tref+10p} 0
 + {30.5*tref} 0 {30.5*tref+10p} {vdd} {32.5*tref} {vdd} {32.5*tref+10p} 0)
-* Two long runs of samp keep the acquisition gain, and the two short runs
-* after them switch to the tracking gain from the edge at 25 tref on.
-vsamp samp 0 pwl(0 {vdd} {13.5*tref} {vdd} {13.5*tref+10p} 0
-+ {20.5*tref} 0 {20.5*tref+10p} {vdd} {22.5*tref} {vdd} {22.5*tref+10p} 0
+* samp stays high until 9.5 tref, so the first four decisions after release
+* step by 16/32 code. The sign changes at the edges at 10, 13, 15 and 16 tref
+* halve the gain down to 1/32 code, and the hold from 31 tref on restores 16/32.
+vsamp samp 0 pwl(0 {vdd} {9.5*tref} {vdd} {9.5*tref+10p} 0
++ {12.5*tref} 0 {12.5*tref+10p} {vdd} {14.5*tref} {vdd} {14.5*tref+10p} 0
++ {15.5*tref} 0 {15.5*tref+10p} {vdd} {16.5*tref} {vdd} {16.5*tref+10p} 0
 + {24.5*tref} 0 {24.5*tref+10p} {vdd} {30.5*tref} {vdd} {30.5*tref+10p} 0)
 
 * PRESET CODE 100

@@ -67,12 +67,12 @@ data = spice.read_wrdata(work / "settle.dat")
 
 # FIGURES
 ref, div, offsets, widths = loop.analyse(data, corner.vdd, N_DIV, release)
-if offsets.size < CYCLES - 2 or widths.size < LAST:
-    raise spice.SimError(f"only {offsets.size} paired edges and {widths.size} UP pulses")
 print(f"# band {band}, preset code {code}, vband {vband:.4f} V")
 print("# offsets (ps): " + " ".join(f"{o * 1e12:.0f}" for o in offsets))
 codes = sum((data[f"v(dac{i})"] > corner.vdd / 2).astype(int) << i for i in range(7))
 print("# codes at the reference edges: " + " ".join(str(codes[np.searchsorted(data['time'], e)]) for e in ref))
+if offsets.size != ref.size or widths.size < LAST:
+    raise spice.SimError(f"{ref.size} reference edges, {offsets.size} paired, {widths.size} UP pulses")
 spice.figure("start_error_ps", offsets[0] * 1e12)
 spice.figure("wander_ps", np.ptp(offsets[-LAST:]) * 1e12)
 spice.figure("up_width_ps", float(np.mean(widths[-LAST:])) * 1e12)

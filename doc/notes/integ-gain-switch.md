@@ -1,41 +1,44 @@
-# Integral path: switch from acquisition to tracking gain
+# Integral path: gear shifting from acquisition to tracking gain
 
-The integral path (goovan_integ) steps its accumulator by GAIN_ACQ (default 16/32 code) per reference cycle after release, and by GAIN_TRK (default 1/32 code) once the loop holds phase. The switch now waits until the sampler decisions alternate quickly, which happens only in lock. A slipping loop keeps the acquisition gain.
+The integral path (goovan_integ) steps its accumulator by GAIN_ACQ (default 16/32 code) after release, hold or reset, and halves the step at every sign change of samp until it reaches GAIN_TRK (default 1/32 code). The step of each decision is
 
-## Switch rule
+    gain = max(GAIN_ACQ >> shift, GAIN_TRK)
 
-The logic counts the length of the current run of equal decisions. At every sign change of samp it looks at the run that just ended:
+where shift counts the sign changes since release. The counter stops once GAIN_ACQ >> shift is at or below GAIN_TRK. With the defaults the steps are 16, 8, 4, 2 and 1 over four sign changes. The shift rounds down and the floor is GAIN_TRK, so GAIN_ACQ = 5 with GAIN_TRK = 1 gives 5, 2 and 1.
 
-- a run of at most SHORT_RUN = 4 decisions increments the short-run count;
-- a longer run clears it;
-- the sign change that brings the count to two selects GAIN_TRK, and the decision taken at that sign change already steps by GAIN_TRK.
+We halve instead of switching in one go because the proportional path answers a DAC step only after 5 to 10 reference cycles. A bang-bang integral path therefore overshoots the lock point by about the gain times that delay. Halving at each sign change makes every overshoot half as large as the last.
 
-The gain then stays at GAIN_TRK until hold or reset. Both return to GAIN_ACQ and clear the counters. The first decision after a release starts a run and is never a sign change, whatever the last decision before hold was.
+- The decision at a sign change already steps by the halved gain.
+- The first decision after release is never a sign change, whatever the last decision before hold or reset was.
+- Hold and reset clear the shift, so the next release starts again at GAIN_ACQ.
 
 | Register | Bits | Content |
 |---|---|---|
-| run_length | 3 | equal decisions in a row, 0 until the first decision after release, saturates at 7 |
-| short_runs | 2 | sign changes in a row that ended a short run, held at 2 in tracking (2 selects GAIN_TRK) |
+| decided | 1 | set by the first decision after release |
+| shift | 3 | halvings of GAIN_ACQ so far, 6 at most for a 6-bit GAIN_ACQ, so it never wraps |
 
-The run counter must saturate. A 3-bit counter that wraps would see a slip run of 12 as a run of 4.
+## Earlier rules
 
-## What failed
+The first rule switched to GAIN_TRK at the first sign change of samp. At N = 16 with the kept band 3 % fast at code 64, the proportional path can correct only about 0.9 % of frequency, so the loop slips cycles. samp is then high for roughly half the beat period and low for the other half, in runs of 10 to 20 cycles. The first of these sign changes dropped the gain to 1/32 code per cycle while the ring was still about 20 codes off. At that gain, 20 codes take 640 cycles (2.1 µs), against 0.4 µs budgeted for acquisition.
 
-The earlier rule switched to GAIN_TRK at the first sign change of samp. At N = 16 with the kept band 3 % fast at code 64, the proportional path can correct only about 0.9 % of frequency, so the loop slips cycles. samp is then high for roughly half the beat period and low for the other half, in runs of 10 to 20 cycles. The first of these sign changes dropped the gain to 1/32 code per cycle while the ring was still about 20 codes off, and 20 codes at 1/32 code per cycle take 640 cycles (2.1 µs), against 0.4 µs budgeted for acquisition.
+The second rule switched only once two consecutive sign changes had each ended a run of at most 4 decisions. It never engages in lock. In the closed-loop settling run at tt (bench settle, with the transistor detector, pump, filter, gm, sampler and DAC around the fitted ring), the phase error settled and the DAC code then swung between 103 and 115 at GAIN_ACQ = 16/32 in a limit cycle with runs of about 20 equal decisions. The long runs come from the delay of the proportional path described above. The phase wander over the last 30 cycles was about 90 ps peak to peak against the 20 ps limit, and the gain never dropped.
 
-The cause is that one sign change does not tell a slip from lock. In lock the proportional path holds phase and, at GAIN_ACQ, the decisions alternate within a few cycles. While the loop slips, every run is longer than that.
+## Open issue: slipping cycles
+
+Gear shifting does not tell a slip from lock either. A loop that slips cycles changes sign at every half beat, so it halves its gain there as well and, with the default gains, reaches GAIN_TRK after four half beats, which is the failure of the first rule a little later. The slipping case needs the window count of the controller, which must return the gain to GAIN_ACQ when a window count is off by more than one. That part of the controller is not built yet. The integral path has no input to clear the shift alone, and hold clears it but also loads the preset code.
 
 ## Tests
 
-The known-answer tests in tests/test_integ.py run the logic in Icarus and compare every accumulator step with the expected gain and sign. The random-vector test compares 3000 cycles with a Python cycle model that follows the same rule. The co-simulation demo deck now has two long runs of samp followed by two short ones, and the test reads the DAC code of every cycle from ngspice and compares it with the same model.
+The known-answer tests in tests/test_integ.py run the logic in Icarus and compare every accumulator step with the expected gain and sign. The random-vector test compares 3000 cycles with a Python cycle model of the same rule. The co-simulation demo deck releases into four high decisions, changes sign at four edges to take the gain down to 1/32 code, and ends with a hold. Its test reads the DAC code of every cycle from ngspice and compares it with fixed codes and with the same model.
 
-| Test | Decisions after release | Expected steps (1/32 code) |
-|---|---|---|
-| alternating decisions | 1 0 1 0 1 0, then 12 ones and 3 zeros | +16 −16, then ±1 from the third decision on, also through the long run |
-| slipping cycles | runs of 12 high and 12 low, 5 sign changes, then 1 0 1 0 | ±16 throughout the slip, then +16 −16 +1 −1 |
-| long run between short runs | runs of 3, 6, 3, 3, 3 | ±16 for the first four runs, +1 in the fifth |
-| short-run limit | runs of 4, 4, then 1 1 | +1 +1 at the end |
-| short-run limit | runs of 5, 5, then 1 1 | +16 +16 at the end |
-| hold or reset after the switch | 1 0 1 0, restart, 1 0 1 0 | +16 −16 +1 −1 both before and after the restart |
+| Test | GAIN_ACQ, GAIN_TRK | Decisions after release | Expected steps (1/32 code) |
+|---|---|---|---|
+| alternating decisions | 16, 1 | 1 0 repeated 6 times, then 12 ones | +16 −8 +4 −2, then ±1, and +1 through the long run |
+| slipping cycles | 16, 1 | runs of 12 high, 12 low, 12 high | +16, −8, +4 for each run |
+| floor of the shift | 5, 1 | 1 0 1 0 1 0 | +5 −2 +1 −1 +1 −1 |
+| floor at GAIN_TRK | 5, 3 | 1 0 1 0 1 0 | +5 −3 +3 −3 +3 −3 |
+| largest gain | 32, 1 | 1 0 repeated 4 times | +32 −16 +8 −4 +2 −1 +1 −1 |
+| higher floor | 16, 2 | 1 0 1 0 1 0 | +16 −8 +4 −2 +2 −2 |
+| hold or reset | 16, 1 | 1 0 1 0 1 0, restart, 1 0 1 0 1 0 | +16 −8 +4 −2 +1 −1 before and after the restart |
 
-`python3 -m pytest tests/test_integ.py` was run after `make cosim` rebuilt the co-simulation library, and all 25 tests passed. No closed-loop run with the new rule has been made yet.
+Twelve alternating decisions would take a 3-bit shift that kept counting past the floor back to 0, so the first test also fails on a missing stop. `python3 -m pytest tests/test_integ.py` was run after `make cosim` rebuilt the co-simulation library, and all 26 tests passed. No closed-loop run with gear shifting has been made yet.
