@@ -4,13 +4,20 @@ PYTHON ?= python3
 CONFIG := signoff/goovan.toml
 CORNER ?= tt
 
-.PHONY: all build test signoff sim plots clean
+.PHONY: all setup build test signoff sim plots clean
 
 all: build test
 
 include rtl/rtl.mk
 
-build: cosim
+# Python packages for the benches, plots and tests
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
+build: setup cosim
 
 test: build
 	$(PYTHON) -m pytest -q tests

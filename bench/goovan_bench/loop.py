@@ -44,14 +44,14 @@ def controls(release, preset_code, ref_edges):
     return "".join(text)
 
 
-def analyse(data, vdd, n_div, release, step_index=None):
+def analyse(data, vdd, release, up="v(up)"):
     """Edge-based figures of a closed-loop run."""
     t = data["time"]
     ref = measure.crossings(t, data["v(ref_clk)"], vdd / 2, "rise")
     ref = ref[ref > release]
     div = measure.crossings(t, data["v(div_clk)"], vdd / 2, "rise")
     offsets = measure.paired_offsets(ref, div, T)
-    up = data["v(up)"]
+    up = data[up]
     widths = []
     for edge in ref:
         window = (t >= edge - 0.1e-9) & (t <= edge + T / 2)

@@ -59,7 +59,7 @@ def corner():
 
 
 ERROR_PATTERNS = [
-    re.compile(r"^\s*Error", re.I | re.M),
+    re.compile(r"^[ \t]*Error", re.I | re.M),
     re.compile(r"doAnalyses: ", re.M),
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"timestep too small", re.I),

@@ -18,6 +18,10 @@ AFTER_STEP = 8
 PROBE = 9e-9
 HOLD = 8e-9
 
+PRESETS = (" v(xip.vp)={vdd/2} v(xip.vmid)={vdd/2} v(xip.xgm.gp)={vdd/2} v(xip.xgm.gn)={vdd/2}"
+           " v(xip.xdcc.ap1)={vdd/2} v(xip.xdcc.avgp)={vdd/2} v(xip.xdcc.an1)={vdd/2}"
+           " v(xip.xdcc.avgn)={vdd/2}")
+
 corner = spice.corner()
 work = corner.workdir
 cells = corner.netlist.read_text()
@@ -35,10 +39,12 @@ def build(title, release, ref_edges, tstop, vectors):
             " trim0 trim1 trim2 trim3 trim4 strim0 strim1 strim2 strim3 preset samp dcc div_clk"
             " clk_out clk_outb vdd 0 goovan_analog",
             "Cload_p clk_out 0 100f", "Cload_n clk_outb 0 100f",
-            ringfit.ring_ic("xip.xring") + " v(xip.vp)={vdd/2}",
+            # The whole loop has no operating point from scratch at every band, so
+            # it starts from these presets with uic, as from a supply step.
+            ringfit.ring_ic("xip.xring") + PRESETS,
             ".options method=trap",
             ".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran 1p {tstop:.6e} 0 2p",
+            f"tran 1p {tstop:.6e} 0 2p uic",
             f"wrdata {title}.dat {vectors}",
             ".endc", ".end"]
     return "\n".join(text) + "\n"
@@ -66,13 +72,13 @@ ref_edges = held + [first + k * deck.TREF + (STEP if k >= LOCKED_CYCLES else 0.0
                     for k in range(LOCKED_CYCLES + AFTER_STEP)]
 release = first - 0.5 * deck.TREF
 tstop = ref_edges[-1] + 0.6 * deck.TREF
-vectors = "v(ref_clk) v(div_clk) v(up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(Vvdd)"
+vectors = "v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(Vvdd)"
 spice.run(build("loop", release, ref_edges, tstop, vectors), work, "loop", tstop=tstop, wrdata="loop.dat")
 data = spice.read_wrdata(work / "loop.dat")
 t = data["time"]
 
 # FIGURES
-ref, div, offsets, widths = loop.analyse(data, corner.vdd, N_DIV, release)
+ref, div, offsets, widths = loop.analyse(data, corner.vdd, release, up="v(xip.up)")
 if offsets.size != ref.size:
     raise spice.SimError(f"{ref.size} reference edges but {offsets.size} divider edges near them")
 print("# offsets (ps): " + " ".join(f"{o * 1e12:.1f}" for o in offsets))

@@ -11,7 +11,7 @@ from goovan_bench import behav, deck, loop, measure, ringfit, spice  # noqa: E40
 N_DIV = 16
 TARGET = 4.8e9
 START_ERROR = 1.0e-9
-CYCLES = 100
+CYCLES = 130
 LAST = 30
 
 corner = spice.corner()
@@ -66,7 +66,7 @@ spice.run("\n".join(text) + "\n", work, "settle", tstop=tstop, wrdata="settle.da
 data = spice.read_wrdata(work / "settle.dat")
 
 # FIGURES
-ref, div, offsets, widths = loop.analyse(data, corner.vdd, N_DIV, release)
+ref, div, offsets, widths = loop.analyse(data, corner.vdd, release)
 print(f"# band {band}, preset code {code}, vband {vband:.4f} V")
 print("# offsets (ps): " + " ".join(f"{o * 1e12:.0f}" for o in offsets))
 codes = sum((data[f"v(dac{i})"] > corner.vdd / 2).astype(int) << i for i in range(7))
