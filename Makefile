@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/goovan.toml
 CORNER ?= tt
 
-.PHONY: all setup build test signoff sim plots clean
+.PHONY: all setup build test signoff sim plots behav-loop clean
 
 all: build test
 
@@ -31,6 +31,10 @@ sim: build
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# first closed loop, on behavioural blocks at tt
+behav-loop: build
+	$(PYTHON) bench/behav/run.py build/behav
 
 clean: cosim-clean
 	rm -rf build

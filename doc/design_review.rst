@@ -36,8 +36,8 @@ Findings of the first review
      - With a bare 7-bit DAC, one LSB is held by 14 ps of static phase and the
        code toggles in a limit cycle of about 20 cycles, 3.4 to 5.3 ps rms.
      - serious
-     - First-order delta-sigma on 5 fractional accumulator bits, with the
-       acquisition gain of 16/32 code and the tracking gain of 1/32 code.
+     - First-order delta-sigma on 5 fractional accumulator bits. The gain
+       starts at 16/32 code and halves at each sign change down to 1/32.
      - Known-answer tests of the accumulator (tests/test_integ.py). The swept
        jitter run needs the loop model, which is not built yet.
    * - 3
@@ -115,11 +115,13 @@ Cases of the second reading
      - The first sign change selects the tracking gain while a band 3 % fast
        still slips cycles, so the DAC takes over 600 cycles to arrive.
      - serious
-     - The gain stays at GAIN_ACQ until two successive sign changes each end
-       a run of at most four decisions, which happens only when the
-       proportional path holds phase.
-     - Known-answer tests of the gain switch (tests/test_integ.py). The lock
-       rule is part of the controller, not built yet.
+     - The integral gain halves at every sign change, from GAIN_ACQ down to
+       GAIN_TRK. A loop that slips cycles still halves its gain at each half
+       beat, so the controller must also return the gain to GAIN_ACQ while a
+       window count is off by more than one.
+     - Gear-shift tests in tests/test_integ.py and the settling run. The
+       window count is part of the controller, not built yet, so this case
+       stays open in the pending list.
    * - A2
      - No bench shows that the ring and bias start, and a four-stage
        pseudo-differential ring has a static latched state.

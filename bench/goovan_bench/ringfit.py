@@ -77,7 +77,10 @@ def tune(corner, cells, points, workdir, name="tune", tstop=3e-9, settle=1e-9):
 
 
 def find_setting(corner, cells, target, workdir, bands=16):
-    """Band and DAC code nearest the target frequency, by bisection on band."""
+    """Band and DAC code nearest the target frequency, by bisection on band.
+
+    Also returns the frequency step of one code in that band.
+    """
     low, high = 0, bands - 1
     tried = {}
     while low < high:
@@ -95,10 +98,11 @@ def find_setting(corner, cells, target, workdir, bands=16):
     for lo_res, hi_res in ((ends[0], ends[1]), (ends[2], ends[3])):
         if not lo_res["f"] <= target <= hi_res["f"]:
             continue
-        code = 127 * (target - lo_res["f"]) / (hi_res["f"] - lo_res["f"])
+        slope = (hi_res["f"] - lo_res["f"]) / 127
+        code = (target - lo_res["f"]) / slope
         score = abs(code - 64)
         if best is None or score < best[2]:
-            best = (lo_res["band"], int(round(code)), score)
+            best = (lo_res["band"], int(round(code)), score, slope)
     if best is None:
         raise spice.SimError(f"no band reaches {target / 1e9:.3f} GHz")
-    return best[0], best[1]
+    return best[0], best[1], best[3]

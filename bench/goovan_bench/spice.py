@@ -114,7 +114,7 @@ def run(deck, workdir, name, tstop=None, wrdata=None, timeout_s=3600):
 
 
 def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, keyed in lower case."""
     path = Path(path)
     if not path.exists():
         raise SimError(f"{path.name} was not written")
@@ -125,7 +125,7 @@ def read_wrdata(path):
         raise SimError(f"{path.name} is empty")
     if rows.shape[1] != len(names):
         raise SimError(f"{path.name}: {len(names)} names for {rows.shape[1]} columns")
-    return {key: rows[:, index] for index, key in enumerate(names)}
+    return {key.lower(): rows[:, index] for index, key in enumerate(names)}
 
 
 MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)

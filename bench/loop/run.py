@@ -26,7 +26,7 @@ corner = spice.corner()
 work = corner.workdir
 cells = corner.netlist.read_text()
 analog = (ROOT / "ip" / "goovan_analog.sp").read_text()
-band, code = ringfit.find_setting(corner, cells, TARGET, work)
+band, code, code_step = ringfit.find_setting(corner, cells, TARGET, work)
 
 
 def build(title, release, ref_edges, tstop, vectors):
@@ -51,14 +51,26 @@ def build(title, release, ref_edges, tstop, vectors):
 
 
 # PASS 1: FREE-RUNNING DIVIDER EDGES WITH THE LOOP HELD
-spice.run(build("probe", None, [], PROBE, "v(div_clk) v(xip.ckp)"), work, "probe",
-          tstop=PROBE, wrdata="probe.dat")
-probe = spice.read_wrdata(work / "probe.dat")
-div_edges = measure.crossings(probe["time"], probe["v(div_clk)"], corner.vdd / 2, "rise")
-if div_edges.size < 3:
-    raise spice.SimError("the divider gave fewer than three edges in the probe run")
-f_free = N_DIV / np.diff(div_edges[-3:]).mean()
+# The tuning deck loads the ring a little differently from the whole loop, so
+# the code is corrected once from the loop's own free-running frequency and
+# the probe is run again at the corrected code.
+def probe(attempt):
+    spice.run(build(f"probe{attempt}", None, [], PROBE, "v(div_clk)"), work, f"probe{attempt}",
+              tstop=PROBE, wrdata=f"probe{attempt}.dat")
+    data = spice.read_wrdata(work / f"probe{attempt}.dat")
+    edges = measure.crossings(data["time"], data["v(div_clk)"], corner.vdd / 2, "rise")
+    if edges.size < 3:
+        raise spice.SimError("the divider gave fewer than three edges in the probe run")
+    return edges, N_DIV / np.diff(edges[-3:]).mean()
+
+
+div_edges, f_free = probe(1)
 print(f"# band {band}, code {code}, free-running {f_free / 1e9:.4f} GHz")
+correction = int(round((TARGET - f_free) / code_step))
+if correction:
+    code = min(127, max(0, code + correction))
+    div_edges, f_free = probe(2)
+    print(f"# band {band}, code {code}, free-running {f_free / 1e9:.4f} GHz")
 
 # PASS 2: REFERENCE PLACED AT THE LOCK POINT
 # While the loop is held, each reference edge leads its divider edge of the

@@ -19,13 +19,17 @@ work = corner.workdir
 cells = corner.netlist.read_text()
 
 # FIT THE RING AT THIS CORNER
-band, code = ringfit.find_setting(corner, cells, TARGET, work)
+band, code, _ = ringfit.find_setting(corner, cells, TARGET, work)
 fit_codes = sorted({max(0, code - 24), max(0, code - 8), min(127, code + 8), min(127, code + 24)})
 points = ringfit.tune(corner, cells, [(band, c, 0.0) for c in fit_codes], work, name="fit")
 for p in points:
     print(f"# fit band {band} code {p['code']}: {p['f'] / 1e9:.4f} GHz, vring {p['vring']:.4f} V, "
           f"port {p['iport'] * 1e6:.1f} uA")
 vband = float(np.mean([p["vband"] for p in points]))
+
+# The end points of the band bend away from the code curve, so the preset code
+# is taken again from the fitted points around it.
+code = int(round(np.interp(TARGET, [p["f"] for p in points], [p["code"] for p in points])))
 # START WITH THE DIVIDER LATE BY THE START ERROR
 # The reference runs while the loop is held, so the PFD is in step when the
 # preset is released just before the fourth reference edge.

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from goovan_bench import measure, mismatch, spice  # noqa: E402
+
+BANDS = (15, 0)
+CODE = 64
+RAMP_TIME = 10e-9
+SUPPLY_READY = 0.9 * RAMP_TIME  # linear ramp
+RAMP_STOP = 150e-9
+RELEASE_STOP = 30e-9
+MAX_STEP = 2e-12
+STATIC_HIGH = 0.30
+
+PERIODS = 8
+PERIOD_TOLERANCE = 0.20
+SWING = 0.10
+
+# The transient pauses at each check and stops early once ckp has run full swing at a
+# steady rate over two windows, because a running ring costs about 2 s of CPU per ns.
+WINDOW = 1.5e-9
+CHECK_STEP = 0.5e-9
+CHECK_EDGES = 4
+FIRST_CHECK = {"ramp": RAMP_TIME + 2 * WINDOW, "release": 2 * WINDOW}
+STOP = {"ramp": RAMP_STOP, "release": RELEASE_STOP}
+FIGURE = {"ramp": "ramp_start_ns", "release": "latch_start_ns"}
+
+INSTANCES = """xbias vdd 0 vbn vbp bias
+xring band0 band1 band2 band3 vring ckp ckn vband vbp vdd 0 ring
+xidac code0 code1 code2 code3 code4 code5 code6 vring vband vdd 0 idac
+xgm vp vmid vband vring vdd 0 gm
+xdiv ckp divq divqb vdd 0 div2
+xout ckp ckn 0 0 0 0 0 clk_out clk_outb vdd 0 outbuf
+"""
+
+END = re.compile(r"^END (\S+) (\S+) (\S+)\s*$", re.M)
+PAUSE = re.compile(r"^doAnalyses: pause requested\s*$", re.M)
+
+
+def bit_sources(prefix, count, value):
+    # A set bit is tied to the supply, so it ramps with it.
+    return "\n".join(
+        f"v{prefix}{k} {prefix}{k} {'vdd' if (value >> k) & 1 else '0'} 0" for k in range(count))
+
+
+def circuit(corner, cells, band, case):
+    vdd = corner.vdd
+    if case == "ramp":
+        supply = f"vsupply vdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
+        start = ""
+    else:
+        supply = "vsupply vdd 0 {vdd}"
+        # Both outputs of a stage equal, stages alternating high and low
+        levels = {1: STATIC_HIGH, 2: 0.0, 3: STATIC_HIGH, 4: 0.0}
+        nodes = " ".join(f"v(xring.{side}{stage})={level:.3f}"
+                         for stage, level in levels.items() for side in "np")
+        start = (f".ic {nodes}\n"
+                 f".nodeset v(vbp)={vdd - 0.42:.3f} v(vbn)=0.37 v(vband)=0.42 v(vring)=0.32")
+    return f"""Goovan start-up {case} band {band}
+.include {corner.header}
+.include {cells}
+
+* SUPPLY
+{supply}
+
+* CONTROL BITS
+{bit_sources("band", 4, band)}
+{bit_sources("code", 7, CODE)}
+
+* PROPORTIONAL NODE AT BALANCE
+rtop vdd vmid 20k
+rbot vmid 0 20k
+vdiff vp vmid 0
+
+* OUTPUT LOAD
+cout1 clk_out 0 100f
+cout2 clk_outb 0 100f
+
+{start}
+.save v(ckp) v(vbn) v(vdd)
+.options method=trap
+.end
+"""
+
+
+def transient(corner, tag, case):
+    stop = STOP[case]
+    high, low = 0.9 * corner.vdd, 0.1 * corner.vdd
+    return f"""source {tag}.cir
+let check = {FIRST_CHECK[case]:g}
+stop when time > $&check
+tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}{' uic' if case == 'ramp' else ''}
+let tnow = time[length(time) - 1]
+let settled = 0
+while tnow < {stop * (1 - 1e-9):g}
+  let n = length(time)
+  let high = v(ckp) gt {high:.4f}
+  let low = v(ckp) lt {low:.4f}
+  let rise = high[1, n - 1]*(1 - high[0, n - 2])
+  let fall = low[1, n - 1]*(1 - low[0, n - 2])
+  let late = time[1, n - 1] gt (tnow - {WINDOW:g})
+  let early = (time[1, n - 1] gt (tnow - {2 * WINDOW:g}))*(1 - late)
+  let rise_late = mean(rise*late)*(n - 1)
+  let rise_early = mean(rise*early)*(n - 1)
+  let fall_late = mean(fall*late)*(n - 1)
+  let fall_early = mean(fall*early)*(n - 1)
+  if rise_late gt {CHECK_EDGES - 0.5}
+    if abs(rise_late - rise_early) lt 1.5
+      if abs(fall_late - rise_late) lt 1.5
+        if abs(fall_early - rise_early) lt 1.5
+          let settled = 1
+        end
+      end
+    end
+  end
+  if settled gt 0
+    break
+  end
+  let check = check + {CHECK_STEP:g}
+  delete all
+  stop when time > $&check
+  resume
+  let tnow = time[length(time) - 1]
+end
+delete all
+echo "END {tag} $&tnow $&settled"
+wrdata {tag}.txt v(ckp) v(vbn) v(vdd)
+destroy all
+remcirc
+"""
+
+
+def session(corner, tags):
+    runs = "\n".join(transient(corner, tag, case) for tag, case in tags)
+    return f"""Goovan start-up bench
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+{runs}
+quit 0
+.endc
+.end
+"""
+
+
+def simulate(deck, workdir, name):
+    """spice.run for a transient that pauses at breakpoints.
+
+    The pause message reads like an analysis error, so it is removed before
+    the log is checked.
+    """
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    env = dict(os.environ)
+    env["SPICE_USERINIT_DIR"] = spice._spiceinit_dir(workdir)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
+                              capture_output=True, text=True, timeout=3600)
+    except subprocess.TimeoutExpired as exc:
+        raise spice.SimError(f"{name}: ngspice did not finish in 3600 s") from exc
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise spice.SimError(f"{name}: ngspice exit {proc.returncode}, see {name}.log")
+    checked = PAUSE.sub("", log)
+    for pattern in spice.ERROR_PATTERNS:
+        hit = pattern.search(checked)
+        if hit:
+            line = checked[hit.start():checked.find("\n", hit.start())]
+            raise spice.SimError(f"{name}: {line.strip()}")
+    return log
+
+
+def load(path):
+    try:
+        data = spice.read_wrdata(path)
+    except ValueError as error:
+        raise spice.SimError(f"{Path(path).name}: {error}") from error
+    for key in ("time", "v(ckp)"):
+        if key not in data:
+            raise spice.SimError(f"{Path(path).name} holds no {key}")
+    return data
+
+
+def ring_start(time, ckp, vdd):
+    """Time of the first rising edge of ckp that begins PERIODS full-swing periods
+    within PERIOD_TOLERANCE of the final period, or None.
+
+    The final period is the median of the last PERIODS periods, and those must
+    themselves qualify, so a ring that is not running steadily at the end of the
+    run reads as not started.
+    """
+    try:
+        edges = measure.crossings(time, ckp, vdd / 2, "rise")
+    except measure.MeasureError as error:
+        raise spice.SimError(f"ckp: {error}") from error
+    if edges.size < PERIODS + 1:
+        return None
+    bounds = np.searchsorted(time, edges)
+    lowest = np.minimum.reduceat(ckp, bounds)[:-1]
+    highest = np.maximum.reduceat(ckp, bounds)[:-1]
+    full = (lowest <= SWING * vdd) & (highest >= (1 - SWING) * vdd)
+    periods = np.diff(edges)
+    final = np.median(periods[-PERIODS:])
+    good = full & (np.abs(periods / final - 1) <= PERIOD_TOLERANCE)
+    if not good[-PERIODS:].all():
+        return None
+    for index in range(good.size - PERIODS + 1):
+        if good[index:index + PERIODS].all():
+            return float(edges[index])
+    return None
+
+
+def start_ns(data, vdd, case, tend, settled):
+    """Start time from the reference instant in ns; a ring that never started reads
+    as the run length."""
+    stop = STOP[case]
+    if data["time"][-1] < min(tend, stop) * (1 - 1e-6):
+        raise spice.SimError(f"{case}: data end at {data['time'][-1]:.4g} s before the run end")
+    start = ring_start(data["time"], data["v(ckp)"], vdd)
+    if start is None:
+        if settled or tend < stop * (1 - 1e-6):
+            raise spice.SimError(f"{case}: run stopped at {tend:.4g} s before the ring settled")
+        return stop * 1e9
+    reference = SUPPLY_READY if case == "ramp" else 0.0
+    return max(start - reference, 0.0) * 1e9
+
+
+def seed_figures(corner, seed):
+    workdir = corner.workdir / f"seed{seed}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = f"* start-up cells seed {seed}\n" + corner.netlist.read_text() + "\n" + INSTANCES
+    cells = workdir / "cells.sp"
+    cells.write_text(mismatch.apply(text, corner.sigma, seed))
+
+    tags = []
+    for band in BANDS:
+        for case in ("ramp", "release"):
+            tag = f"{case}_b{band}"
+            (workdir / f"{tag}.cir").write_text(circuit(corner, cells, band, case))
+            tags.append((tag, case))
+    log = simulate(session(corner, tags), workdir, "startup")
+
+    ends = {tag: (float(tend), float(settled)) for tag, tend, settled in END.findall(log)}
+    results = []
+    for band in BANDS:
+        for case in ("ramp", "release"):
+            tag = f"{case}_b{band}"
+            if tag not in ends:
+                raise spice.SimError(f"seed {seed}: {tag} did not finish")
+            tend, settled = ends[tag]
+            data = load(workdir / f"{tag}.txt")
+            value = start_ns(data, corner.vdd, case, tend, settled > 0)
+            results.append((band, case, value, data))
+    return results
+
+
+def main():
+    corner = spice.corner()
+    for seed in range(1, corner.samples + 1):
+        for band, case, value, data in seed_figures(corner, seed):
+            spice.figure(FIGURE[case], value, "{:.3f}")
+            print(f"startup: seed {seed} band {band} {case} {value:.3f} ns, vbn at the end "
+                  f"{data['v(vbn)'][-1]:.3f} V", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"startup: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, ValueError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)
