@@ -91,16 +91,25 @@ def test_spur_rejects_short_records():
 
 
 def test_correction_positive_when_the_loop_corrects():
-    settled = np.full(6, 127e-12)
     step = 20e-12
-    # reference 20 ps later: the offset drops by 20 ps and recovers 60 % in five cycles
-    after = 127e-12 - step * np.array([1.0, 0.85, 0.7, 0.6, 0.5, 0.4, 0.35])
-    offsets = np.concatenate([settled, after])
-    assert measure.correction_pct(offsets, 6, step) == pytest.approx(60.0)
+    drift = 127e-12 + 2e-12 * np.arange(14)
+    answer = np.concatenate([np.zeros(6), -step * np.array([1.0, 0.85, 0.7, 0.6, 0.5, 0.4, 0.35, 0.3])])
+    # a shared drift does not count: 60 % of the step is gone five cycles on
+    assert measure.correction_pct(drift + answer, drift, 6, step) == pytest.approx(60.0)
     # a loop that pushes the wrong way reads negative
-    wrong = np.concatenate([settled, 127e-12 - step * np.array([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6])])
-    assert measure.correction_pct(wrong, 6, step) == pytest.approx(-50.0)
+    wrong = np.concatenate([np.zeros(6), -step * (1.0 + 0.1 * np.arange(8))])
+    assert measure.correction_pct(drift + wrong, drift, 6, step) == pytest.approx(-50.0)
+    # the runs in the other order read as a step of the other sign
+    assert measure.correction_pct(drift, drift + answer, 6, -step) == pytest.approx(60.0)
+
+
+def test_correction_rejects_bad_runs():
+    step = 20e-12
+    steady = np.full(14, 127e-12)
+    stepped = steady - step * (np.arange(14) >= 6)
     with pytest.raises(measure.MeasureError):
-        measure.correction_pct(offsets, 2, step)
+        measure.correction_pct(stepped, steady, 12, step)
     with pytest.raises(measure.MeasureError):
-        measure.correction_pct(offsets, 6, 0.0)
+        measure.correction_pct(stepped, steady, 6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_pct(stepped + 5e-12, steady, 6, step)

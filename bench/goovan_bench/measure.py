@@ -122,19 +122,23 @@ def spur_dbc(edges, fref):
     return 20 * np.log10(beta / 2)
 
 
-def correction_pct(offsets, step_index, step, cycles=5, before=4):
+def correction_pct(stepped, steady, step_index, step, cycles=5):
     """Share of a reference phase step removed after a number of cycles.
 
-    offsets are divider-less-reference times per reference edge. A reference
-    step of +step (reference later) lowers the offset by step at once; the loop
-    corrects by moving it back. Positive means the loop corrects.
+    stepped and steady are divider-less-reference offsets per reference edge
+    from two runs that are the same up to step_index, where the reference of
+    the first moves later by step. Their difference is the loop's own answer
+    to the step, free of any drift both runs share. A later reference lowers
+    the offset by step at once; positive means the loop moves it back.
     """
-    offsets = np.asarray(offsets, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    steady = np.asarray(steady, dtype=float)
     if step == 0:
         raise MeasureError("the step must not be zero")
-    if step_index < before or step_index + cycles >= offsets.size:
+    if step_index < 1 or step_index + cycles >= min(stepped.size, steady.size):
         raise MeasureError("too few cycles around the step")
-    settled = float(np.mean(offsets[step_index - before:step_index]))
-    after = offsets[step_index + cycles]
-    remaining = (settled - after) / step
+    before = stepped[:step_index] - steady[:step_index]
+    if np.max(np.abs(before)) > 0.05 * abs(step):
+        raise MeasureError("the two runs differ before the step")
+    remaining = (steady[step_index + cycles] - stepped[step_index + cycles]) / step
     return 100.0 * (1.0 - remaining)

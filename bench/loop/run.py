@@ -14,7 +14,7 @@ NSEL = 3
 TARGET = 4.8e9
 STEP = 20e-12
 LOCKED_CYCLES = 20
-AFTER_STEP = 8
+AFTER_STEP = 6
 PROBE = 9e-9
 HOLD = 8e-9
 
@@ -80,12 +80,21 @@ held = [d - lock_offset for d in div_edges if d - lock_offset > 0.9e-9 and d < H
 if len(held) < 2:
     raise spice.SimError("too few divider edges before release in the probe run")
 first = held[-1] + deck.TREF
+steady_edges = held + [first + k * deck.TREF for k in range(LOCKED_CYCLES + AFTER_STEP)]
 ref_edges = held + [first + k * deck.TREF + (STEP if k >= LOCKED_CYCLES else 0.0)
                     for k in range(LOCKED_CYCLES + AFTER_STEP)]
 release = first - 0.5 * deck.TREF
 tstop = ref_edges[-1] + 0.6 * deck.TREF
 vectors = "v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(Vvdd)"
 spice.run(build("loop", release, ref_edges, tstop, vectors), work, "loop", tstop=tstop, wrdata="loop.dat")
+
+# PASS 3: THE SAME RUN WITHOUT THE STEP
+# The difference of the two runs is the loop's answer to the step alone, free
+# of the integral path's own settling that both runs share.
+spice.run(build("steady", release, steady_edges, tstop, "v(ref_clk) v(div_clk) v(xip.up)"), work, "steady",
+          tstop=tstop, wrdata="steady.dat")
+steady = spice.read_wrdata(work / "steady.dat")
+_, _, steady_offsets, _ = loop.analyse(steady, corner.vdd, release, up="v(xip.up)")
 data = spice.read_wrdata(work / "loop.dat")
 t = data["time"]
 
@@ -99,7 +108,8 @@ print("# UP widths (ps): " + " ".join(f"{w * 1e12:.0f}" for w in widths))
 ring_edges = measure.crossings(t, data["v(xip.ckp)"], corner.vdd / 2, "rise")
 counts = measure.counts_between(ring_edges, div[div > release])
 spice.figure("count_error", float(np.max(np.abs(counts - N_DIV))), "{:.0f}")
-spice.figure("correction_pct", measure.correction_pct(offsets, LOCKED_CYCLES, STEP))
+print("# offsets without the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in steady_offsets))
+spice.figure("correction_pct", measure.correction_pct(offsets, steady_offsets, LOCKED_CYCLES, STEP))
 
 locked = (t > ref[8]) & (t < ref[LOCKED_CYCLES])
 out_edges = measure.crossings(t[locked], data["v(clk_out)"][locked], corner.vdd / 2, "rise")
