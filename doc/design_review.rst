@@ -31,7 +31,8 @@ Findings of the first review
      - The sampler decides on the falling reference edge, when the ripple is
        near its mean, and the logic registers the decision on the next rising
        edge.
-     - settle.up_width_ps (lock_tt_duty, lock_duty). TT_UP_WIDTH
+     - settle.up_width_ps (rows lock_tt_duty and lock_duty): 167.8 ps at tt,
+       161 to 180 ps over the three corners.
    * - 2
      - With a bare 7-bit DAC, one LSB is held by 14 ps of static phase and the
        code toggles in a limit cycle of about 20 cycles, 3.4 to 5.3 ps rms.
@@ -52,8 +53,9 @@ Findings of the first review
        always sampled at the same phase, so the trimmed duty can be 2.8 % off.
      - serious
      - Two 2 ns RC sections on each input of dcc_cmp.
-     - DCC_RUN. The duty bench with the comparator clock stepped over 8
-       phases is not built yet.
+     - The dcc_cmp block check (bench/blocks) gives a ripple of 0.016 % of
+       duty at tt and 0.044 % at ff. The duty bench with the comparator clock
+       stepped over 8 phases is not built yet.
    * - 5
      - With the transconductor tail on vband alone the crossover falls to 6 to
        8 MHz at ff, N = 10, and the jitter transfer reaches 24 to 28 MHz at ss,
@@ -61,7 +63,9 @@ Findings of the first review
      - serious
      - Source-degenerated Gm, so Gm·Rp is close to a resistor ratio, and
        Icp of 75 µA.
-     - GM_RUN. The bandwidth rows need the loop model, which is not built yet.
+     - The ring bench gives Kv of 2.97 GHz/V at tt, 1.94 at ss and 3.73 at
+       ff. The loop's step correction is 73 % at tt, 39 % at ss and 95 % at
+       ff. The bandwidth rows need the loop model, which is not built yet.
    * - 6
      - Temperature drift after the band search uses up the DAC's ±7 % after
        about 10 K.
@@ -85,13 +89,16 @@ Findings of the first review
        sigma.
      - serious
      - 4-bit offset trim in the sampler, set while vp is preset to vmid.
-     - The sampler has its trim port (SAMPLER_RUN). The trim SAR belongs to
-       the controller, which is not built yet.
+     - The sampler's trim spans +9.4 to -7.3 mV at tt, about 1 mV a step
+       (sampler sweep in bench/pfd_cp). The trim SAR belongs to the
+       controller, which is not built yet.
    * - 10
      - A ripple pole of 1 GHz gives a spur of -29.8 dBc at tt.
      - minor
      - Ripple pole of 100 to 150 MHz inside gm.
-     - loop.spur_dbc. TT_SPUR
+     - loop.spur_dbc: -40.9 dBc at tt and -33.6 dBc at ff. The gm input RC
+       moves with the passives, to about 176 MHz at ff, which is why ff
+       misses the -35 dBc stretch row.
    * - 11
      - The lock-time sum missed the sixth band count and a serial duty SAR.
      - minor
@@ -128,7 +135,9 @@ Cases of the second reading
      - serious
      - Latches sized so that the equal-output state is unstable, and a
        start-up leg in the bias.
-     - STARTUP
+     - The startup bench (rows ramp_start and latch_start): from a 10 ns
+       supply ramp and from the equal-output state, at bands 0 and 15 and
+       every seed, the ring starts within about 1 ns at every corner.
    * - A3
      - Start-up can stop in NO_BAND although a neighbouring band fits.
      - serious
@@ -141,7 +150,9 @@ Cases of the second reading
      - serious
      - The pump's enable is the inverse of preset, so both the UP source and
        the sink are off while vp is preset.
-     - PUMP_EN
+     - goovan_analog drives the pump's en from preset through an inverter.
+       The check of the sampler trim with the PFD off frequency is not
+       built yet and stands in the pending list.
    * - A5
      - A band hop in service can shift the clock by almost a reference period
        with lock still high.

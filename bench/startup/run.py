@@ -20,18 +20,26 @@ RAMP_STOP = 150e-9
 RELEASE_STOP = 30e-9
 MAX_STEP = 2e-12
 STATIC_HIGH = 0.30
+RELEASE_RAMP = 1e-9
+RELEASE = 4e-9
 
 PERIODS = 8
 PERIOD_TOLERANCE = 0.20
 SWING = 0.10
 
-# The transient pauses at each check and stops early once ckp has run full swing at a
-# steady rate over two windows, because a running ring costs about 2 s of CPU per ns.
-WINDOW = 1.5e-9
+# The transient pauses at each check and stops once ckp has run full swing at a steady
+# rate over two adjacent windows, because a running ring costs about 2 s of CPU per ns.
+# The longer window pairs serve the lower band and slow corners.
+WINDOWS = (1.2e-9, 1.8e-9, 3.0e-9, 5.0e-9)
 CHECK_STEP = 0.5e-9
-CHECK_EDGES = 4
-FIRST_CHECK = {"ramp": RAMP_TIME + 2 * WINDOW, "release": 2 * WINDOW}
-STOP = {"ramp": RAMP_STOP, "release": RELEASE_STOP}
+CHECK_EDGES = 5
+FIRST_CHECK = {"ramp": SUPPLY_READY + 2 * WINDOWS[0], "release": RELEASE + 2 * WINDOWS[0]}
+STOP = {"ramp": RAMP_STOP, "release": RELEASE + RELEASE_STOP}
+NOT_STARTED = {"ramp": RAMP_STOP, "release": RELEASE_STOP}
+REFERENCE = {"ramp": SUPPLY_READY, "release": RELEASE}
+RETRIES = 2
+RETRY_DELAY = 3e-9
+SAVED = ("v(ckp)", "v(vbn)", "v(vdd)", "v(xring.n1)", "v(xring.p1)")
 FIGURE = {"ramp": "ramp_start_ns", "release": "latch_start_ns"}
 
 INSTANCES = """xbias vdd 0 vbn vbp bias
@@ -43,7 +51,9 @@ xout ckp ckn 0 0 0 0 0 clk_out clk_outb vdd 0 outbuf
 """
 
 END = re.compile(r"^END (\S+) (\S+) (\S+)\s*$", re.M)
-PAUSE = re.compile(r"^doAnalyses: pause requested\s*$", re.M)
+# A pause prints its breakpoint and then a doAnalyses line, which after an operating
+# point found by source stepping repeats the stale gmin message instead of "pause requested".
+PAUSE = re.compile(r"^(\d+ ?: condition met: stop .*\n)doAnalyses: .*$", re.M)
 
 
 def bit_sources(prefix, count, value):
@@ -52,19 +62,33 @@ def bit_sources(prefix, count, value):
         f"v{prefix}{k} {prefix}{k} {'vdd' if (value >> k) & 1 else '0'} 0" for k in range(count))
 
 
+class Unsettled(spice.SimError):
+    pass
+
+
+def release_fixture(vdd):
+    # The ring nodes are held through switches while the supply comes up and the bias
+    # settles, and released at RELEASE. An operating point with the ring held, by .ic or
+    # by sources, failed at ff and at one ss seed, so this case starts from 0 V as well.
+    levels = {1: STATIC_HIGH, 2: 0.0, 3: STATIC_HIGH, 4: 0.0}
+    lines = [f"vrelease release 0 pwl(0 {vdd} {RELEASE - 1e-12:g} {vdd} {RELEASE:g} 0)",
+             f".model hold sw vt={vdd / 2:.4f} ron=1 roff=1e12"]
+    for stage, level in levels.items():
+        for side in "np":
+            node = f"{side}{stage}"
+            lines.append(f"vhold_{node} hold_{node} 0 {level:.3f}")
+            lines.append(f"shold_{node} xring.{node} hold_{node} release 0 hold")
+    return "\n".join(lines)
+
+
 def circuit(corner, cells, band, case):
     vdd = corner.vdd
     if case == "ramp":
         supply = f"vsupply vdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
         start = ""
     else:
-        supply = "vsupply vdd 0 {vdd}"
-        # Both outputs of a stage equal, stages alternating high and low
-        levels = {1: STATIC_HIGH, 2: 0.0, 3: STATIC_HIGH, 4: 0.0}
-        nodes = " ".join(f"v(xring.{side}{stage})={level:.3f}"
-                         for stage, level in levels.items() for side in "np")
-        start = (f".ic {nodes}\n"
-                 f".nodeset v(vbp)={vdd - 0.42:.3f} v(vbn)=0.37 v(vband)=0.42 v(vring)=0.32")
+        supply = f"vsupply vdd 0 pwl(0 0 {RELEASE_RAMP:g} {{vdd}})"
+        start = release_fixture(vdd)
     return f"""Goovan start-up {case} band {band}
 .include {corner.header}
 .include {cells}
@@ -86,19 +110,40 @@ cout1 clk_out 0 100f
 cout2 clk_outb 0 100f
 
 {start}
-.save v(ckp) v(vbn) v(vdd)
-.options method=trap
+.save {' '.join(SAVED)}
+.options method=trap klu
 .end
 """
 
 
-def transient(corner, tag, case):
+def settle_checks():
+    lines = []
+    for window in WINDOWS:
+        lines.append(f"""  let late = time[1, n - 1] gt (tnow - {window:g})
+  let early = (time[1, n - 1] gt (tnow - {2 * window:g}))*(1 - late)
+  let rise_late = mean(rise*late)*(n - 1)
+  let rise_early = mean(rise*early)*(n - 1)
+  let fall_late = mean(fall*late)*(n - 1)
+  let fall_early = mean(fall*early)*(n - 1)
+  if min(rise_late, rise_early) gt {CHECK_EDGES - 0.5}
+    if abs(rise_late - rise_early) lt 1.5
+      if abs(fall_late - rise_late) lt 1.5
+        if abs(fall_early - rise_early) lt 1.5
+          let settled = 1
+        end
+      end
+    end
+  end""")
+    return "\n".join(lines)
+
+
+def transient(corner, tag, case, first_check):
     stop = STOP[case]
     high, low = 0.9 * corner.vdd, 0.1 * corner.vdd
     return f"""source {tag}.cir
-let check = {FIRST_CHECK[case]:g}
+let check = {first_check:g}
 stop when time > $&check
-tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}{' uic' if case == 'ramp' else ''}
+tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g} uic
 let tnow = time[length(time) - 1]
 let settled = 0
 while tnow < {stop * (1 - 1e-9):g}
@@ -107,21 +152,7 @@ while tnow < {stop * (1 - 1e-9):g}
   let low = v(ckp) lt {low:.4f}
   let rise = high[1, n - 1]*(1 - high[0, n - 2])
   let fall = low[1, n - 1]*(1 - low[0, n - 2])
-  let late = time[1, n - 1] gt (tnow - {WINDOW:g})
-  let early = (time[1, n - 1] gt (tnow - {2 * WINDOW:g}))*(1 - late)
-  let rise_late = mean(rise*late)*(n - 1)
-  let rise_early = mean(rise*early)*(n - 1)
-  let fall_late = mean(fall*late)*(n - 1)
-  let fall_early = mean(fall*early)*(n - 1)
-  if rise_late gt {CHECK_EDGES - 0.5}
-    if abs(rise_late - rise_early) lt 1.5
-      if abs(fall_late - rise_late) lt 1.5
-        if abs(fall_early - rise_early) lt 1.5
-          let settled = 1
-        end
-      end
-    end
-  end
+{settle_checks()}
   if settled gt 0
     break
   end
@@ -133,14 +164,14 @@ while tnow < {stop * (1 - 1e-9):g}
 end
 delete all
 echo "END {tag} $&tnow $&settled"
-wrdata {tag}.txt v(ckp) v(vbn) v(vdd)
+wrdata {tag}.txt {' '.join(SAVED)}
 destroy all
 remcirc
 """
 
 
 def session(corner, tags):
-    runs = "\n".join(transient(corner, tag, case) for tag, case in tags)
+    runs = "\n".join(transient(corner, tag, case, first) for tag, case, first in tags)
     return f"""Goovan start-up bench
 .control
 set noaskquit
@@ -154,11 +185,7 @@ quit 0
 
 
 def simulate(deck, workdir, name):
-    """spice.run for a transient that pauses at breakpoints.
-
-    The pause message reads like an analysis error, so it is removed before
-    the log is checked.
-    """
+    """spice.run for a transient that pauses at breakpoints."""
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     env = dict(os.environ)
@@ -172,7 +199,7 @@ def simulate(deck, workdir, name):
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise spice.SimError(f"{name}: ngspice exit {proc.returncode}, see {name}.log")
-    checked = PAUSE.sub("", log)
+    checked = PAUSE.sub(r"\1", log)
     for pattern in spice.ERROR_PATTERNS:
         hit = pattern.search(checked)
         if hit:
@@ -197,8 +224,8 @@ def ring_start(time, ckp, vdd):
     within PERIOD_TOLERANCE of the final period, or None.
 
     The final period is the median of the last PERIODS periods, and those must
-    themselves qualify, so a ring that is not running steadily at the end of the
-    run reads as not started.
+    themselves qualify and reach the end of the run, so a ring that is not running
+    steadily at the end reads as not started.
     """
     try:
         edges = measure.crossings(time, ckp, vdd / 2, "rise")
@@ -213,7 +240,7 @@ def ring_start(time, ckp, vdd):
     periods = np.diff(edges)
     final = np.median(periods[-PERIODS:])
     good = full & (np.abs(periods / final - 1) <= PERIOD_TOLERANCE)
-    if not good[-PERIODS:].all():
+    if not good[-PERIODS:].all() or time[-1] - edges[-1] > 2 * final:
         return None
     for index in range(good.size - PERIODS + 1):
         if good[index:index + PERIODS].all():
@@ -227,12 +254,14 @@ def start_ns(data, vdd, case, tend, settled):
     stop = STOP[case]
     if data["time"][-1] < min(tend, stop) * (1 - 1e-6):
         raise spice.SimError(f"{case}: data end at {data['time'][-1]:.4g} s before the run end")
-    start = ring_start(data["time"], data["v(ckp)"], vdd)
+    reference = REFERENCE[case]
+    # Before the release the ring is held, so only the ramp case counts earlier edges.
+    keep = data["time"] >= (reference if case == "release" else 0.0)
+    start = ring_start(data["time"][keep], data["v(ckp)"][keep], vdd)
     if start is None:
         if settled or tend < stop * (1 - 1e-6):
-            raise spice.SimError(f"{case}: run stopped at {tend:.4g} s before the ring settled")
-        return stop * 1e9
-    reference = SUPPLY_READY if case == "ramp" else 0.0
+            raise Unsettled(f"{case}: run stopped at {tend:.4g} s before the ring settled")
+        return NOT_STARTED[case] * 1e9
     return max(start - reference, 0.0) * 1e9
 
 
@@ -243,26 +272,45 @@ def seed_figures(corner, seed):
     cells = workdir / "cells.sp"
     cells.write_text(mismatch.apply(text, corner.sigma, seed))
 
-    tags = []
+    cases = {}
     for band in BANDS:
         for case in ("ramp", "release"):
             tag = f"{case}_b{band}"
             (workdir / f"{tag}.cir").write_text(circuit(corner, cells, band, case))
-            tags.append((tag, case))
-    log = simulate(session(corner, tags), workdir, "startup")
+            cases[tag] = (band, case, FIRST_CHECK[case])
 
-    ends = {tag: (float(tend), float(settled)) for tag, tend, settled in END.findall(log)}
-    results = []
-    for band in BANDS:
-        for case in ("ramp", "release"):
-            tag = f"{case}_b{band}"
+    # A ring whose period is still drifting can pass the pause check and then fail the
+    # start measure. That case is run again alone, checked from a later time.
+    results = {}
+    for attempt in range(RETRIES + 1):
+        name = "startup" if attempt == 0 else f"startup_retry{attempt}"
+        log = simulate(session(corner, [(tag, case, first) for tag, (_, case, first) in cases.items()]),
+                       workdir, name)
+        ends = {tag: (float(tend), float(settled)) for tag, tend, settled in END.findall(log)}
+        again = {}
+        for tag, (band, case, first) in cases.items():
             if tag not in ends:
                 raise spice.SimError(f"seed {seed}: {tag} did not finish")
             tend, settled = ends[tag]
             data = load(workdir / f"{tag}.txt")
-            value = start_ns(data, corner.vdd, case, tend, settled > 0)
-            results.append((band, case, value, data))
-    return results
+            try:
+                value = start_ns(data, corner.vdd, case, tend, settled > 0)
+            except Unsettled:
+                if attempt == RETRIES:
+                    raise
+                again[tag] = (band, case, tend + RETRY_DELAY)
+                continue
+            if case == "release":
+                running = data["v(vbn)"][-1]
+                held = float(np.interp(RELEASE, data["time"], data["v(vbn)"]))
+                if abs(held - running) > 0.05 * running:
+                    raise spice.SimError(f"seed {seed} band {band}: vbn {held:.3f} V "
+                                         f"at release against {running:.3f} V running")
+            results[tag] = (band, case, value, data)
+        if not again:
+            break
+        cases = again
+    return [results[f"{case}_b{band}"] for band in BANDS for case in ("ramp", "release")]
 
 
 def main():

@@ -1,0 +1,169 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+spec = importlib.util.spec_from_file_location("startup_run", ROOT / "bench" / "startup" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+from goovan_bench import spice  # noqa: E402
+
+VDD = 0.7
+STEP = 2e-12
+
+
+def clock(start, stop, period=200e-12, amplitude=VDD, end=None):
+    """ckp held low, then a square wave with 20 ps edges from start to stop."""
+    end = stop if end is None else end
+    time = np.arange(0, end + STEP / 2, STEP)
+    into = np.mod(time - start, period)
+    wave = np.clip(into / 20e-12, 0, 1) - np.clip((into - period / 2) / 20e-12, 0, 1)
+    running = (time >= start) & (time < stop)
+    return time, np.where(running, amplitude * wave, 0.0)
+
+
+def record(time, ckp):
+    return {"time": time, "v(ckp)": ckp, "v(vbn)": np.full_like(time, 0.4)}
+
+
+# START DETECTION
+
+def test_clock_starting_at_40_ns_reads_40_ns():
+    time, ckp = clock(40e-9, 60e-9)
+    start = run.ring_start(time, ckp, VDD)
+    assert start is not None
+    assert 40e-9 <= start < 40e-9 + 200e-12
+
+
+def test_ramp_figure_counts_from_supply_ready():
+    time, ckp = clock(40e-9, run.RAMP_STOP + 1e-9, end=run.RAMP_STOP)
+    value = run.start_ns(record(time, ckp), VDD, "ramp", run.RAMP_STOP, settled=False)
+    assert value == pytest.approx((40e-9 - run.SUPPLY_READY) * 1e9, abs=0.2)
+
+
+def test_release_figure_counts_from_release():
+    time, ckp = clock(run.RELEASE + 2e-9, run.RELEASE + 6e-9)
+    value = run.start_ns(record(time, ckp), VDD, "release", run.RELEASE + 6e-9, settled=True)
+    assert value == pytest.approx(2.0, abs=0.2)
+
+
+def test_release_ignores_edges_while_held():
+    time, ckp = clock(0.5e-9, run.RELEASE + 6e-9)
+    value = run.start_ns(record(time, ckp), VDD, "release", run.RELEASE + 6e-9, settled=True)
+    assert value == pytest.approx(0.0, abs=0.2)
+
+
+def test_start_before_supply_ready_reads_zero():
+    time, ckp = clock(5e-9, 14e-9)
+    assert run.start_ns(record(time, ckp), VDD, "ramp", 14e-9, settled=True) == 0.0
+
+
+def test_never_started_reads_run_length():
+    stop = run.STOP["release"]
+    time = np.arange(0, stop + STEP / 2, STEP)
+    flat = np.full_like(time, 0.3)
+    assert run.ring_start(time, flat, VDD) is None
+    value = run.start_ns(record(time, flat), VDD, "release", stop, settled=False)
+    assert value >= run.RELEASE_STOP * 1e9
+
+
+def test_small_swing_is_not_a_start():
+    stop = run.STOP["release"]
+    time, ckp = clock(1e-9, stop + 1e-9, amplitude=0.5, end=stop)
+    assert run.ring_start(time, ckp + 0.1, VDD) is None
+    value = run.start_ns(record(time, ckp + 0.1), VDD, "release", stop, settled=False)
+    assert value >= run.RELEASE_STOP * 1e9
+
+
+def test_ring_that_dies_is_not_started():
+    time, ckp = clock(2e-9, 10e-9, end=run.STOP["release"])
+    assert run.ring_start(time, ckp, VDD) is None
+
+
+def test_early_stop_without_a_start_fails():
+    time = np.arange(0, run.RELEASE + 5e-9, STEP)
+    with pytest.raises(spice.SimError):
+        run.start_ns(record(time, np.zeros_like(time)), VDD, "release", time[-1], settled=True)
+
+
+def test_short_data_fails():
+    time, ckp = clock(run.RELEASE + 2e-9, run.RELEASE + 6e-9)
+    with pytest.raises(spice.SimError):
+        run.start_ns(record(time, ckp), VDD, "release", run.RELEASE + 8e-9, settled=True)
+
+
+def test_start_waits_for_the_final_period():
+    # Periods fall from 400 ps to 200 ps by 25 ps a cycle; the first one within 20 %
+    # of 200 ps is 225 ps, so the start is the edge that begins it.
+    edges = [10e-9]
+    for period in list(np.arange(400e-12, 200e-12, -25e-12)) + [200e-12] * 30:
+        edges.append(edges[-1] + period)
+    time = np.arange(0, edges[-1] + 50e-12, STEP)
+    ckp = np.zeros_like(time)
+    for first, second in zip(edges[:-1], edges[1:]):
+        ckp[(time >= first) & (time < (first + second) / 2)] = VDD
+    expected = edges[7]
+    assert run.ring_start(time, ckp, VDD) == pytest.approx(expected, abs=4e-12)
+
+
+# DATA FILES
+
+def write_wrdata(path, time, ckp):
+    rows = "\n".join(f"{t:.6e} {v:.6e} 0.4 0.7 0 0" for t, v in zip(time, ckp))
+    path.write_text(" time v(ckp) v(vbn) v(vdd) v(xring.n1) v(xring.p1)\n" + rows + "\n")
+
+
+def test_data_file_round_trip(tmp_path):
+    time, ckp = clock(1e-9, 4e-9)
+    write_wrdata(tmp_path / "ring.txt", time, ckp)
+    data = run.load(tmp_path / "ring.txt")
+    assert run.ring_start(data["time"], data["v(ckp)"], VDD) == pytest.approx(
+        run.ring_start(time, ckp, VDD), abs=1e-13)
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        run.load(tmp_path / "absent.txt")
+
+
+def test_garbled_data_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text(" time v(ckp)\n1e-12 0.1\n2e-12 0.2 0.3\nnot numbers\n")
+    with pytest.raises(spice.SimError):
+        run.load(path)
+
+
+def test_data_file_without_ckp_fails(tmp_path):
+    path = tmp_path / "other.txt"
+    path.write_text(" time v(vbn)\n0 0.4\n1e-12 0.4\n")
+    with pytest.raises(spice.SimError):
+        run.load(path)
+
+
+def test_time_running_backwards_fails():
+    time, ckp = clock(1e-9, 4e-9)
+    with pytest.raises(spice.SimError):
+        run.ring_start(time[::-1], ckp, VDD)
+
+
+# LOG CHECK
+
+def test_pause_lines_are_not_errors():
+    log = ("12: condition met: stop  when time > 3e-09\n"
+           "doAnalyses: Too many iterations without convergence\n\n"
+           "tran simulation interrupted\n")
+    checked = run.PAUSE.sub(r"\1", log)
+    assert not any(pattern.search(checked) for pattern in spice.ERROR_PATTERNS)
+
+
+def test_analysis_failure_is_kept():
+    log = ("12: condition met: stop  when time > 3e-09\n"
+           "doAnalyses: pause requested\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 4e-09\n")
+    checked = run.PAUSE.sub(r"\1", log)
+    assert any(pattern.search(checked) for pattern in spice.ERROR_PATTERNS)
