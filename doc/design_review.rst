@@ -31,7 +31,7 @@ Findings of the first review
      - The sampler decides on the falling reference edge, when the ripple is
        near its mean, and the logic registers the decision on the next rising
        edge.
-     - settle.up_width_ps (rows lock_tt_duty and lock_duty): 167.8 ps at tt,
+     - settle.up_width_ps (rows lock_tt_duty and lock_duty): 167.7 ps at tt,
        161 to 180 ps over the three corners.
    * - 2
      - With a bare 7-bit DAC, one LSB is held by 14 ps of static phase and the
@@ -83,7 +83,10 @@ Findings of the first review
        30 minutes a corner.
      - serious
      - .ic presets, short SAR trials, one or two cycles per pump point.
-     - CI_TIME
+     - The run of .ci/run on a clean clone took 25 minutes on 8 cores, with
+       the loop bench the longest at about 20 minutes a corner. The duty
+       bench and the model are not built yet, so the full budget is not
+       tested.
    * - 9
      - A sampler offset of 3 mV rms moves the lock point by 43 to 71 ps a
        sigma.

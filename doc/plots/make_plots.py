@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parents[1] / "build" / "signoff" / "goovan" / "spec"
-POINT = re.compile(r"^POINT sweep (\d+) (\d+) \S+ (\S+)", re.M)
+POINT = re.compile(r"^sweep (\d+) (\d+) \S+ (\S+)", re.M)
 
 
 def read(path):
@@ -23,7 +23,7 @@ def read(path):
 def tuning(corners=("ss", "tt", "ff")):
     fig, axes = plt.subplots(1, len(corners), figsize=(9, 3.2), sharey=True)
     for axis, corner in zip(axes, corners):
-        points = POINT.findall(read(RUNS / "ring" / f"{corner}_wscale_1.0" / "command.log"))
+        points = POINT.findall(read(RUNS / "ring" / f"{corner}_wscale_1.0" / "ring_points.txt"))
         if len(points) < 32:
             raise SystemExit(f"ring {corner}: {len(points)} sweep points, expected 32")
         ends = {}

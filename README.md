@@ -24,7 +24,25 @@ The proportional path is analog and the integral path is digital. An offset-line
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run on a clean clone of 2026-12-20 (`bash .ci/run`, which ended SIGNOFF OPEN after 25 minutes on 8 cores), on schematic netlists with the estimated wire load of 0.15 fF a net. The worst corner is named; "every corner" means tt, ss (0.665 V, 105 °C) and ff (0.735 V, 0 °C). Every figure is from transistors except the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+
+| Row | Limit | Worst figure | Run |
+|---|---|---|---|
+| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.87 GHz (ff) | `ring`, every corner, wire load x1 and x2 |
+| Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.00 GHz (ss, wire load x2) | `ring`, as above |
+| Overlap of adjacent bands | at least 10 % | 62.9 % (ss) | `ring`, as above |
+| Net-zero-charge offset less its design value | within ±25 ps | -9.3 ps (ff) | `pfd_cp`, every corner, 8 mismatch seeds, untrimmed |
+| Reference spur at 4.8 GHz | at most -30 dBc | -33.6 dBc (ff); -40.9 at tt | `loop`, every corner |
+| Power of the analog blocks at 4.8 GHz | at most 20 mW | 1.63 mW | `loop`, tt |
+| Oscillator cycles per divider cycle less N | 0 | 0 on every cycle | `loop`, every corner |
+| Share of a 20 ps step removed in 5 cycles | at least 20 % | 38.8 % (ss); 73.3 % at tt | `loop`, every corner, against the same run without the step |
+| Phase error at the start of the settling run | at least 500 ps | 995 ps (ff) | `settle`, every corner |
+| Phase wander over the last 30 cycles | at most 20 ps | 13.4 ps (ss); 9.1 ps at tt | `settle`, every corner |
+| UP pulse width at lock | 142 to 192 ps | 161 ps (ss) to 180 ps (ff); 167.7 ps at tt | `settle`, every corner |
+| Ring start after a supply ramp (own row) | at most 107 ns | under 1 ns | `startup`, every corner, 8 seeds, bands 0 and 15 |
+| Ring start from its equal-output state (own row) | at most 107 ns | under 1 ns | `startup`, as above |
+
+The spur stretch row of -35 dBc is met at tt and ss but not at ff. The bandwidth, peaking, jitter, lock-time, duty and logic rows are not measured yet, and the model's agreement is not compared yet; they stand in `signoff/pending`.
 
 ## Sign-off
 
