@@ -23,7 +23,7 @@ The first rule switched to GAIN_TRK at the first sign change of samp. At N = 16 
 
 The second rule switched only once two consecutive sign changes had each ended a run of at most 4 decisions. It never engages in lock. In the closed-loop settling run at tt (bench settle, with the transistor detector, pump, filter, gm, sampler and DAC around the fitted ring), the phase error settled and the DAC code then swung between 103 and 115 at GAIN_ACQ = 16/32 in a limit cycle with runs of about 20 equal decisions. The long runs come from the delay of the proportional path described above. The phase wander over the last 30 cycles was about 90 ps peak to peak against the 20 ps limit, and the gain never dropped.
 
-## Open issue: slipping cycles
+## Still open: slipping cycles
 
 Gear shifting does not tell a slip from lock either. A loop that slips cycles changes sign at every half beat, so it halves its gain there as well and, with the default gains, reaches GAIN_TRK after four half beats, which is the failure of the first rule a little later. The slipping case needs the window count of the controller, which must return the gain to GAIN_ACQ when a window count is off by more than one. That part of the controller is not built yet. The integral path has no input to clear the shift alone, and hold clears it but also loads the preset code.
 
