@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -152,3 +153,12 @@ def figure(name, value, fmt="{:.4g}"):
     if value is None or not np.isfinite(value):
         raise SimError(f"figure {name} has no value")
     print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def bench_main(main, label):
+    """Run a bench's main and turn a failed simulation or input into exit 1."""
+    try:
+        sys.exit(main())
+    except (SimError, ValueError, OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)

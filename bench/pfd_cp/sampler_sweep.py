@@ -112,8 +112,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, ValueError, OSError) as error:
-        print(f"sampler_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "sampler_sweep")
