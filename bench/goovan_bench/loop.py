@@ -9,6 +9,19 @@ BURST = [0.1e-9, 0.3e-9, 0.5e-9, 0.7e-9]
 BURST_WIDTH = 0.08e-9
 
 
+# Detector, pump, filter and both paths around a ring at vring and a divider
+# at div_clk. The pump is held off while the filter node is preset, as in
+# goovan_analog.
+DETECTOR_AND_PATHS = """Xpfd ref_clk div_clk up upb dn dnb vdd 0 pfd
+Nenn en preset 0 0 nmos_lvt nfin=1 l=21n
+Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n
+Xcp up upb vp vband en vdd 0 cp
+Xpfilt vp vmid preset vdd 0 pfilt
+Xgm vp vmid vband vring vdd 0 gm
+Xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 vring vband vdd 0 idac
+Xsamp ref_clk vp vmid strim0 strim1 strim2 strim3 samp vdd 0 sampler"""
+
+
 def reference_pwl(edges):
     points = [(0.0, 0.0)]
     rise = 20e-12
