@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/goovan.toml
 CORNER ?= tt
 
-.PHONY: all setup build test signoff sim plots behav-loop clean
+.PHONY: all setup build test signoff sim blocks plots behav-loop clean
 
 all: build test
 
@@ -28,6 +28,11 @@ signoff: build
 # one bench at one corner while working: make sim BENCH=loop CORNER=tt
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block checks of the dividers, output buffer and duty comparator: make blocks CORNER=ss
+BLOCKS := div2 div58 outbuf dcc_cmp dcc_offset
+blocks: setup
+	$(PYTHON) bench/blocks/run.py $(BLOCKS) --corner $(CORNER) --workdir build/blocks/$(CORNER)
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

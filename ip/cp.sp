@@ -7,7 +7,14 @@ Neo1 pg en vdd vdd pmos_lvt nfin=2 l=21n $ parks the source mirror off
 Neo2 ng enb vss vss nmos_lvt nfin=2 l=21n $ parks the sink mirror off
 
 * REFERENCE LEG
-Nref nr vband vss vss nmos_lvt nfin=2 l=42n m=3 $ three band units set Icp
+* A stack of six band devices with 18 in parallel carries three band units
+* (75 uA at the 4.8 GHz band), and its 216 fins hold Icp to about 1.5 % rms.
+Nrf1 nr vband r1 vss nmos_lvt nfin=2 l=42n m=18
+Nrf2 r1 vband r2 vss nmos_lvt nfin=2 l=42n m=18
+Nrf3 r2 vband r3 vss nmos_lvt nfin=2 l=42n m=18
+Nrf4 r3 vband r4 vss nmos_lvt nfin=2 l=42n m=18
+Nrf5 r4 vband r5 vss nmos_lvt nfin=2 l=42n m=18
+Nrf6 r5 vband vss vss nmos_lvt nfin=2 l=42n m=18
 Nen pg en nr vss nmos_lvt nfin=16 l=21n m=2 $ wide so nr stays near 0.35 V
 Npd pg pg spd vdd pmos_lvt nfin=8 l=42n m=32 $ 256 fins for matching
 Rpd vdd spd {1.1k*rscale}
@@ -44,12 +51,27 @@ Rb6 vdd sb {8.8k*rscale}
 Cc o2 dump {200f*cscale}
 Cdump dump vss {500f*cscale}
 
+* PUMP OFF
+* With en low the dump buffer loses its pull-up, so its output is parked off
+* and the dump node is tied to vp instead. The PFD keeps running while the
+* sampler is trimmed, and a dump node left far from vp would share its 500 fF
+* with vp at every UP edge. The parked output keeps the tie from drawing the
+* buffer's offset current out of vp through the preset switch.
+Neo3 o2 enb vss vss nmos_lvt nfin=2 l=21n $ parks the dump buffer's output off
+Nof1 dump enb vp vss nmos_lvt nfin=4 l=21n $ carries no current once settled, so it can be small
+Nof2 dump en vp vdd pmos_lvt nfin=4 l=21n
+
 * WIRE LOAD
 Cwvp vp vss {0.15f*wscale}
 Cwenb enb vss {0.15f*wscale}
 Cwpg pg vss {0.15f*wscale}
 Cwng ng vss {0.15f*wscale}
 Cwnr nr vss {0.15f*wscale}
+Cwr1 r1 vss {0.15f*wscale}
+Cwr2 r2 vss {0.15f*wscale}
+Cwr3 r3 vss {0.15f*wscale}
+Cwr4 r4 vss {0.15f*wscale}
+Cwr5 r5 vss {0.15f*wscale}
 Cwspd spd vss {0.15f*wscale}
 Cwspu spu vss {0.15f*wscale}
 Cwtail tail vss {0.15f*wscale}

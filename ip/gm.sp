@@ -1,44 +1,74 @@
 .subckt gm vp vmid vband vring vdd vss
 
 * RIPPLE POLE
-Rfp vp gp {10k*rscale}
-Rfm vmid gn {10k*rscale}
-Cfp gp vss {133f*cscale}                            $ 120 MHz with 10 kOhm at tt
-Cfm gn vss {133f*cscale}
+* Gate capacitance instead of MIM capacitors. In these models it is larger at ff and smaller
+* at ss, against the resistor spread, so the pole moves about 1.2:1 over the corners where
+* R and C of the kit would move it 2:1.
+Rfp vp gp {16k*rscale}
+Rfm vmid gn {16k*rscale}
+Ncfpn vss gp vss vss nmos_lvt nfin=2 l=42n m=148
+Ncfpp vdd gp vdd vdd pmos_lvt nfin=2 l=42n m=148   $ PMOS beside NMOS keeps C flat over vp
+Ncfmn vss gn vss vss nmos_lvt nfin=2 l=42n m=148
+Ncfmp vdd gn vdd vdd pmos_lvt nfin=2 l=42n m=148
 
-* TAIL BIAS FROM VBAND
-Nref pd vband vss vss nmos_lvt nfin=2 l=42n          $ one vband unit
-Npd pd pd vdd vdd pmos_lvt nfin=2 l=42n m=2
-Npt tb pd vdd vdd pmos_lvt nfin=2 l=42n m=2
-Ntb tb tb vss vss nmos_lvt nfin=2 l=42n m=32     $ low density, tails need under 100 mV
-Nt1 s1 tb vss vss nmos_lvt nfin=2 l=42n m=32
-Nt2 s2 tb vss vss nmos_lvt nfin=2 l=42n m=32
+* BIAS FROM VBAND
+Nref pb vband vss vss nmos_lvt nfin=2 l=336n m=32   $ 64 fins, about 2.5 % rms, long L keeps it near 150 uA
+Npb pb pb spb vdd pmos_lvt nfin=2 l=42n m=64
+Rpb vdd spb {1k*rscale}
+Npc nb pb spc vdd pmos_lvt nfin=2 l=42n m=16
+Rpc vdd spc {4k*rscale}
+Nnb nb nb snb vss nmos_lvt nfin=2 l=42n m=384
+Rnb snb vss {1.67k*rscale}
+Nia xp nb sia vss nmos_lvt nfin=2 l=42n m=512        $ 1024 fins, each 1 % of sink current is 0.4 mV at the input
+Ria sia vss {7.5k*rscale}
+Nib xm nb sib vss nmos_lvt nfin=2 l=42n m=512
+Rib sib vss {7.5k*rscale}
 
-* DEGENERATED PAIR
-* NMOS input because a PMOS pair near mid-rail would leave its tail under 50 mV at 0.665 V.
-N1 d1 gp s1 vss nmos_lvt nfin=4 l=42n m=64         $ weak inversion lifts the sources for the tails
-N2 d2 gn s2 vss nmos_lvt nfin=4 l=42n m=64
-Rdeg s1 s2 {12k*rscale}
+* FOLLOWERS
+* Each PMOS follower runs at the fixed current of its sink, so the NMOS shunt below its
+* source takes every change of current in Rdeg and Rtp. Gm is then 2/Rdeg + 1/Rtp, a
+* resistor ratio with Rp, and the output is a difference of two 50 uA currents.
+* The followers are fed by resistors rather than PMOS sources, because less than 0.2 V
+* is left above them at ss and a resistor adds no threshold mismatch.
+Rtp vdd sp {2.7k*rscale}
+Rtm vdd sm {2.7k*rscale}
+N1p xp gp sp vdd pmos_lvt nfin=4 l=336n m=512       $ 2048 fins for 0.55 mV, long L lifts sp clear of the shunt at ss
+N1m xm gn sm vdd pmos_lvt nfin=4 l=336n m=512
+N2p sp xp s2p vss nmos_lvt nfin=4 l=42n m=256       $ 1024 fins with 65 mV of degeneration for matching
+R2p s2p vss {1.3k*rscale}
+N2m sm xm s2m vss nmos_lvt nfin=4 l=42n m=256
+R2m s2m vss {1.3k*rscale}
+Rdeg sp sm {16k*rscale}                                $ Gm·Rp near 1.9, because the ring's Kico is 2 to 2.5 times the plan's
 
 * OUTPUT
-* The input side sources three times its current into vring and the reference side sinks
-* the same, so gm adds no standing current to vring and the frequency plan rests on the
-* band legs alone.
-Nd1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n m=8
-Nd2 d2 d2 vdd vdd pmos_lvt nfin=2 l=42n m=8
-Nout vring d1 vdd vdd pmos_lvt nfin=2 l=42n m=24
-Nq e d2 vdd vdd pmos_lvt nfin=2 l=42n m=24
-Ne e e vss vss nmos_lvt nfin=2 l=42n m=6
-Nsink vring e vss vss nmos_lvt nfin=2 l=42n m=6
+N3p vring xp s3p vss nmos_lvt nfin=4 l=42n m=256       $ copies N2p 1:1
+R3p s3p vss {1.3k*rscale}
+N3m om xm s3m vss nmos_lvt nfin=4 l=42n m=256
+R3m s3m vss {1.3k*rscale}
+Npd om om spd vdd pmos_lvt nfin=2 l=42n m=256        $ 512 fins, degeneration limited by vring at ss
+Rpd vdd spd {2k*rscale}
+Npo vring om spo vdd pmos_lvt nfin=2 l=42n m=256
+Rpo vdd spo {2k*rscale}
 
 * WIRE LOAD
 Cwgp gp vss {0.15f*wscale}
 Cwgn gn vss {0.15f*wscale}
-Cwpd pd vss {0.15f*wscale}
-Cwtb tb vss {0.15f*wscale}
-Cws1 s1 vss {0.15f*wscale}
-Cws2 s2 vss {0.15f*wscale}
-Cwd1 d1 vss {0.15f*wscale}
-Cwd2 d2 vss {0.15f*wscale}
-Cwe e vss {0.15f*wscale}
+Cwpb pb vss {0.15f*wscale}
+Cwspb spb vss {0.15f*wscale}
+Cwspc spc vss {0.15f*wscale}
+Cwnb nb vss {0.15f*wscale}
+Cwsnb snb vss {0.15f*wscale}
+Cwsia sia vss {0.15f*wscale}
+Cwsib sib vss {0.15f*wscale}
+Cwxp xp vss {0.15f*wscale}
+Cwxm xm vss {0.15f*wscale}
+Cwsp sp vss {0.15f*wscale}
+Cwsm sm vss {0.15f*wscale}
+Cws2p s2p vss {0.15f*wscale}
+Cws2m s2m vss {0.15f*wscale}
+Cws3p s3p vss {0.15f*wscale}
+Cws3m s3m vss {0.15f*wscale}
+Cwom om vss {0.15f*wscale}
+Cwspd spd vss {0.15f*wscale}
+Cwspo spo vss {0.15f*wscale}
 .ends

@@ -1,6 +1,6 @@
 .subckt goovan_analog ref_clk band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6
 + nsel0 nsel1 trim0 trim1 trim2 trim3 trim4 samp_trim0 samp_trim1 samp_trim2 samp_trim3
-+ preset samp dcc div_clk clk_out clk_outb vdd vss
++ samp_trim4 preset samp dcc div_clk clk_out clk_outb vdd vss
 
 * BIAS
 Xbias vdd vss vbn vbp bias
@@ -19,7 +19,7 @@ Cen en vss {0.15f*wscale}
 * PROPORTIONAL AND INTEGRAL PATHS
 Xgm vp vmid vband vring vdd vss gm
 Xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 vring vband vdd vss idac
-Xsamp ref_clk vp vmid samp_trim0 samp_trim1 samp_trim2 samp_trim3 samp vdd vss sampler
+Xsamp ref_clk vp vmid samp_trim0 samp_trim1 samp_trim2 samp_trim3 samp_trim4 samp vdd vss sampler
 
 * OSCILLATOR AND DIVIDER
 Xring band0 band1 band2 band3 vring ckp ckn vband vbp vdd vss ring

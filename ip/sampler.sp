@@ -1,4 +1,4 @@
-.subckt sampler clk vp vmid trim0 trim1 trim2 trim3 q vdd vss
+.subckt sampler clk vp vmid trim0 trim1 trim2 trim3 trim4 q vdd vss
 
 * CLOCK
 * The latch evaluates while clk is low, so it decides on the falling edge.
@@ -6,13 +6,13 @@ Nk1 k1 clk vdd vdd pmos_lvt nfin=2 l=21n
 Nk2 k1 clk vss vss nmos_lvt nfin=2 l=21n
 Nk3 k2 k1 vdd vdd pmos_lvt nfin=4 l=21n
 Nk4 k2 k1 vss vss nmos_lvt nfin=4 l=21n
-Nk5 ev k2 vdd vdd pmos_lvt nfin=8 l=21n $ drives the tail and four precharge gates
-Nk6 ev k2 vss vss nmos_lvt nfin=8 l=21n $ drives the tail and four precharge gates
+Nk5 ev k2 vdd vdd pmos_lvt nfin=12 l=21n $ drives the tail and four precharge gates
+Nk6 ev k2 vss vss nmos_lvt nfin=12 l=21n $ drives the tail and four precharge gates
 
 * STRONGARM LATCH
-Nin1 p1 vp tl vss nmos_lvt nfin=16 l=21n m=4 $ 64 fins, offset near 4 mV with little kickback
-Nin2 p2 vmid tl vss nmos_lvt nfin=16 l=21n m=4 $ 64 fins, offset near 4 mV with little kickback
-Ntl tl ev vss vss nmos_lvt nfin=16 l=21n m=2
+Nin1 p1 vp tl vss nmos_lvt nfin=16 l=21n m=12 $ 192 fins, so a 4-fin unit moves the threshold about 0.66 mV
+Nin2 p2 vmid tl vss nmos_lvt nfin=16 l=21n m=12 $ 192 fins, so a 4-fin unit moves the threshold about 0.66 mV
+Ntl tl ev vss vss nmos_lvt nfin=16 l=21n m=4 $ scaled with the pair
 Nc1 o1 o2 p1 vss nmos_lvt nfin=4 l=21n
 Nc2 o2 o1 p2 vss nmos_lvt nfin=4 l=21n
 Nl1 o1 o2 vdd vdd pmos_lvt nfin=4 l=21n
@@ -22,22 +22,89 @@ Nr2 o2 ev vdd vdd pmos_lvt nfin=4 l=21n
 Nr3 p1 ev vdd vdd pmos_lvt nfin=8 l=21n
 Nr4 p2 ev vdd vdd pmos_lvt nfin=8 l=21n
 
+* TRIM DECODER
+* Bits 2 to 4 become seven thermometer lines. g1, g2, g3 and nb4 turn on the
+* vmid-side segments below codes 4, 8, 12 and 16, and g5, g6 and g7 the vp-side
+* segments from codes 20, 24 and 28. The widest exchange at any code step is
+* then one segment against three units, not sixteen units against fifteen.
+
+* bit inverters
+Nv2p nb2 trim2 vdd vdd pmos_lvt nfin=1 l=21n
+Nv2n nb2 trim2 vss vss nmos_lvt nfin=1 l=21n
+Nv3p nb3 trim3 vdd vdd pmos_lvt nfin=1 l=21n
+Nv3n nb3 trim3 vss vss nmos_lvt nfin=1 l=21n
+Nv4p nb4 trim4 vdd vdd pmos_lvt nfin=1 l=21n
+Nv4n nb4 trim4 vss vss nmos_lvt nfin=1 l=21n
+
+* g1, below code 4
+Ng1a x1a trim4 vdd vdd pmos_lvt nfin=1 l=21n
+Ng1b x1b trim3 x1a vdd pmos_lvt nfin=1 l=21n
+Ng1c g1 trim2 x1b vdd pmos_lvt nfin=1 l=21n
+Ng1d g1 trim4 vss vss nmos_lvt nfin=1 l=21n
+Ng1e g1 trim3 vss vss nmos_lvt nfin=1 l=21n
+Ng1f g1 trim2 vss vss nmos_lvt nfin=1 l=21n
+
+* g2, below code 8
+Ng2a x2 trim4 vdd vdd pmos_lvt nfin=1 l=21n
+Ng2b g2 trim3 x2 vdd pmos_lvt nfin=1 l=21n
+Ng2c g2 trim4 vss vss nmos_lvt nfin=1 l=21n
+Ng2d g2 trim3 vss vss nmos_lvt nfin=1 l=21n
+
+* g3, below code 12
+Ng3a x3p trim4 vdd vdd pmos_lvt nfin=1 l=21n
+Ng3b g3 trim3 x3p vdd pmos_lvt nfin=1 l=21n
+Ng3c g3 trim2 x3p vdd pmos_lvt nfin=1 l=21n
+Ng3d g3 trim4 vss vss nmos_lvt nfin=1 l=21n
+Ng3e g3 trim3 x3n vss nmos_lvt nfin=1 l=21n
+Ng3f x3n trim2 vss vss nmos_lvt nfin=1 l=21n
+
+* g5, from code 20
+Ng5a x5p nb4 vdd vdd pmos_lvt nfin=1 l=21n
+Ng5b g5 nb3 x5p vdd pmos_lvt nfin=1 l=21n
+Ng5c g5 nb2 x5p vdd pmos_lvt nfin=1 l=21n
+Ng5d g5 nb4 vss vss nmos_lvt nfin=1 l=21n
+Ng5e g5 nb3 x5n vss nmos_lvt nfin=1 l=21n
+Ng5f x5n nb2 vss vss nmos_lvt nfin=1 l=21n
+
+* g6, from code 24
+Ng6a x6 nb4 vdd vdd pmos_lvt nfin=1 l=21n
+Ng6b g6 nb3 x6 vdd pmos_lvt nfin=1 l=21n
+Ng6c g6 nb4 vss vss nmos_lvt nfin=1 l=21n
+Ng6d g6 nb3 vss vss nmos_lvt nfin=1 l=21n
+
+* g7, from code 28
+Ng7a x7a nb4 vdd vdd pmos_lvt nfin=1 l=21n
+Ng7b x7b nb3 x7a vdd pmos_lvt nfin=1 l=21n
+Ng7c g7 nb2 x7b vdd pmos_lvt nfin=1 l=21n
+Ng7d g7 nb4 vss vss nmos_lvt nfin=1 l=21n
+Ng7e g7 nb3 vss vss nmos_lvt nfin=1 l=21n
+Ng7f g7 nb2 vss vss nmos_lvt nfin=1 l=21n
+
 * OFFSET TRIM
-* Switched input fingers beside the pair. Bits 0 to 2 add 2, 4 and 8 fins on
-* the vp side when set and bit 3 adds 16 fins on the vmid side when clear, so
-* code 8 is balanced. An always-off finger evens the drain load of p1 and p2.
-Nti0 tb3 trim3 vdd vdd pmos_lvt nfin=1 l=21n
-Nti1 tb3 trim3 vss vss nmos_lvt nfin=1 l=21n
-Ntr0 p1 vp e0 vss nmos_lvt nfin=2 l=21n $ trim unit
-Nte0 e0 trim0 tl vss nmos_lvt nfin=4 l=21n $ twice the finger, small drop
-Ntr1 p1 vp e1 vss nmos_lvt nfin=4 l=21n $ two units
-Nte1 e1 trim1 tl vss nmos_lvt nfin=8 l=21n $ twice the finger, small drop
-Ntr2 p1 vp e2 vss nmos_lvt nfin=8 l=21n $ four units
-Nte2 e2 trim2 tl vss nmos_lvt nfin=16 l=21n $ twice the finger, small drop
-Ntr4 p1 vp e4 vss nmos_lvt nfin=2 l=21n $ dummy, evens the drain load
-Nte4 e4 vss tl vss nmos_lvt nfin=4 l=21n $ dummy, always off
-Ntr3 p2 vmid e3 vss nmos_lvt nfin=16 l=21n $ eight units
-Nte3 e3 tb3 tl vss nmos_lvt nfin=32 l=21n $ twice the finger, small drop
+* Switched input fingers beside the pair, each with its own series switch to
+* the tail. Bits 0 and 1 add one and two units on the vp side and every segment
+* is four units, so code 16 leaves both sides bare and is balanced. A one-unit
+* finger that is always off gives each p node sixteen units of finger drain.
+Ntr0 p1 vp e0 vss nmos_lvt nfin=4 l=21n $ trim unit
+Nte0 e0 trim0 tl vss nmos_lvt nfin=8 l=21n $ twice the finger, small drop
+Ntr1 p1 vp e1 vss nmos_lvt nfin=8 l=21n $ two units
+Nte1 e1 trim1 tl vss nmos_lvt nfin=16 l=21n $ twice the finger, small drop
+Ntd p1 vp ed vss nmos_lvt nfin=4 l=21n $ dummy unit
+Nsd ed vss tl vss nmos_lvt nfin=8 l=21n $ dummy, always off
+Nf1 p2 vmid s1 vss nmos_lvt nfin=16 l=21n $ segment of four units
+Nh1 s1 g1 tl vss nmos_lvt nfin=32 l=21n $ twice the segment, small drop
+Nf2 p2 vmid s2 vss nmos_lvt nfin=16 l=21n $ segment of four units
+Nh2 s2 g2 tl vss nmos_lvt nfin=32 l=21n $ twice the segment, small drop
+Nf3 p2 vmid s3 vss nmos_lvt nfin=16 l=21n $ segment of four units
+Nh3 s3 g3 tl vss nmos_lvt nfin=32 l=21n $ twice the segment, small drop
+Nf4 p2 vmid s4 vss nmos_lvt nfin=16 l=21n $ segment of four units
+Nh4 s4 nb4 tl vss nmos_lvt nfin=32 l=21n $ twice the segment, small drop
+Nf5 p1 vp s5 vss nmos_lvt nfin=16 l=21n $ segment of four units
+Nh5 s5 g5 tl vss nmos_lvt nfin=32 l=21n $ twice the segment, small drop
+Nf6 p1 vp s6 vss nmos_lvt nfin=16 l=21n $ segment of four units
+Nh6 s6 g6 tl vss nmos_lvt nfin=32 l=21n $ twice the segment, small drop
+Nf7 p1 vp s7 vss nmos_lvt nfin=16 l=21n $ segment of four units
+Nh7 s7 g7 tl vss nmos_lvt nfin=32 l=21n $ twice the segment, small drop
 
 * OUTPUT LATCH
 * o1 and o2 see only inverter inputs whose outputs are low in every precharge,
@@ -64,12 +131,35 @@ Cwp2 p2 vss {0.15f*wscale}
 Cwtl tl vss {0.15f*wscale}
 Cwo1 o1 vss {0.15f*wscale}
 Cwo2 o2 vss {0.15f*wscale}
-Cwtb3 tb3 vss {0.15f*wscale}
+Cwnb2 nb2 vss {0.15f*wscale}
+Cwnb3 nb3 vss {0.15f*wscale}
+Cwnb4 nb4 vss {0.15f*wscale}
+Cwx1a x1a vss {0.15f*wscale}
+Cwx1b x1b vss {0.15f*wscale}
+Cwg1 g1 vss {0.15f*wscale}
+Cwx2 x2 vss {0.15f*wscale}
+Cwg2 g2 vss {0.15f*wscale}
+Cwx3p x3p vss {0.15f*wscale}
+Cwx3n x3n vss {0.15f*wscale}
+Cwg3 g3 vss {0.15f*wscale}
+Cwx5p x5p vss {0.15f*wscale}
+Cwx5n x5n vss {0.15f*wscale}
+Cwg5 g5 vss {0.15f*wscale}
+Cwx6 x6 vss {0.15f*wscale}
+Cwg6 g6 vss {0.15f*wscale}
+Cwx7a x7a vss {0.15f*wscale}
+Cwx7b x7b vss {0.15f*wscale}
+Cwg7 g7 vss {0.15f*wscale}
 Cwe0 e0 vss {0.15f*wscale}
 Cwe1 e1 vss {0.15f*wscale}
-Cwe2 e2 vss {0.15f*wscale}
-Cwe3 e3 vss {0.15f*wscale}
-Cwe4 e4 vss {0.15f*wscale}
+Cwed ed vss {0.15f*wscale}
+Cws1 s1 vss {0.15f*wscale}
+Cws2 s2 vss {0.15f*wscale}
+Cws3 s3 vss {0.15f*wscale}
+Cws4 s4 vss {0.15f*wscale}
+Cws5 s5 vss {0.15f*wscale}
+Cws6 s6 vss {0.15f*wscale}
+Cws7 s7 vss {0.15f*wscale}
 Cwa1 a1 vss {0.15f*wscale}
 Cwa2 a2 vss {0.15f*wscale}
 Cwq q vss {0.15f*wscale}

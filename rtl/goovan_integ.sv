@@ -5,13 +5,14 @@ module goovan_integ (
   input  logic       samp,         // 1 = vp above vmid, ring slow
   input  logic       hold,
   input  logic [6:0] preset_code,
-  input  logic [5:0] gain_acq,     // fractional LSBs, 1 to 32
-  input  logic [5:0] gain_trk,
+  input  logic [7:0] gain_acq,     // 1/128 LSB, 1 to 128
+  input  logic [7:0] gain_trk,     // 1/128 LSB, 1 to 128
   output logic [6:0] dac
 );
 
   localparam logic [6:0]  RESET_CODE = 7'd64;
-  localparam logic [11:0] ACC_MAX    = 12'hfff;
+  localparam logic [6:0]  HALF       = 7'd64;
+  localparam logic [13:0] ACC_MAX    = 14'h3fff;
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -24,74 +25,72 @@ module goovan_integ (
   assign reset_n = reset_sync[1];
 
   // STATE
-  logic [11:0] acc;               // 7 integer, 5 fractional bits
-  logic [4:0]  error;
+  logic [13:0] acc;               // 7 integer, 7 fractional bits
+  logic [6:0]  error;
   logic        samp_last;
   logic        decided;           // a decision was taken since release
-  logic [2:0]  shift;             // gain_acq halvings, 6 at most
+  logic [2:0]  shift;             // halvings of gain_acq so far
 
-  // GAIN
-  // Gear shifting: every sign change of samp halves the gain, down to
-  // gain_trk. The decision at the sign change already steps by the halved
-  // gain. A slipping loop also changes sign every half beat, so it loses gain
-  // in the same way.
+  // GEAR SHIFT
+  // The shift also stops at 7, so a gain_trk of 0 cannot wrap it back to the
+  // acquisition gain.
   logic       sign_change;
   logic       floor_reached;
   logic [2:0] shift_next;
-  logic [5:0] halved;
-  logic [5:0] gain;
+  logic [7:0] halved;
+  logic [7:0] gain;
 
   assign sign_change   = decided && (samp != samp_last);
-  assign floor_reached = (gain_acq >> shift) <= gain_trk;
+  assign floor_reached = ((gain_acq >> shift) <= gain_trk) || (shift == 3'd7);
   assign shift_next    = (sign_change && !floor_reached) ? shift + 3'd1 : shift;
   assign halved        = gain_acq >> shift_next;
   assign gain          = (halved > gain_trk) ? halved : gain_trk;
 
   // ACCUMULATE AND SATURATE
-  logic signed [13:0] acc_sum;
-  logic [11:0]        acc_next;
+  logic signed [15:0] acc_sum;
+  logic [13:0]        acc_next;
 
   always_comb begin
     acc_sum = samp ? $signed({2'b00, acc}) + $signed({8'd0, gain})
                    : $signed({2'b00, acc}) - $signed({8'd0, gain});
     if (acc_sum < 0)
-      acc_next = 12'd0;
+      acc_next = 14'd0;
     else if (acc_sum > $signed({2'b00, ACC_MAX}))
       acc_next = ACC_MAX;
     else
-      acc_next = acc_sum[11:0];
+      acc_next = acc_sum[13:0];
   end
 
   // DELTA-SIGMA ON THE FRACTION
-  logic [5:0] error_sum;
+  logic [7:0] error_sum;
   logic [7:0] code_sum;
   logic [6:0] dac_next;
 
   always_comb begin
-    error_sum = {1'b0, error} + {1'b0, acc_next[4:0]};
-    code_sum  = {1'b0, acc_next[11:5]} + {7'd0, error_sum[5]};
+    error_sum = {1'b0, error} + {1'b0, acc_next[6:0]};
+    code_sum  = {1'b0, acc_next[13:7]} + {7'd0, error_sum[7]};
     dac_next  = code_sum[7] ? 7'd127 : code_sum[6:0];
   end
 
   // REGISTERS
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      acc        <= {RESET_CODE, 5'b10000};
-      error      <= 5'd0;
+      acc        <= {RESET_CODE, HALF};
+      error      <= 7'd0;
       dac        <= RESET_CODE;
       samp_last  <= 1'b0;
       decided    <= 1'b0;
       shift      <= 3'd0;
     end else if (hold) begin
-      acc        <= {preset_code, 5'b10000};
-      error      <= 5'd0;
+      acc        <= {preset_code, HALF};
+      error      <= 7'd0;
       dac        <= preset_code;
       samp_last  <= 1'b0;
       decided    <= 1'b0;
       shift      <= 3'd0;
     end else begin
       acc        <= acc_next;
-      error      <= error_sum[4:0];
+      error      <= error_sum[6:0];
       dac        <= dac_next;
       samp_last  <= samp;
       decided    <= 1'b1;

@@ -10,8 +10,8 @@ module goovan_integ_cosim (
     .samp        (din[2]),
     .hold        (din[3]),
     .preset_code (din[10:4]),
-    .gain_acq    (6'd16),
-    .gain_trk    (6'd1),
+    .gain_acq    (8'd64),
+    .gain_trk    (8'd1),
     .dac         (dout)
   );
 

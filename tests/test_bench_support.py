@@ -82,3 +82,33 @@ def test_reference_edges_land_where_asked():
     assert any(abs(t + 10e-12 - 2e-9) < 1e-15 for t in rises)
     with pytest.raises(ValueError):
         loop.reference_pwl([2e-9, 2.1e-9])
+
+
+# CORNERS AND KIT
+
+def test_corner_header_follows_the_locked_corners(monkeypatch):
+    header, params = spice.corner_header("ss", wscale=2.0)
+    assert "7nm_SS.pm" in header
+    assert ".temp 105" in header
+    assert params["vdd"] == pytest.approx(0.665)
+    assert params["rscale"] == pytest.approx(1.2)
+    assert ".param wscale=2.0" in header
+    assert ".temp 0" in spice.corner_header("ss", temp=0)[0]
+
+
+def test_corner_header_rejects_unknown_names():
+    with pytest.raises(spice.SimError):
+        spice.corner_header("xx")
+    with pytest.raises(spice.SimError):
+        spice.corner_header("tt", wsacle=2.0)
+
+
+def test_kit_comes_from_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SimError):
+        spice.pdk_root()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimError):
+        spice.corner_header("tt")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert str(tmp_path / "nokit") in (tmp_path / spice._spiceinit_dir(tmp_path) / ".spiceinit").read_text()

@@ -14,8 +14,10 @@ DEMO_DECK = REPO / "bench" / "cosim" / "demo.sp"
 COSIM_LIBRARY = REPO / "build" / "rtl" / "goovan_integ_cosim.so"
 LIBRARY_NAME = "goovan_integ_cosim.so"
 
-ACC_MAX = 4095
-RESET_ACC = 64 * 32 + 16
+ACC_MAX = 16383
+FRACTION = 128
+HALF = 64
+RESET_ACC = 64 * FRACTION + HALF
 TREF = 1.0 / 300e6
 VDD = 0.7
 
@@ -42,7 +44,7 @@ class IntegModel:
         self.shift = 0
         self.gain = None
 
-    def edge(self, rst_n, hold, samp, preset, gain_acq=16, gain_trk=1):
+    def edge(self, rst_n, hold, samp, preset, gain_acq=64, gain_trk=1):
         if not rst_n:
             self.sync = 0
             self._reset()
@@ -53,18 +55,18 @@ class IntegModel:
             self._reset()
         elif hold:
             self._reset()
-            self.acc = preset * 32 + 16
+            self.acc = preset * FRACTION + HALF
             self.dac = preset
         else:
             change = self.decided and samp != self.samp_last
-            if change and (gain_acq >> self.shift) > gain_trk:
+            if change and (gain_acq >> self.shift) > gain_trk and self.shift < 7:
                 self.shift += 1
             self.gain = max(gain_acq >> self.shift, gain_trk)
             acc = self.acc + self.gain if samp else self.acc - self.gain
             self.acc = min(max(acc, 0), ACC_MAX)
-            total = self.error + (self.acc & 31)
-            self.error = total & 31
-            self.dac = min(127, (self.acc >> 5) + (total >> 5))
+            total = self.error + self.acc % FRACTION
+            self.error = total % FRACTION
+            self.dac = min(127, self.acc // FRACTION + total // FRACTION)
             self.samp_last = samp
             self.decided = True
         return self.dac
@@ -72,7 +74,7 @@ class IntegModel:
 
 # ICARUS VECTOR BENCH
 
-def vector(rst_n=1, hold=0, samp=1, preset=64, gain_acq=16, gain_trk=1):
+def vector(rst_n=1, hold=0, samp=1, preset=64, gain_acq=64, gain_trk=1):
     return (rst_n, hold, samp, preset, gain_acq, gain_trk)
 
 
@@ -140,13 +142,13 @@ def test_ramp_from_preset_at_acquisition_gain(icarus_bench):
     _, rows = run_vectors(icarus_bench, released() + [vector(samp=1)] * 8)
     ramp = rows[5:]
     # 64 + 1/2 code, then +1/2 code a cycle
-    assert [acc for _, acc, _ in ramp] == [2064 + 16 * k for k in range(1, 9)]
+    assert [acc for _, acc, _ in ramp] == [RESET_ACC + 64 * k for k in range(1, 9)]
     assert [dac for dac, _, _ in ramp] == [65, 65, 66, 67, 67, 67, 68, 69]
 
 
 def test_ramp_down_at_acquisition_gain(icarus_bench):
     _, rows = run_vectors(icarus_bench, released() + [vector(samp=0)] * 4)
-    assert [acc for _, acc, _ in rows[5:]] == [2048, 2032, 2016, 2000]
+    assert [acc for _, acc, _ in rows[5:]] == [8192, 8128, 8064, 8000]
     assert [dac for dac, _, _ in rows[5:]] == [64, 63, 63, 63]
 
 
@@ -157,15 +159,13 @@ def steps_from(rows, first):
 
 
 def test_alternating_decisions_halve_the_gain(icarus_bench):
-    # A 3-bit shift that kept counting past the floor would wrap to 0 within
-    # these twelve decisions.
     alternating = [1, 0] * 6
     long_run = [1] * 12
     _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in alternating + long_run])
     # The first decision after release is no sign change, and every later
     # decision that is one already steps by the halved gain.
-    assert [acc for _, acc, _ in rows[5:11]] == [2080, 2072, 2076, 2074, 2075, 2074]
-    assert steps_from(rows, 5)[:12] == [16, -8, 4, -2] + [1, -1] * 4
+    assert [acc for _, acc, _ in rows[5:11]] == [8320, 8288, 8304, 8296, 8300, 8298]
+    assert steps_from(rows, 5)[:12] == [64, -32, 16, -8, 4, -2] + [1, -1] * 3
 
     # a long run at the floor keeps the tracking gain
     assert steps_from(rows, 17) == [1] * 12
@@ -174,14 +174,18 @@ def test_alternating_decisions_halve_the_gain(icarus_bench):
 def test_slipping_cycles_halve_the_gain_each_half_beat(icarus_bench):
     slip = [1] * 12 + [0] * 12 + [1] * 12
     _, rows = run_vectors(icarus_bench, released() + [vector(samp=s) for s in slip])
-    assert steps_from(rows, 5) == [16] * 12 + [-8] * 12 + [4] * 12
+    assert steps_from(rows, 5) == [64] * 12 + [-32] * 12 + [16] * 12
 
 
 @pytest.mark.parametrize("gain_acq, gain_trk, steps", [
     (5, 1, [5, -2, 1, -1, 1, -1]),
     (5, 3, [5, -3, 3, -3, 3, -3]),
-    (32, 1, [32, -16, 8, -4, 2, -1, 1, -1]),
-    (16, 2, [16, -8, 4, -2, 2, -2]),
+    (64, 2, [64, -32, 16, -8, 4, -2, 2, -2]),
+    (128, 128, [128, -128, 128, -128]),
+    # Twenty alternating decisions would take a shift that kept counting past
+    # its floor round to 0 and back to the acquisition gain.
+    (128, 1, [128, -64, 32, -16, 8, -4, 2, -1] + [1, -1] * 6),
+    (128, 0, [128, -64, 32, -16, 8, -4, 2, -1] + [1, -1] * 6),
 ])
 def test_halved_gain_is_floored_and_held_at_gain_trk(icarus_bench, gain_acq, gain_trk, steps):
     gains = dict(gain_acq=gain_acq, gain_trk=gain_trk)
@@ -203,18 +207,19 @@ def test_hold_and_reset_return_to_acquisition_gain(icarus_bench, restart):
     # of 0, and still it must not count as a sign change.
     vectors += alternating
     _, rows = run_vectors(icarus_bench, vectors)
-    assert steps_from(rows, 5)[:6] == [16, -8, 4, -2, 1, -1]
+    assert steps_from(rows, 5)[:6] == [64, -32, 16, -8, 4, -2]
     assert rows[restarted - 1][1] == RESET_ACC
-    assert steps_from(rows, restarted) == [16, -8, 4, -2, 1, -1]
+    assert steps_from(rows, restarted) == [64, -32, 16, -8, 4, -2]
 
 
 def test_saturation_at_top(icarus_bench):
     vectors = released(preset=126) + [vector(samp=1, preset=126)] * 40
     _, rows = run_vectors(icarus_bench, vectors)
     accs = [acc for _, acc, _ in rows[5:]]
-    assert rows[4] == (126, 4048, 0)
-    assert accs[:3] == [4064, 4080, 4095]
-    assert set(accs[2:]) == {4095}
+    assert rows[4] == (126, 126 * FRACTION + HALF, 0)
+    assert accs[:3] == [16256, 16320, ACC_MAX]
+    assert set(accs[2:]) == {ACC_MAX}
+    # the carry of the delta-sigma at 127 + 127/128 must not wrap the code
     assert set(dac for dac, _, _ in rows[5:]) == {127}
 
 
@@ -222,25 +227,39 @@ def test_saturation_at_bottom(icarus_bench):
     vectors = released(preset=1) + [vector(samp=0, preset=1)] * 40
     _, rows = run_vectors(icarus_bench, vectors)
     accs = [acc for _, acc, _ in rows[5:]]
-    assert accs[:3] == [32, 16, 0]
+    assert accs[:3] == [128, 64, 0]
     assert set(accs[2:]) == {0}
-    assert set(dac for dac, _, _ in rows[7:]) == {0}
+    assert set(dac for dac, _, _ in rows[6:]) == {0}
 
 
-@pytest.mark.parametrize("preset", [64, 37])
-def test_delta_sigma_average_is_exact(icarus_bench, preset):
-    # One step of -11/32 leaves the fraction at 5/32, then zero gain freezes it.
-    vectors = released(preset=preset)
-    vectors += [vector(samp=0, preset=preset, gain_acq=11)]
-    vectors += [vector(samp=0, preset=preset, gain_acq=0, gain_trk=0)] * 64
+@pytest.mark.parametrize("preset, gain, downs, low_fraction", [
+    (64, 5, 6, 34),     # accumulator alternates at 34/128 and 39/128
+    (37, 1, 63, 1),     # near an integer code, one carry in about 85 cycles
+    (100, 1, 0, 64),
+    (0, 3, 20, 4),
+])
+def test_delta_sigma_mean_code_follows_the_accumulator(icarus_bench, preset, gain, downs, low_fraction):
+    gains = dict(gain_acq=gain, gain_trk=gain)
+    vectors = released(preset=preset, **gains)
+    vectors += [vector(samp=0, preset=preset, **gains)] * downs
+    vectors += [vector(samp=s, preset=preset, **gains) for s in [1, 0] * 128]
     _, rows = run_vectors(icarus_bench, vectors)
-    frozen = rows[6:]
-    assert {acc for _, acc, _ in frozen} == {preset * 32 + 5}
-    for start in (0, 7, 32):
-        window = [dac for dac, _, _ in frozen[start:start + 32]]
-        assert len(window) == 32
-        assert sum(window) == 32 * preset + 5
-        assert set(window) == {preset, preset + 1}
+    first = 5 + downs
+    assert rows[first - 1][1] == preset * FRACTION + low_fraction
+    alternating = rows[first:]
+    assert {acc for _, acc, _ in alternating} == {preset * FRACTION + low_fraction,
+                                                  preset * FRACTION + low_fraction + gain}
+    mean_acc = preset + (low_fraction + gain / 2) / FRACTION
+    for start in (0, 17, 128):
+        window = alternating[start:start + FRACTION]
+        assert len(window) == FRACTION
+        codes = [dac for dac, _, _ in window]
+        # 128 times the code sum differs from the accumulator sum by the
+        # change of the error register over the window
+        error_before = rows[first + start - 1][2]
+        assert FRACTION * sum(codes) - sum(acc for _, acc, _ in window) == error_before - window[-1][2]
+        assert abs(np.mean(codes) - mean_acc) < 1 / FRACTION
+        assert set(codes) == {preset, preset + 1}
 
 
 def test_hold_loads_preset(icarus_bench):
@@ -249,15 +268,15 @@ def test_hold_loads_preset(icarus_bench):
     vectors += [vector(samp=1, preset=93)] * 2
     _, rows = run_vectors(icarus_bench, vectors)
     assert rows[10][0] != 93
-    assert rows[11] == (93, 93 * 32 + 16, 0)
-    assert rows[12] == (93, 93 * 32 + 16, 0)
+    assert rows[11] == (93, 93 * FRACTION + HALF, 0)
+    assert rows[12] == (93, 93 * FRACTION + HALF, 0)
     assert [dac for dac, _, _ in rows[13:]] == [94, 94]
 
 
 def test_reset_release_takes_two_edges(icarus_bench):
     vectors = [vector(rst_n=0, samp=1)] * 2 + [vector(samp=1)] * 4
     _, rows = run_vectors(icarus_bench, vectors)
-    assert [acc for _, acc, _ in rows] == [2064, 2064, 2064, 2064, 2080, 2096]
+    assert [acc for _, acc, _ in rows] == [RESET_ACC] * 4 + [8320, 8384]
 
 
 def test_icarus_reset_leaves_no_unknown_bits(icarus_bench):
@@ -277,7 +296,7 @@ def test_random_vectors_match_model(icarus_bench):
         bias = 0.5 + 0.45 * np.sin(cycle / 97.0)
         vectors.append(vector(rst_n=rst_n, hold=hold, samp=int(generator.random() < bias),
                               preset=generator.choice([0, 3, 64, 100, 127]),
-                              gain_acq=generator.choice([16, 32, 5]),
+                              gain_acq=generator.choice([64, 128, 5, 1]),
                               gain_trk=generator.choice([1, 2])))
     _, rows = run_vectors(icarus_bench, vectors)
     model = IntegModel()
@@ -300,11 +319,11 @@ def test_random_vectors_match_model(icarus_bench):
 
 def test_trace_with_unknown_bit_fails():
     with pytest.raises(BenchError):
-        parse_trace(["reset 1000000 100000010000 00000", "cycle 10x0000 100000010000 00000"], 1)
+        parse_trace(["reset 1000000 10000001000000 0000000", "cycle 10x0000 10000001000000 0000000"], 1)
 
 
 def test_trace_short_or_unparsed_fails():
-    good = ["reset 1000000 100000010000 00000", "cycle 1000000 100000010000 00000"]
+    good = ["reset 1000000 10000001000000 0000000", "cycle 1000000 10000001000000 0000000"]
     with pytest.raises(BenchError):
         parse_trace(good, 2)
     with pytest.raises(BenchError):
@@ -335,7 +354,7 @@ def test_synthesis_has_no_latch(tmp_path):
     script = (f"read_slang {RTL / 'goovan_integ.sv'} {RTL / 'goovan_integ_cosim.sv'} "
               "--top goovan_integ_cosim; synth -top goovan_integ_cosim; "
               "select -assert-none t:$dlatch t:$_DLATCH_*; "
-              "select -assert-count 31 t:$_DFF_* t:$_DFFE_*")
+              "select -assert-count 35 t:$_DFF_* t:$_DFFE_*")
     result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -410,11 +429,12 @@ def test_cosim_demo_steps_at_rising_edges(cosim_library, tmp_path):
     assert settled[4:17] == [100, 100, 101, 101, 102, 103, 102, 102, 102, 101, 102, 102, 102]
     assert settled[31:40] == [100, 100, 100, 99, 99, 99, 98, 97, 97]
     model = IntegModel()
-    assert settled == [model.edge(*row) for row in demo_vectors()]
+    expected = [model.edge(*row) for row in demo_vectors()]
+    assert settled == expected
 
     # every change within 40 ps after a rising edge (crossing 5 ps after the period start)
     changes = time[1:][np.diff(code) != 0]
-    assert len(changes) >= 15
+    assert len(changes) >= 1 + sum(before != after for before, after in zip(expected, expected[1:]))
     after_edge = changes - np.floor(changes / TREF) * TREF
     assert np.all(after_edge > 5e-12)
     assert np.all(after_edge < 45e-12)

@@ -10,78 +10,185 @@ import run  # noqa: E402
 from goovan_bench import spice  # noqa: E402
 
 
-def point(tag, band, code, freq, dv=0.0, tend=None):
-    tend = run.TSTOP if tend is None else tend
-    return (f"POINT {tag} {band} {code} {dv} {freq} {tend} 0.3 -3e-04 -2e-04 -2.5e-05")
+def point(tag, band, code, freq, dv=0.0, tend=1.2e-9, tstop=1.2e-9, drift=0.0):
+    fa, fb = freq * (1 - drift / 2), freq * (1 + drift / 2)
+    return (f"POINT {tag} {band} {code} {dv} {freq} {fa} {fb} {tend} {tstop} "
+            f"0.3 -3e-04 -2e-04 -2.5e-05")
 
 
-def sweep_log(low=None, high=None):
-    low = low or [2.5 * 1.05 ** band for band in range(16)]
-    high = high or [f * 1.14 for f in low]
-    lines = []
-    for band in range(16):
-        lines.append(point("sweep", band, 0, low[band]))
-        lines.append(point("sweep", band, run.CODE_MAX, high[band]))
-    lines.append(point("center", 10, 64, 4.80))
-    lines.append(point("plus", 10, 64, 4.86, dv=run.KV_STEP_V))
-    lines.append(point("minus", 10, 64, 4.74, dv=-run.KV_STEP_V))
-    return "\n".join(lines) + "\n"
+def plan(low=None, span=0.14):
+    low = low or [2.5e9 * 1.05 ** band for band in range(16)]
+    return {**{(band, 0): f for band, f in enumerate(low)},
+            **{(band, run.CODE_MAX): f * (1 + span) for band, f in enumerate(low)}}
 
 
-def test_known_answer():
-    sweep, points = run.parse(sweep_log())
-    values = run.figures(sweep, points, 0.7)
+def sweep_log(freq):
+    return "\n".join(point("sweep", band, code, f) for (band, code), f in sorted(freq.items())) + "\n"
+
+
+def test_range_known_answer():
+    values = run.range_figures(plan())
     assert values["f_low_ghz"] == pytest.approx(2.5)
     assert values["f_high_ghz"] == pytest.approx(2.5 * 1.05 ** 15 * 1.14)
+    assert values["span_ratio"] == pytest.approx(1.05 ** 15 * 1.14)
     # f(b)*1.14 against f(b)*1.05 over a span of f(b)*0.14
     assert values["overlap_pct"] == pytest.approx(0.09 / 0.14 * 100)
+    assert values["band_step_pct"] == pytest.approx(5.0)
+    assert values["dac_span_pct"] == pytest.approx(14.0)
+    assert values["reach_margin_pct"] == pytest.approx(14.0 - 6.25 - 5.0)
+
+
+@pytest.mark.parametrize("wide", [2, 12])
+def test_worst_step_and_its_span_in_either_position(wide):
+    low = [2.5e9 * 1.05 ** band for band in range(16)]
+    low[wide + 1] = low[wide] * 1.09
+    for band in range(wide + 2, 16):
+        low[band] = low[wide + 1] * 1.05 ** (band - wide - 1)
+    freq = plan(low)
+    freq[wide, run.CODE_MAX] = low[wide] * 1.16
+    values = run.range_figures(freq)
+    assert values["band_step_pct"] == pytest.approx(9.0)
+    assert values["dac_span_pct"] == pytest.approx(16.0)
+    assert values["reach_margin_pct"] == pytest.approx(16.0 - 6.25 - 9.0)
+    assert values["overlap_pct"] == pytest.approx(0.07 / 0.16 * 100)
+
+
+def test_reach_margin_goes_negative_for_a_narrow_span():
+    values = run.range_figures(plan(span=0.10))
+    assert values["reach_margin_pct"] == pytest.approx(10.0 - 6.25 - 5.0)
+    assert values["reach_margin_pct"] < 0
+
+
+def test_falling_band_fails():
+    freq = plan()
+    freq[4, 0] = freq[3, 0] * 0.99
+    with pytest.raises(spice.SimError):
+        run.range_figures(freq)
+
+
+def test_target_pick_and_gains():
+    freq = plan()
+    band, code = run.pick_target(freq, target=4.8e9)
+    low = freq[band, 0]
+    assert low <= 4.8e9 <= freq[band, run.CODE_MAX]
+    assert code == round(127 * (4.8e9 - low) / (0.14 * low))
+    rows = dict(run.parse_points("\n".join([
+        point("center", band, code, 4.80e9), point("plus", band, code, 4.86e9, dv=0.02),
+        point("minus", band, code, 4.74e9, dv=-0.02)])))
+    values = run.target_figures(rows["center"], rows["plus"], rows["minus"], freq, 0.7)
     assert values["kv_ghz_per_v"] == pytest.approx(0.12 / 0.04)
-    span = 2.5 * 1.05 ** 10 * 0.14
-    assert values["kdac_mhz_per_lsb"] == pytest.approx(span / 127 * 1000)
+    assert values["kdac_mhz_per_lsb"] == pytest.approx(0.14 * low / 127 / 1e6)
     assert values["ring_power_mw"] == pytest.approx(5e-4 * 0.7 * 1000)
 
 
-@pytest.mark.parametrize("tight", [2, 12])
-def test_least_overlap_in_either_position(tight):
-    low = [2.5 * 1.05 ** band for band in range(16)]
-    low[tight + 1] = low[tight] * 1.12
-    for band in range(tight + 2, 16):
-        low[band] = low[tight + 1] * 1.05 ** (band - tight - 1)
-    values = run.figures(*run.parse(sweep_log(low=low)), 0.7)
-    assert values["overlap_pct"] == pytest.approx(0.02 / 0.14 * 100)
-
-
 def test_swapped_kv_points_give_negative_gain():
-    log = sweep_log().replace("POINT plus", "POINT swap").replace("POINT minus", "POINT plus")
-    log = log.replace("POINT swap", "POINT minus")
-    values = run.figures(*run.parse(log), 0.7)
-    assert values["kv_ghz_per_v"] < 0
+    rows = dict(run.parse_points("\n".join([
+        point("center", 10, 64, 4.80e9), point("plus", 10, 64, 4.74e9), point("minus", 10, 64, 4.86e9)])))
+    assert run.target_figures(rows["center"], rows["plus"], rows["minus"], plan(), 0.7)["kv_ghz_per_v"] < 0
 
 
-def test_missing_point_fails():
-    log = "\n".join(line for line in sweep_log().splitlines() if "POINT center" not in line)
+def test_sweep_table_reads_every_point():
+    freq = plan()
+    table = run.sweep_table(run.parse_points(sweep_log(freq)))
+    assert {key: row["f"] for key, row in table.items()} == pytest.approx(freq)
+
+
+def test_missing_sweep_point_fails():
+    log = "\n".join(line for line in sweep_log(plan()).splitlines() if "POINT sweep 7 127" not in line)
     with pytest.raises(spice.SimError):
-        run.parse(log)
+        run.sweep_table(run.parse_points(log))
 
 
 def test_garbled_point_fails():
-    log = sweep_log().replace("POINT sweep 3 0 0.0 ", "POINT sweep 3 0 0.0 nan ", 1)
-    with pytest.raises((spice.SimError, ValueError)):
-        run.parse(log)
+    log = sweep_log(plan()).replace("POINT sweep 3 0 0.0 ", "POINT sweep 3 0 0.0 nan ", 1)
+    with pytest.raises(spice.SimError):
+        run.parse_points(log)
 
 
 def test_short_transient_fails():
-    log = sweep_log().replace(point("center", 10, 64, 4.80), point("center", 10, 64, 4.80, tend=1e-9))
     with pytest.raises(spice.SimError):
-        run.parse(log)
+        run.parse_points(point("center", 10, 64, 4.8e9, tend=1.0e-9))
+
+
+def test_unsettled_point_fails():
+    assert run.parse_points(point("center", 10, 64, 4.8e9, drift=0.004))
+    with pytest.raises(spice.SimError):
+        run.parse_points(point("center", 10, 64, 4.8e9, drift=0.008))
+
+
+def test_first_pass_may_be_unsettled():
+    rows = run.parse_points(point("first", 0, 0, 2.2e9, drift=0.02) + "\n" + point("sweep", 0, 0, 2.2e9))
+    assert [tag for tag, _ in rows] == ["first", "sweep"]
 
 
 def test_failed_measure_fails():
+    log = point("center", 10, 64, 4.8e9) + "\nError: measure  tc  when(WHEN) : out of interval\n"
     with pytest.raises(spice.SimError):
-        run.parse(sweep_log() + "Error: measure  t2  when(WHEN) : out of interval\n")
+        run.parse_points(log)
 
 
 def test_no_oscillation_fails():
-    log = sweep_log().replace(point("sweep", 0, 0, 2.5), point("sweep", 0, 0, 0.0))
     with pytest.raises(spice.SimError):
-        run.parse(log)
+        run.parse_points(point("center", 10, 64, 1e8))
+
+
+def raw_text(nodes, first, later=None):
+    names = ["time"] + nodes
+    lines = ["Title: start", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 2", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row, values in enumerate((first, later or first)):
+        lines.append(f" {row}\t{values[0]:e}")
+        lines += [f"\t{value:e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+START_NODES = ["v(xring.lv2o1)", "v(xring.band0b)", "v(xring.rn)", "v(ckp)", "v(xdiv.d)", "v(xout.an)",
+               "v(clk_out)", "v(vbp)", "v(xbias.nd)", "v(xring.gp)", "v(xring.g3)", "v(xring.n4#dint)",
+               "i(vdd)"]
+
+
+def test_start_state_takes_first_point_and_node_voltages():
+    first = [0.0, 0.66, 0.0, 0.32, 0.54, 0.14, 0.0, 0.665, 0.423, 0.201, 0.335, 0.423, 0.1, -2e-4]
+    later = [1e-13] + [0.5] * 13
+    nodes = run.read_start(raw_text(START_NODES, first, later))
+    assert nodes["xring.lv2o1"] == pytest.approx(0.66)
+    assert nodes["xbias.nd"] == pytest.approx(0.201)
+    assert nodes["vbp"] == pytest.approx(0.423)
+    assert "xring.n4#dint" not in nodes and "vdd" not in nodes
+
+
+def test_presets_hold_logic_nodes_only():
+    first = [0.0] + [0.1 * index for index in range(1, 14)]
+    card = run.logic_presets(run.read_start(raw_text(START_NODES, first)))
+    assert card.startswith(".ic ")
+    for name in ("xring.lv2o1", "xring.band0b", "xring.rn", "ckp", "xdiv.d", "xout.an", "clk_out"):
+        assert f"v({name})=" in card
+    for name in ("vbp", "xbias.nd", "xring.gp", "xring.g3"):
+        assert f"v({name})=" not in card
+    assert "v(xring.lv2o1)=0.1 " in card and "v(clk_out)=0.7" in card
+
+
+def test_truncated_start_state_fails():
+    text = raw_text(START_NODES, [0.0] + [0.3] * 13)
+    with pytest.raises(spice.SimError):
+        run.read_start(text[:text.index("Values:") + 40])
+    with pytest.raises(spice.SimError):
+        run.read_start("garbled\n")
+
+
+def test_start_state_without_logic_nodes_fails():
+    nodes = run.read_start(raw_text(["v(vbp)", "v(xbias.nd)"], [0.0, 0.42, 0.2]))
+    with pytest.raises(spice.SimError):
+        run.logic_presets(nodes)
+
+
+def test_presets_go_ahead_of_control(tmp_path):
+    class Corner:
+        sigma = 0.025
+    netlist = ".subckt bias vdd vss vbn vbp\nNd vbp vbp vdd vdd pmos_lvt nfin=4 l=126n m=400\n.ends\n"
+    text = run.circuit("point.sp", {"band": 0, "code": 0}, netlist, Corner(), seed=1,
+                       presets=".ic v(ckp)=0.5\n")
+    assert text.index(".ic v(ckp)=0.5") < text.index(".control")
+    assert "delvtrand=" in text

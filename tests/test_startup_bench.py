@@ -63,21 +63,29 @@ def test_start_before_supply_ready_reads_zero():
     assert run.start_ns(record(time, ckp), VDD, "ramp", 14e-9, settled=True) == 0.0
 
 
-def test_never_started_reads_run_length():
-    stop = run.STOP["release"]
+@pytest.mark.parametrize("case", ["ramp", "release"])
+def test_ring_that_never_starts_has_no_figure(case):
+    stop = run.STOP[case]
     time = np.arange(0, stop + STEP / 2, STEP)
     flat = np.full_like(time, 0.3)
     assert run.ring_start(time, flat, VDD) is None
-    value = run.start_ns(record(time, flat), VDD, "release", stop, settled=False)
-    assert value >= run.RELEASE_STOP * 1e9
+    with pytest.raises(run.NotStarted):
+        run.start_ns(record(time, flat), VDD, case, stop, settled=False)
 
 
 def test_small_swing_is_not_a_start():
     stop = run.STOP["release"]
     time, ckp = clock(1e-9, stop + 1e-9, amplitude=0.5, end=stop)
     assert run.ring_start(time, ckp + 0.1, VDD) is None
-    value = run.start_ns(record(time, ckp + 0.1), VDD, "release", stop, settled=False)
-    assert value >= run.RELEASE_STOP * 1e9
+    with pytest.raises(run.NotStarted):
+        run.start_ns(record(time, ckp + 0.1), VDD, "release", stop, settled=False)
+
+
+def test_ring_that_dies_has_no_figure():
+    stop = run.STOP["release"]
+    time, ckp = clock(run.RELEASE + 1e-9, run.RELEASE + 10e-9, end=stop)
+    with pytest.raises(run.NotStarted):
+        run.start_ns(record(time, ckp), VDD, "release", stop, settled=False)
 
 
 def test_ring_that_dies_is_not_started():
@@ -109,6 +117,35 @@ def test_start_waits_for_the_final_period():
         ckp[(time >= first) & (time < (first + second) / 2)] = VDD
     expected = edges[7]
     assert run.ring_start(time, ckp, VDD) == pytest.approx(expected, abs=4e-12)
+
+
+# DECKS
+
+CELLS = "\n".join(f".subckt {name} a b\nN1 a b 0 0 nmos_lvt nfin=2 l=21n\n.ends {name}"
+                  for name in ("bias", "ring", "idac", "gm", "div2", "outbuf"))
+
+
+class Corner:
+    sigma = 0.025
+
+
+@pytest.mark.parametrize("case", ["ramp", "release"])
+def test_deck_takes_band_and_mismatch(case):
+    text = run.circuit(Corner, CELLS, 0, case, seed=1)
+    assert text.splitlines()[0].startswith("Goovan start-up")
+    assert ".param band=0 " in text
+    assert f"tstop={run.STOP[case]:g}" in text
+    assert ".include cells.sp" not in text
+    assert text.count("delvtrand=") == 6
+    assert text != run.circuit(Corner, CELLS, 0, case, seed=2)
+
+
+def test_release_is_held_through_kit_devices():
+    text = run.circuit(Corner, CELLS, 15, "release", seed=1)
+    holds = [line for line in text.splitlines() if line.startswith("Nh")]
+    assert len(holds) == 16
+    assert all("delvtrand" not in line for line in holds)
+    assert not any(line.lower().startswith("s") for line in text.splitlines())
 
 
 # DATA FILES
@@ -167,3 +204,12 @@ def test_analysis_failure_is_kept():
            "doAnalyses: TRAN:  Timestep too small; time = 4e-09\n")
     checked = run.PAUSE.sub(r"\1", log)
     assert any(pattern.search(checked) for pattern in spice.ERROR_PATTERNS)
+
+
+def test_session_loop_is_bounded():
+    class Corner:
+        vdd = VDD
+    text = run.transient(Corner, "ramp_b15", "ramp", run.FIRST_CHECK["ramp"])
+    checks = int(np.ceil((run.STOP["ramp"] - run.FIRST_CHECK["ramp"]) / run.CHECK_STEP)) + 2
+    assert f"if count ge {checks}" in text
+    assert "if tnow le last" in text

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Closed loop on behavioural blocks at the typical corner, with the integral logic co-simulated."""
-import os
 import sys
 from pathlib import Path
 
@@ -21,10 +20,8 @@ RING = [(0.45, 0.0, 4.5e9), (0.50, 200e-6, 5.0e9), (0.55, 400e-6, 5.5e9)]
 
 work = Path(sys.argv[1] if len(sys.argv) > 1 else "build/behav").resolve()
 work.mkdir(parents=True, exist_ok=True)
-pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-(work / "header.sp").write_text(
-    f"* tt\n.include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
-    ".param vdd=0.7 rscale=1 cscale=1 wscale=1\n")
+header, params = spice.corner_header("tt")
+(work / "header.sp").write_text(header)
 
 ref_edges = [1.0e-9 + k * deck.TREF for k in range(CYCLES)]
 release = ref_edges[2] + 0.5 * deck.TREF
@@ -45,7 +42,7 @@ text = ["behavioural loop, tt", f".include {work / 'header.sp'}", f".include {HE
         ".endc", ".end"]
 spice.run("\n".join(text) + "\n", work, "behav", tstop=tstop, wrdata="behav.dat")
 data = spice.read_wrdata(work / "behav.dat")
-ref, div, offsets, widths = loop.analyse(data, 0.7, release)
+ref, div, offsets, widths = loop.analyse(data, params["vdd"], release)
 print("# offsets (ps): " + " ".join(f"{o * 1e12:.0f}" for o in offsets))
 print(f"start_error_ps = {offsets[0] * 1e12:.1f}")
 print(f"wander_ps = {np.ptp(offsets[-30:]) * 1e12:.2f}")

@@ -12,34 +12,17 @@ from goovan_bench import measure, mismatch, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 IP = HERE.parents[1] / "ip"
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
-
-# CORNERS
-CORNERS = {
-    "tt": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
-    "ss": dict(process="SS", vdd=0.665, temp=105, rscale=1.2, cscale=1.15),
-    "ff": dict(process="FF", vdd=0.735, temp=0, rscale=0.8, cscale=0.85),
-}
-SIGMA_V = 0.025
-SEEDS = 8
+# Corner values of the run, from the corner table of the locked limits.
+CORNER = {}
 
 
 class CheckFailed(RuntimeError):
     pass
 
 
-def corner_text(name, wscale):
-    c = CORNERS[name]
-    return (
-        f".include {MODELS.format(c['process'])}\n"
-        f".temp {c['temp']}\n"
-        f".param vdd={c['vdd']} rscale={c['rscale']} cscale={c['cscale']} wscale={wscale}\n"
-    )
-
-
-def prepare(workdir, corner, wscale):
+def prepare(workdir, header):
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "corner.sp").write_text(corner_text(corner, wscale))
+    (workdir / "corner.sp").write_text(header)
     link = workdir / "ip"
     if link.is_symlink() or link.exists():
         link.unlink()
@@ -93,7 +76,7 @@ def intervals(wave, clock, out, vdd, settle):
 
 
 def check_div2(workdir, corner, failures):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = CORNER["vdd"]
     tstop = 6e-9
     outputs = [f"div2_{f}.txt" for f in ("3.0", "4.8", "6.0")]
     outputs += [f"div2_start_{s}.txt" for s in range(8)]
@@ -120,7 +103,7 @@ def check_div2(workdir, corner, failures):
 
 
 def check_div58(workdir, corner, failures):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = CORNER["vdd"]
     tstop = 14e-9
     freqs = ("1.5", "2.4", "3.0")
     outputs = [f"div58_{f}_{s}.txt" for f in freqs for s in range(4)]
@@ -158,7 +141,7 @@ def duty_of(wave, node, vdd, start):
 
 
 def check_outbuf(workdir, corner, failures):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = CORNER["vdd"]
     tstop = 3e-9
     codes = (0, 1, 15, 16, 17, 30, 31)
     outputs = [f"outbuf_{c}.txt" for c in codes]
@@ -191,7 +174,7 @@ def check_outbuf(workdir, corner, failures):
 
 # DUTY COMPARATOR
 def check_dcc_cmp(workdir, corner, failures):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = CORNER["vdd"]
     tstop = 20e-9
     outputs = [f"dcc_{d}.txt" for d in ("49", "51")]
     data = simulate("dcc_cmp.sp", workdir, outputs, tstop)
@@ -226,15 +209,15 @@ def check_dcc_cmp(workdir, corner, failures):
 
 
 def check_dcc_offset(workdir, corner, failures):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = CORNER["vdd"]
     deck = (HERE / "dcc_offset.sp").read_text()
     ip_line = ".include ip/dcc_cmp.sp"
     if ip_line not in deck:
         raise CheckFailed("dcc_offset deck does not include the comparator")
     body = deck.replace(ip_line, (IP / "dcc_cmp.sp").read_text())
     offsets = []
-    for seed in range(1, SEEDS + 1):
-        text = mismatch.apply(body, SIGMA_V, seed)
+    for seed in range(1, int(CORNER["mismatch_samples"]) + 1):
+        text = mismatch.apply(body, CORNER["mismatch_sigma_v"], seed)
         data = simulate("dcc_offset.sp", workdir, ["dcc_offset.txt"], 440e-9, deck_text=text)
         wave = data["dcc_offset.txt"]
         t = wave["time"]
@@ -270,15 +253,23 @@ CHECKS = {
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("blocks", nargs="+", choices=sorted(CHECKS))
-    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--corner", required=True)
     parser.add_argument("--wscale", type=float, default=1.0)
+    parser.add_argument("--temp", type=float)
     parser.add_argument("--workdir", type=Path)
     args = parser.parse_args()
+    overrides = {"wscale": args.wscale} if args.temp is None else {"wscale": args.wscale, "temp": args.temp}
+    try:
+        header, params = spice.corner_header(args.corner, **overrides)
+    except spice.SimError as exc:
+        print(f"FAIL {exc}", flush=True)
+        return 1
+    CORNER.update(params)
     root = args.workdir or Path(tempfile.mkdtemp(prefix=f"blocks_{args.corner}_"))
     failures = []
     for block in args.blocks:
         workdir = root / block
-        prepare(workdir, args.corner, args.wscale)
+        prepare(workdir, header)
         print(f"# {block} at {args.corner}, run folder {workdir}", flush=True)
         try:
             CHECKS[block](workdir, args.corner, failures)

@@ -12,8 +12,9 @@ vrst_n rst_n 0 pwl(0 0 {1.5*tref} 0 {1.5*tref+10p} {vdd})
 vhold hold 0 pwl(0 {vdd} {5.5*tref} {vdd} {5.5*tref+10p} 0
 + {30.5*tref} 0 {30.5*tref+10p} {vdd} {32.5*tref} {vdd} {32.5*tref+10p} 0)
 * samp stays high until 9.5 tref, so the first four decisions after release
-* step by 16/32 code. The sign changes at the edges at 10, 13, 15 and 16 tref
-* halve the gain down to 1/32 code, and the hold from 31 tref on restores 16/32.
+* step by 64/128 code. The sign changes at the edges at 10, 13, 15, 16, 17 and
+* 25 tref halve the gain down to 1/128 code, and the hold from 31 tref on
+* restores 64/128.
 vsamp samp 0 pwl(0 {vdd} {9.5*tref} {vdd} {9.5*tref+10p} 0
 + {12.5*tref} 0 {12.5*tref+10p} {vdd} {14.5*tref} {vdd} {14.5*tref+10p} 0
 + {15.5*tref} 0 {15.5*tref+10p} {vdd} {16.5*tref} {vdd} {16.5*tref+10p} 0

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -63,4 +64,27 @@ def logic_block(ref_clk, samp, rst_n, hold, preset_code, dac_nodes):
     lines.append(f"alg_out [{' '.join(outputs)}] [{' '.join(raw)}] lg_dac")
     for index, node in enumerate(dac_nodes):
         lines.append(f"Xlg_buf{index} lga_{index} {node} vddb 0 bench_buf")
+    return "\n".join(lines) + "\n"
+
+
+PARAM = re.compile(r"(\w+)=(\{[^}]*\}|\S+)")
+
+
+def fill(text, values):
+    """Deck text with the named .param values replaced; each name must appear once."""
+    found = {name: 0 for name in values}
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            def swap(match):
+                name = match.group(1)
+                if name in values:
+                    found[name] += 1
+                    return f"{name}={values[name]}"
+                return match.group(0)
+            line = PARAM.sub(swap, line)
+        lines.append(line)
+    missing = [name for name, count in found.items() if count != 1]
+    if missing:
+        raise ValueError(f"deck parameters not found exactly once: {', '.join(missing)}")
     return "\n".join(lines) + "\n"

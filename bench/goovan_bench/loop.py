@@ -19,7 +19,7 @@ Xcp up upb vp vband en vdd 0 cp
 Xpfilt vp vmid preset vdd 0 pfilt
 Xgm vp vmid vband vring vdd 0 gm
 Xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 vring vband vdd 0 idac
-Xsamp ref_clk vp vmid strim0 strim1 strim2 strim3 samp vdd 0 sampler"""
+Xsamp ref_clk vp vmid strim0 strim1 strim2 strim3 strim4 samp vdd 0 sampler"""
 
 
 def reference_pwl(edges):

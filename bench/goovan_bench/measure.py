@@ -142,3 +142,37 @@ def correction_pct(stepped, steady, step_index, step, cycles=5):
         raise MeasureError("the two runs differ before the step")
     remaining = (steady[step_index + cycles] - stepped[step_index + cycles]) / step
     return 100.0 * (1.0 - remaining)
+
+
+def count_error(fast_edges, slow_edges, n):
+    """Largest difference from n of the fast edges in any slow cycle.
+
+    The fast edges must cover the whole span of the slow ones, because a record
+    that stops early would read as a short count.
+    """
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if fast_edges.size == 0 or slow_edges.size < 2:
+        raise MeasureError("counting needs fast edges and two or more slow edges")
+    if fast_edges[0] > slow_edges[0] or fast_edges[-1] < slow_edges[-1]:
+        raise MeasureError("the fast edges do not cover the slow cycles")
+    return int(np.max(np.abs(counts_between(fast_edges, slow_edges) - n)))
+
+
+def power_mw(t, current, vdd, start, stop):
+    """Mean power delivered by a supply source over a window, in mW.
+
+    ngspice gives a source's current into its positive node, so a source that
+    delivers power reads negative. A power that is not positive raises.
+    """
+    t, current = _arrays(t, current)
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError("power window lies outside the waveform")
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("power window holds fewer than two points")
+    mean = np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    power = -vdd * mean * 1e3
+    if not power > 0:
+        raise MeasureError(f"supply power {power:.4g} mW is not positive")
+    return float(power)

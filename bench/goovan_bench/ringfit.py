@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from . import measure, spice
@@ -16,7 +18,7 @@ def _bits(prefix, value, width):
     return [f"V{prefix}{i} {prefix}{i} 0 {{{(value >> i) & 1}*vdd}}" for i in range(width)]
 
 
-def tuning_deck(corner, cells, points, tstop=3e-9, settle=1e-9):
+def tuning_deck(corner, cells, points, tstop=3e-9, settle=1e-9, max_step=1e-12, name="tune"):
     """One ngspice session measuring the ring at each (band, code, dv) point.
 
     The ring carries its real loads (div2 and outbuf inputs), the integral DAC
@@ -35,32 +37,41 @@ def tuning_deck(corner, cells, points, tstop=3e-9, settle=1e-9):
              "Xout ckp ckn t0 t1 t2 t3 t4 co cob vdd 0 outbuf",
              "Cco co 0 100f", "Ccob cob 0 100f"]
     lines += _bits("b", 0, 4) + _bits("c", 0, 7) + _bits("t", 16, 5)
-    lines += [ring_ic("xring"), ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    # Gmin stepping never finds this operating point and takes four times as
+    # long as the source stepping that then does, so it is skipped.
+    lines += [ring_ic("xring"), ".options method=trap klu gminsteps=0", ".control", "set wr_singlescale",
+              "set wr_vecnames"]
     for index, (band, code, dv) in enumerate(points):
         for i in range(4):
             lines.append(f"alter Vb{i} dc={((band >> i) & 1) * corner.vdd}")
         for i in range(7):
             lines.append(f"alter Vc{i} dc={((code >> i) & 1) * corner.vdd}")
         lines.append(f"alter Vdv dc={dv}")
-        lines.append(f"tran 1p {tstop:.4e} 0 1p")
+        lines.append(f"tran 1p {tstop:.4e} 0 {max_step:.3e}")
         lines.append(f"meas tran vr{index} avg v(vring) from={settle:.4e} to={tstop:.4e}")
         lines.append(f"meas tran ip{index} avg i(Vigm) from={settle:.4e} to={tstop:.4e}")
         lines.append(f"meas tran iq{index} avg i(Vidac) from={settle:.4e} to={tstop:.4e}")
         lines.append(f"meas tran id{index} avg i(Vvdd) from={settle:.4e} to={tstop:.4e}")
         lines.append(f"meas tran vb{index} avg v(vband) from={settle:.4e} to={tstop:.4e}")
-        lines.append(f"wrdata ring{index}.dat v(ckp)")
+        lines.append(f"wrdata {name}_{index}.dat v(ckp)")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tune(corner, cells, points, workdir, name="tune", tstop=3e-9, settle=1e-9):
+def tune(corner, cells, points, workdir, name="tune", tstop=3e-9, settle=1e-9, max_step=1e-12):
     """Frequency, vring, port current and supply current at each point."""
-    log = spice.run(tuning_deck(corner, cells, points, tstop, settle), workdir, name)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for index in range(len(points)):
+        stale = workdir / f"{name}_{index}.dat"
+        if stale.exists():
+            stale.unlink()
+    log = spice.run(tuning_deck(corner, cells, points, tstop, settle, max_step, name), workdir, name)
     out = []
     for index, point in enumerate(points):
         m = spice.measures(log, [f"vr{index}", f"ip{index}", f"iq{index}", f"id{index}", f"vb{index}"])
-        data = spice.read_wrdata(workdir / f"ring{index}.dat")
+        data = spice.read_wrdata(workdir / f"{name}_{index}.dat")
         if data["time"][-1] < tstop * (1 - 1e-6):
             raise spice.SimError(f"{name}: point {index} stopped at {data['time'][-1]:.3g} s")
         edges = measure.crossings(data["time"], data["v(ckp)"], corner.vdd / 2, "rise")
@@ -76,33 +87,70 @@ def tune(corner, cells, points, workdir, name="tune", tstop=3e-9, settle=1e-9):
     return out
 
 
-def find_setting(corner, cells, target, workdir, bands=16):
-    """Band and DAC code nearest the target frequency, by bisection on band.
+def search_band(frequency_at, target, bands=16):
+    """Highest band whose code 64 sits at or below the target, by bisection.
 
-    Also returns the frequency step of one code in that band.
+    frequency_at(band) gives the frequency of a band at code 64. Band 0 is
+    returned when even it runs above the target.
     """
     low, high = 0, bands - 1
-    tried = {}
     while low < high:
         band = (low + high + 1) // 2
-        res = tune(corner, cells, [(band, 64, 0.0)], workdir, name=f"band{band}")[0]
-        tried[band] = res["f"]
-        if res["f"] > target:
+        if frequency_at(band) > target:
             high = band - 1
         else:
             low = band
-    # low is the highest band whose code 64 sits at or below the target
-    ends = tune(corner, cells, [(low, 0, 0.0), (low, 127, 0.0), (min(low + 1, bands - 1), 0, 0.0),
-                                (min(low + 1, bands - 1), 127, 0.0)], workdir, name="ends")
-    best = None
-    for lo_res, hi_res in ((ends[0], ends[1]), (ends[2], ends[3])):
-        if not lo_res["f"] <= target <= hi_res["f"]:
-            continue
-        slope = (hi_res["f"] - lo_res["f"]) / 127
-        code = (target - lo_res["f"]) / slope
-        score = abs(code - 64)
-        if best is None or score < best[2]:
-            best = (lo_res["band"], int(round(code)), score, slope)
-    if best is None:
-        raise spice.SimError(f"no band reaches {target / 1e9:.3f} GHz")
-    return best[0], best[1], best[3]
+    return low
+
+
+def pick_band(middle, low, target):
+    """Band to use and the DAC end to measure its slope at.
+
+    middle maps the bands tried by the search to their frequency at code 64,
+    and low is the band the search kept. Of low and the band above it, the one
+    whose code 64 lies nearer the target in ratio is used, and its slope is
+    taken towards the target.
+    """
+    candidates = [band for band in (low, low + 1) if band in middle]
+    if not candidates:
+        raise ValueError(f"band {low} was not tried")
+    band = min(candidates, key=lambda b: abs(np.log(middle[b] / target)))
+    return band, (127 if target >= middle[band] else 0)
+
+
+def pick_code(f_middle, f_end, end_code, target):
+    """DAC code of the target and the frequency step of one code, from a band's
+    frequency at code 64 and at one end code."""
+    if end_code == 64:
+        raise ValueError("the end code must not be the middle code")
+    slope = (f_end - f_middle) / (end_code - 64)
+    if not slope > 0:
+        raise ValueError("frequency does not rise with the code")
+    code = 64 + (target - f_middle) / slope
+    if not -0.5 <= code <= 127.5:
+        raise spice.SimError(f"the band does not reach {target / 1e9:.3f} GHz (code {code:.0f})")
+    return int(round(code)), slope
+
+
+SEARCH_STOP = 2e-9
+SEARCH_SETTLE = 0.7e-9
+SEARCH_STEP = 4e-12
+
+
+def find_setting(corner, cells, target, workdir, bands=16):
+    """Band and DAC code nearest the target frequency, and the frequency step of one code."""
+    middle = {}
+
+    def frequency_at(band):
+        middle[band] = tune(corner, cells, [(band, 64, 0.0)], workdir, name=f"band{band}", tstop=SEARCH_STOP,
+                            settle=SEARCH_SETTLE, max_step=SEARCH_STEP)[0]["f"]
+        return middle[band]
+
+    low = search_band(frequency_at, target, bands)
+    if low not in middle:
+        frequency_at(low)
+    band, end_code = pick_band(middle, low, target)
+    f_end = tune(corner, cells, [(band, end_code, 0.0)], workdir, name="end", tstop=SEARCH_STOP,
+                 settle=SEARCH_SETTLE, max_step=SEARCH_STEP)[0]["f"]
+    code, slope = pick_code(middle[band], f_end, end_code, target)
+    return band, code, slope

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +12,7 @@ SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
 """
 
 
@@ -59,6 +60,34 @@ def corner():
     )
 
 
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "goovan.limits.toml"
+
+
+def corner_header(name, limits=LIMITS, **overrides):
+    """Header text and parameters of a corner of the locked limits, for decks run
+    outside signoff; overrides replace temp or a parameter."""
+    limits = Path(limits)
+    if not limits.exists():
+        raise SimError(f"{limits} is missing")
+    with limits.open("rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
+    if name not in corners:
+        raise SimError(f"no corner {name} in {limits.name}: {', '.join(sorted(corners))}")
+    entry = corners[name]
+    params = {"vdd": entry["vdd"], **entry.get("params", {})}
+    temp = overrides.pop("temp", entry["temp"])
+    unknown = set(overrides) - set(params)
+    if unknown:
+        raise SimError(f"corner {name} has no parameter {', '.join(sorted(unknown))}")
+    params.update(overrides)
+    models = Path(pdk_root()) / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    if not models.exists():
+        raise SimError(f"{models} is missing")
+    lines = [f"* {name}", f".include {models}", f".temp {temp}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n", params
+
+
 ERROR_PATTERNS = [
     re.compile(r"^[ \t]*Error", re.I | re.M),
     re.compile(r"doAnalyses: ", re.M),
@@ -68,12 +97,19 @@ ERROR_PATTERNS = [
 ]
 
 
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set: the ASAP7 kit is taken from $PDK_ROOT/asap7")
+    return root
+
+
 def _spiceinit_dir(workdir):
     folder = os.environ.get("SPICE_USERINIT_DIR")
     if folder and (Path(folder) / ".spiceinit").exists():
         return folder
     path = Path(workdir) / ".spiceinit"
-    path.write_text(SPICEINIT)
+    path.write_text(SPICEINIT.format(pdk=pdk_root()))
     return str(workdir)
 
 

@@ -12,7 +12,7 @@ PERIOD = 1e-9
 STEPS = 48  # clock cycles in each direction of the ramp
 SPAN = 12e-3  # ramp from vdd/2 - SPAN to vdd/2 + SPAN and back
 
-BLOCKS = """Xsampler clk vp vmid trim0 trim1 trim2 trim3 q vdd 0 sampler
+BLOCKS = """Xsampler clk vp vmid trim0 trim1 trim2 trim3 trim4 q vdd 0 sampler
 Xpfilt vpf vmid preset vdd 0 pfilt
 """
 
@@ -20,7 +20,7 @@ Xpfilt vpf vmid preset vdd 0 pfilt
 def testbench(corner, cells, codes):
     runs = []
     for index, code in enumerate(codes):
-        for bit in range(4):
+        for bit in range(5):
             runs.append(f"alter vtrim{bit} = {corner.vdd if (code >> bit) & 1 else 0}")
         runs.append(f"tran 1p {2 * STEPS * PERIOD:.4e} 0 1p")
         runs.append(f"wrdata code{index}.txt v(q) v(clk) v(vp) v(vmid)")
@@ -43,6 +43,7 @@ Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
+Vtrim4 trim4 0 0
 
 * INPUT
 * vp is ramped up and back down through vmid, one step per clock, behind the
@@ -91,7 +92,7 @@ def _switch(decisions, inputs, start_high):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--codes", default="8", help="comma-separated trim codes")
+    parser.add_argument("--codes", default="16", help="comma-separated trim codes")
     parser.add_argument("--nominal", action="store_true", help="one run without mismatch")
     args = parser.parse_args()
     codes = [int(code) for code in args.codes.split(",")]

@@ -5,215 +5,253 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from goovan_bench import spice  # noqa: E402
+from goovan_bench import deck, mismatch, spice  # noqa: E402
 
-TARGET_GHZ = 4.8
+HERE = Path(__file__).resolve().parent
+TARGET_HZ = 4.8e9
 KV_STEP_V = 0.02
-TSTOP = 2.8e-9
-SKIP = 0.5e-9
-PERIODS = 4
 CODE_MAX = 127
+BANDS = 16
+MIDDLE = (8, 64)
+REACH_PCT = 6.25
+
+# The two periods of a point must agree this closely, or the point had not settled.
+SETTLE_PCT = 0.5
+F_MIN_HZ, F_MAX_HZ = 0.5e9, 20e9
+
+# Logic nodes of the band decode, the restorer output and the clock loads. A mismatch run
+# presets them from the nominal operating point at the same point, because with offsets the
+# source stepping fails in them (ss and ff at 0 C, seed 1). The bias, the leg gates and the
+# restorer inputs are left to the operating point, so every draw starts from its own bias.
+LOGIC_NODES = re.compile(r"xring\.(lv\w+|band\db|rn|rp)|ck[pn]|divqb?|clk_outb?|xdiv\.\w+|xout\.\w+")
 
 POINT = re.compile(r"^POINT\s+(\w+)\s+(.*)$", re.M)
-FIELDS = ("band", "code", "dv", "f", "tend", "vr", "iring", "iaux", "iunit")
+FIELDS = ("band", "code", "dv", "f", "fa", "fb", "tend", "tstop", "vr", "iring", "iaux", "iunit")
 
 
-def set_bits(prefix, count, value, vdd):
-    return "\n".join(
-        f"alter v{prefix}{k} dc={vdd if (value >> k) & 1 else 0}" for k in range(count))
+def parse_points(log):
+    """Point lines of a log as (tag, row), each checked for a full window and a settled ring.
 
-
-def set_bits_from(prefix, count, vector):
-    lines = []
-    for k in range(count):
-        lines.append(f"let bit = (floor({vector}/{2**k}) - 2*floor({vector}/{2**(k + 1)}))*supply")
-        lines.append(f"alter v{prefix}{k} dc = $&bit")
-    return "\n".join(lines)
-
-
-def measure(tag):
-    return f"""tran 2p {TSTOP} 0 2p
-let swing = v(xring.p4) - v(xring.n4)
-meas tran t1 when swing=0 rise=1 td={SKIP}
-meas tran t2 when swing=0 rise={PERIODS + 1} td={SKIP}
-meas tran vr avg v(vring) from={SKIP} to={TSTOP}
-meas tran iring avg i(vddr) from={SKIP} to={TSTOP}
-meas tran iaux avg i(vdda) from={SKIP} to={TSTOP}
-meas tran iunit avg i(vunit) from={SKIP} to={TSTOP}
-let tend = time[length(time) - 1]
-let freq = {PERIODS}/(t2 - t1)/1e9
-echo "POINT {tag} $&band $&code $&dv $&freq $&tend $&vr $&iring $&iaux $&iunit"
-"""
-
-
-def deck(corner, bands=tuple(range(16))):
-    vdd = corner.vdd
-    # Stage 4 starts at mid-swing, so the restorer coupling capacitors start near their
-    # running charge and ckp is clean from the first cycle.
-    high = 0.3
-    ring_start = " ".join(
-        f"v(xring.{node})={level:.3f}"
-        for node, level in (("p1", 0), ("n1", high), ("p2", 0), ("n2", high),
-                            ("p3", 0), ("n3", high), ("p4", high / 2), ("n4", high / 2)))
-
-    # Newton starts near the running bias rather than at zero
-    bias_guess = vdd - 0.42
-
-    sweep = []
-    for band in bands:
-        for code in (0, CODE_MAX):
-            sweep.append(f"let band = {band}\nlet code = {code}\nlet dv = 0\n"
-                         + set_bits("band", 4, band, vdd) + "\n"
-                         + set_bits("code", 7, code, vdd) + "\n"
-                         + measure("sweep")
-                         + f"let {'flow' if code == 0 else 'fhigh'}[{bands.index(band)}] = freq\n")
-
-    # POINT NEAR THE TARGET, CHOSEN FROM THE SWEEP
-    # The band whose DAC range puts the target nearest mid-code is kept, and the code is
-    # interpolated linearly between its two ends.
-    select = f"""let pick = -1
-let best = 1
-let b = 0
-while b < {len(bands)}
-  let share = ({TARGET_GHZ} - flow[b])/(fhigh[b] - flow[b])
-  if share ge 0
-    if share le 1
-      if abs(share - 0.5) lt best
-        let best = abs(share - 0.5)
-        let pick = b
-      end
-    end
-  end
-  let b = b + 1
-end
-echo "PICK $&pick"
-if pick lt 0
-  quit 1
-end
-let band = pick
-let code = floor({CODE_MAX}*({TARGET_GHZ} - flow[pick])/(fhigh[pick] - flow[pick]) + 0.5)
-"""
-    target = (select + set_bits_from("band", 4, "band") + "\n" + set_bits_from("code", 7, "code") + "\n")
-    for tag, dv in (("center", 0.0), ("plus", KV_STEP_V), ("minus", -KV_STEP_V)):
-        target += f"let dv = {dv}\nalter vdiff dc={dv}\n" + measure(tag)
-
-    return f"""Goovan ring bench
-.include {corner.header}
-.include {corner.netlist}
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vdda vdda 0 {vdd}
-
-* CONTROL BITS
-{chr(10).join(f"vband{k} band{k} 0 0" for k in range(4))}
-{chr(10).join(f"vcode{k} code{k} 0 0" for k in range(7))}
-
-* PROPORTIONAL NODE
-rtop vdd vmid 20k
-rbot vmid 0 20k
-vdiff vp vmid 0
-
-* OSCILLATOR CORE
-xbias vdd 0 vbn vbp bias
-xring band0 band1 band2 band3 vring ckp ckn vband vbp vddr 0 ring
-xidac code0 code1 code2 code3 code4 code5 code6 vring vband vdda 0 idac
-xgm vp vmid vband vring vdda 0 gm
-
-* NEXT STAGES
-xdiv ckp divq divqb vdd 0 div2
-xout ckp ckn 0 0 0 0 0 clk_out clk_outb vdd 0 outbuf
-cout1 clk_out 0 100f
-cout2 clk_outb 0 100f
-
-* VBAND UNIT
-Nunit dunit vband 0 0 nmos_lvt nfin=2 l=42n
-vunit dunit 0 0.35
-
-.ic {ring_start}
-.nodeset v(vbp)={bias_guess:.3f} v(vbn)=0.37 v(vband)=0.42 v(vring)=0.32
-.options method=trap
-.control
-set noaskquit
-let supply = {vdd}
-let flow = vector({len(bands)})*0
-let fhigh = vector({len(bands)})*0
-{chr(10).join(sweep)}
-{target}
-quit 0
-.endc
-.end
-"""
-
-
-def parse(log):
-    failed = re.search(r"^.*measure.*$", log, re.I | re.M)
+    The sweep's first pass over band 0 only finds vring's running level, so its points
+    need not have settled.
+    """
+    failed = re.search(r"^.*(error: measure|=\s*failed).*$", log, re.I | re.M)
     if failed:
         raise spice.SimError(f"measure: {failed.group(0).strip()}")
-    points = {}
-    sweep = []
+    rows = []
     for tag, rest in POINT.findall(log):
         values = rest.split()
         if len(values) != len(FIELDS):
             raise spice.SimError(f"unparsed point line: {tag} {rest}")
-        row = dict(zip(FIELDS, (float(v) for v in values)))
-        if row["tend"] < TSTOP * (1 - 1e-6):
-            raise spice.SimError(f"{tag} transient stopped at {row['tend']:.4g} s")
-        if not 0.5 < row["f"] < 20:
-            raise spice.SimError(f"{tag} frequency {row['f']} GHz is not an oscillation")
-        if tag == "sweep":
-            sweep.append(row)
-        else:
-            points[tag] = row
-    if len(sweep) != 32 or set(points) != {"center", "plus", "minus"}:
-        raise spice.SimError(f"{len(sweep)} sweep points and {sorted(points)} target points")
-    return sweep, points
+        try:
+            row = dict(zip(FIELDS, (float(value) for value in values)))
+        except ValueError as error:
+            raise spice.SimError(f"unparsed point line: {tag} {rest}") from error
+        if any(value != value for value in row.values()):
+            raise spice.SimError(f"point {tag} holds nan: {rest}")
+        if row["tend"] < row["tstop"] * (1 - 1e-6):
+            raise spice.SimError(f"{tag} transient stopped at {row['tend']:.4g} s of {row['tstop']:.4g} s")
+        if not F_MIN_HZ < row["f"] < F_MAX_HZ:
+            raise spice.SimError(f"{tag} frequency {row['f']:.4g} Hz is not an oscillation")
+        drift = abs(row["fb"] - row["fa"]) / row["f"] * 100
+        if drift > SETTLE_PCT and tag != "first":
+            raise spice.SimError(f"{tag} band {row['band']:.0f} code {row['code']:.0f}: periods differ "
+                                 f"by {drift:.2f} %, not settled")
+        rows.append((tag, row))
+    return rows
 
 
-def figures(sweep, points, vdd):
-    table = {(int(r["band"]), int(r["code"])): r["f"] for r in sweep}
-    overlaps = []
-    for band in range(15):
-        span = table[band, CODE_MAX] - table[band, 0]
-        if span <= 0:
+def sweep_table(rows):
+    """Frequency in Hz of every band at codes 0 and CODE_MAX, from the sweep rows."""
+    table = {}
+    for tag, row in rows:
+        if tag != "sweep":
+            continue
+        key = (int(row["band"]), int(row["code"]))
+        if key in table:
+            raise spice.SimError(f"band {key[0]} code {key[1]} measured twice")
+        table[key] = row
+    wanted = {(band, code) for band in range(BANDS) for code in (0, CODE_MAX)}
+    if set(table) != wanted:
+        raise spice.SimError(f"sweep has {len(table)} of {len(wanted)} points")
+    return table
+
+
+def range_figures(freq):
+    """Range figures from {(band, code): Hz} at codes 0 and CODE_MAX.
+
+    A band's DAC span and its step to the next band are both taken against the band at
+    code 0. The reach margin is the least, over the bands, of the span less 6.25 % less
+    the step.
+    """
+    overlaps, steps, spans = [], [], []
+    for band in range(BANDS):
+        low, high = freq[band, 0], freq[band, CODE_MAX]
+        if high <= low:
             raise spice.SimError(f"band {band} falls with DAC code")
-        overlaps.append((table[band, CODE_MAX] - table[band + 1, 0]) / span * 100)
-    center = points["center"]
+        spans.append((high / low - 1) * 100)
+        if band < BANDS - 1:
+            step = (freq[band + 1, 0] / low - 1) * 100
+            if step <= 0:
+                raise spice.SimError(f"band {band + 1} is not above band {band}")
+            steps.append(step)
+            overlaps.append((high - freq[band + 1, 0]) / (high - low) * 100)
+    worst = max(range(BANDS - 1), key=lambda band: steps[band])
+    return {
+        "f_low_ghz": freq[0, 0] / 1e9,
+        "f_high_ghz": freq[BANDS - 1, CODE_MAX] / 1e9,
+        "overlap_pct": min(overlaps),
+        "span_ratio": freq[BANDS - 1, CODE_MAX] / freq[0, 0],
+        "band_step_pct": steps[worst],
+        "dac_span_pct": spans[worst],
+        "reach_margin_pct": min(spans[band] - REACH_PCT - steps[band] for band in range(BANDS - 1)),
+    }
+
+
+def pick_target(freq, target=TARGET_HZ):
+    """Band whose DAC range puts the target nearest mid-code, and the interpolated code."""
+    best = None
+    for band in range(BANDS):
+        low, high = freq[band, 0], freq[band, CODE_MAX]
+        share = (target - low) / (high - low)
+        if 0 <= share <= 1 and (best is None or abs(share - 0.5) < best[0]):
+            best = (abs(share - 0.5), band, round(CODE_MAX * share))
+    if best is None:
+        raise spice.SimError(f"no band reaches {target / 1e9:.2f} GHz")
+    return best[1], best[2]
+
+
+def target_figures(center, plus, minus, freq, vdd):
     band = int(center["band"])
     return {
-        "f_low_ghz": table[0, 0],
-        "f_high_ghz": table[15, CODE_MAX],
-        "overlap_pct": min(overlaps),
-        "kv_ghz_per_v": (points["plus"]["f"] - points["minus"]["f"]) / (2 * KV_STEP_V),
-        "kdac_mhz_per_lsb": (table[band, CODE_MAX] - table[band, 0]) / CODE_MAX * 1000,
+        "kv_ghz_per_v": (plus["f"] - minus["f"]) / (2 * KV_STEP_V) / 1e9,
+        "kdac_mhz_per_lsb": (freq[band, CODE_MAX] - freq[band, 0]) / CODE_MAX / 1e6,
         "ring_power_mw": -(center["iring"] + center["iaux"]) * vdd * 1000,
     }
 
 
-def report(path, sweep, points):
-    lines = ["tag band code dv_v f_ghz vring_v iring_ua iaux_ua iunit_ua"]
-    rows = [("sweep", r) for r in sweep] + [(tag, points[tag]) for tag in ("center", "plus", "minus")]
+def read_start(text):
+    """Node voltages at the first time point of an ascii raw file, keyed in lower case.
+
+    Internal device nodes (names holding #) and branch currents are left out.
+    """
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = lines.index("Variables:")
+        first = lines.index("Values:") + 1
+        variables = [lines[names + 1 + index].split()[1].lower() for index in range(count)]
+        values = [float(lines[first].split()[1])]
+        values += [float(line) for line in lines[first + 1:first + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SimError("start state: unreadable raw file") from error
+    if len(values) != count:
+        raise spice.SimError(f"start state: {len(values)} of {count} values")
+    nodes = {name[2:-1]: value for name, value in zip(variables, values)
+             if name.startswith("v(") and "#" not in name}
+    if not nodes:
+        raise spice.SimError("start state holds no node voltages")
+    return nodes
+
+
+def logic_presets(nodes):
+    """.ic card that holds the logic nodes at the given voltages."""
+    chosen = [f"v({name})={value:.6g}" for name, value in nodes.items() if LOGIC_NODES.fullmatch(name)]
+    if not chosen:
+        raise spice.SimError("start state holds none of the logic nodes")
+    rows = [" ".join(chosen[index:index + 6]) for index in range(0, len(chosen), 6)]
+    return ".ic " + "\n+ ".join(rows) + "\n"
+
+
+def circuit(name, values, netlist, corner, seed=None, presets=""):
+    text = deck.fill((HERE / name).read_text(), values)
+    if text.count(".include cells.sp") != 1:
+        raise spice.SimError(f"{name} must include cells.sp once")
+    text = text.replace(".include cells.sp", netlist)
+    if presets:
+        if text.count("\n.control\n") != 1:
+            raise spice.SimError(f"{name} must hold one .control section")
+        text = text.replace("\n.control\n", f"\n{presets}.control\n")
+    return text if seed is None else mismatch.apply(text, corner.sigma, seed)
+
+
+def start_state(tag, values, netlist, corner, workdir):
+    """Nominal node voltages of a point at its operating point."""
+    raw = workdir / "start.raw"
+    raw.unlink(missing_ok=True)
+    spice.run(circuit("point.sp", {**values, "snapshot": 1}, netlist, corner), workdir, f"{tag}_start")
+    if not raw.exists():
+        raise spice.SimError(f"{tag}_start wrote no start.raw")
+    return read_start(raw.read_text())
+
+
+def run_point(tag, values, netlist, corner, workdir, seed=None, presets=""):
+    log = spice.run(circuit("point.sp", values, netlist, corner, seed, presets), workdir, tag)
+    rows = parse_points(log)
+    if len(rows) != 1:
+        raise spice.SimError(f"{tag}: {len(rows)} point lines")
+    return rows[0][1]
+
+
+def report(path, rows):
+    lines = ["tag band code dv_v f_ghz drift_pct vring_v iring_ua iaux_ua iunit_ua"]
     for tag, r in rows:
-        lines.append(f"{tag} {int(r['band'])} {int(r['code'])} {r['dv']:+.3f} {r['f']:.4f} "
-                     f"{r['vr']:.4f} {-r['iring'] * 1e6:.1f} {-r['iaux'] * 1e6:.1f} {-r['iunit'] * 1e6:.2f}")
+        lines.append(f"{tag} {int(r['band'])} {int(r['code'])} {r['dv']:+.3f} {r['f'] / 1e9:.4f} "
+                     f"{(r['fb'] - r['fa']) / r['f'] * 100:+.3f} {r['vr']:.4f} {-r['iring'] * 1e6:.1f} "
+                     f"{-r['iaux'] * 1e6:.1f} {-r['iunit'] * 1e6:.2f}")
     path.write_text("\n".join(lines) + "\n")
 
 
 def main():
-    try:
-        corner = spice.corner()
-        log = spice.run(deck(corner), corner.workdir, "ring")
-        sweep, points = parse(log)
-        values = figures(sweep, points, corner.vdd)
-        report(corner.workdir / "ring_points.txt", sweep, points)
-    except spice.SimError as error:
-        print(f"ring bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        spice.figure(name, value)
+    corner = spice.corner()
+    workdir = corner.workdir
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "corner.sp").write_text(f".include {corner.header}\n")
+    netlist = corner.netlist.read_text()
+
+    # BAND SWEEP
+    sweep_text = circuit("sweep.sp", {}, netlist, corner)
+    rows = parse_points(spice.run(sweep_text, workdir, "sweep"))
+    table = sweep_table(rows)
+    freq = {key: row["f"] for key, row in table.items()}
+    values = range_figures(freq)
+
+    # TARGET AND FIXED-CODE POINTS
+    band, code = pick_target(freq)
+    start = {"band": band, "code": code, "fest": f"{freq[band, 0]:.4g}", "vstart": f"{table[band, 0]['vr']:.4f}"}
+    points = {}
+    for tag, dv in (("center", 0.0), ("plus", KV_STEP_V), ("minus", -KV_STEP_V)):
+        points[tag] = run_point(tag, {**start, "dv": dv}, netlist, corner, workdir)
+    band, code = MIDDLE
+    points["middle"] = run_point("middle", {"band": band, "code": code, "dv": 0, "fest": f"{freq[band, 0]:.4g}",
+                                            "vstart": f"{table[band, 0]['vr']:.4f}"}, netlist, corner, workdir)
+    values.update(target_figures(points["center"], points["plus"], points["minus"], freq, corner.vdd))
+    values["f_mid_ghz"] = points["middle"]["f"] / 1e9
+    report(workdir / "ring_points.txt", rows + [(tag, row) for tag, row in points.items()])
+
+    order = ("f_low_ghz", "f_high_ghz", "overlap_pct", "kv_ghz_per_v", "kdac_mhz_per_lsb", "ring_power_mw",
+             "f_mid_ghz", "span_ratio", "band_step_pct", "dac_span_pct", "reach_margin_pct")
+    for name in order:
+        spice.figure(name, values[name])
+
+    # RANGE END POINTS UNDER MISMATCH
+    # The window of each draw starts below the nominal frequency, since a draw can run slow.
+    ends = {}
+    for tag, (band, code) in {"low": (0, 0), "high": (BANDS - 1, CODE_MAX)}.items():
+        values = {"band": band, "code": code, "dv": 0, "fest": f"{0.8 * freq[band, code]:.4g}",
+                  "vstart": f"{table[band, code]['vr']:.4f}"}
+        ends[tag] = (values, logic_presets(start_state(tag, values, netlist, corner, workdir)))
+    for seed in range(1, corner.samples + 1):
+        seed_dir = workdir / f"seed{seed}"
+        seed_dir.mkdir(parents=True, exist_ok=True)
+        (seed_dir / "corner.sp").write_text(f".include {corner.header}\n")
+        measured = {}
+        for tag, (values, presets) in ends.items():
+            measured[tag] = run_point(f"seed{seed}_{tag}", values, netlist, corner, seed_dir, seed, presets)
+        spice.figure("f_low_ghz", measured["low"]["f"] / 1e9)
+        spice.figure("f_high_ghz", measured["high"]["f"] / 1e9)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench_main(main, "ring bench")

@@ -1,75 +1,225 @@
 #!/usr/bin/env python3
-"""Settling run: behavioural ring and dividers fitted at this corner, transistor detector, pump, filter, gm, sampler and DAC."""
+import re
+import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from goovan_bench import behav, deck, loop, measure, ringfit, spice  # noqa: E402
+from goovan_bench import behav, deck, loop, ringfit, spice  # noqa: E402
 
-N_DIV = 16
+HERE = Path(__file__).resolve().parent
+DECK = HERE / "settle.sp"
 TARGET = 4.8e9
-START_ERROR = 1.0e-9
-CYCLES = 130
+BANDS = 16
 LAST = 30
+UPPER_CODES = (64, 96, 127)
+LOWER_CODES = (0, 32, 64)
+SEARCH = dict(tstop=1.5e-9, settle=0.5e-9, max_step=2e-12)
+MAX_STEPS = (4e-12, 3e-12)
+LIBRARY = "goovan_integ_cosim.so"
+INPUTS = ("corner.spice", "ringdiv.spice", "trim.spice", LIBRARY, "settle.dat", "settle.log")
 
-corner = spice.corner()
-work = corner.workdir
-cells = corner.netlist.read_text()
+# SAMPLER TRIM AT MID-SCALE
+STRIM_CODE, STRIM_BITS = 16, 5
 
-# FIT THE RING AT THIS CORNER
-band, code, _ = ringfit.find_setting(corner, cells, TARGET, work)
-fit_codes = sorted({max(0, code - 24), max(0, code - 8), min(127, code + 8), min(127, code + 24)})
-points = ringfit.tune(corner, cells, [(band, c, 0.0) for c in fit_codes], work, name="fit")
-for p in points:
-    print(f"# fit band {band} code {p['code']}: {p['f'] / 1e9:.4f} GHz, vring {p['vring']:.4f} V, "
-          f"port {p['iport'] * 1e6:.1f} uA")
-vband = float(np.mean([p["vband"] for p in points]))
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.I | re.M)
 
-# The end points of the band bend away from the code curve, so the preset code
-# is taken again from the fitted points around it.
-code = int(round(np.interp(TARGET, [p["f"] for p in points], [p["code"] for p in points])))
-# START WITH THE DIVIDER LATE BY THE START ERROR
-# The reference runs while the loop is held, so the PFD is in step when the
-# preset is released just before the fourth reference edge.
-ref_edges = [1.0e-9 + k * deck.TREF for k in range(CYCLES)]
-release = ref_edges[2] + 0.5 * deck.TREF
-f_preset = np.interp(code, [p["code"] for p in points], [p["f"] for p in points])
-period_div = N_DIV / f_preset
-first_div = ref_edges[3] + START_ERROR
-# d_osc rises at phase 180 degrees; count back whole divider periods to t = 0
-phase = (180.0 - 360.0 * (first_div % period_div) / period_div) % 360.0
-model = behav.ring_divider([(p["vring"], p["iport"], p["f"]) for p in points], N_DIV,
-                           init_phase_deg=phase, name="ringdiv")
 
-tstop = ref_edges[-1] + 0.6 * deck.TREF
-text = [f"settling run, {corner.name}", f".include {corner.header}", cells, model,
-        "Vvdd vdd 0 {vdd}",
-        f"Vvband vband 0 {vband:.6f}",
-        loop.controls(release, code, ref_edges),
-        loop.bus("vs", "strim", 8, 4),
-        loop.DETECTOR_AND_PATHS,
-        "Xring vring div_raw vdd 0 ringdiv",
-        "Xdiv_buf div_raw div_clk vddb 0 bench_buf",
-        f".ic v(vring)={np.interp(code, [p['code'] for p in points], [p['vring'] for p in points]):.5f}",
-        ".options method=trap",
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran 1p {tstop:.6e} 0 2p",
-        "wrdata settle.dat v(ref_clk) v(div_clk) v(up) v(vp) v(vring) v(samp) "
-        + " ".join(f"v(dac{i})" for i in range(7)),
-        ".endc", ".end"]
-spice.run("\n".join(text) + "\n", work, "settle", tstop=tstop, wrdata="settle.dat")
-data = spice.read_wrdata(work / "settle.dat")
+# DECK PARAMETERS
+
+def spice_number(text):
+    """Value of a SPICE number such as 3.333333n or 4.8g."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def deck_params(text):
+    """Plain numeric .param values of a deck; expressions are left out."""
+    values = {}
+    for name, value in PARAM.findall(text):
+        if name.lower() in values:
+            raise ValueError(f"parameter {name} is set twice")
+        if not value.startswith("{"):
+            values[name.lower()] = spice_number(value)
+    return values
+
+
+def fill(text, values):
+    """The deck with each named .param set to its value; every name must be there exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)(\S+)", re.I | re.M)
+        text, count = pattern.subn(lambda match: match.group(1) + f"{value:.7g}", text)
+        if count != 1:
+            raise ValueError(f"parameter {name} is set {count} times in the deck")
+    return text
+
+
+def timing(params):
+    """Release, stop time and the reference edges after release, as the deck sets them."""
+    for key in ("tref", "t0", "cycles"):
+        if key not in params:
+            raise ValueError(f"the deck has no plain parameter {key}")
+    tref, t0, cycles = params["tref"], params["t0"], int(params["cycles"])
+    if cycles < LAST + 4:
+        raise ValueError(f"{cycles} cycles leave too few for the last {LAST}")
+    release = t0 + 2.5 * tref
+    tstop = t0 + (cycles - 0.4) * tref
+    return release, tstop, cycles - 3
+
+
+# FITTED RING
+
+def search_band(frequency_at, target, bands=BANDS):
+    """Highest band whose code 64 runs at or below the target, by bisection.
+
+    Returns the band and the frequencies at code 64 of the bands tried.
+    """
+    low, high = 0, bands - 1
+    tried = {}
+    while low < high:
+        band = (low + high + 1) // 2
+        tried[band] = frequency_at(band)
+        if tried[band] > target:
+            high = band - 1
+        else:
+            low = band
+    return low, tried
+
+
+def fit_plans(band, tried, bands=BANDS):
+    """Bands and codes to fit, in order, until one holds the target.
+
+    Bisection never measures band 0, so its lower half is tried first. The
+    short search runs read a little fast, so the band above is tried whole.
+    """
+    plans = [] if band in tried else [(band, LOWER_CODES)]
+    plans.append((band, UPPER_CODES))
+    if band + 1 < bands:
+        plans += [(band + 1, LOWER_CODES), (band + 1, UPPER_CODES)]
+    return plans
+
+
+def preset_code(points, target):
+    """DAC code of the target frequency, interpolated over the fitted codes."""
+    codes = np.array([p["code"] for p in points], dtype=float)
+    freqs = np.array([p["f"] for p in points], dtype=float)
+    order = np.argsort(codes)
+    codes, freqs = codes[order], freqs[order]
+    if codes.size < 2 or np.any(np.diff(freqs) <= 0):
+        raise ValueError("the fitted frequency must rise with the code")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise ValueError(f"{target / 1e9:.3f} GHz lies outside the fitted "
+                         f"{freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz")
+    return int(round(np.interp(target, freqs, codes)))
+
+
+def trim_text(code, width):
+    bits = " ".join(f"strim{index}" for index in range(width))
+    return loop.bus("vs", "strim", code, width) + f"Xsamp ref_clk vp vmid {bits} samp vdd 0 sampler\n"
+
 
 # FIGURES
-ref, div, offsets, widths = loop.analyse(data, corner.vdd, release)
-print(f"# band {band}, preset code {code}, vband {vband:.4f} V")
-print("# offsets (ps): " + " ".join(f"{o * 1e12:.0f}" for o in offsets))
-codes = sum((data[f"v(dac{i})"] > corner.vdd / 2).astype(int) << i for i in range(7))
-print("# codes at the reference edges: " + " ".join(str(codes[np.searchsorted(data['time'], e)]) for e in ref))
-if offsets.size != ref.size or widths.size < LAST:
-    raise spice.SimError(f"{ref.size} reference edges, {offsets.size} paired, {widths.size} UP pulses")
-spice.figure("start_error_ps", offsets[0] * 1e12)
-spice.figure("wander_ps", np.ptp(offsets[-LAST:]) * 1e12)
-spice.figure("up_width_ps", float(np.mean(widths[-LAST:])) * 1e12)
+
+def dac_codes(data, vdd, times):
+    """DAC code read from the seven bit nodes at each time."""
+    index = np.searchsorted(data["time"], times)
+    if np.any(index >= data["time"].size):
+        raise ValueError("a code is asked for after the end of the run")
+    return sum((data[f"v(dac{bit})"][index] > vdd / 2).astype(int) << bit for bit in range(7))
+
+
+def figures(offsets, widths, ref_count, expected):
+    """start_error, wander and UP width in seconds from the paired edge offsets and UP pulses.
+
+    Every reference edge after release must have its divider edge and, over
+    the last cycles, its UP pulse, so a slip or a short run fails.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    if ref_count != expected:
+        raise ValueError(f"{ref_count} reference edges after release, expected {expected}")
+    if offsets.size != ref_count:
+        raise ValueError(f"{offsets.size} of {ref_count} reference edges have a divider edge")
+    if widths.size < LAST or offsets.size < LAST + 1:
+        raise ValueError(f"{widths.size} UP pulses and {offsets.size} offsets, {LAST} needed")
+    return offsets[0], float(np.ptp(offsets[-LAST:])), float(np.mean(widths[-LAST:]))
+
+
+def main():
+    corner = spice.corner()
+    work = corner.workdir
+    cells = corner.netlist.read_text()
+    for name in INPUTS:
+        (work / name).unlink(missing_ok=True)
+
+    # FIT THE RING AT THIS CORNER
+    # The search only picks the band, and a neighbour band is fitted when
+    # the target falls outside, so it runs shorter and coarser than the fit.
+    # A 2 ps step moved the fitted slope by 6 %, so the fit keeps the default.
+    def search(band):
+        return ringfit.tune(corner, cells, [(band, 64, 0.0)], work, name=f"band{band}", **SEARCH)[0]["f"]
+
+    band, tried = search_band(search, TARGET)
+    for band, codes in fit_plans(band, tried):
+        points = ringfit.tune(corner, cells, [(band, code, 0.0) for code in codes], work, name=f"fit{band}")
+        if points[0]["f"] <= TARGET <= points[-1]["f"]:
+            break
+    else:
+        raise spice.SimError(f"no band reaches {TARGET / 1e9:.3f} GHz")
+    for p in points:
+        print(f"# fit band {band} code {p['code']}: {p['f'] / 1e9:.4f} GHz, vring {p['vring']:.4f} V, "
+              f"port {p['iport'] * 1e6:.1f} uA, vband {p['vband']:.4f} V")
+
+    code = preset_code(points, TARGET)
+    fit_code = [p["code"] for p in points]
+    values = {"preset_code": code,
+              "f_preset": float(np.interp(code, fit_code, [p["f"] for p in points])),
+              "vring0": float(np.interp(code, fit_code, [p["vring"] for p in points]))}
+
+    # DECK AND ITS INPUTS
+    template = DECK.read_text()
+    text = fill(template, values)
+    release, tstop, expected = timing(deck_params(text))
+    (work / "corner.spice").write_text(f".include {corner.header}\n.include {corner.netlist}\n")
+    (work / "ringdiv.spice").write_text(behav.ring_divider(
+        [(p["vring"], p["iport"], p["f"], p["vband"]) for p in points], int(deck_params(text)["ndiv"])))
+    (work / "trim.spice").write_text(trim_text(STRIM_CODE, STRIM_BITS))
+    if not deck.COSIM_LIB.exists():
+        raise FileNotFoundError(f"{deck.COSIM_LIB} is missing: run make build")
+    shutil.copy(deck.COSIM_LIB, work / LIBRARY)
+    # ngspice can stop with "Timestep too small" at a sampler or logic event,
+    # so the run is made once more at a smaller maximum step.
+    for attempt, max_step in enumerate(MAX_STEPS):
+        (work / "settle.dat").unlink(missing_ok=True)
+        try:
+            spice.run(fill(text, {"max_step": max_step}), work, "settle", tstop=tstop, wrdata="settle.dat")
+            break
+        except spice.SimError as error:
+            log = work / "settle.log"
+            stopped = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stopped or attempt == len(MAX_STEPS) - 1:
+                raise
+            print(f"# run at {max_step * 1e12:.0f} ps maximum step stopped: {error}")
+    data = spice.read_wrdata(work / "settle.dat")
+
+    # FIGURES
+    ref, _, offsets, widths = loop.analyse(data, corner.vdd, release)
+    print(f"# band {band}, preset code {code}, f {values['f_preset'] / 1e9:.4f} GHz")
+    print("# offsets (ps): " + " ".join(f"{o * 1e12:.1f}" for o in offsets))
+    print("# codes at the reference edges: " + " ".join(str(c) for c in dac_codes(data, corner.vdd, ref)))
+    start_error, wander, up_width = figures(offsets, widths, ref.size, expected)
+    spice.figure("start_error_ps", start_error * 1e12)
+    spice.figure("wander_ps", wander * 1e12)
+    spice.figure("up_width_ps", up_width * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "settle")

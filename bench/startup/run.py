@@ -10,7 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from goovan_bench import measure, mismatch, spice  # noqa: E402
+from goovan_bench import deck, measure, mismatch, spice  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
 
 BANDS = (15, 0)
 CODE = 64
@@ -18,10 +20,8 @@ RAMP_TIME = 10e-9
 SUPPLY_READY = 0.9 * RAMP_TIME  # linear ramp
 RAMP_STOP = 150e-9
 RELEASE_STOP = 30e-9
-MAX_STEP = 2e-12
-STATIC_HIGH = 0.30
-RELEASE_RAMP = 1e-9
-RELEASE = 4e-9
+MAX_STEP = 4e-12
+RELEASE = 3e-9
 
 PERIODS = 8
 PERIOD_TOLERANCE = 0.20
@@ -42,78 +42,32 @@ RETRY_DELAY = 3e-9
 SAVED = ("v(ckp)", "v(vbn)", "v(vdd)", "v(xring.n1)", "v(xring.p1)")
 FIGURE = {"ramp": "ramp_start_ns", "release": "latch_start_ns"}
 
-INSTANCES = """xbias vdd 0 vbn vbp bias
-xring band0 band1 band2 band3 vring ckp ckn vband vbp vdd 0 ring
-xidac code0 code1 code2 code3 code4 code5 code6 vring vband vdd 0 idac
-xgm vp vmid vband vring vdd 0 gm
-xdiv ckp divq divqb vdd 0 div2
-xout ckp ckn 0 0 0 0 0 clk_out clk_outb vdd 0 outbuf
-"""
-
 END = re.compile(r"^END (\S+) (\S+) (\S+)\s*$", re.M)
 # A pause prints its breakpoint and then a doAnalyses line, which after an operating
 # point found by source stepping repeats the stale gmin message instead of "pause requested".
 PAUSE = re.compile(r"^(\d+ ?: condition met: stop .*\n)doAnalyses: .*$", re.M)
 
 
-def bit_sources(prefix, count, value):
-    # A set bit is tied to the supply, so it ramps with it.
-    return "\n".join(
-        f"v{prefix}{k} {prefix}{k} {'vdd' if (value >> k) & 1 else '0'} 0" for k in range(count))
-
-
 class Unsettled(spice.SimError):
     pass
 
 
-def release_fixture(vdd):
-    # The ring nodes are held through switches while the supply comes up and the bias
-    # settles, and released at RELEASE. An operating point with the ring held, by .ic or
-    # by sources, failed at ff and at one ss seed, so this case starts from 0 V as well.
-    levels = {1: STATIC_HIGH, 2: 0.0, 3: STATIC_HIGH, 4: 0.0}
-    lines = [f"vrelease release 0 pwl(0 {vdd} {RELEASE - 1e-12:g} {vdd} {RELEASE:g} 0)",
-             f".model hold sw vt={vdd / 2:.4f} ron=1 roff=1e12"]
-    for stage, level in levels.items():
-        for side in "np":
-            node = f"{side}{stage}"
-            lines.append(f"vhold_{node} hold_{node} 0 {level:.3f}")
-            lines.append(f"shold_{node} xring.{node} hold_{node} release 0 hold")
-    return "\n".join(lines)
+class NotStarted(spice.SimError):
+    pass
 
 
-def circuit(corner, cells, band, case):
-    vdd = corner.vdd
-    if case == "ramp":
-        supply = f"vsupply vdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
-        start = ""
+def circuit(corner, netlist, band, case, seed, step=MAX_STEP):
+    """The case's deck at this band, with the cells inlined and this seed's mismatch."""
+    values = {"band": band, "code": CODE, "tmax": f"{step:g}", "tstop": f"{STOP[case]:g}"}
+    if case == "release":
+        values["trelease"] = f"{RELEASE:g}"
     else:
-        supply = f"vsupply vdd 0 pwl(0 0 {RELEASE_RAMP:g} {{vdd}})"
-        start = release_fixture(vdd)
-    return f"""Goovan start-up {case} band {band}
-.include {corner.header}
-.include {cells}
-
-* SUPPLY
-{supply}
-
-* CONTROL BITS
-{bit_sources("band", 4, band)}
-{bit_sources("code", 7, CODE)}
-
-* PROPORTIONAL NODE AT BALANCE
-rtop vdd vmid 20k
-rbot vmid 0 20k
-vdiff vp vmid 0
-
-* OUTPUT LOAD
-cout1 clk_out 0 100f
-cout2 clk_outb 0 100f
-
-{start}
-.save {' '.join(SAVED)}
-.options method=trap klu
-.end
-"""
+        values["tramp"] = f"{RAMP_TIME:g}"
+    text = deck.fill((HERE / f"{case}.sp").read_text(), values)
+    if text.count(".include cells.sp") != 1:
+        raise spice.SimError(f"{case}.sp must include cells.sp once")
+    text = text.replace(".include cells.sp", netlist)
+    return mismatch.apply(text, corner.sigma, seed)
 
 
 def settle_checks():
@@ -137,16 +91,29 @@ def settle_checks():
     return "\n".join(lines)
 
 
-def transient(corner, tag, case, first_check):
+def transient(corner, tag, case, first_check, step=MAX_STEP):
     stop = STOP[case]
     high, low = 0.9 * corner.vdd, 0.1 * corner.vdd
+    # The checks are counted, and a transient that stops advancing (an aborted
+    # run) ends the loop, so the session cannot hang.
+    checks = int(np.ceil((stop - first_check) / CHECK_STEP)) + 2
     return f"""source {tag}.cir
 let check = {first_check:g}
 stop when time > $&check
-tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g} uic
+tran {step:g} {stop:g} 0 {step:g} uic
 let tnow = time[length(time) - 1]
 let settled = 0
+let count = 0
+let last = -1
 while tnow < {stop * (1 - 1e-9):g}
+  if count ge {checks}
+    break
+  end
+  if tnow le last
+    break
+  end
+  let count = count + 1
+  let last = tnow
   let n = length(time)
   let high = v(ckp) gt {high:.4f}
   let low = v(ckp) lt {low:.4f}
@@ -170,8 +137,8 @@ remcirc
 """
 
 
-def session(corner, tags):
-    runs = "\n".join(transient(corner, tag, case, first) for tag, case, first in tags)
+def session(corner, tags, step=MAX_STEP):
+    runs = "\n".join(transient(corner, tag, case, first, step) for tag, case, first in tags)
     return f"""Goovan start-up bench
 .control
 set noaskquit
@@ -249,8 +216,8 @@ def ring_start(time, ckp, vdd):
 
 
 def start_ns(data, vdd, case, tend, settled):
-    """Start time from the reference instant in ns; a ring that never started reads
-    as the run length."""
+    """Start time from the reference instant in ns. A ring that has not started
+    by the end of the run raises NotStarted."""
     stop = STOP[case]
     if data["time"][-1] < min(tend, stop) * (1 - 1e-6):
         raise spice.SimError(f"{case}: data end at {data['time'][-1]:.4g} s before the run end")
@@ -261,22 +228,21 @@ def start_ns(data, vdd, case, tend, settled):
     if start is None:
         if settled or tend < stop * (1 - 1e-6):
             raise Unsettled(f"{case}: run stopped at {tend:.4g} s before the ring settled")
-        return NOT_STARTED[case] * 1e9
+        raise NotStarted(f"{case}: the ring did not start in {NOT_STARTED[case] * 1e9:.0f} ns")
     return max(start - reference, 0.0) * 1e9
 
 
-def seed_figures(corner, seed):
+def seed_figures(corner, seed, step=MAX_STEP):
     workdir = corner.workdir / f"seed{seed}"
     workdir.mkdir(parents=True, exist_ok=True)
-    text = f"* start-up cells seed {seed}\n" + corner.netlist.read_text() + "\n" + INSTANCES
-    cells = workdir / "cells.sp"
-    cells.write_text(mismatch.apply(text, corner.sigma, seed))
+    (workdir / "corner.sp").write_text(f".include {corner.header}\n")
+    netlist = corner.netlist.read_text()
 
     cases = {}
     for band in BANDS:
         for case in ("ramp", "release"):
             tag = f"{case}_b{band}"
-            (workdir / f"{tag}.cir").write_text(circuit(corner, cells, band, case))
+            (workdir / f"{tag}.cir").write_text(circuit(corner, netlist, band, case, seed, step))
             cases[tag] = (band, case, FIRST_CHECK[case])
 
     # A ring whose period is still drifting can pass the pause check and then fail the
@@ -284,7 +250,9 @@ def seed_figures(corner, seed):
     results = {}
     for attempt in range(RETRIES + 1):
         name = "startup" if attempt == 0 else f"startup_retry{attempt}"
-        log = simulate(session(corner, [(tag, case, first) for tag, (_, case, first) in cases.items()]),
+        for tag in cases:
+            (workdir / f"{tag}.txt").unlink(missing_ok=True)
+        log = simulate(session(corner, [(tag, case, first) for tag, (_, case, first) in cases.items()], step),
                        workdir, name)
         ends = {tag: (float(tend), float(settled)) for tag, tend, settled in END.findall(log)}
         again = {}
@@ -295,6 +263,10 @@ def seed_figures(corner, seed):
             data = load(workdir / f"{tag}.txt")
             try:
                 value = start_ns(data, corner.vdd, case, tend, settled > 0)
+            except NotStarted as error:
+                results[tag] = (band, case, None, data)
+                print(f"startup: seed {seed} band {band} {error}", file=sys.stderr)
+                continue
             except Unsettled:
                 if attempt == RETRIES:
                     raise
@@ -313,16 +285,37 @@ def seed_figures(corner, seed):
     return [results[f"{case}_b{band}"] for band in BANDS for case in ("ramp", "release")]
 
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     corner = spice.corner()
+    failed = 0
     for seed in range(1, corner.samples + 1):
-        for band, case, value, data in seed_figures(corner, seed):
+        before = cpu_seconds()
+        try:
+            results = seed_figures(corner, seed)
+        except spice.SimError as error:
+            # At ff a 4 ps step stopped the ramp with "timestep too small" where
+            # 2 ps ran through, so a seed that fails that way is run once more
+            # at half the step.
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"startup: seed {seed}: {error}; run again at {MAX_STEP / 2 * 1e12:g} ps", file=sys.stderr)
+            results = seed_figures(corner, seed, MAX_STEP / 2)
+        for band, case, value, data in results:
+            if value is None:
+                failed += 1
+                continue
             spice.figure(FIGURE[case], value, "{:.3f}")
             print(f"startup: seed {seed} band {band} {case} {value:.3f} ns, vbn at the end "
                   f"{data['v(vbn)'][-1]:.3f} V", file=sys.stderr)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"startup: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
-    return 0
+        print(f"startup: seed {seed} took {cpu_seconds() - before:.0f} s of ngspice CPU", file=sys.stderr)
+    print(f"startup: ngspice CPU {cpu_seconds():.0f} s", file=sys.stderr)
+    # A ring that never starts has no figure, and the bench fails.
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

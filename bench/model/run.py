@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""Loop model fitted to this corner's blocks: bandwidth and peaking over N, or the phase step against the transistor loop."""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
+from goovan_bench import deck, spice, transistor_loop  # noqa: E402
+from model import cases, fit, logic, transfer  # noqa: E402
+from model.loop import LoopParameters  # noqa: E402
+
+T = deck.TREF
+TARGETS = {10: 3.0e9, 12: 3.6e9, 14: 4.2e9, 16: 4.8e9}
+NSEL = {10: 0, 12: 1, 14: 2, 16: 3}
+
+# RING POINTS
+GRID_BANDS = (0, 15)
+GRID_SKIP = 0.6e-9
+VRING_GUESS = 0.34
+CODE = 64
+CODE_SPAN = 16
+DV = 0.02
+ISTEP = 10e-6
+RING_STOP = 1.65e-9
+RING_STEP = 0.85e-9
+RING_SKIP = 0.1e-9
+CODE_RANGE = (10, 117)
+RECENTRE = 40
+
+# DETECTOR AND NODE
+OFFSETS = (100e-12, 170e-12)
+FIRST_EDGE = 0.3e-9
+WINDOW_LAG = 0.4e-9
+NODE_FIT = (3e6, 30e6)
+SAMPLER_STOP = 22e-9
+DIVIDER_STOP = 8e-9
+
+# JITTER TRANSFER
+TONES_MHZ = (2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 23, 26, 30, 35, 40, 50)
+TONE = 10e-12
+SETTLE = 150
+WINDOW = 300
+
+# PHASE STEP
+STEP = 20e-12
+STEP_AT = 4
+AFTER_STEP = 10
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def sampler_instance(netlist):
+    """Sampler instance with every trim pin at the balanced code, the top bit alone set."""
+    text = re.sub(r"\n\+", " ", netlist)
+    found = re.search(r"^\s*\.subckt\s+sampler\s+(.*)$", text, re.I | re.M)
+    if not found:
+        raise spice.SimError("the netlist has no sampler subcircuit")
+    ports = found.group(1).split()
+    trims = sorted((p for p in ports if re.fullmatch(r"trim\d+", p)), key=lambda p: int(p[4:]))
+    if not trims:
+        raise spice.SimError("the sampler has no trim pins")
+    nets = {"clk": "clk", "vp": "vp", "vmid": "vmid", "q": "q", "vdd": "vdd", "vss": "0"}
+    lines = []
+    for index, pin in enumerate(trims):
+        level = "{vdd}" if index == len(trims) - 1 else "0"
+        lines.append(f"Vstrim{index} strim{index} 0 {level}")
+        nets[pin] = f"strim{index}"
+    unknown = [p for p in ports if p not in nets]
+    if unknown:
+        raise spice.SimError(f"unknown sampler pins: {' '.join(unknown)}")
+    lines.append("Xsamp " + " ".join(nets[p] for p in ports) + " sampler")
+    return "\n".join(lines) + "\n", 2 ** (len(trims) - 1)
+
+
+class Blocks:
+    """Short block decks of bench/model at this corner, one ngspice at a time."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        netlist = corner.netlist.read_text()
+        (self.folder / "corner.sp").write_text(f".include {corner.header}\n")
+        (self.folder / "cells.sp").write_text(netlist)
+        instance, self.sampler_code = sampler_instance(netlist)
+        (self.folder / "sampler_dut.sp").write_text(instance)
+        self.cpu = 0.0
+        self.ring_points = {}
+
+    def run(self, name, tag, values, output=None, tstop=None):
+        text = deck.fill((HERE / f"{name}.sp").read_text(), values)
+        written = self.folder / f"{name}.dat"
+        if written.exists():
+            written.unlink()
+        before = os.times()
+        result = spice.run(text, self.folder, tag)
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        if output is None:
+            return result
+        data = spice.read_wrdata(written)
+        written.rename(self.folder / f"{tag}.dat")
+        scale = data.get("time", data.get("frequency"))
+        if tstop is not None and scale[-1] < tstop * (1 - 1e-6):
+            raise spice.SimError(f"{tag}: stopped at {scale[-1]:.4g} of {tstop:.4g}")
+        return data
+
+    # RING
+    def ring(self, band, code, vring0, istep):
+        key = (band, code, istep)
+        if key not in self.ring_points:
+            if not (0 <= band <= 15 and 0 <= code <= 127):
+                raise spice.SimError(f"ring point band {band} code {code} is outside the ring")
+            tag = f"ring_b{band}_c{code}" + ("_step" if istep else "")
+            data = self.run("ring", tag, {"band": band, "code": code, "vring0": f"{vring0:.4f}",
+                                          "istep": f"{istep:.4e}", "tstep": f"{RING_STEP:.4e}",
+                                          "tstop": f"{RING_STOP:.4e}"}, "ring.dat", RING_STOP)
+            if istep:
+                point = fit.ring_point(data, RING_SKIP, RING_STEP)
+            else:
+                # only a guide to the band, so a ring still settling is accepted
+                point = fit.ring_point(data, GRID_SKIP, spread=0.05)
+            point.update(band=band, code=code)
+            self.ring_points[key] = point
+        return self.ring_points[key]
+
+    def dc(self, vband, vring, dv, code):
+        tag = f"dc_{len(list(self.folder.glob('dc_*.sp')))}"
+        text = self.run("dc", tag, {"vband": f"{vband:.5f}", "vring": f"{vring:.5f}", "dv": f"{dv:.4f}",
+                                    "code": code})
+        currents = spice.measures(text, ["igm", "idac"])
+        return {"dv": dv, "code": code, **currents}
+
+    def gains_at(self, band, code, vring0):
+        point = self.ring(band, code, vring0, ISTEP)
+        low = self.dc(point["vband"], point["vring"], -DV, max(0, code - CODE_SPAN))
+        high = self.dc(point["vband"], point["vring"], DV, min(127, code + CODE_SPAN))
+        gains = fit.ring_gains(point, ISTEP, low, high)
+        gains.update(f_center=point["f"], code_center=float(code), vband=point["vband"], vring=point["vring"])
+        return gains
+
+    def band_for(self, target):
+        """Band and DAC code of the target, from the end bands and the gains inside one band."""
+        grid = [self.ring(band, CODE, VRING_GUESS, 0.0) for band in GRID_BANDS]
+        freqs = [g["f"] for g in grid]
+        if freqs[1] <= freqs[0]:
+            raise spice.SimError("ring frequency at code 64 does not rise with band")
+        band = int(round(np.interp(math.log(target), np.log(freqs), GRID_BANDS)))
+        for _ in range(4):
+            vring0 = float(np.interp(band, GRID_BANDS, [g["vring"] for g in grid]))
+            gains = self.gains_at(band, CODE, vring0)
+            code = fit.code_for(target, {"f": gains["f_center"]}, CODE, gains["kdac"])
+            if code < CODE_RANGE[0] and band > 0:
+                band -= 1
+            elif code > CODE_RANGE[1] and band < 15:
+                band += 1
+            else:
+                break
+        if not 0 <= code <= 127:
+            raise spice.SimError(f"no band reaches {target / 1e9:.2f} GHz")
+        if abs(code - CODE) > RECENTRE:
+            gains = self.gains_at(band, int(round(code)), gains["vring"])
+            code = fit.code_for(target, {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
+        return band, code, gains
+
+    # DETECTOR, PUMP, NODE
+    def pump(self, vband, tag):
+        currents = {}
+        for up in (1, 0):
+            text = self.run("pump", f"pump_{tag}_up{up}", {"vband": f"{vband:.5f}", "up": up})
+            currents[up] = spice.measures(text, ["ipump"])["ipump"]
+        isink = -currents[0]
+        icp = currents[1] - currents[0]
+        if isink <= 0 or icp <= 0:
+            raise spice.SimError(f"pump at vband {vband:.3f} V: UP {icp:.3g} A, sink {isink:.3g} A")
+        return icp, isink
+
+    def detector(self, vband, isink):
+        tstop = FIRST_EDGE + WINDOW_LAG + T + 20e-12
+        points = []
+        for offset in OFFSETS:
+            data = self.run("detector", f"detector_{offset * 1e12:.0f}ps",
+                            {"vband": f"{vband:.5f}", "offset": f"{offset:.4e}", "tstop": f"{tstop:.6e}"},
+                            "detector.dat", tstop)
+            width = fit.up_width(data, self.corner.vdd / 2, FIRST_EDGE - 0.1e-9, FIRST_EDGE + WINDOW_LAG)
+            window = (FIRST_EDGE + WINDOW_LAG, FIRST_EDGE + WINDOW_LAG + T)
+            later = fit.up_width(data, self.corner.vdd / 2, window[0], window[1])
+            points.append((offset, later, fit.charge(data, *window)))
+            if abs(later - width) > 2e-12:
+                raise spice.SimError(f"UP widths {width:.4g} and {later:.4g} s differ at one offset")
+        return fit.pump_charge(points, isink, T)
+
+    def node(self, vband, vring, tag):
+        data = self.run("node", f"node_{tag}", {"vband": f"{vband:.5f}", "vring": f"{vring:.5f}"},
+                        "node.dat", 2e9)
+        return fit.node_fit(data, *NODE_FIT)
+
+    def sampler(self):
+        data = self.run("sampler", "sampler", {"tstop": f"{SAMPLER_STOP:.4e}"}, "sampler.dat", SAMPLER_STOP)
+        return fit.sampler_fit(data, self.corner.vdd / 2)
+
+    def divider(self, n_div):
+        data = self.run("divider", f"divider_n{n_div}", {"fin": f"{TARGETS[n_div]:.4e}", "nsel": NSEL[n_div],
+                                                           "tstop": f"{DIVIDER_STOP:.4e}"},
+                        "divider.dat", DIVIDER_STOP)
+        return fit.divider_delay(data, self.corner.vdd / 2, n_div, 1e-9)
+
+
+def parameters(n_div, gains, icp, isink, charge, node, sampler, div_delay):
+    return LoopParameters(
+        n_div=n_div, icp=icp, isink=isink, reset_delay=charge["reset_delay"], rp=node["rp"], cp=node["cp"],
+        ripple_tau=node["ripple_tau"], gm=gains["gm"], kico=gains["kico"], f_center=gains["f_center"],
+        code_center=gains["code_center"], kdac=gains["kdac"], div_delay=div_delay,
+        sampler_offset=sampler["offset"], sampler_delay=sampler["delay"],
+        charge_offset=charge["charge_offset"], tref=T)
+
+
+def describe(n_div, band, code, p, gains, node, icp_dc):
+    note(f"N = {n_div}: band {band}, code {code:.2f}, {p.f_center / 1e9:.4f} GHz at code {p.code_center:.0f}, "
+         f"kdac {p.kdac / 1e6:.3f} MHz/LSB, vband {gains['vband']:.4f} V, vring {gains['vring']:.4f} V")
+    note(f"N = {n_div}: pump {p.icp * 1e6:.2f} uA (DC {icp_dc * 1e6:.2f} uA), sink {p.isink * 1e6:.3f} uA "
+         f"({100 * p.isink / p.icp:.2f} %), Rp {p.rp / 1e3:.3f} kOhm, Cp {p.cp * 1e12:.3f} pF "
+         f"(pole {1e-6 / (2 * math.pi * p.rp * p.cp):.1f} MHz)")
+    note(f"N = {n_div}: gm {p.gm * 1e3:.4f} mS (small signal {node['gm_ac'] * 1e3:.4f} mS), "
+         f"ripple pole {1e-6 / (2 * math.pi * p.ripple_tau):.1f} MHz, Kico {p.kico / 1e12:.3f} GHz/mA, "
+         f"Gm*Rp {p.gm * p.rp:.3f}, crossover {p.crossover_hz() / 1e6:.2f} MHz, divider {p.div_delay * 1e12:.1f} ps")
+
+
+def fitted_parameters(corner, blocks):
+    """Model parameters at every N, measured on this corner's blocks."""
+    sampler = blocks.sampler()
+    settings = {n_div: blocks.band_for(target) for n_div, target in TARGETS.items()}
+    pumps = {n: blocks.pump(settings[n][2]["vband"], f"n{n}") for n in TARGETS}
+    charge = blocks.detector(settings[16][2]["vband"], pumps[16][1])
+    scale = charge["icp"] / pumps[16][0]
+    div_delay = blocks.divider(16)
+    note(f"PFD reset delay {charge['reset_delay'] * 1e12:.2f} ps, pump charge beyond the pulse "
+         f"{charge['charge_offset'] * 1e15:.3f} fC, pulse current {100 * scale:.2f} % of DC")
+    note(f"sampler offset {sampler['offset'] * 1e3:.3f} mV at trim {blocks.sampler_code}, hysteresis "
+         f"{sampler['hysteresis'] * 1e3:.3f} mV, decision {sampler['delay'] * 1e12:.1f} ps")
+    note(f"divider delay {div_delay * 1e12:.1f} ps at N = 16, used at every N")
+    params = {}
+    for n_div, (band, code, gains) in settings.items():
+        icp_dc, isink = pumps[n_div]
+        node = blocks.node(gains["vband"], gains["vring"], f"n{n_div}")
+        p = parameters(n_div, gains, icp_dc * scale, isink, charge, node, sampler, div_delay)
+        describe(n_div, band, code, p, gains, node, icp_dc)
+        params[n_div] = (p, code)
+    return params
+
+
+def transfer_jobs(params):
+    jobs = []
+    for n_div, (p, code) in params.items():
+        for tone in TONES_MHZ:
+            jobs.append({"name": f"n{n_div}_{tone}", "params": p.as_dict(),
+                         "reference": {"cycles": SETTLE + WINDOW + 1, "start": 1e-9, "tone": [tone * 1e6, TONE, 0]},
+                         "offset": T / 20 - p.reset_delay, "code": int(round(code))})
+    return jobs
+
+
+def bandwidths(params, answers):
+    ideal = cases.reference_edges(SETTLE + WINDOW + 1, T, 1e-9)
+    by_name = {a["name"]: a for a in answers}
+    bw, peak = {}, {}
+    for n_div in params:
+        gains = []
+        for tone in TONES_MHZ:
+            answer = by_name[f"n{n_div}_{tone}"]
+            h = transfer.tone_gain(ideal, answer["rises"], answer["div_edges"], tone * 1e6, SETTLE, WINDOW)
+            gains.append(20 * math.log10(abs(h)))
+        bw[n_div] = transfer.bandwidth(np.array(TONES_MHZ) * 1e6, gains) / 1e6
+        peak[n_div] = transfer.peaking(gains)
+        note(f"N = {n_div}: jitter transfer (dB) " + " ".join(f"{tone}:{g:+.2f}" for tone, g in zip(TONES_MHZ, gains)))
+        note(f"N = {n_div}: -3 dB at {bw[n_div]:.2f} MHz, peaking {peak[n_div]:.2f} dB")
+    return bw, peak
+
+
+def model_bench(corner):
+    blocks = Blocks(corner, corner.workdir / "blocks")
+    params = fitted_parameters(corner, blocks)
+    note(f"block decks: {blocks.cpu:.0f} s CPU")
+    started = time.process_time()
+    answers = logic.simulate(transfer_jobs(params), corner.workdir / "logic")
+    bw, peak = bandwidths(params, answers)
+    note(f"model with the logic: {time.process_time() - started + children_cpu():.0f} s CPU with Verilator")
+    spice.figure("bw_min_mhz", transfer.worst(bw, "min"))
+    spice.figure("bw_max_mhz", transfer.worst(bw, "max"))
+    spice.figure("peaking_db", transfer.worst(peak, "max"))
+
+
+def children_cpu():
+    used = os.times()
+    return used.children_user + used.children_system
+
+
+def loop_setting(corner, blocks, work):
+    """Band and code of 4.8 GHz from the ring decks, corrected once in the whole loop held."""
+    target = TARGETS[16]
+    band, code, gains = blocks.band_for(target)
+    code = int(round(code))
+    div, f_free, cpu = transistor_loop.probe(corner, band, code, work, "probe1")
+    note(f"held loop at band {band}, code {code}: {f_free / 1e9:.4f} GHz, {cpu:.0f} s CPU")
+    correction = int(round((target - f_free) / gains["kdac"]))
+    if correction:
+        code = min(127, max(0, code + correction))
+        div, f_free, cpu = transistor_loop.probe(corner, band, code, work, "probe2")
+        note(f"held loop at band {band}, code {code}: {f_free / 1e9:.4f} GHz, {cpu:.0f} s CPU")
+    return transistor_loop.Setting(band, code, gains["kdac"], f_free, div), gains
+
+
+def agreement_bench(corner):
+    work = corner.workdir
+    blocks = Blocks(corner, work / "blocks")
+    sampler = blocks.sampler()
+    setting, gains = loop_setting(corner, blocks, work / "loop")
+
+    # The model's ring is centred on the whole loop's own held frequency at
+    # the preset code, so both start from the same ring and the same offset.
+    note(f"ring deck: {gains['f_center'] / 1e9:.4f} GHz at code {gains['code_center']:.0f}, whole loop held "
+         f"{setting.f_free / 1e9:.4f} GHz at code {setting.code}")
+    gains.update(f_center=setting.f_free, code_center=float(setting.code))
+    icp_dc, isink = blocks.pump(gains["vband"], "n16")
+    charge = blocks.detector(gains["vband"], isink)
+    node = blocks.node(gains["vband"], gains["vring"], "n16")
+    p = parameters(16, gains, charge["icp"], isink, charge, node, sampler, blocks.divider(16))
+    describe(16, setting.band, setting.code, p, gains, node, icp_dc)
+    note(f"block decks: {blocks.cpu:.0f} s CPU")
+
+    stepped, steady = transistor_loop.step_runs(corner, setting, work / "loop", STEP, STEP_AT + AFTER_STEP,
+                                                STEP_AT, log=log)
+    note("transistor offsets with the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in stepped.offsets))
+    note("transistor offsets without the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in steady.offsets))
+
+    jobs = []
+    for name, moved in (("stepped", STEP), ("steady", 0.0)):
+        jobs.append({"name": name, "params": p.as_dict(), "offset": float(steady.offsets[0]),
+                     "code": setting.code,
+                     "reference": {"cycles": stepped.offsets.size, "start": float(steady.ref[0]),
+                                   "step": [STEP_AT, moved]}})
+    answers = logic.simulate(jobs, work / "logic")
+    model_offsets = [np.asarray(a["div_edges"][:stepped.offsets.size]) - np.asarray(a["rises"][:stepped.offsets.size])
+                     for a in answers]
+    model_answer = (model_offsets[0] - model_offsets[1])[STEP_AT:]
+    transistor_answer = (stepped.offsets - steady.offsets)[STEP_AT:]
+    note("model answer to the step (ps): " + " ".join(f"{x * 1e12:.2f}" for x in model_answer))
+    note("transistor answer to the step (ps): " + " ".join(f"{x * 1e12:.2f}" for x in transistor_answer))
+    note(f"CPU in all: {children_cpu() + time.process_time():.0f} s")
+    spice.figure("step_error_pct", transfer.step_error_pct(model_answer, transistor_answer, STEP, AFTER_STEP))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("model", "agreement"))
+    bench = parser.parse_args().bench
+    corner = spice.corner()
+    if bench == "model":
+        model_bench(corner)
+    else:
+        agreement_bench(corner)
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "model")

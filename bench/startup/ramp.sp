@@ -1,0 +1,49 @@
+Goovan start-up of the bias and the ring from a supply ramp
+* corner.sp holds the corner header and cells.sp the blocks.
+
+* PARAMETERS
+.param band=15 code=64 tramp=10n tstop=150n tmax=4p
+
+.include corner.sp
+.include cells.sp
+.func bit(c,k) {floor(c/2**k)-2*floor(c/2**(k+1))}
+
+* SUPPLY
+* Every node starts at 0 V, and the control bits ramp with the supply.
+Vsupply vdd 0 PWL(0 0 {tramp} {vdd})
+Vband0 band0 0 PWL(0 0 {tramp} {vdd*bit(band,0)})
+Vband1 band1 0 PWL(0 0 {tramp} {vdd*bit(band,1)})
+Vband2 band2 0 PWL(0 0 {tramp} {vdd*bit(band,2)})
+Vband3 band3 0 PWL(0 0 {tramp} {vdd*bit(band,3)})
+Vcode0 code0 0 PWL(0 0 {tramp} {vdd*bit(code,0)})
+Vcode1 code1 0 PWL(0 0 {tramp} {vdd*bit(code,1)})
+Vcode2 code2 0 PWL(0 0 {tramp} {vdd*bit(code,2)})
+Vcode3 code3 0 PWL(0 0 {tramp} {vdd*bit(code,3)})
+Vcode4 code4 0 PWL(0 0 {tramp} {vdd*bit(code,4)})
+Vcode5 code5 0 PWL(0 0 {tramp} {vdd*bit(code,5)})
+Vcode6 code6 0 PWL(0 0 {tramp} {vdd*bit(code,6)})
+
+* PROPORTIONAL NODE AT BALANCE
+* The filter's divider and proportional node with their own values. With vp
+* tied to vmid by a 0 V source and no capacitor, the ramp at ff stopped with
+* "timestep too small" at vmid.
+Rtop vdd vmid {10k*rscale}
+Rbot vmid 0 {10k*rscale}
+Cmid vmid 0 {10p*cscale}
+Rp vp vmid {4k*rscale}
+Cp vp 0 {0.8p*cscale}
+
+* BLOCKS
+Xbias vdd 0 vbn vbp bias
+Xring band0 band1 band2 band3 vring ckp ckn vband vbp vdd 0 ring
+Xidac code0 code1 code2 code3 code4 code5 code6 vring vband vdd 0 idac
+Xgm vp vmid vband vring vdd 0 gm
+Xdiv ckp divq divqb vdd 0 div2
+Xout ckp ckn 0 0 0 0 0 clk_out clk_outb vdd 0 outbuf
+Cout1 clk_out 0 100f
+Cout2 clk_outb 0 100f
+
+.save v(ckp) v(vbn) v(vdd) v(xring.n1) v(xring.p1)
+.options method=trap klu
+.tran {tmax} {tstop} 0 {tmax} uic
+.end

@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from goovan_bench import loop, measure, transistor_loop
+
+T = 1 / 300e6
+VDD = 0.7
+STEP = 0.5e-12
+
+
+def clock(edges, width, stop):
+    """Square wave with 10 ps edges whose rising edges cross mid-rail at the given times."""
+    t = np.arange(0, stop, STEP)
+    v = np.zeros_like(t)
+    for edge in edges:
+        rise = np.clip((t - edge) / 10e-12 + 0.5, 0, 1)
+        fall = np.clip((t - edge - width) / 10e-12 + 0.5, 0, 1)
+        v = np.maximum(v, VDD * (rise - fall))
+    return t, v
+
+
+def loop_record(lag, up_width, cycles=8, start=2e-9):
+    ref_edges = start + T * np.arange(cycles)
+    stop = ref_edges[-1] + 0.7 * T
+    t, ref = clock(ref_edges, T / 2, stop)
+    _, div = clock(ref_edges + lag, T / 2, stop)
+    _, up = clock(ref_edges, up_width, stop)
+    return {"time": t, "v(ref_clk)": ref, "v(div_clk)": div, "v(up)": up}, ref_edges
+
+
+# CLOSED-LOOP EDGES
+
+@pytest.mark.parametrize("lag", [127e-12, -60e-12, T / 20, T / 10])
+def test_analyse_reads_the_divider_lag(lag):
+    data, ref_edges = loop_record(lag, 167e-12)
+    ref, div, offsets, widths = loop.analyse(data, VDD, release=0.0)
+    assert ref == pytest.approx(ref_edges, abs=0.2e-12)
+    assert offsets == pytest.approx(np.full(ref_edges.size, lag), abs=0.2e-12)
+
+
+def test_analyse_reads_the_up_width():
+    data, _ = loop_record(127e-12, 167e-12)
+    _, _, _, widths = loop.analyse(data, VDD, release=0.0)
+    assert widths == pytest.approx(np.full(widths.size, 167e-12), abs=0.5e-12)
+    data, _ = loop_record(127e-12, 83e-12)
+    _, _, _, widths = loop.analyse(data, VDD, release=0.0)
+    assert widths == pytest.approx(np.full(widths.size, 83e-12), abs=0.5e-12)
+
+
+def test_analyse_drops_edges_before_the_release():
+    data, ref_edges = loop_record(127e-12, 167e-12)
+    ref, _, offsets, _ = loop.analyse(data, VDD, release=ref_edges[3] - T / 2)
+    assert ref.size == ref_edges.size - 3
+    assert ref[0] == pytest.approx(ref_edges[3], abs=0.2e-12)
+    assert offsets.size == ref.size
+
+
+def test_offsets_pair_within_half_a_period():
+    ref = T * np.arange(1, 6)
+    assert measure.paired_offsets(ref, ref + 0.4 * T, T) == pytest.approx(np.full(5, 0.4 * T))
+    # a divider 0.6 periods late is nearer the next reference edge, and the
+    # first reference edge has no divider edge within half a period
+    assert measure.paired_offsets(ref, ref + 0.6 * T, T) == pytest.approx(np.full(4, -0.4 * T))
+
+
+def test_lock_offset_is_five_percent_less_the_reset_pulse():
+    assert transistor_loop.LOCK_OFFSET == pytest.approx(T / 20 - 40e-12)
+    assert transistor_loop.LOCK_OFFSET == pytest.approx(126.67e-12, abs=0.01e-12)
+
+
+# COUNTS
+
+def test_count_error_of_a_locked_ring():
+    slow = T * np.arange(6)
+    fast = np.arange(-1, 16 * 5 + 2) * T / 16 + 1e-12
+    assert measure.count_error(fast, slow, 16) == 0
+    assert measure.count_error(fast[::2], slow, 16) == 8
+
+
+def test_count_error_of_an_extra_or_missing_edge():
+    slow = T * np.arange(6)
+    fast = np.arange(-1, 16 * 5 + 2) * T / 16 + 1e-12
+    extra = np.sort(np.append(fast, 2.5 * T + 3e-12))
+    assert measure.count_error(extra, slow, 16) == 1
+    missing = np.delete(fast, 40)
+    assert measure.count_error(missing, slow, 16) == 1
+
+
+def test_count_error_needs_the_whole_span():
+    slow = T * np.arange(6)
+    fast = np.arange(0, 16 * 3) * T / 16 + 1e-12
+    with pytest.raises(measure.MeasureError):
+        measure.count_error(fast, slow, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.count_error(fast, slow[:1], 16)
+
+
+# STEP CORRECTION
+
+@pytest.mark.parametrize("removed", [0.19, 0.21, 0.73])
+def test_correction_either_side_of_the_limit(removed):
+    step = 20e-12
+    steady = 127e-12 + 1.5e-12 * np.arange(10)
+    answer = np.zeros(10)
+    answer[4:] = -step * np.linspace(1.0, 1.0 - removed, 6)
+    assert measure.correction_pct(steady + answer, steady, 4, step) == pytest.approx(100 * removed)
+
+
+def test_correction_of_a_step_taken_at_the_wrong_edge():
+    step = 20e-12
+    steady = np.full(10, 127e-12)
+    stepped = steady.copy()
+    stepped[4:] -= step * np.linspace(1.0, 0.5, 6)
+    # read one edge late, five cycles on is past the end of the answer
+    assert measure.correction_pct(stepped, steady, 4, step) == pytest.approx(50.0)
+    assert measure.correction_pct(stepped, steady, 3, step) != pytest.approx(50.0)
+
+
+# SPUR
+
+def test_spur_ignores_a_frequency_offset():
+    edges = np.arange(3000) / 4.81e9
+    assert measure.spur_dbc(edges, 300e6) < -150
+
+
+# POWER
+
+def test_power_of_a_known_current():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(t, -2e-3)
+    assert measure.power_mw(t, current, 0.7, 1e-9, 9e-9) == pytest.approx(1.4)
+    assert measure.power_mw(t, 2 * current, 0.7, 1e-9, 9e-9) == pytest.approx(2.8)
+
+
+def test_power_that_is_not_positive_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(t, np.full_like(t, 2e-3), 0.7, 1e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(t, np.zeros_like(t), 0.7, 1e-9, 9e-9)
+
+
+def test_power_window_outside_the_record_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(t, -2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(t, current, 0.7, 5e-9, 11e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(t, current, 0.7, 5e-9, 4e-9)

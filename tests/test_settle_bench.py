@@ -1,0 +1,203 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+spec = importlib.util.spec_from_file_location("settle_run", ROOT / "bench" / "settle" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+from goovan_bench import behav  # noqa: E402
+
+TREF = 1 / 300e6
+VDD = 0.7
+
+
+# DECK PARAMETERS
+
+@pytest.mark.parametrize("text, value", [
+    ("3.333333n", 3.333333e-9), ("4.8g", 4.8e9), ("130", 130.0), ("20p", 20e-12),
+    ("2meg", 2e6), ("1.5e-3", 1.5e-3), ("0.45", 0.45), ("10k", 1e4), ("3m", 3e-3),
+])
+def test_spice_numbers(text, value):
+    assert run.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n", "{t0+1}", "4.8 g", "0x10"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        run.spice_number(text)
+
+
+def test_shipped_deck_reads_and_fills():
+    text = run.DECK.read_text()
+    assert text.splitlines()[0].startswith("Goovan settling run")
+    params = run.deck_params(text)
+    assert params["tref"] == pytest.approx(TREF, rel=1e-6)
+    filled = run.fill(text, {"preset_code": 71, "f_preset": 4.81e9, "vring0": 0.3512})
+    params = run.deck_params(filled)
+    assert params["preset_code"] == 71
+    assert params["f_preset"] == pytest.approx(4.81e9)
+    assert params["vring0"] == pytest.approx(0.3512)
+    release, tstop, edges = run.timing(params)
+    assert release == pytest.approx(params["t0"] + 2.5 * TREF, rel=1e-6)
+    assert edges == params["cycles"] - 3
+    # the last reference edge falls inside the run, and its UP pulse too
+    assert params["t0"] + (params["cycles"] - 1) * TREF + 0.2 * TREF < tstop
+    assert tstop < params["t0"] + params["cycles"] * TREF
+
+
+def test_fill_fails_on_a_missing_or_doubled_parameter():
+    text = ".param a=1\n.param b=2\n"
+    assert run.fill(text, {"b": 5}) == ".param a=1\n.param b=5\n"
+    with pytest.raises(ValueError):
+        run.fill(text, {"c": 1})
+    with pytest.raises(ValueError):
+        run.fill(text + ".param b=3\n", {"b": 5})
+    with pytest.raises(ValueError):
+        run.deck_params(text + ".param a=3\n")
+
+
+def test_timing_needs_its_parameters():
+    with pytest.raises(ValueError):
+        run.timing({"tref": TREF, "t0": 1e-9})
+    with pytest.raises(ValueError):
+        run.timing({"tref": TREF, "t0": 1e-9, "cycles": run.LAST})
+
+
+# FITTED RING
+
+def fit(codes, freqs):
+    return [{"code": c, "f": f} for c, f in zip(codes, freqs)]
+
+
+def test_preset_code_interpolates_the_bent_curve():
+    points = fit([40, 56, 72, 88], [4.70e9, 4.76e9, 4.84e9, 4.94e9])
+    # 4.80 GHz is halfway between codes 56 and 72, not on the end-point line
+    assert run.preset_code(points, 4.8e9) == 64
+    assert run.preset_code(list(reversed(points)), 4.8e9) == 64
+    assert run.preset_code(points, 4.92e9) == 85
+
+
+def test_preset_code_fails_outside_the_fit_or_on_a_falling_curve():
+    points = fit([40, 56, 72, 88], [4.70e9, 4.76e9, 4.84e9, 4.94e9])
+    with pytest.raises(ValueError):
+        run.preset_code(points, 4.99e9)
+    with pytest.raises(ValueError):
+        run.preset_code(points, 4.6e9)
+    with pytest.raises(ValueError):
+        run.preset_code(fit([40, 56, 72, 88], [4.70e9, 4.86e9, 4.84e9, 4.94e9]), 4.8e9)
+
+
+def test_trim_bus_and_sampler_agree():
+    text = run.trim_text(16, 5)
+    assert "Xsamp ref_clk vp vmid strim0 strim1 strim2 strim3 strim4 samp vdd 0 sampler" in text
+    assert "Vvs4 strim4_src 0 {1*vdd}" in text
+    assert "Vvs3 strim3_src 0 {0*vdd}" in text
+    assert text.count("Vvs") == 5
+
+
+def test_trim_width_matches_the_sampler():
+    header = (run.HERE.parents[1] / "ip" / "sampler.sp").read_text().splitlines()[0].split()
+    pins = [pin for pin in header if pin.startswith("trim")]
+    assert len(pins) == run.STRIM_BITS
+    assert run.STRIM_CODE == 1 << (run.STRIM_BITS - 1)
+
+
+def test_ring_model_drives_vband_from_its_fit():
+    points = [(0.36, 4e-5, 4.9e9, 0.447), (0.34, 3e-5, 4.7e9, 0.445)]
+    text = behav.ring_divider(points, 16, init_phase_deg=12.5)
+    assert ".subckt ringdiv vring div vband vdd vss params: phase=12.5000" in text
+    assert "Bvband vband vss V = pwl(V(vring), 0.240000, 0.445000, 0.340000, 0.445000, " \
+           "0.360000, 0.447000, 0.460000, 0.447000)" in text
+    assert f"{4.7e9 / 16:.6e} {4.9e9 / 16:.6e}" in text
+    assert "init_phase={phase}" in text
+
+
+def test_ring_model_without_vband_keeps_its_ports():
+    text = behav.ring_divider([(0.34, 3e-5, 4.7e9), (0.36, 4e-5, 4.9e9)], 16)
+    assert ".subckt ringdiv vring div vdd vss params:" in text
+    assert "vband" not in text
+    with pytest.raises(ValueError):
+        behav.ring_divider([(0.34, 3e-5, 4.7e9, 0.44), (0.36, 4e-5, 4.9e9)], 16)
+
+
+# FIGURES
+
+def test_figures_from_offsets_and_widths():
+    offsets = np.concatenate([[1.0e-9, 0.6e-9, 0.2e-9], np.zeros(40)])
+    offsets[-7] = 3.5e-12
+    offsets[-12] = -1.5e-12
+    widths = np.full(43, 167e-12)
+    widths[-1] = 197e-12
+    start, wander, width = run.figures(offsets, widths, 43, 43)
+    assert start == pytest.approx(1.0e-9)
+    assert wander == pytest.approx(5.0e-12)
+    assert width == pytest.approx(168e-12)
+
+
+def test_wander_sees_only_the_last_cycles():
+    offsets = np.concatenate([[1e-9], np.full(10, 50e-12), np.zeros(run.LAST)])
+    offsets[-1] = 4e-12
+    _, wander, _ = run.figures(offsets, np.full(41, 167e-12), 41, 41)
+    assert wander == pytest.approx(4e-12)
+    reverse = offsets.copy()
+    reverse[-1], reverse[-2] = 0.0, -4e-12
+    _, wander, _ = run.figures(reverse, np.full(41, 167e-12), 41, 41)
+    assert wander == pytest.approx(4e-12)
+
+
+def test_figures_fail_on_a_slip_or_a_short_run():
+    offsets = np.zeros(40)
+    widths = np.full(40, 167e-12)
+    with pytest.raises(ValueError):
+        run.figures(offsets[:-1], widths, 40, 40)
+    with pytest.raises(ValueError):
+        run.figures(offsets, widths, 40, 45)
+    with pytest.raises(ValueError):
+        run.figures(offsets, widths[:run.LAST - 1], 40, 40)
+
+
+def test_dac_codes_are_read_from_the_bits():
+    time = np.array([0.0, 1e-9, 2e-9])
+    data = {"time": time}
+    for bit in range(7):
+        levels = [(code >> bit) & 1 for code in (0, 100, 27)]
+        data[f"v(dac{bit})"] = VDD * np.array(levels, dtype=float)
+    assert list(run.dac_codes(data, VDD, [0.0, 0.5e-9, 2e-9])) == [0, 100, 27]
+    with pytest.raises(ValueError):
+        run.dac_codes(data, VDD, [3e-9])
+
+
+# BAND SEARCH
+
+def ring_law(base=3.0e9, step=1.05):
+    calls = []
+
+    def frequency_at(band):
+        calls.append(band)
+        return base * step ** band
+    return frequency_at, calls
+
+
+@pytest.mark.parametrize("target, band", [(4.8e9, 9), (3.01e9, 0), (2.9e9, 0), (3.0e9 * 1.05 ** 15 + 1, 15)])
+def test_search_band_finds_the_highest_band_at_or_below_the_target(target, band):
+    frequency_at, calls = ring_law()
+    found, tried = run.search_band(frequency_at, target)
+    assert found == band
+    assert len(calls) == 4
+    assert all(tried[b] > target for b in tried if b > found)
+    assert all(tried[b] <= target for b in tried if b <= found)
+
+
+def test_fit_plans_cover_the_interval_above_the_band():
+    upper, lower = run.UPPER_CODES, run.LOWER_CODES
+    assert run.fit_plans(9, {9: 4.7e9, 10: 4.9e9}) == [(9, upper), (10, lower), (10, upper)]
+    assert run.fit_plans(15, {15: 4.7e9}) == [(15, upper)]
+    assert run.fit_plans(0, {1: 4.9e9}) == [(0, lower), (0, upper), (1, lower), (1, upper)]
+    assert upper[0] == lower[-1] == 64
+    assert upper[-1] == 127 and lower[0] == 0

@@ -19,3 +19,5 @@ In the same DC sweep of the final gm (vring held at 0.33 V, vband from a diode f
 | ff | 0.535 | 0.521 | 1.4 into vring |
 
 Gm follows 1/rscale, as Rp does. With Rp = 4 kΩ·rscale, Gm·Rp at balance is 1.72 (tt), 1.64 (ss) and 1.69 (ff).
+
+This pair has since been replaced by PMOS followers with NMOS shunts (see the note on the follower transconductor), because its output mirrors could not hold the standing current at the planned Gm·Rp.

@@ -15,3 +15,5 @@ The PMOS version also needed a park device on every switched node, because a cap
 ## Fix
 
 The fingers change the strength of one side of the input pair, which the wire load does not disturb. The thresholds are now +9.4, +1.4, +0.4, −0.6 and −7.3 mV at codes 0, 7, 8, 9 and 15 (0.5 mV resolution of the ramp), so a higher code moves the threshold down by about 1 mV a step. The deck also failed with a maximum step of 2 ps and ran with 1 ps, so every transient of the sampler is kept at 1 ps or less.
+
+The trim later grew to five bits on a wider pair (see the note on the sampler's trim range and step).

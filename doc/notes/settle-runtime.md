@@ -1,0 +1,13 @@
+# Settling bench run time
+
+**What failed.** With the redesigned ring and the segmented DAC, the settling bench at tt ran into its 30-minute time-out on a busy machine, so it gave no figure (`time` had counted 12.6 CPU minutes). The budget is 15 CPU minutes alone.
+
+**Cause.** Three costs added up.
+
+- The ring fit took 12 transistor ring runs of 3 ns at a 1 ps step: four for the band search, four at the band ends and four around the preset code. With the new ring and a DAC of 384 devices each run took about two minutes.
+- The DAC is transistors in the settling deck, and at 384 devices it made each reference cycle cost about 10 CPU seconds.
+- The run was 110 reference cycles at a 4 ps maximum step. The step count is set by that limit, not by the error control, so `xtrtol` changed nothing. Steps of 5, 6, 8, 10 and 12 ps all stopped with "Timestep too small" at a sampler or logic event, with or without extra breakpoints around the reference edges.
+
+**Fix.** The band search now runs 1.5 ns at a 2 ps step, because it only has to pick a band and the band above is fitted as well when the target falls outside. The end-point runs are gone, and the fit takes three codes (64, 96 and 127, or 0, 32 and 64) at the 1 ps step. A 2 ps step in the fit moved the slope by 6 %, which scales the DAC step that sets the wander, so the fit keeps 1 ps. The run is 90 cycles, because the loop had settled by cycle 40 at tt.
+
+**Run.** `signoff sim signoff/goovan.toml settle --corner tt` on the ring of 16:31 (DAC of 184 devices) took 20.0 CPU minutes and 20.1 minutes of wall time at a load of 13 to 17 on 8 cores. It gave start_error_ps 999.3, wander_ps 4.21 and up_width_ps 168.6. At ss on the same ring (DAC of 16:48) it took 19.3 CPU minutes at a load of 17 to 21 and gave 988.4 ps, 3.39 ps and 162.2 ps. Both are within the time-out but over the 15-minute budget, and the time alone was not measured.
