@@ -48,7 +48,7 @@ Bdac vss vring I = {ilsb} * ((V(code0) > {vdd/2} ? 1 : 0) + 2 * (V(code1) > {vdd
 .ends idac
 
 * SAMPLER
-.subckt sampler clk vp vmid trim0 trim1 trim2 trim3 q vdd vss
+.subckt sampler clk vp vmid trim0 trim1 trim2 trim3 trim4 q vdd vss
 Bcmp cmp vss V = V(vp) > V(vmid) ? {vdd} : 0
 aclk [clk cmp] [dclk dcmp] bh_adc
 ainv dclk dclkb bh_inv

@@ -32,7 +32,7 @@ text = ["behavioural loop, tt", f".include {work / 'header.sp'}", f".include {HE
         behav.ring_divider(RING, N_DIV, init_phase_deg=phase),
         "Vvdd vdd 0 {vdd}", "Vvband vband 0 0.3",
         loop.controls(release, PRESET, ref_edges),
-        loop.bus("vs", "strim", 8, 4),
+        loop.bus("vs", "strim", 16, 5),
         loop.DETECTOR_AND_PATHS,
         "Xring vring div_clk vdd 0 ringdiv",
         ".ic v(vp)={vdd/2} v(vring)=0.49",

@@ -121,7 +121,9 @@ Cload_n clk_outb 0 100f
 + v(xip.xcp.dump)={vdd/2}
 
 .save v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(vvdd)
-.options method=trap klu
+* The charge tolerance is tightened to 1e-16 as in the settling deck, where the
+* default 1e-14 let the step collapse at a PFD reset at ff.
+.options method=trap klu chgtol=1e-16
 .tran 1p {tstop} 0 {tmax} uic
 
 .control

@@ -161,10 +161,16 @@ class Blocks:
         if freqs[1] <= freqs[0]:
             raise spice.SimError("ring frequency at code 64 does not rise with band")
         band = int(round(np.interp(math.log(target), np.log(freqs), GRID_BANDS)))
+        # The DAC's gain falls towards code 0, so the code is taken again from gains
+        # measured near it, and the band moves if that code leaves the range.
         for _ in range(4):
             vring0 = float(np.interp(band, GRID_BANDS, [g["vring"] for g in grid]))
             gains = self.gains_at(band, CODE, vring0)
             code = fit.code_for(target, {"f": gains["f_center"]}, CODE, gains["kdac"])
+            if abs(code - CODE) > RECENTRE:
+                near = int(round(min(127.0, max(0.0, code))))
+                gains = self.gains_at(band, near, gains["vring"])
+                code = fit.code_for(target, {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
             if code < CODE_RANGE[0] and band > 0:
                 band -= 1
             elif code > CODE_RANGE[1] and band < 15:
@@ -173,9 +179,6 @@ class Blocks:
                 break
         if not 0 <= code <= 127:
             raise spice.SimError(f"no band reaches {target / 1e9:.2f} GHz")
-        if abs(code - CODE) > RECENTRE:
-            gains = self.gains_at(band, int(round(code)), gains["vring"])
-            code = fit.code_for(target, {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
         return band, code, gains
 
     # DETECTOR, PUMP, NODE

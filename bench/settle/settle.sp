@@ -105,7 +105,9 @@ Xdiv_buf div_raw div_clk vddb 0 bench_buf
 
 * A 4 ps maximum step moves the edge offsets by under 1.5 ps in the pull-in and
 * 0.15 ps at lock against 2 ps, at half the run time. 5 ps aborts in the burst.
-.options method=trap
+* The charge tolerance is tightened to 1e-16 because at ff, with the MOS capacitors of
+* gm, the default 1e-14 let the step collapse at a PFD reset.
+.options method=trap chgtol=1e-16
 .tran 1p {tstop} 0 {max_step}
 
 .control
