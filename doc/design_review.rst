@@ -163,3 +163,173 @@ Cases of the second reading
      - Up and down HOP values per band, landing slow at every corner, and
        GAIN_ACQ until the loop resettles.
      - Not built yet (band tracking is part of the controller).
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first loop was read once it locked at every corner, with short block
+decks over 8 mismatch seeds and the ring bench at the crossings. The plan was
+then changed, read again, and its range budget set against the measured
+spread. The rows below keep the findings of those readings. Figures named
+"scratch" come from hand decks of one block, the rest from the named bench
+run with ``signoff sim`` at one corner, as listed in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bias core and the mirrors to the ring legs, pump and DAC were one
+       to four fins, so band 0 at code 0 ran from 1.32 to 3.43 GHz over 8
+       seeds at tt, and the ring bench had no mismatch run.
+     - serious
+     - The ring bench prints the range end points for every seed. The bias,
+       ring legs, vband replica, pump reference and DAC cells were sized for
+       matching.
+     - ring bench per seed (rows osc_low and osc_high). At tt, 105 °C and the
+       two hot crossings every seed gave 2.59 to 2.84 GHz and 6.00 to
+       6.87 GHz. At 0 °C every seed gave 1.76 to 2.18 GHz and 5.28 to
+       6.29 GHz at ss and tt, and 2.26 to 2.51 GHz and 6.55 to 7.04 GHz at
+       ff, at both wire loads. The bias unit still spreads 3.2 % rms against
+       2 %, listed as bias-mismatch.
+   * - R2
+     - A DAC of one-fin binary legs in weak inversion had steps from -9.1
+       to +11.9 LSB and up to 40 negative steps a seed.
+     - serious
+     - Segmented DAC, 15 unary segments and 3 binary bits, cells of 24 fins
+       at 84 nm with 90 mV of degeneration.
+     - idac bench (rows dac_dnl and dac_negative_steps). At tt seeds 1 to 5
+       gave -0.41 to +0.36 LSB and no negative step in a run that stopped at
+       its time-out on a loaded machine. The sign-off run holds every seed
+       at every corner.
+   * - R3
+     - gm's standing current at balance added -67 to +16 LSB over 8 seeds.
+     - minor
+     - Follower transconductor whose output is a difference of two 50 µA
+       degenerated mirrors.
+     - idac bench (row gm_balance). Scratch runs gave -3.3 to +5.8 LSB over
+       8 seeds at the three corners.
+   * - R4
+     - The sampler's trim reached only 2.3 sigma of its offset downward.
+     - minor
+     - 5-bit trim of about 0.66 mV a step, with thermometer segments for the
+       upper three bits.
+     - pfd_cp (rows lock_point and trim_shift). Lock point after trim within
+       -8.1 to +8.6 ps over 8 seeds at tt, ss and ff.
+   * - R5
+     - The ring ran faster hot and its bias followed the resistor, so the
+       range failed at three crossings.
+     - serious
+     - A bias of one current as T/R and one as Vgs/R, which holds the ring
+       flat over temperature, and 15 unary band legs.
+     - The locked range rows now hold at 0 and 105 °C. The spread at band 8,
+       code 64 fell from 1.64 to 1.36, and the ring bench met the range at
+       all four crossings without mismatch (note on the range crossings).
+   * - H1
+     - The start-up bench read a ring that never starts as a start at 30 ns.
+     - serious
+     - A ring that does not start gives no figure and the bench exits 1.
+     - tests/test_startup_bench.py.
+   * - H2
+     - The pump offset formula, the edge analysis and the benches' band
+       search had no test, and a negative power would pass.
+     - serious
+     - Known-answer tests on both sides of the design value, and a power
+       that is not positive raises.
+     - tests/test_pfd_cp.py, test_loop_analysis.py, test_band_search.py.
+   * - H3
+     - A fit file could be read from a previous point after a failed write.
+     - minor
+     - Every output is deleted before the run that writes it.
+     - bench support code and its tests.
+   * - H4
+     - Machine paths, a HOME set by CI and a bench's own corner table.
+     - minor
+     - The kit from $PDK_ROOT, HOME left as given, corners from signoff.
+     - .ci/run with an empty HOME on a clean clone.
+   * - H5
+     - The settling run drove vband from an ideal source and the start-up
+       bench held ring nodes through ideal switches.
+     - minor
+     - vband is an output of the behavioural ring, and the ring is held
+       through kit transmission gates.
+     - settle and startup decks.
+   * - H6
+     - The README left out the start-up bench, and the stretch rows' state
+       was not written down.
+     - minor
+     - Every bench is named, and an unmet stretch row stands in the pending
+       list under a key with no colon.
+     - README and signoff/pending.
+   * - P1
+     - Range ends of 2.9 and 5.0 GHz left 3.4 and 4.2 % of margin.
+     - serious
+     - Band 0 at code 0 at most 2.80 GHz and band 15 at code 127 at least
+       5.15 GHz at every condition without mismatch.
+     - ring bench at the crossings: 1.815 to 2.764 GHz and 5.406 to
+       6.779 GHz.
+   * - P3
+     - The 1/32 tracking gain wandered 4 to 13 ps peak to peak.
+     - serious
+     - 14-bit accumulator with 7 fractional bits and GAIN_TRK of 1/128.
+     - settle (row settle_wander): 4.21 ps at tt and 3.39 ps at ss with
+       Gm·Rp of 4.7, but 10.8 to 16.6 ps once the loop gain was lowered for
+       the bandwidth rows. Missed and listed, with the cause in the note on
+       the settling wander after the loop gain was lowered.
+   * - P4
+     - A 4-bit trim of 1.36 mV steps left up to 32 ps of lock point at ff.
+     - serious
+     - 5-bit trim of about 0.66 mV a step.
+     - pfd_cp row lock_point, as R4.
+   * - P5
+     - A band step over the DAC span less 6.25 % can leave both neighbours
+       failing the reach check.
+     - minor
+     - Band step held inside the DAC span less 6.25 % at every condition.
+     - ring bench row band_reach: 1.49 % of margin at worst over the
+       crossings (ss, R and C low, 105 °C).
+   * - Q1
+     - The span of the first ring could not cover its spread S of 1.64.
+     - serious
+     - S cut to 1.36 by the flat bias, and a span ratio of 2.45 to 2.98.
+     - ring bench figures f_mid_ghz and span_ratio at every corner.
+   * - W1
+     - A stretch row or a crossing miss listed under a passing row fails
+       signoff.
+     - serious
+     - Unmet stretch rows and crossing misses stand under keys with no
+       colon.
+     - signoff/pending.
+   * - W2
+     - A fault that leaves the reset delay out does not move the offset
+       figure.
+     - serious
+     - The pump's sink at twice its ratio, tried on a copy: offset error of
+       159 to 179 ps at tt against ±25 ps.
+     - [[fault]] on phase_offset.
+   * - W6
+     - gm's ripple pole sat at 176 MHz at ff.
+     - serious
+     - The pole is set by gate capacitance, which moves against the resistor
+       spread, and the input resistors are 16 kΩ.
+     - Scratch AC runs of gm: 113 MHz at tt, 108 at ss, 120 at ff. The
+       crossings of gm have not been run.
+   * - W7
+     - Benches rewritten as decks after the rows are met would leave figures
+       naming decks no longer in the tree.
+     - minor
+     - Every bench changed here is a plain deck under bench/NAME/ with its
+       parameters at the top.
+     - ring, idac, pfd_cp, settle, loop, startup and the model's block
+       decks.
+
+The loop gain was also found 2 to 2.5 times the plan's, because the ring's
+gain in current is higher than the bandwidth budget assumed. Gm·Rp was cut
+from 4.7 to 1.9 through gm's degeneration, and the model bench then gave
+16.6 to 23.0 MHz and 1.57 dB at tt, 16.6 to 19.2 MHz and 1.70 dB at ss and
+16.4 to 21.4 MHz and 1.50 dB at ff over N.

@@ -192,3 +192,9 @@ def test_presets_go_ahead_of_control(tmp_path):
                        presets=".ic v(ckp)=0.5\n")
     assert text.index(".ic v(ckp)=0.5") < text.index(".control")
     assert "delvtrand=" in text
+
+
+def test_presets_take_the_code_decoder_but_not_the_dac_cells():
+    card = run.logic_presets({"xidac.lv4a1": 0.665, "xidac.code3b": 0.0, "xidac.pd": 0.31, "xidac.y4": 0.3})
+    assert "v(xidac.lv4a1)=0.665" in card and "v(xidac.code3b)=0" in card
+    assert "xidac.pd" not in card and "xidac.y4" not in card

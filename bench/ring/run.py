@@ -19,12 +19,13 @@ REACH_PCT = 6.25
 SETTLE_PCT = 0.5
 F_MIN_HZ, F_MAX_HZ = 0.5e9, 20e9
 
-# Logic nodes of the band decode, the restorer outputs, the divider and the output buffer.
-# A mismatch run presets them from the nominal operating point at the same point, because
-# with offsets in these gates and latches the source stepping fails (ss and ff at 0 C,
-# seed 1). The bias, the leg gates and the restorer inputs are left to the operating point,
-# so each draw starts from its own bias.
-LOGIC_NODES = re.compile(r"xring\.(lv\w+|band\db|rn|rp)|ck[pn]|divqb?|clk_outb?|xdiv\.\w+|xout\.\w+")
+# Logic nodes of the band and code decoders, the restorer outputs, the divider and the output
+# buffer. A mismatch run presets them from the nominal operating point at the same point,
+# because with offsets in these gates and latches the source stepping fails (ss and ff at
+# 0 C, seeds 1 and 2). The bias, the leg gates and the restorer inputs are left to the
+# operating point, so each draw starts from its own bias.
+LOGIC_NODES = re.compile(r"xring\.(lv\w+|band\db|rn|rp)|xidac\.(lv\w+|code\db)|ck[pn]|divqb?|clk_outb?"
+                         r"|xdiv\.\w+|xout\.\w+")
 
 POINT = re.compile(r"^POINT\s+(\w+)\s+(.*)$", re.M)
 FIELDS = ("band", "code", "dv", "f", "fa", "fb", "tend", "tstop", "vr", "iring", "iaux", "iunit")

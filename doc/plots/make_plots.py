@@ -20,22 +20,24 @@ def read(path):
     return path.read_text()
 
 
-def tuning(corners=("ss", "tt", "ff")):
+def tuning(corners=("ss", "tt", "ff"), temps=(0.0, 105.0)):
     fig, axes = plt.subplots(1, len(corners), figsize=(9, 3.2), sharey=True)
     for axis, corner in zip(axes, corners):
-        points = POINT.findall(read(RUNS / "ring" / f"{corner}_wscale_1.0" / "ring_points.txt"))
-        if len(points) < 32:
-            raise SystemExit(f"ring {corner}: {len(points)} sweep points, expected 32")
-        ends = {}
-        for band, code, freq in points:
-            ends.setdefault(int(band), {})[int(code)] = float(freq)
-        for band, pair in sorted(ends.items()):
-            axis.plot([0, 127], [pair[0], pair[127]], color=plt.cm.viridis(band / 15), lw=1)
+        for temp, style in zip(temps, ("--", "-")):
+            folder = RUNS / "ring" / f"{corner}_temp_{temp}_wscale_1.0"
+            points = POINT.findall(read(folder / "ring_points.txt"))
+            ends = {}
+            for band, code, freq in points:
+                ends.setdefault(int(band), {})[int(code)] = float(freq)
+            if len(ends) != 16 or any(set(pair) != {0, 127} for pair in ends.values()):
+                raise SystemExit(f"ring {corner} {temp:g} C: sweep points are not every band at codes 0 and 127")
+            for band, pair in sorted(ends.items()):
+                axis.plot([0, 127], [pair[0], pair[127]], style, color=plt.cm.viridis(band / 15), lw=1)
         axis.axhspan(3.0, 4.8, color="0.9", zorder=0)
-        axis.set_title(f"{corner}, wire load x1")
+        axis.set_title(f"{corner}, 0 C dashed, 105 C solid", fontsize=9)
         axis.set_xlabel("DAC code")
     axes[0].set_ylabel("frequency (GHz)")
-    fig.suptitle("Ring tuning, 16 bands (ring bench, transistors)", fontsize=10)
+    fig.suptitle("Ring tuning, 16 bands, wire load x1 (ring bench, transistors)", fontsize=10)
     fig.tight_layout()
     fig.savefig(HERE / "ring_tuning.png", dpi=80)
 

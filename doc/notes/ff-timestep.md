@@ -36,3 +36,17 @@ With chgtol at 1e-16 the truncation-error check acts on the logic, the step fall
 Both transistor decks (bench/settle/settle.sp and bench/loop/loop.sp) now set `.options chgtol=1e-16`. No circuit was changed. The 3 ps retry in bench/settle/run.py stays as it was.
 
 ## Runs
+
+The settling runs below were made on the blocks of 17:37 with `signoff sim signoff/goovan.toml settle`. The tt run without the option is the same filled deck, rerun by hand with only the `.options` line restored.
+
+| Corner | chgtol | start_error_ps | wander_ps | up_width_ps | CPU | Folder |
+|---|---|---|---|---|---|---|
+| ff | 1e-16 | 1004.9 | 16.55 | 178.8 | 2034 s with the ring fit | build/w_ff/s1 |
+| tt | 1e-16 | 1001.3 | 14.75 | 164.9 | 1923 s with the ring fit | build/w_ff/t1 |
+| tt | 1e-14 | 1001.5 | 10.84 | 169.1 | 1093 s, transient only | build/w_ff/t0 |
+
+The ff run went through at 4 ps on the first try, so the 3 ps retry was not used. The tighter tolerance took 18 % more time points at tt.
+
+The option does move the tt figures. The wander grows by 3.9 ps and the UP width falls by 4.2 ps, while the start error is unchanged. We have not shown which of the two tt runs is nearer the truth. The next step is a tt run at a 2 ps maximum step with the default tolerance, which tells whether the shift is the accuracy gained or a sensitivity of the wander to the step pattern. The settle_wander row is missed at both corners either way (limit 5.6 ps).
+
+The ff loop run with the option (build/w_ff/l1) passed its band search and both probes (band 8, code 52, 4.8019 GHz free-running) and was still in its step runs when this note was written.
