@@ -193,7 +193,7 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
        matching.
      - ring bench per seed (rows osc_low and osc_high). At tt, 105 °C and the
        two hot crossings every seed gave 2.59 to 2.84 GHz and 6.00 to
-       6.87 GHz. At 0 °C every seed gave 1.76 to 2.18 GHz and 5.28 to
+       6.87 GHz. At 0 °C every seed gave 1.74 to 2.18 GHz and 5.28 to
        6.29 GHz at ss and tt, and 2.26 to 2.51 GHz and 6.55 to 7.04 GHz at
        ff, at both wire loads. The bias unit still spreads 3.2 % rms against
        2 %, listed as bias-mismatch.

@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -7,12 +6,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+from conftest import load_bench  # noqa: E402
 
 from goovan_bench import spice  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("idac_run", ROOT / "bench" / "idac" / "run.py")
-idac = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(idac)
+idac = load_bench("idac")
 
 LSB = 0.7e-6
 

@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -7,9 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-spec = importlib.util.spec_from_file_location("pfd_cp_run", ROOT / "bench" / "pfd_cp" / "run.py")
-run = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(run)
+from conftest import load_bench  # noqa: E402
+run = load_bench("pfd_cp")
 
 TREF = 1 / 300e6
 RESET = 44e-12

@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -7,9 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-spec = importlib.util.spec_from_file_location("startup_run", ROOT / "bench" / "startup" / "run.py")
-run = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(run)
+from conftest import load_bench  # noqa: E402
+run = load_bench("startup")
 
 from goovan_bench import spice  # noqa: E402
 

@@ -24,25 +24,35 @@ The proportional path is analog and the integral path is digital. An offset-line
 
 ## Results
 
-Figures from the sign-off run on a clean clone of 2026-12-20 (`bash .ci/run`, which ended SIGNOFF OPEN after 25 minutes on 8 cores), on schematic netlists with the estimated wire load of 0.15 fF a net. The worst corner is named; "every corner" means tt, ss (0.665 V, 105 °C) and ff (0.735 V, 0 °C). Every figure is from transistors except the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+The figures below come from runs of 2026-12-20 on schematic netlists with the estimated wire load of 0.15 fF a net (and twice it where the row says so). "CI run" is `bash .ci/run` on a clean clone with an empty HOME; "bench run" is `signoff sim signoff/goovan.toml BENCH --corner C` in the work tree on the same blocks. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.87 GHz (ff) | `ring`, every corner, wire load x1 and x2 |
-| Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.00 GHz (ss, wire load x2) | `ring`, as above |
-| Overlap of adjacent bands | at least 10 % | 62.9 % (ss) | `ring`, as above |
-| Net-zero-charge offset less its design value | within ±25 ps | -9.3 ps (ff) | `pfd_cp`, every corner, 8 mismatch seeds, untrimmed |
-| Reference spur at 4.8 GHz | at most -30 dBc | -33.6 dBc (ff); -40.9 at tt | `loop`, every corner |
-| Power of the analog blocks at 4.8 GHz | at most 20 mW | 1.63 mW | `loop`, tt |
-| Oscillator cycles per divider cycle less N | 0 | 0 on every cycle | `loop`, every corner |
-| Share of a 20 ps step removed in 5 cycles | at least 20 % | 38.8 % (ss); 73.3 % at tt | `loop`, every corner, against the same run without the step |
-| Phase error at the start of the settling run | at least 500 ps | 995 ps (ff) | `settle`, every corner |
-| Phase wander over the last 30 cycles | at most 20 ps | 13.4 ps (ss); 9.1 ps at tt | `settle`, every corner |
-| UP pulse width at lock | 142 to 192 ps | 161 ps (ss) to 180 ps (ff); 167.7 ps at tt | `settle`, every corner |
-| Ring start after a supply ramp (own row) | at most 107 ns | under 1 ns | `startup`, every corner, 8 seeds, bands 0 and 15 |
-| Ring start from its equal-output state (own row) | at most 107 ns | under 1 ns | `startup`, as above |
+| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.841 GHz (ff, 105 °C, seed 6) | `ring`, every corner at 0 and 105 °C, wire load x1 and x2, nominal and 8 seeds; CI run, with ss at 0 °C from a bench run of the final ring bench |
+| Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.276 GHz (ss, 0 °C, wire load x2, seed 3) | `ring`, as above |
+| Overlap of adjacent bands | at least 10 % | 53.3 % (ss, 0 °C) | `ring`, as above |
+| Band step inside the DAC span less 6.25 % (own row) | margin at least 0 | 3.42 % (ff, 105 °C) | `ring`, as above |
+| Net-zero-charge offset less its design value | within ±25 ps | -7.0 to +9.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed; bench runs |
+| Lock point after the sampler trim (own row) | within ±25 ps | -8.1 to +8.6 ps | `pfd_cp`, as above |
+| Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
+| DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.33 to +0.35 LSB at ss; no figure at ff | `idac`, 8 seeds; bench runs at ss and ff (tt: -0.41 to +0.36 LSB for seeds 1 to 5 in a run stopped by its time-out) |
+| gm output at balance (own row) | within ±10 LSB | -1.5 to +2.0 LSB at ss; no figure at ff | `idac`, as above |
+| Least bandwidth over N | at least 8 MHz | 16.4 MHz (ff) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs; CI run |
+| Greatest bandwidth over N | at most 24 MHz | 23.0 MHz (tt) | `model`, as above |
+| Greatest peaking over N | at most 2 dB | 1.70 dB (ss) | `model`, as above |
+| Model against the transistor loop | at most 20 % | 41.4 % at tt, with Gm·Rp at 4.7 (unmet) | `agreement`, bench run at tt before the loop gain was lowered |
+| Phase error at the start of the settling run | at least 500 ps | 1001 ps (tt), 1005 ps (ff) | `settle`, bench runs with chgtol of 1e-16 |
+| Phase wander over the last 30 cycles | at most 20 ps | 16.6 ps (ff); 14.8 ps at tt | `settle`, as above |
+| Phase wander, own row | at most 5.6 ps | 16.6 ps (ff) (unmet) | `settle`, as above |
+| UP pulse width at lock | 142 to 192 ps | 164.9 ps (tt) to 178.8 ps (ff) | `settle`, as above |
 
-The spur stretch row of -35 dBc is met at tt and ss but not at ff. The bandwidth, peaking, jitter, lock-time, duty and logic rows are not measured yet, and the model's agreement is not compared yet; they stand in `signoff/pending`.
+The transistor loop (count, correction, spur and power), the start-up rows and the settling run at ss were not run by hand on the final blocks, and the CI run of this commit had not reached them when this table was written. Before the loop gain was lowered the loop rows were met at tt and ss (count error 0, correction 107 to 114 %, spur -32.6 dBc at tt, power 1.87 mW; bench runs with Gm·Rp at 4.7), and the start-up rows at tt for every seed (ramp start within 0.07 ns, release within 0.44 ns). The spur stretch row of -35 dBc was missed at tt in that run.
+
+Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Status
+
+Built: all twelve analog blocks on transistors, with the range repaired (a bias flat over temperature, 15 unary band legs, a segmented DAC), a follower transconductor, a 5-bit sampler trim, the 14-bit integral path with its co-simulation, the edge-by-edge loop model driving the logic through cocotb and Verilator, eight benches and two planted circuit faults. Not built yet: the noise estimate (jitter), the controller (sequencer, band search, trims, lock detection, registers) with its bench, lock time and OpenROAD flow, the duty bench, the wire-load report, the crossings of the blocks other than the ring, and the datasheet. `signoff/pending` lists each with its reason, and the rows that are built but unmet with their figures.
 
 ## Sign-off
 
@@ -52,12 +62,12 @@ On a fresh machine with the tools below, two commands run everything:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (about 30 minutes on 8 cores) |
+| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (about 70 minutes on 8 cores) |
 | `make test` | installs the Python packages, builds the library and runs the project's own tests with pytest |
 
-`make sim BENCH=loop CORNER=tt` runs one bench at one corner while working. `bash .ci/run` is what CI runs: the tests, then every configuration in `signoff/`.
+`make sim BENCH=loop CORNER=tt` runs one bench at one corner while working, and `make blocks CORNER=ss` runs the block checks of the dividers, output buffer and duty comparator. `bash .ci/run` is what CI runs: the tests, then every configuration in `signoff/`, then each bench run's time.
 
-The tools are expected on PATH: `signoff`, ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog and Yosys, and the ASAP7 kit under `$PDK_ROOT/asap7`. The Python packages are in `requirements.txt`.
+The tools are expected on PATH: `signoff`, ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog and Yosys, and the ASAP7 kit under `$PDK_ROOT/asap7`. The Python packages are in `requirements.txt` (cocotb 2.1.0 drives the integral path's logic from the loop model).
 
 ## Layout
 
@@ -65,31 +75,34 @@ The tools are expected on PATH: `signoff`, ngspice 45 with its XSPICE code model
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `goovan_analog.sp`, which wires them |
 | `rtl/` | the integral path (`goovan_integ.sv`) and its co-simulation wrapper |
-| `bench/` | the sign-off benches (`ring`, `pfd_cp`, `settle`, `loop`), block checks, the behavioural loop and the shared bench code |
-| `tests/` | pytest for the logic and the measurement code |
+| `model/` | the edge-by-edge loop model, its fitting and its transfer analysis |
+| `bench/` | one folder a bench with its plain ngspice decks, the block checks, the behavioural loop and the shared bench code |
+| `tests/` | pytest for the model, the logic and the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
 
 ## Benches
 
+Each bench is a plain ngspice deck under `bench/NAME/` with its parameters at the top, which runs by hand with a corner header. Its `run.py` fills in the corner and the mismatch seeds and measures.
+
 | Bench | What runs | Figures |
 |---|---|---|
-| `ring` | bias, ring, idac and gm with the ring's loads, every band at DAC 0 and 127 | f_low_ghz, f_high_ghz, overlap_pct, kv_ghz_per_v, kdac_mhz_per_lsb, ring_power_mw |
-| `pfd_cp` | bias, pfd, cp, pfilt and sampler, the pump's net-zero-charge offset for each of 8 mismatch seeds | offset_error_ps, reset_delay_ps, sink_ratio_pct |
-| `settle` | ring and dividers fitted at the corner, transistor pfd, cp, pfilt, gm, sampler and idac, logic co-simulated, 1 ns start error | start_error_ps, wander_ps, up_width_ps |
+| `ring` | bias, ring, idac and gm with the ring's loads, every band at DAC 0 and 127, then the range end points for each of 8 mismatch seeds; at 0 and 105 °C and wire load x1 and x2 | f_low_ghz, f_high_ghz (also per seed), overlap_pct, kv_ghz_per_v, kdac_mhz_per_lsb, ring_power_mw, f_mid_ghz, span_ratio, band_step_pct, dac_span_pct, reach_margin_pct |
+| `idac` | bias, ring replica, idac and gm at DC, every code step built from the cells, for each of 8 seeds | dnl_worst_lsb, negative_steps, gm_balance_lsb |
+| `pfd_cp` | bias, pfd, cp, pfilt and sampler, the pump's net-zero-charge offset, the sampler's trim SAR and the trimmed lock point, for each of 8 seeds | offset_error_ps, reset_delay_ps, sink_ratio_pct, lock_error_ps, trim_shift_steps |
+| `startup` | bias and ring from a 10 ns supply ramp and from the equal-output state, bands 0 and 15, 8 seeds | ramp_start_ns, latch_start_ns |
+| `settle` | ring and dividers behavioural and fitted at the corner, transistor pfd, cp, pfilt, gm, sampler and idac, logic co-simulated, 1 ns start error | start_error_ps, wander_ps, up_width_ps |
 | `loop` | every analog block on transistors at N = 16, logic co-simulated, started in lock, then a 20 ps reference step | count_error, correction_pct, spur_dbc, power_mw |
+| `model` | every block measured at the corner, the edge-by-edge model fitted and run at N = 10 to 16 with the logic through cocotb and Verilator | bw_min_mhz, bw_max_mhz, peaking_db |
+| `agreement` | as `model`, then the transistor loop and the model with the same 20 ps reference step | step_error_pct |
 
-Both closed-loop benches find the band and DAC code of 4.8 GHz at their corner by simulating the ring first, because benches share no results. The loop bench starts as from a supply step with the ring and the slow nodes preset (`doc/notes/loop-operating-point.md`). `make behav-loop` runs the first closed loop, on behavioural blocks at tt.
+The closed-loop benches and the model find the band and DAC code of each target at their corner by simulating the ring first, because benches share no results. The loop bench starts as from a supply step with the ring and the slow nodes preset (`doc/notes/loop-operating-point.md`). `make behav-loop` runs the first closed loop, on behavioural blocks at tt.
 
-## Status
-
-Built: all twelve analog blocks as first-cut transistors, the integral path with its co-simulation, and the four benches above. Not built yet: the loop model (bandwidth, peaking, jitter, lock time and the model's agreement), the duty bench, the rest of the controller (sequencer, band search, trims, lock detection, registers) with its bench and OpenROAD flow, the planted faults and the wire-load report. `signoff/pending` lists each with its reason.
-
-Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Two planted faults are patches in `tests/faults/`, each applied by signoff to a copy: the pump's sink at twice its ratio (caught by phase_offset) and Rp entered at a quarter of its value (caught by bandwidth_low).
 
 ## Plots
 
-`doc/plots/make_plots.py` draws these from the run folders of a sign-off run; the committed PNGs come from the run named in the results table.
+`doc/plots/make_plots.py` draws these from the run folders of a sign-off or bench run (its argument is the `spec` folder). The tuning curves come from the nominal sweeps of the CI run's ring bench at each corner and temperature end. The settling plot comes from a bench run of `settle` at tt on the final blocks with chgtol of 1e-16 (start error 1001 ps, wander 14.8 ps, UP width 164.9 ps).
 
 ![Ring tuning](doc/plots/ring_tuning.png)
 
