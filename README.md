@@ -46,7 +46,7 @@ The figures below come from runs of 2026-12-20 on schematic netlists with the es
 | Phase wander, own row | at most 5.6 ps | 16.6 ps (ff) (unmet) | `settle`, as above |
 | UP pulse width at lock | 142 to 192 ps | 164.9 ps (tt) to 178.8 ps (ff) | `settle`, as above |
 
-The transistor loop (count, correction, spur and power), the start-up rows and the settling run at ss were not run by hand on the final blocks, and the CI run of this commit had not reached them when this table was written. Before the loop gain was lowered the loop rows were met at tt and ss (count error 0, correction 107 to 114 %, spur -32.6 dBc at tt, power 1.87 mW; bench runs with Gm·Rp at 4.7), and the start-up rows at tt for every seed (ramp start within 0.07 ns, release within 0.44 ns). The spur stretch row of -35 dBc was missed at tt in that run.
+The transistor loop (count, correction, spur and power), the start-up rows and the settling run at ss were not run by hand on the final blocks, and the CI run of this commit had not reached them when this table was written. Before the loop gain was lowered the loop rows were met at tt and ss (count error 0, correction 107 to 114 %, spur -32.6 dBc at tt, power 1.87 mW; bench runs with Gm·Rp at 4.7), and the start-up rows at tt for every seed (ramp start within 0.07 ns, release within 0.44 ns). The start-up bench now takes about 25 CPU minutes at tt and longer at ff, so it does not finish within its time-out and its rows stand in the pending list. The spur stretch row of -35 dBc was missed at tt in that run.
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
