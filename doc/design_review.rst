@@ -205,8 +205,9 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
        at 84 nm with 90 mV of degeneration.
      - idac bench (rows dac_dnl and dac_negative_steps). At tt seeds 1 to 5
        gave -0.41 to +0.36 LSB and no negative step in a run that stopped at
-       its time-out on a loaded machine. The sign-off run holds every seed
-       at every corner.
+       its time-out on a loaded machine, and at ss -0.33 to +0.35 LSB over
+       8 seeds. At ff the bench finds no DC operating point, which is
+       listed in the pending list.
    * - R3
      - gm's standing current at balance added -67 to +16 LSB over 8 seeds.
      - minor
