@@ -203,18 +203,19 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
      - serious
      - Segmented DAC, 15 unary segments and 3 binary bits, cells of 24 fins
        at 84 nm with 90 mV of degeneration.
-     - idac bench (rows dac_dnl and dac_negative_steps). At tt seeds 1 to 5
-       gave -0.41 to +0.36 LSB and no negative step in a run that stopped at
-       its time-out on a loaded machine, and at ss -0.33 to +0.35 LSB over
-       8 seeds. At ff the bench finds no DC operating point, which is
-       listed in the pending list.
+     - idac bench (rows dac_dnl and dac_negative_steps). Over 8 seeds the
+       steps were -0.39 to +0.42 LSB at ff, -0.38 to +0.41 at tt and -0.33
+       to +0.35 at ss, with no negative step, in bench runs. Each code's
+       operating point is found with the logic nodes held (note on the DAC
+       bench's operating point at ff). At ss and 0 °C seed 1 still finds no
+       operating point at five codes, which is listed under crossings.
    * - R3
      - gm's standing current at balance added -67 to +16 LSB over 8 seeds.
      - minor
      - Follower transconductor whose output is a difference of two 50 µA
        degenerated mirrors.
-     - idac bench (row gm_balance). Scratch runs gave -3.3 to +5.8 LSB over
-       8 seeds at the three corners.
+     - idac bench (row gm_balance). Over 8 seeds -1.2 to +2.7 LSB at ff,
+       -1.5 to +2.4 at tt and -1.5 to +2.0 at ss, in bench runs.
    * - R4
      - The sampler's trim reached only 2.3 sigma of its offset downward.
      - minor

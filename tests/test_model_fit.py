@@ -202,3 +202,88 @@ def test_sampler_instance_follows_the_trim_pins():
         bench.sampler_instance(".subckt sampler clk vp vmid trim0 q en vdd vss\n.ends")
     with pytest.raises(bench.spice.SimError):
         bench.sampler_instance(".subckt pfd ref div up upb dn dnb vdd vss\n.ends")
+
+
+# BAND SEARCH
+def ring_only(bench, top_step=0.25e9, span=0.07):
+    """The model bench's blocks reduced to a ring of 16 bands whose DAC gain falls towards code 0."""
+
+    class RingOnly(bench.Blocks):
+        def __init__(self):
+            self.ring_points = {}
+            self.gains_runs = []
+
+        def base(self, band):
+            return 2.4e9 + 0.25e9 * min(band, 12) + top_step * max(0, band - 12)
+
+        def frequency(self, band, code):
+            return self.base(band) * (1 - span + span * (code / 64) ** 1.5)
+
+        def ring(self, band, code, vring0, istep):
+            point = {"f": self.frequency(band, code), "vring": 0.35, "vband": 0.44}
+            self.ring_points[(band, code, istep)] = point
+            return point
+
+        def gains_at(self, band, code, vring0):
+            self.gains_runs.append((band, code))
+            point = self.ring(band, code, vring0, bench.ISTEP)
+            kdac = self.base(band) * 1.5 * span * code ** 0.5 / 64 ** 1.5
+            return {"f_center": point["f"], "kdac": kdac, "code_center": float(code), "vring": 0.35, "vband": 0.44}
+
+        def probe(self, band, code, vring0):
+            point = {"f": self.frequency(band, code)}
+            self.ring_points[(band, code, "probe")] = point
+            return point
+
+    return RingOnly()
+
+
+def highest_reaching(bench, target, top_step=0.25e9, span=0.07):
+    blocks = ring_only(bench, top_step, span)
+    for band in range(15, -1, -1):
+        if blocks.code_in(band, target, 0.35)[0] >= bench.CODE_RANGE[0]:
+            return band
+    return 0
+
+
+def test_band_search_takes_the_highest_band_that_reaches():
+    bench = load_bench()
+    targets = {10: 3.0e9, 12: 3.6e9, 14: 4.2e9, 16: 4.7e9}
+    blocks = ring_only(bench)
+    found = blocks.settings(targets)
+    assert [found[key][0] for key in targets] == [3, 5, 8, 10]
+    for key, target in targets.items():
+        band, code, gains = found[key]
+        assert band == highest_reaching(bench, target)
+        assert bench.CODE_RANGE[0] <= code <= bench.CODE_RANGE[1]
+        assert gains["f_center"] == pytest.approx(blocks.frequency(band, gains["code_center"]))
+    assert len(blocks.gains_runs) <= len(targets) + 2
+
+
+def test_band_search_in_either_order_with_a_flat_top():
+    bench = load_bench()
+    targets = {10: 3.0e9, 16: 5.3e9}
+    forward = ring_only(bench, 0.1e9).settings(targets)
+    backward = ring_only(bench, 0.1e9).settings(dict(reversed(list(targets.items()))))
+    assert forward[16][0] == backward[16][0] == highest_reaching(bench, 5.3e9, 0.1e9) == 14
+    assert forward[10][0] == backward[10][0] == 3
+
+
+def test_band_search_leaves_a_band_just_under_the_range():
+    bench = load_bench()
+    blocks = ring_only(bench, span=0.04)
+    band, code, _ = blocks.settings({10: 3.26e9})[10]
+    assert blocks.gains_runs[0] == (4, 64)
+    assert 0 < ring_only(bench, span=0.04).code_in(4, 3.26e9, 0.35)[0] < bench.CODE_RANGE[0]
+    assert band == highest_reaching(bench, 3.26e9, span=0.04) == 3
+    assert code == pytest.approx(101, abs=1)
+
+
+def test_band_search_fails_out_of_reach_or_on_a_falling_ring():
+    bench = load_bench()
+    with pytest.raises(bench.spice.SimError):
+        ring_only(bench).settings({16: 9e9})
+    falling = ring_only(bench)
+    falling.base = lambda band: 6e9 - 0.2e9 * band
+    with pytest.raises(bench.spice.SimError):
+        falling.settings({16: 4.8e9})

@@ -17,33 +17,59 @@ BAND = 10
 VLOAD = {"tt": 0.36, "ss": 0.37, "ff": 0.35}
 
 CODE = re.compile(r"^CODE\s+(.*)$", re.M)
+# When source stepping fails, ngspice falls back to a pseudo-transient and reports its last
+# point as the operating point. That point is not settled (0.12 LSB off at ff, seed 1, code 127).
+FALLBACK = re.compile(r"^.*transient op started.*$", re.I | re.M)
 READ = (0, 1, 2, 4) + tuple(range(8, 128, 8))
 CHECKS = (7, 63, 127)
 # A code read whole must match the sum of its cells this closely, in LSB.
 SUM_TOLERANCE_LSB = 0.05
+# No code moves the bias or the replica, so vbp and vband must agree this closely over the
+# codes. A wider spread means the operating point found the bias in another state.
+BIAS_TOLERANCE_V = 1e-3
 
 
 def parse(log):
-    """DAC and gm currents in A at each code read, from the CODE lines of a log."""
+    """DAC and gm currents in A, and vbp and vband in V, at each code read, from the CODE
+    lines of a log."""
     failed = re.search(r"^.*(error: measure|=\s*failed).*$", log, re.I | re.M)
     if failed:
         raise spice.SimError(f"measure: {failed.group(0).strip()}")
-    idac, igm = {}, {}
+    fallback = FALLBACK.search(log)
+    if fallback:
+        raise spice.SimError(f"operating point not settled: {fallback.group(0).strip()}")
+    idac, igm, bias = {}, {}, {}
     for rest in CODE.findall(log):
         values = rest.split()
-        if len(values) != 3:
+        if len(values) != 5:
             raise spice.SimError(f"unparsed code line: {rest}")
         try:
-            code, current, gm = int(values[0]), float(values[1]), float(values[2])
+            code = int(values[0])
+            current, gm, vbp, vband = (float(value) for value in values[1:])
         except ValueError as error:
             raise spice.SimError(f"unparsed code line: {rest}") from error
-        if not (np.isfinite(current) and np.isfinite(gm)) or code in idac:
+        if not np.isfinite([current, gm, vbp, vband]).all() or code in idac:
             raise spice.SimError(f"code {code} read twice or not finite")
-        idac[code], igm[code] = current, gm
+        idac[code], igm[code], bias[code] = current, gm, (vbp, vband)
     missing = sorted(set(READ + CHECKS) - set(idac))
     if missing:
         raise spice.SimError(f"codes {missing} were not read")
-    return idac, igm
+    return idac, igm, bias
+
+
+def check_bias(bias):
+    """Spread of vbp and of vband over the codes read, in V; a spread over
+    BIAS_TOLERANCE_V raises, naming the codes at both ends."""
+    spreads = []
+    for index, name in enumerate(("vbp", "vband")):
+        levels = {code: pair[index] for code, pair in bias.items()}
+        low, high = min(levels, key=levels.get), max(levels, key=levels.get)
+        spread = levels[high] - levels[low]
+        if spread > BIAS_TOLERANCE_V:
+            raise spice.SimError(f"{name} is {levels[low]:.4f} V at code {low} and {levels[high]:.4f} V "
+                                 f"at code {high}: the bias has more than one operating point")
+        spreads.append(spread)
+    return tuple(spreads)
 
 
 def compose(idac):
@@ -95,12 +121,13 @@ def main():
     corner = spice.corner()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     netlist = corner.netlist.read_text()
-    rows = ["seed lsb_ua fs_ua dnl_worst_lsb negative_steps gm_balance_lsb"]
+    rows = ["seed lsb_ua fs_ua dnl_worst_lsb negative_steps gm_balance_lsb vbp_v vband_v"]
     for seed in range(1, corner.samples + 1):
         workdir = corner.workdir / f"seed{seed}"
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / "corner.sp").write_text(f".include {corner.header}\n")
-        read, igm = parse(spice.run(circuit(netlist, corner, seed), workdir, "dac"))
+        read, igm, bias = parse(spice.run(circuit(netlist, corner, seed), workdir, "dac"))
+        check_bias(bias)
         currents = compose(read)
         worst, negative, lsb = steps(currents)
         check_sum(read, currents, lsb)
@@ -108,7 +135,7 @@ def main():
         np.savetxt(workdir / "codes.txt", np.column_stack([np.arange(CODES), currents]),
                    header="code idac_a", fmt=["%d", "%.6e"])
         rows.append(f"{seed} {lsb * 1e6:.4f} {(currents[-1] - currents[0]) * 1e6:.2f} {worst:+.3f} "
-                    f"{negative} {gm_lsb:+.2f}")
+                    f"{negative} {gm_lsb:+.2f} {bias[0][0]:.4f} {bias[0][1]:.4f}")
         spice.figure("dnl_worst_lsb", worst)
         spice.figure("negative_steps", negative, "{:d}")
         spice.figure("gm_balance_lsb", gm_lsb)

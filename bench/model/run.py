@@ -35,6 +35,7 @@ RING_STEP = 0.85e-9
 RING_SKIP = 0.1e-9
 CODE_RANGE = (10, 117)
 RECENTRE = 40
+LOW_SHARE = 0.94        # ring at CODE_RANGE[0] over the ring at code 64, a first guess only
 
 # DETECTOR AND NODE
 OFFSETS = (100e-12, 170e-12)
@@ -100,6 +101,7 @@ class Blocks:
         instance, self.sampler_code = sampler_instance(netlist)
         (self.folder / "sampler_dut.sp").write_text(instance)
         self.cpu = 0.0
+        self.spent = {}         # deck name: runs, CPU seconds
         self.ring_points = {}
 
     def run(self, name, tag, values, output=None, tstop=None):
@@ -110,7 +112,10 @@ class Blocks:
         before = os.times()
         result = spice.run(text, self.folder, tag)
         after = os.times()
-        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        used = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.cpu += used
+        runs, seconds = self.spent.get(name, (0, 0.0))
+        self.spent[name] = (runs + 1, seconds + used)
         if output is None:
             return result
         data = spice.read_wrdata(written)
@@ -181,6 +186,88 @@ class Blocks:
             raise spice.SimError(f"no band reaches {target / 1e9:.2f} GHz")
         return band, code, gains
 
+    # BAND SEARCH OF THE MODEL
+    def probe(self, band, code, vring0):
+        """Ring frequency over the first half of a gains run, without the test current."""
+        key = (band, code, "probe")
+        if key not in self.ring_points:
+            if not (0 <= band <= 15 and 0 <= code <= 127):
+                raise spice.SimError(f"ring point band {band} code {code} is outside the ring")
+            data = self.run("ring", f"ring_b{band}_c{code}_probe",
+                            {"band": band, "code": code, "vring0": f"{vring0:.4f}", "istep": f"{0.0:.4e}",
+                             "tstep": f"{RING_STEP:.4e}", "tstop": f"{RING_STEP:.4e}"}, "ring.dat", RING_STEP)
+            point = fit.ring_point(data, RING_SKIP)
+            point.update(band=band, code=code)
+            self.ring_points[key] = point
+        return self.ring_points[key]
+
+    def code_in(self, band, target, vring0):
+        """DAC code of the target in one band, from the gains at code 64 or near the code."""
+        gains = self.gains_at(band, CODE, vring0)
+        code = fit.code_for(target, {"f": gains["f_center"]}, CODE, gains["kdac"])
+        # The DAC's gain falls towards code 0, so a code under the range from the
+        # gains at 64 lies further under it, and only a code inside is taken again.
+        if code >= CODE_RANGE[0] and abs(code - CODE) > RECENTRE:
+            near = int(round(min(127.0, max(0.0, code))))
+            gains = self.gains_at(band, near, gains["vring"])
+            code = fit.code_for(target, {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
+        return code, gains
+
+    def guess(self, target):
+        """Highest band whose ring at CODE_RANGE[0] is expected at or under the target."""
+        # gains runs first, then the grid, then probes at the range's low end
+        known = {}
+        for order in ("gains", "grid", "probe"):
+            for (band, code, kind), point in self.ring_points.items():
+                if kind == "probe":
+                    if order == "probe" and code == CODE_RANGE[0]:
+                        known.setdefault(band, point["f"] / LOW_SHARE)
+                elif code == CODE and order == ("gains" if kind else "grid"):
+                    known.setdefault(band, point["f"])
+        bands = sorted(known)
+        expected = np.interp(np.arange(16), bands, [known[band] for band in bands]) * LOW_SHARE
+        below = np.nonzero(expected <= target)[0]
+        return int(below[-1]) if below.size else 0
+
+    def settings(self, targets):
+        """Band, code and gains of each target, in the highest band whose code reaches CODE_RANGE[0].
+
+        A band that is tried is judged by its gains, as in band_for. The band above
+        the one taken is left out when its ring at CODE_RANGE[0], run without the
+        test current, is already above the target, and is tried in full otherwise.
+        """
+        grid = [self.ring(band, CODE, VRING_GUESS, 0.0) for band in GRID_BANDS]
+        if grid[1]["f"] <= grid[0]["f"]:
+            raise spice.SimError("ring frequency at code 64 does not rise with band")
+        vrings = [g["vring"] for g in grid]
+        found = {}
+        for key, target in targets.items():
+            tried = {}
+            band = self.guess(target)
+            for _ in range(32):
+                if band not in tried:
+                    tried[band] = self.code_in(band, target, float(np.interp(band, GRID_BANDS, vrings)))
+                code, gains = tried[band]
+                if code < CODE_RANGE[0]:
+                    if band == 0:
+                        break
+                    band -= 1
+                    continue
+                above = band + 1
+                if above > 15 or (above in tried and tried[above][0] < CODE_RANGE[0]):
+                    break
+                if above not in tried:
+                    ring = self.probe(above, CODE_RANGE[0], float(np.interp(above, GRID_BANDS, vrings)))
+                    if ring["f"] > target:
+                        break
+                band = above
+            else:
+                raise spice.SimError(f"the band search for {target / 1e9:.2f} GHz does not settle")
+            if not 0 <= code <= 127:
+                raise spice.SimError(f"no band reaches {target / 1e9:.2f} GHz")
+            found[key] = band, code, gains
+        return found
+
     # DETECTOR, PUMP, NODE
     def pump(self, vband, tag):
         currents = {}
@@ -247,7 +334,7 @@ def describe(n_div, band, code, p, gains, node, icp_dc):
 def fitted_parameters(corner, blocks):
     """Model parameters at every N, measured on this corner's blocks."""
     sampler = blocks.sampler()
-    settings = {n_div: blocks.band_for(target) for n_div, target in TARGETS.items()}
+    settings = blocks.settings(TARGETS)
     pumps = {n: blocks.pump(settings[n][2]["vband"], f"n{n}") for n in TARGETS}
     charge = blocks.detector(settings[16][2]["vband"], pumps[16][1])
     scale = charge["icp"] / pumps[16][0]
@@ -297,11 +384,13 @@ def bandwidths(params, answers):
 def model_bench(corner):
     blocks = Blocks(corner, corner.workdir / "blocks")
     params = fitted_parameters(corner, blocks)
-    note(f"block decks: {blocks.cpu:.0f} s CPU")
-    started = time.process_time()
+    note(f"block decks: {blocks.cpu:.0f} s CPU, " + ", ".join(
+        f"{name} {runs} runs {seconds:.0f} s" for name, (runs, seconds) in blocks.spent.items()))
+    started = time.process_time() + children_cpu()
     answers = logic.simulate(transfer_jobs(params), corner.workdir / "logic")
     bw, peak = bandwidths(params, answers)
-    note(f"model with the logic: {time.process_time() - started + children_cpu():.0f} s CPU with Verilator")
+    note(f"model with the logic: {time.process_time() + children_cpu() - started:.0f} s CPU with Verilator")
+    note(f"CPU in all: {time.process_time() + children_cpu():.0f} s")
     spice.figure("bw_min_mhz", transfer.worst(bw, "min"))
     spice.figure("bw_max_mhz", transfer.worst(bw, "max"))
     spice.figure("peaking_db", transfer.worst(peak, "max"))

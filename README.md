@@ -35,8 +35,8 @@ The figures below come from runs of 2026-12-20 on schematic netlists with the es
 | Net-zero-charge offset less its design value | within ±25 ps | -7.0 to +9.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed; bench runs |
 | Lock point after the sampler trim (own row) | within ±25 ps | -8.1 to +8.6 ps | `pfd_cp`, as above |
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
-| DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.33 to +0.35 LSB at ss; no figure at ff | `idac`, 8 seeds; bench runs at ss and ff (tt: -0.41 to +0.36 LSB for seeds 1 to 5 in a run stopped by its time-out) |
-| gm output at balance (own row) | within ±10 LSB | -1.5 to +2.0 LSB at ss; no figure at ff | `idac`, as above |
+| DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.39 to +0.42 LSB (ff), no negative step | `idac`, every corner, 8 seeds; bench runs |
+| gm output at balance (own row) | within ±10 LSB | -1.5 to +2.7 LSB | `idac`, as above |
 | Least bandwidth over N | at least 8 MHz | 16.4 MHz (ff) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs; CI run |
 | Greatest bandwidth over N | at most 24 MHz | 23.0 MHz (tt) | `model`, as above |
 | Greatest peaking over N | at most 2 dB | 1.70 dB (ss) | `model`, as above |
