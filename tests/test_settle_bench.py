@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from conftest import load_bench  # noqa: E402
 run = load_bench("settle")
 
-from goovan_bench import behav  # noqa: E402
+from goovan_bench import behav, spice  # noqa: E402
 
 TREF = 1 / 300e6
 VDD = 0.7
@@ -173,29 +173,22 @@ def test_dac_codes_are_read_from_the_bits():
 
 # BAND SEARCH
 
-def ring_law(base=3.0e9, step=1.05):
-    calls = []
-
-    def frequency_at(band):
-        calls.append(band)
-        return base * step ** band
-    return frequency_at, calls
+def test_next_fit_keeps_a_fit_that_holds_the_target():
+    assert run.next_fit(9, run.UPPER_CODES, 4.70e9, 4.90e9, 4.8e9) is None
+    assert run.next_fit(9, run.LOWER_CODES, 4.80e9, 4.95e9, 4.8e9) is None
 
 
-@pytest.mark.parametrize("target, band", [(4.8e9, 9), (3.01e9, 0), (2.9e9, 0), (3.0e9 * 1.05 ** 15 + 1, 15)])
-def test_search_band_finds_the_highest_band_at_or_below_the_target(target, band):
-    frequency_at, calls = ring_law()
-    found, tried = run.search_band(frequency_at, target)
-    assert found == band
-    assert len(calls) == 4
-    assert all(tried[b] > target for b in tried if b > found)
-    assert all(tried[b] <= target for b in tried if b <= found)
-
-
-def test_fit_plans_cover_the_interval_above_the_band():
+def test_next_fit_tries_the_other_half_then_the_neighbour_band():
     upper, lower = run.UPPER_CODES, run.LOWER_CODES
-    assert run.fit_plans(9, {9: 4.7e9, 10: 4.9e9}) == [(9, upper), (10, lower), (10, upper)]
-    assert run.fit_plans(15, {15: 4.7e9}) == [(15, upper)]
-    assert run.fit_plans(0, {1: 4.9e9}) == [(0, lower), (0, upper), (1, lower), (1, upper)]
+    assert run.next_fit(9, lower, 4.60e9, 4.75e9, 4.8e9) == (9, upper)
+    assert run.next_fit(9, upper, 4.60e9, 4.75e9, 4.8e9) == (10, lower)
+    assert run.next_fit(9, upper, 4.85e9, 4.95e9, 4.8e9) == (9, lower)
+    assert run.next_fit(9, lower, 4.85e9, 4.95e9, 4.8e9) == (8, upper)
     assert upper[0] == lower[-1] == 64
-    assert upper[-1] == 127 and lower[0] == 0
+
+
+def test_next_fit_fails_beyond_the_end_bands():
+    with pytest.raises(spice.SimError):
+        run.next_fit(15, run.UPPER_CODES, 4.60e9, 4.75e9, 4.8e9)
+    with pytest.raises(spice.SimError):
+        run.next_fit(0, run.LOWER_CODES, 4.85e9, 4.95e9, 4.8e9)

@@ -16,8 +16,9 @@ BANDS = 16
 LAST = 30
 UPPER_CODES = (64, 96, 127)
 LOWER_CODES = (0, 32, 64)
+FITS = 3
 SEARCH = dict(tstop=1.5e-9, settle=0.5e-9, max_step=2e-12)
-MAX_STEPS = (4e-12, 3e-12)
+MAX_STEPS = (8e-12, 4e-12)
 LIBRARY = "goovan_integ_cosim.so"
 INPUTS = ("corner.spice", "ringdiv.spice", "trim.spice", LIBRARY, "settle.dat", "settle.log")
 
@@ -76,34 +77,21 @@ def timing(params):
 
 # FITTED RING
 
-def search_band(frequency_at, target, bands=BANDS):
-    """Highest band whose code 64 runs at or below the target, by bisection.
+def next_fit(band, codes, low, high, target, bands=BANDS):
+    """Band and codes to fit next when the fitted low to high misses the target.
 
-    Returns the band and the frequencies at code 64 of the bands tried.
+    The short search runs read a little fast, so the fit may miss by a few
+    codes. The other half of the band is tried first, then the neighbour band.
     """
-    low, high = 0, bands - 1
-    tried = {}
-    while low < high:
-        band = (low + high + 1) // 2
-        tried[band] = frequency_at(band)
-        if tried[band] > target:
-            high = band - 1
-        else:
-            low = band
-    return low, tried
-
-
-def fit_plans(band, tried, bands=BANDS):
-    """Bands and codes to fit, in order, until one holds the target.
-
-    Bisection never measures band 0, so its lower half is tried first. The
-    short search runs read a little fast, so the band above is tried whole.
-    """
-    plans = [] if band in tried else [(band, LOWER_CODES)]
-    plans.append((band, UPPER_CODES))
-    if band + 1 < bands:
-        plans += [(band + 1, LOWER_CODES), (band + 1, UPPER_CODES)]
-    return plans
+    if low <= target <= high:
+        return None
+    if target > high:
+        step = (band, UPPER_CODES) if codes == LOWER_CODES else (band + 1, LOWER_CODES)
+    else:
+        step = (band, LOWER_CODES) if codes == UPPER_CODES else (band - 1, UPPER_CODES)
+    if not 0 <= step[0] < bands:
+        raise spice.SimError(f"no band reaches {target / 1e9:.3f} GHz")
+    return step
 
 
 def preset_code(points, target):
@@ -160,19 +148,32 @@ def main():
         (work / name).unlink(missing_ok=True)
 
     # FIT THE RING AT THIS CORNER
-    # The search only picks the band, and a neighbour band is fitted when
-    # the target falls outside, so it runs shorter and coarser than the fit.
-    # A 2 ps step moved the fitted slope by 6 %, so the fit keeps the default.
-    def search(band):
-        return ringfit.tune(corner, cells, [(band, 64, 0.0)], work, name=f"band{band}", **SEARCH)[0]["f"]
+    # The band is chosen as the controller's search does, nearest the target
+    # at code 64, so the DAC keeps room on both sides of the preset code. The
+    # search runs shorter and coarser than the fit. A 2 ps step moved the
+    # fitted slope by 6 %, so the fit keeps the default.
+    tried = {}
 
-    band, tried = search_band(search, TARGET)
-    for band, codes in fit_plans(band, tried):
-        points = ringfit.tune(corner, cells, [(band, code, 0.0) for code in codes], work, name=f"fit{band}")
-        if points[0]["f"] <= TARGET <= points[-1]["f"]:
+    def search(band):
+        tried[band] = ringfit.tune(corner, cells, [(band, 64, 0.0)], work, name=f"band{band}", **SEARCH)[0]["f"]
+        return tried[band]
+
+    low = ringfit.search_band(search, TARGET)
+    if low not in tried:
+        search(low)
+    if low + 1 < BANDS and low + 1 not in tried:
+        search(low + 1)
+    band, end_code = ringfit.pick_band(tried, low, TARGET)
+    codes = UPPER_CODES if end_code == 127 else LOWER_CODES
+    for _ in range(FITS):
+        points = ringfit.tune(corner, cells, [(band, code, 0.0) for code in codes], work,
+                              name=f"fit{band}_{codes[0]}")
+        following = next_fit(band, codes, points[0]["f"], points[-1]["f"], TARGET)
+        if following is None:
             break
+        band, codes = following
     else:
-        raise spice.SimError(f"no band reaches {TARGET / 1e9:.3f} GHz")
+        raise spice.SimError(f"no fit in {FITS} tries holds {TARGET / 1e9:.3f} GHz")
     for p in points:
         print(f"# fit band {band} code {p['code']}: {p['f'] / 1e9:.4f} GHz, vring {p['vring']:.4f} V, "
               f"port {p['iport'] * 1e6:.1f} uA, vband {p['vband']:.4f} V")

@@ -2,13 +2,13 @@ Goovan settling run at N = 16: fitted ring and dividers, transistor detector, pu
 .param tref=3.333333n        $ 300 MHz reference
 .param t0=1n                 $ first reference edge after the start-up burst
 .param edge=20p
-.param cycles=90
+.param cycles=130               $ the pull-in from 1 ns takes about 75 cycles at ss
 .param start_error=1n        $ divider late at the first decision
 .param preset_code=64
 .param f_preset=4.8g         $ fitted ring at the preset code
 .param vring0=0.45           $ fitted vring at the preset code
 .param ndiv=16
-.param max_step=4p
+.param max_step=8p
 .param release={t0+2.5*tref}
 .param tstop={t0+(cycles-0.4)*tref}
 
@@ -103,8 +103,8 @@ Xring vring div_raw vband vdd 0 ringdiv phase={ring_phase}
 Xdiv_buf div_raw div_clk vddb 0 bench_buf
 .ic v(vring)={vring0}
 
-* A 4 ps maximum step moves the edge offsets by under 1.5 ps in the pull-in and
-* 0.15 ps at lock against 2 ps, at half the run time. 5 ps aborts in the burst.
+* An 8 ps maximum step moved the edge offsets by under 0.1 ps over the first 37
+* cycles at ss against 4 ps, at 60 % of the CPU (16 ps moved them by 0.16 ps).
 * The charge tolerance is tightened to 1e-16 because at ff, with the MOS capacitors of
 * gm, the default 1e-14 let the step collapse at a PFD reset.
 .options method=trap chgtol=1e-16
