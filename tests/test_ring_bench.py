@@ -116,9 +116,77 @@ def test_unsettled_point_fails():
         run.parse_points(point("center", 10, 64, 4.8e9, drift=0.008))
 
 
-def test_first_pass_may_be_unsettled():
-    rows = run.parse_points(point("first", 0, 0, 2.2e9, drift=0.02) + "\n" + point("sweep", 0, 0, 2.2e9))
-    assert [tag for tag, _ in rows] == ["first", "sweep"]
+def test_probe_may_be_unsettled():
+    rows = run.parse_points(point("probe", 0, 0, 2.2e9, drift=0.02) + "\n" + point("sweep", 0, 0, 2.2e9))
+    assert [tag for tag, _ in rows] == ["probe", "sweep"]
+    with pytest.raises(spice.SimError):
+        run.parse_points(point("sweep", 0, 0, 2.2e9, drift=0.02))
+
+
+def band_ends(low_f, high_f, low_v, high_v):
+    return {(8, 0): {"f": low_f, "vr": low_v}, (8, run.CODE_MAX): {"f": high_f, "vr": high_v}}
+
+
+def test_inside_start_interpolates_by_code():
+    start = run.inside_start(band_ends(4.0e9, 4.8e9, 0.34, 0.36), 8, 64)
+    assert (start["band"], start["code"]) == (8, 64)
+    assert float(start["vstart"]) == pytest.approx(0.34 + 0.02 * 64 / 127, abs=1e-4)
+    assert float(start["fest"]) == pytest.approx(0.95 * (4.0e9 + 0.8e9 * 64 / 127), rel=1e-3)
+
+
+def test_inside_start_never_above_the_point():
+    # near code 0 the 5 % allowance would fall under the band's own code-0 frequency
+    assert float(run.inside_start(band_ends(4.0e9, 4.8e9, 0.34, 0.36), 8, 2)["fest"]) == pytest.approx(4.0e9)
+    assert float(run.inside_start(band_ends(4.0e9, 4.8e9, 0.34, 0.36), 8, 127)["fest"]) == pytest.approx(4.56e9)
+
+
+def test_start_guess_leaves_out_deck_and_logic_nodes():
+    nodes = {"vbp": 0.46, "vband": 0.38, "vring": 0.33, "xring.p4": 0.1, "xring.n1": 0.3,
+             "xbias.nd": 0.19, "xring.gp": 0.34, "xring.lv2o1": 0.7, "ckp": 0.2, "xidac.y4": 0.3}
+    text = run.start_guess(nodes)
+    assert text.startswith(".nodeset ")
+    for name in ("xbias.nd", "xring.gp", "xidac.y4"):
+        assert f"v({name})=" in text
+    for name in ("vbp", "vband", "vring", "xring.p4", "xring.n1", "xring.lv2o1", "ckp"):
+        assert f"v({name})=" not in text
+    with pytest.raises(spice.SimError):
+        run.start_guess({"vbp": 0.46, "xring.lv2o1": 0.7})
+
+
+def test_short_window_runs_once_more(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, workdir, name):
+        calls.append((name, "fest=2.5e9" in text))
+        if len(calls) == 1:
+            raise spice.SimError(f"{name}: Error: measure  tc  when(WHEN) : out of interval")
+        return point("point", 0, 0, 2.1e9)
+
+    monkeypatch.setattr(run.spice, "run", fake_run)
+    monkeypatch.setattr(run, "circuit", lambda name, values, *rest: f".param fest={values['fest']}\n")
+    row = run.run_point("seed1_low", {"fest": "3e9"}, "", None, tmp_path, retry="2.5e9")
+    assert row["f"] == pytest.approx(2.1e9)
+    assert calls == [("seed1_low", False), ("seed1_low_again", True)]
+
+
+def test_other_failures_and_a_second_short_window_stop_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(run, "circuit", lambda *args: "")
+
+    def stopped(text, workdir, name):
+        raise spice.SimError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(run.spice, "run", stopped)
+    with pytest.raises(spice.SimError, match="timestep"):
+        run.run_point("center", {"fest": "4e9"}, "", None, tmp_path, retry="2.8e9")
+
+    def short(text, workdir, name):
+        raise spice.SimError(f"{name}: Error: measure  tc  when(WHEN) : out of interval")
+
+    monkeypatch.setattr(run.spice, "run", short)
+    with pytest.raises(spice.SimError, match="_again"):
+        run.run_point("center", {"fest": "4e9"}, "", None, tmp_path, retry="2.8e9")
+    with pytest.raises(spice.SimError, match="measure"):
+        run.run_point("center", {"fest": "4e9"}, "", None, tmp_path)
 
 
 def test_failed_measure_fails():

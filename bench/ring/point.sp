@@ -73,8 +73,13 @@ if psnapshot gt 0
   quit 0
 end
 
+* WINDOW
+* Stage 4 crosses zero twice a period, so two periods from the first crossing after tskip
+* end within 2.5 periods.
 let tskip = 0.2e-9
-let periods = 3.3
+let periods = 2.6
+* 80 steps a period, at most 3 ps. At 4 ps band 2 stopped at vbp with a time step too
+* small (ff, 0 C).
 let maxstep = 3e-12
 let tmax = 1/(80*pfest)
 if tmax gt maxstep
@@ -83,13 +88,13 @@ end
 let tstop = tskip + periods/pfest
 tran $&tmax $&tstop 0 $&tmax
 let swing = v(xring.p4) - v(xring.n4)
-meas tran ta when swing=0 rise=1 td=$&tskip
-meas tran tb when swing=0 rise=2 td=$&tskip
-meas tran tc when swing=0 rise=3 td=$&tskip
-meas tran vr avg v(vring) from=$&tskip to=$&tstop
-meas tran iring avg i(vddr) from=$&tskip to=$&tstop
-meas tran iaux avg i(vdda) from=$&tskip to=$&tstop
-meas tran iunit avg i(vunit) from=$&tskip to=$&tstop
+meas tran ta when swing=0 cross=1 td=$&tskip
+meas tran tb when swing=0 cross=3 td=$&tskip
+meas tran tc when swing=0 cross=5 td=$&tskip
+meas tran vr avg v(vring) from=$&ta to=$&tc
+meas tran iring avg i(vddr) from=$&ta to=$&tc
+meas tran iaux avg i(vdda) from=$&ta to=$&tc
+meas tran iunit avg i(vunit) from=$&ta to=$&tc
 let freq = 2/(tc - ta)
 let fa = 1/(tb - ta)
 let fb = 1/(tc - tb)

@@ -19,6 +19,14 @@ REACH_PCT = 6.25
 SETTLE_PCT = 0.5
 F_MIN_HZ, F_MAX_HZ = 0.5e9, 20e9
 
+# A point's window is sized from a frequency at or below its own. Inside a band the
+# interpolated frequency is taken 5 % low, which covers the kv points, and a mismatch draw
+# is allowed 10 % under the nominal point. A point whose window still falls short runs
+# once more at 0.7 of that frequency.
+INSIDE_SHARE = 0.95
+DRAW_SHARE = 0.9
+RETRY_SHARE = 0.7
+
 # Logic nodes of the band and code decoders, the restorer outputs, the divider and the output
 # buffer. A mismatch run presets them from the nominal operating point at the same point,
 # because with offsets in these gates and latches the source stepping fails (ss and ff at
@@ -27,6 +35,9 @@ F_MIN_HZ, F_MAX_HZ = 0.5e9, 20e9
 LOGIC_NODES = re.compile(r"xring\.(lv\w+|band\db|rn|rp)|xidac\.(lv\w+|code\db)|ck[pn]|divqb?|clk_outb?"
                          r"|xdiv\.\w+|xout\.\w+")
 
+# Nodes that the point deck presets or guesses itself.
+DECK_NODES = re.compile(r"xring\.[pn][1-4]|vring|vbp|vband")
+
 POINT = re.compile(r"^POINT\s+(\w+)\s+(.*)$", re.M)
 FIELDS = ("band", "code", "dv", "f", "fa", "fb", "tend", "tstop", "vr", "iring", "iaux", "iunit")
 
@@ -34,8 +45,8 @@ FIELDS = ("band", "code", "dv", "f", "fa", "fb", "tend", "tstop", "vr", "iring",
 def parse_points(log):
     """Point lines of a log as (tag, row), each checked for a full window and a settled ring.
 
-    The sweep's first pass over band 0 only finds vring's running level, so its points
-    need not have settled.
+    The sweep's probes at band 0 only find vring's running level, so they need not have
+    settled.
     """
     failed = re.search(r"^.*(error: measure|=\s*failed).*$", log, re.I | re.M)
     if failed:
@@ -56,7 +67,7 @@ def parse_points(log):
         if not F_MIN_HZ < row["f"] < F_MAX_HZ:
             raise spice.SimError(f"{tag} frequency {row['f']:.4g} Hz is not an oscillation")
         drift = abs(row["fb"] - row["fa"]) / row["f"] * 100
-        if drift > SETTLE_PCT and tag != "first":
+        if drift > SETTLE_PCT and tag != "probe":
             raise spice.SimError(f"{tag} band {row['band']:.0f} code {row['code']:.0f}: periods differ "
                                  f"by {drift:.2f} %, not settled")
         rows.append((tag, row))
@@ -123,6 +134,16 @@ def pick_target(freq, target=TARGET_HZ):
     return best[1], best[2]
 
 
+def inside_start(table, band, code):
+    """vring start and window frequency of a point inside a band, interpolated by code
+    between the band's sweep points at codes 0 and CODE_MAX."""
+    low, high = table[band, 0], table[band, CODE_MAX]
+    share = code / CODE_MAX
+    vstart = low["vr"] + share * (high["vr"] - low["vr"])
+    fest = max(low["f"], INSIDE_SHARE * (low["f"] + share * (high["f"] - low["f"])))
+    return {"band": band, "code": code, "fest": f"{fest:.4g}", "vstart": f"{vstart:.4f}"}
+
+
 def target_figures(center, plus, minus, freq, vdd):
     band = int(center["band"])
     return {
@@ -156,13 +177,27 @@ def read_start(text):
     return nodes
 
 
+def card(kind, chosen):
+    rows = [" ".join(chosen[index:index + 6]) for index in range(0, len(chosen), 6)]
+    return f".{kind} " + "\n+ ".join(rows) + "\n"
+
+
 def logic_presets(nodes):
     """.ic card that holds the logic nodes at the given voltages."""
     chosen = [f"v({name})={value:.6g}" for name, value in nodes.items() if LOGIC_NODES.fullmatch(name)]
     if not chosen:
         raise spice.SimError("start state holds none of the logic nodes")
-    rows = [" ".join(chosen[index:index + 6]) for index in range(0, len(chosen), 6)]
-    return ".ic " + "\n+ ".join(rows) + "\n"
+    return card("ic", chosen)
+
+
+def start_guess(nodes):
+    """.nodeset card of every other node, so a draw's operating point starts next to the
+    nominal one. The nodes that the deck sets itself are left out."""
+    chosen = [f"v({name})={value:.6g}" for name, value in nodes.items()
+              if not LOGIC_NODES.fullmatch(name) and not DECK_NODES.fullmatch(name)]
+    if not chosen:
+        raise spice.SimError("start state holds no node for the start guess")
+    return card("nodeset", chosen)
 
 
 def circuit(name, values, netlist, corner, seed=None, presets=""):
@@ -187,8 +222,17 @@ def start_state(tag, values, netlist, corner, workdir):
     return read_start(raw.read_text())
 
 
-def run_point(tag, values, netlist, corner, workdir, seed=None, presets=""):
-    log = spice.run(circuit("point.sp", values, netlist, corner, seed, presets), workdir, tag)
+def run_point(tag, values, netlist, corner, workdir, seed=None, presets="", retry=None):
+    """One point; with retry (a lower window frequency), a window too short for the
+    measures runs once more."""
+    try:
+        log = spice.run(circuit("point.sp", values, netlist, corner, seed, presets), workdir, tag)
+    except spice.SimError as error:
+        if retry is None or "measure" not in str(error):
+            raise
+        print(f"{tag}: window too short at {values['fest']} Hz, run again at {retry} Hz", file=sys.stderr)
+        log = spice.run(circuit("point.sp", {**values, "fest": retry}, netlist, corner, seed, presets),
+                        workdir, f"{tag}_again")
     rows = parse_points(log)
     if len(rows) != 1:
         raise spice.SimError(f"{tag}: {len(rows)} point lines")
@@ -219,14 +263,14 @@ def main():
     values = range_figures(freq)
 
     # TARGET AND FIXED-CODE POINTS
-    band, code = pick_target(freq)
-    start = {"band": band, "code": code, "fest": f"{freq[band, 0]:.4g}", "vstart": f"{table[band, 0]['vr']:.4f}"}
+    start = inside_start(table, *pick_target(freq))
+    retry = f"{RETRY_SHARE * float(start['fest']):.4g}"
     points = {}
     for tag, dv in (("center", 0.0), ("plus", KV_STEP_V), ("minus", -KV_STEP_V)):
-        points[tag] = run_point(tag, {**start, "dv": dv}, netlist, corner, workdir)
-    band, code = MIDDLE
-    points["middle"] = run_point("middle", {"band": band, "code": code, "dv": 0, "fest": f"{freq[band, 0]:.4g}",
-                                            "vstart": f"{table[band, 0]['vr']:.4f}"}, netlist, corner, workdir)
+        points[tag] = run_point(tag, {**start, "dv": dv}, netlist, corner, workdir, retry=retry)
+    start = inside_start(table, *MIDDLE)
+    points["middle"] = run_point("middle", {**start, "dv": 0}, netlist, corner, workdir,
+                                 retry=f"{RETRY_SHARE * float(start['fest']):.4g}")
     values.update(target_figures(points["center"], points["plus"], points["minus"], freq, corner.vdd))
     values["f_mid_ghz"] = points["middle"]["f"] / 1e9
     report(workdir / "ring_points.txt", rows + [(tag, row) for tag, row in points.items()])
@@ -240,16 +284,18 @@ def main():
     # The window of each draw starts below the nominal frequency, since a draw can run slow.
     ends = {}
     for tag, (band, code) in {"low": (0, 0), "high": (BANDS - 1, CODE_MAX)}.items():
-        values = {"band": band, "code": code, "dv": 0, "fest": f"{0.8 * freq[band, code]:.4g}",
+        values = {"band": band, "code": code, "dv": 0, "fest": f"{DRAW_SHARE * freq[band, code]:.4g}",
                   "vstart": f"{table[band, code]['vr']:.4f}"}
-        ends[tag] = (values, logic_presets(start_state(tag, values, netlist, corner, workdir)))
+        nodes = start_state(tag, values, netlist, corner, workdir)
+        retry = f"{RETRY_SHARE * DRAW_SHARE * freq[band, code]:.4g}"
+        ends[tag] = (values, logic_presets(nodes) + start_guess(nodes), retry)
     for seed in range(1, corner.samples + 1):
         seed_dir = workdir / f"seed{seed}"
         seed_dir.mkdir(parents=True, exist_ok=True)
         (seed_dir / "corner.sp").write_text(f".include {corner.header}\n")
         measured = {}
-        for tag, (values, presets) in ends.items():
-            measured[tag] = run_point(f"seed{seed}_{tag}", values, netlist, corner, seed_dir, seed, presets)
+        for tag, (values, presets, retry) in ends.items():
+            measured[tag] = run_point(f"seed{seed}_{tag}", values, netlist, corner, seed_dir, seed, presets, retry)
         spice.figure("f_low_ghz", measured["low"]["f"] / 1e9)
         spice.figure("f_high_ghz", measured["high"]["f"] / 1e9)
     return 0

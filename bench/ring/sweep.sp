@@ -3,7 +3,8 @@ Goovan ring bench: every band at DAC codes 0 and 127
 
 * PARAMETERS
 * The control section steps band and code through alterparam. A point starts from its
-* own operating point, skips tskip and takes the frequency over two ring periods.
+* own operating point, skips tskip and takes the frequency over two ring periods, from
+* the first crossing of stage 4 after tskip.
 .param band=0 code=0 dv=0 vstart=0.3
 
 .include corner.sp
@@ -62,57 +63,115 @@ Vunit dunit 0 0.35
 
 .control
 set noaskquit
-let tskip = 0.2e-9
-let periods = 3.3
+
+* WINDOW
+* Stage 4 crosses zero twice a period, so two periods from the first crossing after tskip
+* end within 2.5 periods. The skip is half the point deck's, because each point here
+* starts within about 1 mV of its running vring.
+let tskip = 0.1e-9
+let periods = 2.6
+* 80 steps a period, at most 3 ps. At 4 ps band 2 stopped at vbp with a time step too
+* small (ff, 0 C).
 let maxstep = 3e-12
+let fprobe = 1.5e9
+
+* PROBES
+* Two short runs at band 0 find the running vring of both codes, averaged over their last
+* period. They need not have settled. fprobe is under band 0 at every corner (1.76 GHz at
+* ss, 0 C), and code 127 starts 12 mV up, about band 0's DAC step. Band 0 takes its window
+* from 0.9 of the code-0 probe, which can read fast while vring settles. Values that pass
+* from one point to the next are held in variables, because each transient makes a new
+* current plot.
+set vguess = 0.3
+foreach code 0 127
+  alterparam band = 0
+  alterparam code = $code
+  alterparam vstart = $vguess
+  reset
+  let tstop = tskip + 1.6/fprobe
+  let tlast = tstop - 1/fprobe
+  tran $&maxstep $&tstop 0 $&maxstep
+  let swing = v(xring.p4) - v(xring.n4)
+  meas tran ta when swing=0 cross=1 td=$&tskip
+  meas tran tb when swing=0 cross=3 td=$&tskip
+  meas tran vr avg v(vring) from=$&tlast to=$&tstop
+  meas tran iring avg i(vddr) from=$&tlast to=$&tstop
+  meas tran iaux avg i(vdda) from=$&tlast to=$&tstop
+  meas tran iunit avg i(vunit) from=$&tlast to=$&tstop
+  let freq = 1/(tb - ta)
+  let tend = time[length(time) - 1]
+  echo "POINT probe 0 $code 0 $&freq $&freq $&freq $&tend $&tstop $&vr $&iring $&iaux $&iunit"
+  if $code eq 0
+    let fnext = 0.9*freq
+    set f0 = "$&fnext"
+    set v0 = "$&vr"
+  else
+    set v127 = "$&vr"
+  end
+  let vnext = vr + 0.012
+  set vguess = "$&vnext"
+end
 
 * BAND SWEEP
-* Each band takes its window from the band below at code 0, which runs slower, and its
-* vring start from the band below at the same code.
-* The first pass over band 0 only finds the running vring of both codes.
-set fest = 1.8e9
-set dv = 0
-set tag = first
-set v0 = 0.3
-set v127 = 0.32
-foreach band 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+* Code 0 starts from vring extrapolated over the two bands below. Band 1 has only band 0
+* below it, so it takes 0.4 of band 0's DAC step in vring, about the share of the band
+* step in the DAC span. Code 127 adds the band below's DAC step in vring to the code-0
+* level. The window comes from the band below at the same code, or from code 0 of the
+* band when that is faster, since neither runs faster than the point.
+set v0prev = $v0
+set f127 = 0
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach code 0 127
-  alterparam band = $band
-  alterparam code = $code
-  if $code eq 0
-    alterparam vstart = $v0
-  else
-    alterparam vstart = $v127
-  end
-  reset
-  let tmax = 1/(80*$fest)
-  if tmax gt maxstep
-    let tmax = maxstep
-  end
-  let tstop = tskip + periods/$fest
-  tran $&tmax $&tstop 0 $&tmax
-  let swing = v(xring.p4) - v(xring.n4)
-  meas tran ta when swing=0 rise=1 td=$&tskip
-  meas tran tb when swing=0 rise=2 td=$&tskip
-  meas tran tc when swing=0 rise=3 td=$&tskip
-  meas tran vr avg v(vring) from=$&tskip to=$&tstop
-  meas tran iring avg i(vddr) from=$&tskip to=$&tstop
-  meas tran iaux avg i(vdda) from=$&tskip to=$&tstop
-  meas tran iunit avg i(vunit) from=$&tskip to=$&tstop
-  let freq = 2/(tc - ta)
-  let fa = 1/(tb - ta)
-  let fb = 1/(tc - tb)
-  let tend = time[length(time) - 1]
-  echo "POINT $tag $band $code $dv $&freq $&fa $&fb $&tend $&tstop $&vr $&iring $&iaux $&iunit"
+    alterparam band = $band
+    alterparam code = $code
     if $code eq 0
-      set fnext = "$&freq"
-      set v0 = "$&vr"
+      if $band eq 1
+        let vstart = $v0 + 0.4*($v127 - $v0)
+      else
+        let vstart = 2*$v0 - $v0prev
+      end
+      let fest = $f0
+    else
+      let vstart = $vnext0 + $v127 - $v0
+      let fest = $f127
+      let fcode0 = $fnext0
+      if fcode0 gt fest
+        let fest = fcode0
+      end
+    end
+    set fest = "$&fest"
+    alterparam vstart = $&vstart
+    reset
+    let tmax = 1/(80*$fest)
+    if tmax gt maxstep
+      let tmax = maxstep
+    end
+    let tstop = tskip + periods/$fest
+    tran $&tmax $&tstop 0 $&tmax
+    let swing = v(xring.p4) - v(xring.n4)
+    meas tran ta when swing=0 cross=1 td=$&tskip
+    meas tran tb when swing=0 cross=3 td=$&tskip
+    meas tran tc when swing=0 cross=5 td=$&tskip
+    meas tran vr avg v(vring) from=$&ta to=$&tc
+    meas tran iring avg i(vddr) from=$&ta to=$&tc
+    meas tran iaux avg i(vdda) from=$&ta to=$&tc
+    meas tran iunit avg i(vunit) from=$&ta to=$&tc
+    let freq = 2/(tc - ta)
+    let fa = 1/(tb - ta)
+    let fb = 1/(tc - tb)
+    let tend = time[length(time) - 1]
+    echo "POINT sweep $band $code 0 $&freq $&fa $&fb $&tend $&tstop $&vr $&iring $&iaux $&iunit"
+    if $code eq 0
+      set vnext0 = "$&vr"
+      set fnext0 = "$&freq"
     else
       set v127 = "$&vr"
+      set f127 = "$&freq"
     end
   end
-  set fest = $fnext
-  set tag = sweep
+  set v0prev = $v0
+  set v0 = $vnext0
+  set f0 = $fnext0
 end
 quit 0
 .endc
