@@ -97,6 +97,13 @@ def test_early_stop_without_a_start_fails():
         run.start_ns(record(time, np.zeros_like(time)), VDD, "release", time[-1], settled=True)
 
 
+def test_end_time_rounded_up_by_the_end_line_passes():
+    time, ckp = clock(run.SUPPLY_READY + 1e-9, 12.6e-9, end=12.5e-9)
+    time[-1] = 12.500381e-9
+    value = run.start_ns(record(time, ckp), VDD, "ramp", 12.5004e-9, settled=True)
+    assert value == pytest.approx(1.0, abs=0.02)
+
+
 def test_short_data_fails():
     time, ckp = clock(run.RELEASE + 2e-9, run.RELEASE + 6e-9)
     with pytest.raises(spice.SimError):
@@ -192,22 +199,125 @@ def test_pause_lines_are_not_errors():
     log = ("12: condition met: stop  when time > 3e-09\n"
            "doAnalyses: Too many iterations without convergence\n\n"
            "tran simulation interrupted\n")
-    checked = run.PAUSE.sub(r"\1", log)
-    assert not any(pattern.search(checked) for pattern in spice.ERROR_PATTERNS)
+    run.check_log(log, "startup", aborted=False)
 
 
 def test_analysis_failure_is_kept():
     log = ("12: condition met: stop  when time > 3e-09\n"
            "doAnalyses: pause requested\n"
            "doAnalyses: TRAN:  Timestep too small; time = 4e-09\n")
-    checked = run.PAUSE.sub(r"\1", log)
-    assert any(pattern.search(checked) for pattern in spice.ERROR_PATTERNS)
+    with pytest.raises(spice.SimError, match="Timestep too small"):
+        run.check_log(log, "startup", aborted=False)
+
+
+STEP_ABORT_LOG = ('doAnalyses: TRAN:  Timestep too small; time = 3.172e-09, timestep = 5e-24: '
+                  'trouble with node "vp"\n\ntran simulation(s) aborted\n')
+
+
+def test_step_abort_passes_only_with_an_aborted_case():
+    run.check_log(STEP_ABORT_LOG, "startup", aborted=True)
+    with pytest.raises(spice.SimError):
+        run.check_log(STEP_ABORT_LOG, "startup", aborted=False)
+
+
+def test_other_errors_fail_beside_a_step_abort():
+    log = STEP_ABORT_LOG + 'Error: RHS "count + 1" invalid\n'
+    with pytest.raises(spice.SimError, match="RHS"):
+        run.check_log(log, "startup", aborted=True)
+
+
+def test_end_lines():
+    log = "END ramp_b15 1.19004E-08 1 0\nEND release_b15 3.172E-09 0 1\n"
+    assert run.ends(log) == {"ramp_b15": (pytest.approx(11.9004e-9), True, False),
+                             "release_b15": (pytest.approx(3.172e-9), False, True)}
+
+
+def test_old_end_line_is_not_read():
+    assert run.ends("END ramp_b15 1.19004E-08 1\n") == {}
+
+
+class Session:
+    vdd = VDD
 
 
 def test_session_loop_is_bounded():
-    class Corner:
-        vdd = VDD
-    text = run.transient(Corner, "ramp_b15", "ramp", run.FIRST_CHECK["ramp"])
+    text = run.transient(Session, "ramp_b15", "ramp", run.FIRST_CHECK["ramp"])
     checks = int(np.ceil((run.STOP["ramp"] - run.FIRST_CHECK["ramp"]) / run.CHECK_STEP)) + 2
     assert f"if count ge {checks}" in text
-    assert "if tnow le last" in text
+
+
+def test_session_leaves_an_aborted_run():
+    # resume after an abort would start the run again from 0, so the loop must end first
+    text = run.transient(Session, "release_b15", "release", run.FIRST_CHECK["release"])
+    loop = text[text.index("while"):]
+    assert loop.index("if tnow lt check") < loop.index("let aborted = 1") < loop.index("resume")
+    assert 'echo "END release_b15 $&tnow $&settled $&aborted"' in text
+
+
+def test_session_takes_each_step():
+    text = run.session(Session, [("ramp_b15", "ramp", 11e-9, 4e-12), ("ramp_b0", "ramp", 11e-9, 2e-12)])
+    assert f"tran {run.PRINT_STEP:g} {run.RAMP_STOP:g} 0 4e-12 uic" in text
+    assert f"tran {run.PRINT_STEP:g} {run.RAMP_STOP:g} 0 2e-12 uic" in text
+
+
+# RETRIES
+
+def fake_ngspice(aborts):
+    """A stand-in for simulate: every case starts at 1 ns and runs steadily, except the
+    (tag, step) pairs in aborts, which stop at 3.2 ns."""
+    calls = []
+
+    def simulate(text, workdir, name):
+        runs = []
+        for block in text.split("source ")[1:]:
+            tag = block.split(".cir")[0]
+            step = float(block.split(" uic")[0].split()[-1])
+            runs.append((tag, step))
+        calls.append(runs)
+        log = []
+        for tag, step in runs:
+            case = tag.split("_")[0]
+            start = run.REFERENCE[case] + 1e-9
+            if (tag, step) in aborts:
+                log.append(STEP_ABORT_LOG + f"END {tag} 3.2e-09 0 1")
+                end = 3.2e-9
+            else:
+                end = start + 6e-9
+                log.append(f"END {tag} {end:g} 1 0")
+            time, ckp = clock(start, end + 1e-9, end=end)
+            rows = "\n".join(f"{t:.6e} {v:.6e} 0.4 0.7 0 0" for t, v in zip(time, ckp))
+            (workdir / f"{tag}.txt").write_text(" time v(ckp) v(vbn) v(vdd) v(xring.n1) v(xring.p1)\n"
+                                                + rows + "\n")
+        return "\n".join(log) + "\n"
+    return simulate, calls
+
+
+def seed_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + "\n")
+
+    class Seed:
+        vdd = VDD
+        sigma = 0.025
+        header = tmp_path / "header.spice"
+        workdir = tmp_path
+    Seed.netlist = netlist
+    return Seed
+
+
+def test_aborted_case_alone_runs_again_at_half_step(tmp_path, monkeypatch):
+    simulate, calls = fake_ngspice({("release_b15", run.MAX_STEP)})
+    monkeypatch.setattr(run, "simulate", simulate)
+    results = run.seed_figures(seed_corner(tmp_path), 1)
+    assert len(calls) == 2
+    assert len(calls[0]) == 4
+    assert calls[1] == [("release_b15", run.MAX_STEP / 2)]
+    assert [value for _, _, value, _ in results] == [pytest.approx(1.01, abs=0.005)] * 4
+
+
+def test_case_aborted_at_half_step_fails(tmp_path, monkeypatch):
+    simulate, calls = fake_ngspice({("ramp_b0", run.MAX_STEP), ("ramp_b0", run.MAX_STEP / 2)})
+    monkeypatch.setattr(run, "simulate", simulate)
+    with pytest.raises(spice.SimError, match="ramp_b0 stopped"):
+        run.seed_figures(seed_corner(tmp_path), 1)
+    assert len(calls) == 2

@@ -44,6 +44,10 @@ Cout1 clk_out 0 100f
 Cout2 clk_outb 0 100f
 
 .save v(ckp) v(vbn) v(vdd) v(xring.n1) v(xring.p1)
-.options method=trap klu
+* At ff the default charge tolerance let the step collapse ("timestep too small" at
+* vp, vmid or vbp), and so did 1e-15 C and gear on other seeds. 1e-16 C ran every
+* such case we tried through. Steps of 6 ps and more collapsed at the other
+* tolerances, and at 1e-16 C they cost more or collapsed too.
+.options method=trap klu chgtol=1e-16
 .tran {tmax} {tstop} 0 {tmax} uic
 .end

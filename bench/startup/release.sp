@@ -73,6 +73,10 @@ Nhp4n xring.p4 hold 0 0 nmos_lvt nfin=4 l=21n m=8
 Nhp4p xring.p4 holdb 0 vddb pmos_lvt nfin=4 l=21n m=8
 
 .save v(ckp) v(vbn) v(vdd) v(xring.n1) v(xring.p1)
-.options method=trap klu
+* At ff the default charge tolerance let the step collapse ("timestep too small" at
+* vp, vmid or vbp), and so did 1e-15 C and gear on other seeds. 1e-16 C ran every
+* such case we tried through. Steps of 6 ps and more collapsed at the other
+* tolerances, and at 1e-16 C they cost more or collapsed too.
+.options method=trap klu chgtol=1e-16
 .tran {tmax} {tstop} 0 {tmax} uic
 .end

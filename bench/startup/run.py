@@ -20,18 +20,20 @@ RAMP_TIME = 10e-9
 SUPPLY_READY = 0.9 * RAMP_TIME  # linear ramp
 RAMP_STOP = 150e-9
 RELEASE_STOP = 30e-9
-MAX_STEP = 4e-12
 RELEASE = 3e-9
+PRINT_STEP = 4e-12
+MAX_STEP = 4e-12
 
 PERIODS = 8
 PERIOD_TOLERANCE = 0.20
 SWING = 0.10
 
 # The transient pauses at each check and stops once ckp has run full swing at a steady
-# rate over two adjacent windows, because a running ring costs about 2 s of CPU per ns.
-# The longer window pairs serve the lower band and slow corners.
-WINDOWS = (1.2e-9, 1.8e-9, 3.0e-9, 5.0e-9)
-CHECK_STEP = 0.5e-9
+# rate over two adjacent windows, because a running ring costs about 4 s of CPU per ns.
+# The windows grow by about 20 %, so a ring of any period is stopped within about two
+# periods after ten steady ones.
+WINDOWS = tuple(window * 1e-9 for window in (1.0, 1.2, 1.45, 1.75, 2.1, 2.5, 3.0, 3.6, 4.3, 5.0))
+CHECK_STEP = 0.25e-9
 CHECK_EDGES = 5
 FIRST_CHECK = {"ramp": SUPPLY_READY + 2 * WINDOWS[0], "release": RELEASE + 2 * WINDOWS[0]}
 STOP = {"ramp": RAMP_STOP, "release": RELEASE + RELEASE_STOP}
@@ -42,10 +44,14 @@ RETRY_DELAY = 3e-9
 SAVED = ("v(ckp)", "v(vbn)", "v(vdd)", "v(xring.n1)", "v(xring.p1)")
 FIGURE = {"ramp": "ramp_start_ns", "release": "latch_start_ns"}
 
-END = re.compile(r"^END (\S+) (\S+) (\S+)\s*$", re.M)
+END = re.compile(r"^END (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 # A pause prints its breakpoint and then a doAnalyses line, which after an operating
 # point found by source stepping repeats the stale gmin message instead of "pause requested".
 PAUSE = re.compile(r"^(\d+ ?: condition met: stop .*\n)doAnalyses: .*$", re.M)
+# The lines of a transient that gave up on its time step. They are expected only when
+# a case reports that it stopped short, and that case is run again at half the step.
+STEP_ABORT = re.compile(r"^doAnalyses: TRAN: +Timestep too small.*\n|^\w* ?simulation\(s\) aborted\s*\n",
+                        re.M | re.I)
 
 
 class Unsettled(spice.SimError):
@@ -94,26 +100,27 @@ def settle_checks():
 def transient(corner, tag, case, first_check, step=MAX_STEP):
     stop = STOP[case]
     high, low = 0.9 * corner.vdd, 0.1 * corner.vdd
-    # The checks are counted, and a transient that stops advancing (an aborted
-    # run) ends the loop, so the session cannot hang.
     checks = int(np.ceil((stop - first_check) / CHECK_STEP)) + 2
+    # A transient that aborts ends short of its pause, and a resume would then start it
+    # again from 0 in a new plot, where the loop's vectors are gone and its count no
+    # longer holds. So a run that stops short of its check leaves the loop at once.
     return f"""source {tag}.cir
 let check = {first_check:g}
 stop when time > $&check
-tran {step:g} {stop:g} 0 {step:g} uic
+tran {PRINT_STEP:g} {stop:g} 0 {step:g} uic
 let tnow = time[length(time) - 1]
 let settled = 0
+let aborted = 0
 let count = 0
-let last = -1
 while tnow < {stop * (1 - 1e-9):g}
+  if tnow lt check
+    let aborted = 1
+    break
+  end
   if count ge {checks}
     break
   end
-  if tnow le last
-    break
-  end
   let count = count + 1
-  let last = tnow
   let n = length(time)
   let high = v(ckp) gt {high:.4f}
   let low = v(ckp) lt {low:.4f}
@@ -130,21 +137,22 @@ while tnow < {stop * (1 - 1e-9):g}
   let tnow = time[length(time) - 1]
 end
 delete all
-echo "END {tag} $&tnow $&settled"
+echo "END {tag} $&tnow $&settled $&aborted"
 wrdata {tag}.txt {' '.join(SAVED)}
 destroy all
 remcirc
 """
 
 
-def session(corner, tags, step=MAX_STEP):
-    runs = "\n".join(transient(corner, tag, case, first, step) for tag, case, first in tags)
+def session(corner, runs):
+    """One ngspice session for the runs, each (tag, case, first check, maximum step)."""
+    text = "\n".join(transient(corner, tag, case, first, step) for tag, case, first, step in runs)
     return f"""Goovan start-up bench
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-{runs}
+{text}
 quit 0
 .endc
 .end
@@ -152,7 +160,7 @@ quit 0
 
 
 def simulate(deck, workdir, name):
-    """spice.run for a transient that pauses at breakpoints."""
+    """Log of a session; a failed ngspice raises here, and the log is checked by check_log."""
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     env = dict(os.environ)
@@ -166,13 +174,31 @@ def simulate(deck, workdir, name):
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise spice.SimError(f"{name}: ngspice exit {proc.returncode}, see {name}.log")
+    return log
+
+
+def check_log(log, name, aborted):
+    """Raise on an error line. The step aborts are let through only when some case
+    reported that it stopped short."""
     checked = PAUSE.sub(r"\1", log)
+    if aborted:
+        checked = STEP_ABORT.sub("", checked)
     for pattern in spice.ERROR_PATTERNS:
         hit = pattern.search(checked)
         if hit:
             line = checked[hit.start():checked.find("\n", hit.start())]
             raise spice.SimError(f"{name}: {line.strip()}")
-    return log
+
+
+def ends(log):
+    """End time, settled and aborted flags of each case in a session log."""
+    out = {}
+    for tag, tend, settled, aborted in END.findall(log):
+        try:
+            out[tag] = (float(tend), float(settled) > 0, float(aborted) > 0)
+        except ValueError as error:
+            raise spice.SimError(f"garbled end line for {tag}: {error}") from error
+    return out
 
 
 def load(path):
@@ -219,7 +245,8 @@ def start_ns(data, vdd, case, tend, settled):
     """Start time from the reference instant in ns. A ring that has not started
     by the end of the run raises NotStarted."""
     stop = STOP[case]
-    if data["time"][-1] < min(tend, stop) * (1 - 1e-6):
+    # The end line gives the end time to six digits, so it can lie 5e-6 above the data.
+    if data["time"][-1] < min(tend, stop) * (1 - 1e-5):
         raise spice.SimError(f"{case}: data end at {data['time'][-1]:.4g} s before the run end")
     reference = REFERENCE[case]
     # Before the release the ring is held, so only the ramp case counts earlier edges.
@@ -232,7 +259,7 @@ def start_ns(data, vdd, case, tend, settled):
     return max(start - reference, 0.0) * 1e9
 
 
-def seed_figures(corner, seed, step=MAX_STEP):
+def seed_figures(corner, seed):
     workdir = corner.workdir / f"seed{seed}"
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "corner.sp").write_text(f".include {corner.header}\n")
@@ -242,27 +269,37 @@ def seed_figures(corner, seed, step=MAX_STEP):
     for band in BANDS:
         for case in ("ramp", "release"):
             tag = f"{case}_b{band}"
-            (workdir / f"{tag}.cir").write_text(circuit(corner, netlist, band, case, seed, step))
-            cases[tag] = (band, case, FIRST_CHECK[case])
+            (workdir / f"{tag}.cir").write_text(circuit(corner, netlist, band, case, seed))
+            cases[tag] = (band, case, FIRST_CHECK[case], MAX_STEP)
 
     # A ring whose period is still drifting can pass the pause check and then fail the
-    # start measure. That case is run again alone, checked from a later time.
+    # start measure, and a transient can give up on its time step. Only those cases are
+    # run again, the first checked from a later time, the second at half the step.
     results = {}
     for attempt in range(RETRIES + 1):
         name = "startup" if attempt == 0 else f"startup_retry{attempt}"
         for tag in cases:
             (workdir / f"{tag}.txt").unlink(missing_ok=True)
-        log = simulate(session(corner, [(tag, case, first) for tag, (_, case, first) in cases.items()], step),
-                       workdir, name)
-        ends = {tag: (float(tend), float(settled)) for tag, tend, settled in END.findall(log)}
+        runs = [(tag, case, first, step) for tag, (_, case, first, step) in cases.items()]
+        log = simulate(session(corner, runs), workdir, name)
+        found = ends(log)
+        missing = [tag for tag in cases if tag not in found]
+        if missing:
+            raise spice.SimError(f"seed {seed}: {', '.join(missing)} did not finish")
+        check_log(log, name, any(found[tag][2] for tag in cases))
         again = {}
-        for tag, (band, case, first) in cases.items():
-            if tag not in ends:
-                raise spice.SimError(f"seed {seed}: {tag} did not finish")
-            tend, settled = ends[tag]
+        for tag, (band, case, first, step) in cases.items():
+            tend, settled, aborted = found[tag]
+            if aborted:
+                message = f"seed {seed}: {tag} stopped at {tend:.4g} s with a {step * 1e12:g} ps step"
+                if step < MAX_STEP or attempt == RETRIES:
+                    raise spice.SimError(message)
+                print(f"startup: {message}; run again at {step / 2 * 1e12:g} ps", file=sys.stderr)
+                again[tag] = (band, case, first, step / 2)
+                continue
             data = load(workdir / f"{tag}.txt")
             try:
-                value = start_ns(data, corner.vdd, case, tend, settled > 0)
+                value = start_ns(data, corner.vdd, case, tend, settled)
             except NotStarted as error:
                 results[tag] = (band, case, None, data)
                 print(f"startup: seed {seed} band {band} {error}", file=sys.stderr)
@@ -270,7 +307,7 @@ def seed_figures(corner, seed, step=MAX_STEP):
             except Unsettled:
                 if attempt == RETRIES:
                     raise
-                again[tag] = (band, case, tend + RETRY_DELAY)
+                again[tag] = (band, case, tend + RETRY_DELAY, step)
                 continue
             if case == "release":
                 running = data["v(vbn)"][-1]
@@ -295,16 +332,7 @@ def main():
     failed = 0
     for seed in range(1, corner.samples + 1):
         before = cpu_seconds()
-        try:
-            results = seed_figures(corner, seed)
-        except spice.SimError as error:
-            # At ff a 4 ps step stopped the ramp with "timestep too small" where
-            # 2 ps ran through, so a seed that fails that way is run once more
-            # at half the step.
-            if "timestep too small" not in str(error).lower():
-                raise
-            print(f"startup: seed {seed}: {error}; run again at {MAX_STEP / 2 * 1e12:g} ps", file=sys.stderr)
-            results = seed_figures(corner, seed, MAX_STEP / 2)
+        results = seed_figures(corner, seed)
         for band, case, value, data in results:
             if value is None:
                 failed += 1
