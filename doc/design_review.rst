@@ -279,10 +279,11 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
      - The 1/32 tracking gain wandered 4 to 13 ps peak to peak.
      - serious
      - 14-bit accumulator with 7 fractional bits and GAIN_TRK of 1/128.
-     - settle (row settle_wander): 4.21 ps at tt and 3.39 ps at ss with
-       Gm·Rp of 4.7, but 10.8 to 16.6 ps once the loop gain was lowered for
-       the bandwidth rows. Missed and listed, with the cause in the note on
-       the settling wander after the loop gain was lowered.
+     - settle (row settle_wander): with the run lengthened to 130 cycles so
+       that its last 30 hold the loop at lock, 3.65 ps at tt, 4.85 ps at ff
+       and 7.90 ps at ss in bench runs. At ss the window still holds the
+       tail of the pull-in from 1 ns, so the row is missed there and
+       listed (note on the settling run's band choice).
    * - P4
      - A 4-bit trim of 1.36 mV steps left up to 32 ps of lock point at ff.
      - serious

@@ -41,12 +41,12 @@ The figures below come from runs of 2026-12-20 on schematic netlists with the es
 | Greatest bandwidth over N | at most 24 MHz | 23.0 MHz (tt) | `model`, as above |
 | Greatest peaking over N | at most 2 dB | 1.70 dB (ss) | `model`, as above |
 | Model against the transistor loop | at most 20 % | 41.4 % at tt, with Gm·Rp at 4.7 (unmet) | `agreement`, bench run at tt before the loop gain was lowered |
-| Phase error at the start of the settling run | at least 500 ps | 1001 ps (tt), 1005 ps (ff) | `settle`, bench runs with chgtol of 1e-16 |
-| Phase wander over the last 30 cycles | at most 20 ps | 16.6 ps (ff); 14.8 ps at tt | `settle`, as above |
-| Phase wander, own row | at most 5.6 ps | 16.6 ps (ff) (unmet) | `settle`, as above |
-| UP pulse width at lock | 142 to 192 ps | 164.9 ps (tt) to 178.8 ps (ff) | `settle`, as above |
+| Phase error at the start of the settling run | at least 500 ps | 995 ps (ss) | `settle`, every corner, 130 cycles; bench runs |
+| Phase wander over the last 30 cycles | at most 20 ps | 7.90 ps (ss); 3.65 ps at tt, 4.85 ps at ff | `settle`, as above |
+| Phase wander, own row | at most 5.6 ps | 7.90 ps (ss) (unmet) | `settle`, as above |
+| UP pulse width at lock | 142 to 192 ps | 159.0 ps (ss) to 177.7 ps (ff) | `settle`, as above |
 
-The transistor loop (count, correction, spur and power), the start-up rows and the settling run at ss were not run by hand on the final blocks, and the CI run of this commit had not reached them when this table was written. Before the loop gain was lowered the loop rows were met at tt and ss (count error 0, correction 107 to 114 %, spur -32.6 dBc at tt, power 1.87 mW; bench runs with Gm·Rp at 4.7), and the start-up rows at tt for every seed (ramp start within 0.07 ns, release within 0.44 ns). The start-up bench now takes about 25 CPU minutes at tt and longer at ff, so it does not finish within its time-out and its rows stand in the pending list. The spur stretch row of -35 dBc was missed at tt in that run.
+The transistor loop was run by hand at tt and ss on the final blocks: count error 0, correction 108.9 % at tt and 73.9 % at ss, spur -37.4 dBc at tt and -51.6 dBc at ss, and power 1.90 mW at tt (bench runs). The ring bench was made faster after the CI run in the table; in bench runs at tt and ss at 0 °C its per-seed end points moved by at most 0.07 %. The start-up bench needs about 25 CPU minutes a corner, so it does not finish within its time-out and its rows stand in the pending list; every start it printed was under 0.6 ns.
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
