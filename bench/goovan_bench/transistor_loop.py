@@ -18,7 +18,14 @@ LOCK_OFFSET = T / 20 - 40e-12  # divider lag at lock: 5 % UP less the reset puls
 FIRST_EDGE = 0.9e-9            # first reference edge after the reset burst
 PROBE = 6.5e-9
 HELD = 1
+TAIL = 0.15                    # run past the last reference edge, in reference periods
 MAX_STEP = 4e-12
+# Charge tolerances in the order they are tried. At ff the default stops on a
+# logic edge, and 1e-16 takes about twice the CPU of 1e-15.
+CHGTOLS = ("chgtol=1e-14", "chgtol=1e-15", "chgtol=1e-16")
+CHGTOL = CHGTOLS[0]
+PROBE_SUFFIX = ("", "_tight", "_tighter")
+PAIR_TAG = ("", "tight_", "tighter_")
 VECTORS = ("time", "v(ref_clk)", "v(div_clk)", "v(xip.up)", "v(xip.ckp)", "v(clk_out)", "v(xip.vp)",
            "v(samp)", "i(vvdd)")
 
@@ -30,6 +37,15 @@ class Setting:
     code_step: float       # Hz per DAC code in this band
     f_free: float          # ring with the loop held at this code
     div_edges: np.ndarray  # divider rising edges of the held run
+    tight: int = 0         # index in CHGTOLS that the held run needed
+
+
+@dataclass
+class Probe:
+    div_edges: np.ndarray
+    f_free: float
+    cpu_s: float
+    tight: int
 
 
 @dataclass
@@ -68,9 +84,17 @@ def cpu_seconds():
     return used.children_user + used.children_system
 
 
-def simulate(corner, folder, values, tstop):
+def tightened(text, level=len(CHGTOLS) - 1):
+    """Deck text with the charge tolerance of the retry."""
+    if text.count(CHGTOL) != 1:
+        raise ValueError(f"the deck must set {CHGTOL} exactly once")
+    return text.replace(CHGTOL, CHGTOLS[level])
+
+
+def simulate(corner, folder, values, tstop, tight=0):
     """One run of the loop deck; returns its waveforms and the CPU seconds it took."""
-    prepare(corner, folder, deck.fill(DECK.read_text(), values))
+    text = DECK.read_text()
+    prepare(corner, folder, deck.fill(tightened(text, tight) if tight else text, values))
     before = cpu_seconds()
     spice.run((Path(folder) / "loop.sp").read_text(), folder, "loop", tstop=tstop, wrdata="loop.dat")
     data = spice.read_wrdata(Path(folder) / "loop.dat")
@@ -80,17 +104,39 @@ def simulate(corner, folder, values, tstop):
     return data, cpu_seconds() - before
 
 
-def probe(corner, band, code, workdir, name, max_step=None):
-    """Loop held at the preset for PROBE: divider edges and the ring's frequency."""
+def held_probe(corner, band, code, workdir, name, max_step=None, tight=0, log=print):
+    """Loop held at the preset for PROBE: divider edges and the ring's frequency.
+
+    A run that stops short is repeated with the next tighter charge tolerance
+    in its own folder, so the log of the failed run is kept.
+    """
     max_step = MAX_STEP if max_step is None else max_step
     values = {"band": band, "code": code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
               "tfirst": "1", "trelease": "1", "tstop": f"{PROBE:.6e}"}
-    data, cpu = simulate(corner, Path(workdir) / name, values, PROBE)
+    spent = 0.0
+    level = int(tight)
+    while True:
+        before = cpu_seconds()
+        try:
+            data, cpu = simulate(corner, Path(workdir) / (name + PROBE_SUFFIX[level]), values, PROBE, tight=level)
+            break
+        except spice.SimError as error:
+            if level == len(CHGTOLS) - 1:
+                raise
+            spent += cpu_seconds() - before
+            level += 1
+            log(f"# {error}; again with {CHGTOLS[level]}")
     t = data["time"]
     div = measure.crossings(t, data["v(div_clk)"], corner.vdd / 2, "rise")
     ring = measure.crossings(t, data["v(xip.ckp)"], corner.vdd / 2, "rise")
     ring = ring[ring > PROBE - 2e-9]
-    return div, measure.frequency(ring), cpu
+    return Probe(div, measure.frequency(ring), cpu + spent, level)
+
+
+def probe(corner, band, code, workdir, name, max_step=None):
+    """Divider edges, ring frequency and CPU seconds of a held probe."""
+    held = held_probe(corner, band, code, workdir, name, max_step)
+    return held.div_edges, held.f_free, held.cpu_s
 
 
 def find_setting(corner, workdir, target=TARGET, max_step=None, log=print):
@@ -103,17 +149,19 @@ def find_setting(corner, workdir, target=TARGET, max_step=None, log=print):
     cells = corner.netlist.read_text()
     band, code, code_step = ringfit.find_setting(corner, cells, target, workdir)
     log(f"# band search: band {band}, code {code}, {cpu_seconds() - before:.0f} s CPU")
-    div, f_free, cpu = probe(corner, band, code, workdir, "probe1", max_step)
-    log(f"# probe: band {band}, code {code}, free-running {f_free / 1e9:.4f} GHz, {cpu:.0f} s CPU")
+    held = held_probe(corner, band, code, workdir, "probe1", max_step, log=log)
+    log(f"# probe: band {band}, code {code}, free-running {held.f_free / 1e9:.4f} GHz, {held.cpu_s:.0f} s CPU")
 
     # The tuning deck loads the ring a little differently from the whole loop,
     # so the code is corrected once from the held loop's own frequency.
-    corrected = corrected_code(code, f_free, target, code_step)
-    if corrected != code:
+    # A probe within one code of the target is kept, to save a second probe.
+    corrected = corrected_code(code, held.f_free, target, code_step)
+    if abs(corrected - code) > 1:
         code = corrected
-        div, f_free, cpu = probe(corner, band, code, workdir, "probe2", max_step)
-        log(f"# probe: band {band}, code {code}, free-running {f_free / 1e9:.4f} GHz, {cpu:.0f} s CPU")
-    return Setting(band, code, code_step, f_free, div)
+        held = held_probe(corner, band, code, workdir, "probe2", max_step, held.tight, log)
+        log(f"# probe: band {band}, code {code}, free-running {held.f_free / 1e9:.4f} GHz, "
+            f"{held.cpu_s:.0f} s CPU")
+    return Setting(band, code, code_step, held.f_free, held.div_edges, held.tight)
 
 
 def corrected_code(code, f_free, target, code_step):
@@ -132,45 +180,72 @@ def reference_start(div_edges, f_free, held=HELD, first_edge=FIRST_EDGE):
     """First reference edge, so that the first edge after the release leads its
     divider edge by the lock offset.
 
-    The held probe's last divider edge is carried on by one divider period, and
-    the held reference edges run at the reference period before it.
+    The earliest divider edge of the held probe that leaves room for the held
+    reference edges after the reset burst is used. When the probe ends before
+    one, its last edge is carried on by whole divider periods.
     """
     div_edges = np.asarray(div_edges, dtype=float)
     if div_edges.size < 2 or f_free <= 0:
         raise ValueError("the probe needs two or more divider edges and a positive frequency")
-    first_released = div_edges[-1] + N_DIV / f_free - LOCK_OFFSET
-    start = first_released - held * T
-    while start - T >= first_edge:
-        start -= T
-    if start < first_edge:
-        raise ValueError("the probe ends before the first reference edge")
-    return start, int(round((first_released - start) / T))
+    earliest = first_edge + held * T + LOCK_OFFSET
+    late = div_edges[div_edges >= earliest]
+    if late.size:
+        edge = late[0]
+    else:
+        periods = max(1, int(np.ceil((earliest - div_edges[-1]) * f_free / N_DIV)))
+        edge = div_edges[-1] + periods * N_DIV / f_free
+    first_released = edge - LOCK_OFFSET
+    return first_released - held * T, held
 
 
-def step_runs(corner, setting, workdir, step, cycles=10, stepat=4, max_step=None, log=print, tag=""):
+def stop_time(tfirst, held, cycles):
+    return tfirst + (held + cycles - 1 + TAIL) * T
+
+
+def step_runs(corner, setting, workdir, step, cycles=10, stepat=4, max_step=None, log=print, tag="",
+              stepped_cycles=None):
     """The loop released in lock, once with the reference moved later by step at
     reference edge stepat after the release and once without, from the same start.
 
-    Both runs have cycles reference edges after the release, and run in the
-    folders tag + "stepped" and tag + "steady" under workdir. Returns the
-    (stepped, steady) runs.
+    The run without the step has cycles reference edges after the release, and
+    the run with it stepped_cycles (cycles if not given), which must reach five
+    edges past the step. They run in the folders tag + "stepped" and
+    tag + "steady" under workdir. Both runs are repeated with the tighter charge
+    tolerance when either stops short (in folders tagged from PAIR_TAG), and
+    start from the tolerance that the probe needed. Returns the (stepped,
+    steady) runs.
     """
     max_step = MAX_STEP if max_step is None else max_step
-    if not 1 <= stepat <= cycles - 6:
+    stepped_cycles = cycles if stepped_cycles is None else stepped_cycles
+    if not 1 <= stepat <= stepped_cycles - 6 or stepped_cycles > cycles:
         raise ValueError("the step needs one edge before it and six after it")
     tfirst, held = reference_start(setting.div_edges, setting.f_free)
     release = tfirst + (held - 0.5) * T
-    tstop = tfirst + (held + cycles - 0.4) * T
+    level = int(setting.tight)
+    while True:
+        try:
+            return _step_pair(corner, setting, workdir, step, cycles, stepped_cycles, stepat, max_step, log,
+                              tag + PAIR_TAG[level], tfirst, held, release, tight=level)
+        except spice.SimError as error:
+            if level == len(CHGTOLS) - 1:
+                raise
+            level += 1
+            log(f"# {error}; both runs again with {CHGTOLS[level]}")
+
+
+def _step_pair(corner, setting, workdir, step, cycles, stepped_cycles, stepat, max_step, log, tag,
+               tfirst, held, release, tight):
     runs = []
-    for name, moved in ((tag + "stepped", step), (tag + "steady", 0.0)):
+    for name, moved, count in ((tag + "stepped", step, stepped_cycles), (tag + "steady", 0.0, cycles)):
+        tstop = stop_time(tfirst, held, count)
         values = {"band": setting.band, "code": setting.code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
-                  "tfirst": f"{tfirst:.6e}", "held": held, "cycles": cycles, "stepat": stepat,
-                  "step": f"{moved:.6e}"}
-        data, cpu = simulate(corner, Path(workdir) / name, values, tstop)
+                  "tfirst": f"{tfirst:.6e}", "held": held, "cycles": count, "stepat": stepat,
+                  "step": f"{moved:.6e}", "tstop": f"{tstop:.6e}"}
+        data, cpu = simulate(corner, Path(workdir) / name, values, tstop, tight)
         log(f"# {name} run: {tstop * 1e9:.1f} ns, {cpu:.0f} s CPU")
         ref, div, offsets, widths = loop.analyse(data, corner.vdd, release, up="v(xip.up)")
-        if ref.size != cycles or offsets.size != ref.size:
+        if ref.size != count or offsets.size != ref.size:
             raise spice.SimError(f"{name}: {ref.size} reference edges after the release, "
-                                 f"{offsets.size} paired with the divider, {cycles} expected")
+                                 f"{offsets.size} paired with the divider, {count} expected")
         runs.append(Run(ref, div, offsets, widths, release, stepat, data, cpu))
     return runs[0], runs[1]

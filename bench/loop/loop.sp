@@ -4,11 +4,11 @@ Goovan loop on transistors at N = 16, started in lock, with a reference phase st
 
 * PARAMETERS
 .param band=12 code=64 nsel=3 trim=16 strim=16
-.param tfirst=2.5n held=2 cycles=10 stepat=4 step=20p
+.param tfirst=2.5n held=1 cycles=10 stepat=1 step=20p
 .param tmax=4p
 .param tref=3.333333333n
 .param trelease={tfirst+(held-0.5)*tref}
-.param tstop={tfirst+(held+cycles-0.4)*tref}
+.param tstop={tfirst+(held+cycles-0.85)*tref}
 
 .include corner.sp
 .include cells.sp
@@ -121,9 +121,10 @@ Cload_n clk_outb 0 100f
 + v(xip.xcp.dump)={vdd/2}
 
 .save v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(vvdd)
-* The charge tolerance is tightened to 1e-16 as in the settling deck, where the
-* default 1e-14 let the step collapse at a PFD reset at ff.
-.options method=trap klu chgtol=1e-16
+* The default charge tolerance takes a third of the time points of 1e-16, but
+* the step can collapse on a logic edge with it (seen at ff and once at tt).
+* The bench repeats a run that stops short at 1e-15, and then at 1e-16.
+.options method=trap klu chgtol=1e-14
 .tran 1p {tstop} 0 {tmax} uic
 
 .control

@@ -9,7 +9,7 @@ from goovan_bench import deck, measure, spice, transistor_loop  # noqa: E402
 
 STEP = 20e-12
 CYCLES = 10
-STEP_AT = 4
+STEP_AT = 1
 
 
 def log(text):
@@ -22,7 +22,8 @@ def main():
     work = corner.workdir
 
     setting = transistor_loop.find_setting(corner, work, log=log)
-    stepped, steady = transistor_loop.step_runs(corner, setting, work, STEP, CYCLES, STEP_AT, log=log)
+    stepped, steady = transistor_loop.step_runs(corner, setting, work, STEP, CYCLES, STEP_AT, log=log,
+                                                stepped_cycles=STEP_AT + 6)
 
     log("# offsets with the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in stepped.offsets))
     log("# offsets without the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in steady.offsets))
