@@ -62,7 +62,7 @@ On a fresh machine with the tools below, two commands run everything:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (estimated at 100 to 115 minutes on 8 cores) |
+| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (estimated at 75 to 90 minutes on 8 cores) |
 | `make test` | installs the Python packages, builds the library and runs the project's own tests with pytest |
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while working, and `make blocks CORNER=ss` runs the block checks of the dividers, output buffer and duty comparator. `bash .ci/run` is what CI runs: the tests, then every configuration in `signoff/`, then each bench run's time.
