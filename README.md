@@ -24,29 +24,34 @@ The proportional path is analog and the integral path is digital. An offset-line
 
 ## Results
 
-The figures below come from runs of 2026-12-20 on schematic netlists with the estimated wire load of 0.15 fF a net (and twice it where the row says so). "CI run" is `bash .ci/run` on a clean clone with an empty HOME; "bench run" is `signoff sim signoff/goovan.toml BENCH --corner C` in the work tree on the same blocks. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, commit 23e5781) on schematic netlists with the estimated wire load of 0.15 fF a net, and twice it where the row says so. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.841 GHz (ff, 105 °C, seed 6) | `ring`, every corner at 0 and 105 °C, wire load x1 and x2, nominal and 8 seeds; CI run, with ss at 0 °C from a bench run of the final ring bench |
-| Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.276 GHz (ss, 0 °C, wire load x2, seed 3) | `ring`, as above |
+| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.841 GHz (ff, 105 °C) | `ring`, every corner at 0 and 105 °C, wire load x1 and x2, nominal and 8 seeds |
+| Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.279 GHz (ss, 0 °C, wire load x2) | `ring`, as above |
 | Overlap of adjacent bands | at least 10 % | 53.3 % (ss, 0 °C) | `ring`, as above |
-| Band step inside the DAC span less 6.25 % (own row) | margin at least 0 | 3.42 % (ff, 105 °C) | `ring`, as above |
-| Net-zero-charge offset less its design value | within ±25 ps | -7.0 to +9.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed; bench runs |
+| Band step inside the DAC span less 6.25 % (own row) | margin at least 0 | 3.45 % (ff, 105 °C) | `ring`, as above |
+| Net-zero-charge offset less its design value | within ±25 ps | -7.0 to +9.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed |
 | Lock point after the sampler trim (own row) | within ±25 ps | -8.1 to +8.6 ps | `pfd_cp`, as above |
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
-| DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.39 to +0.42 LSB (ff), no negative step | `idac`, every corner, 8 seeds; bench runs |
+| DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.39 to +0.42 LSB, no negative step | `idac`, every corner, 8 seeds |
 | gm output at balance (own row) | within ±10 LSB | -1.5 to +2.7 LSB | `idac`, as above |
-| Least bandwidth over N | at least 8 MHz | 16.4 MHz (ff) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs; CI run |
+| Least bandwidth over N | at least 8 MHz | 16.4 MHz (ff) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
 | Greatest bandwidth over N | at most 24 MHz | 23.0 MHz (tt) | `model`, as above |
 | Greatest peaking over N | at most 2 dB | 1.70 dB (ss) | `model`, as above |
-| Model against the transistor loop | at most 20 % | 41.4 % at tt, with Gm·Rp at 4.7 (unmet) | `agreement`, bench run at tt before the loop gain was lowered |
-| Phase error at the start of the settling run | at least 500 ps | 995 ps (ss) | `settle`, every corner, 130 cycles; bench runs |
+| Reference spur at 4.8 GHz | at most -30 dBc | -33.6 dBc (ff); -37.4 at tt, -51.6 at ss | `loop`, every corner, ten cycles on transistors started in lock |
+| Reference spur, stretch | at most -35 dBc | -33.6 dBc (ff) (missed) | `loop`, as above |
+| Power at 4.8 GHz, typical | at most 20 mW | 1.90 mW | `loop`, tt |
+| Count error, started in lock | 0 | 0 at every corner | `loop`, as above |
+| Share of a 20 ps step removed in five cycles | at least 20 % | 66.9 % (ff); 108.9 % at tt, 73.9 % at ss | `loop`, as above |
+| Phase error at the start of the settling run | at least 500 ps | 995 ps (ss) | `settle`, every corner, 130 cycles |
 | Phase wander over the last 30 cycles | at most 20 ps | 7.90 ps (ss); 3.65 ps at tt, 4.85 ps at ff | `settle`, as above |
-| Phase wander, own row | at most 5.6 ps | 7.90 ps (ss) (unmet) | `settle`, as above |
+| Phase wander, own row | at most 5.6 ps | 7.90 ps (ss) (missed) | `settle`, as above |
 | UP pulse width at lock | 142 to 192 ps | 159.0 ps (ss) to 177.7 ps (ff) | `settle`, as above |
+| Model against the transistor loop | at most 20 % | no figure: the bench does not finish within its 20 minutes; 41.4 % at tt with Gm·Rp at 4.7 in an earlier bench run (unmet) | `agreement` |
 
-The transistor loop was run by hand at tt and ss on the final blocks: count error 0, correction 108.9 % at tt and 73.9 % at ss, spur -37.4 dBc at tt and -51.6 dBc at ss, and power 1.90 mW at tt (bench runs). The ring bench was made faster after the CI run in the table; in bench runs at tt and ss at 0 °C its per-seed end points moved by at most 0.07 %. The start-up bench needs about 25 CPU minutes a corner, so it does not finish within its time-out and its rows stand in the pending list; every start it printed was under 0.6 ns.
+The start-up bench needs about 25 CPU minutes a corner, so it does not finish within its time-out and its rows stand in the pending list; every start it printed in bench runs was under 0.6 ns. The CI run took 94 minutes on 8 cores; the settling runs (43 to 46 minutes each) and the loop bench at ff (50 minutes, at a charge tolerance of 1e-15) are the longest.
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -62,7 +67,7 @@ On a fresh machine with the tools below, two commands run everything:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (estimated at 75 to 90 minutes on 8 cores) |
+| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (94 minutes on 8 cores in the CI run of 2026-12-21) |
 | `make test` | installs the Python packages, builds the library and runs the project's own tests with pytest |
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while working, and `make blocks CORNER=ss` runs the block checks of the dividers, output buffer and duty comparator. `bash .ci/run` is what CI runs: the tests, then every configuration in `signoff/`, then each bench run's time.
