@@ -159,33 +159,6 @@ class Blocks:
         gains.update(f_center=point["f"], code_center=float(code), vband=point["vband"], vring=point["vring"])
         return gains
 
-    def band_for(self, target):
-        """Band and DAC code of the target, from the end bands and the gains inside one band."""
-        grid = [self.ring(band, CODE, VRING_GUESS, 0.0) for band in GRID_BANDS]
-        freqs = [g["f"] for g in grid]
-        if freqs[1] <= freqs[0]:
-            raise spice.SimError("ring frequency at code 64 does not rise with band")
-        band = int(round(np.interp(math.log(target), np.log(freqs), GRID_BANDS)))
-        # The DAC's gain falls towards code 0, so the code is taken again from gains
-        # measured near it, and the band moves if that code leaves the range.
-        for _ in range(4):
-            vring0 = float(np.interp(band, GRID_BANDS, [g["vring"] for g in grid]))
-            gains = self.gains_at(band, CODE, vring0)
-            code = fit.code_for(target, {"f": gains["f_center"]}, CODE, gains["kdac"])
-            if abs(code - CODE) > RECENTRE:
-                near = int(round(min(127.0, max(0.0, code))))
-                gains = self.gains_at(band, near, gains["vring"])
-                code = fit.code_for(target, {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
-            if code < CODE_RANGE[0] and band > 0:
-                band -= 1
-            elif code > CODE_RANGE[1] and band < 15:
-                band += 1
-            else:
-                break
-        if not 0 <= code <= 127:
-            raise spice.SimError(f"no band reaches {target / 1e9:.2f} GHz")
-        return band, code, gains
-
     # BAND SEARCH OF THE MODEL
     def probe(self, band, code, vring0):
         """Ring frequency over the first half of a gains run, without the test current."""
@@ -232,9 +205,10 @@ class Blocks:
     def settings(self, targets):
         """Band, code and gains of each target, in the highest band whose code reaches CODE_RANGE[0].
 
-        A band that is tried is judged by its gains, as in band_for. The band above
-        the one taken is left out when its ring at CODE_RANGE[0], run without the
-        test current, is already above the target, and is tried in full otherwise.
+        A band that is tried is judged by its gains at code 64, or near the code when
+        that lies far from 64. The band above the one taken is left out when its
+        ring at CODE_RANGE[0], run without the test current, is already above the
+        target, and is tried in full otherwise.
         """
         grid = [self.ring(band, CODE, VRING_GUESS, 0.0) for band in GRID_BANDS]
         if grid[1]["f"] <= grid[0]["f"]:
@@ -404,7 +378,7 @@ def children_cpu():
 def loop_setting(corner, blocks, work):
     """Band and code of 4.8 GHz from the ring decks, corrected once in the whole loop held."""
     target = TARGETS[16]
-    band, code, gains = blocks.band_for(target)
+    band, code, gains = blocks.settings({16: target})[16]
     code = int(round(code))
     div, f_free, cpu = transistor_loop.probe(corner, band, code, work, "probe1")
     note(f"held loop at band {band}, code {code}: {f_free / 1e9:.4f} GHz, {cpu:.0f} s CPU")
