@@ -57,7 +57,7 @@ At ff the default tolerance does not hold. In build/w_loop2/new_ff the first pro
 
 A bench run at ff (`signoff sim signoff/goovan.toml loop --corner ff`, on a machine running 2 to 3 other simulations) failed its second probe at 1e-14 as before (time step too small at 1.84 ns, after singular-matrix warnings at the internal drain node of one of gm's MOS capacitors) and took 378 s for it at 1e-16. Its run with the step then took 1657 s at 1e-16, so the whole bench would have needed about 75 CPU minutes. A shunt of 1e12 ohm on every node did not move the failure. The same probe at 1e-15 went through in 193 s, and the same run with the step in 692 s.
 
-The bench now tries 1e-14, then 1e-15, then 1e-16, one level at a time, and a run that fails at 1e-16 fails the bench. By the runs above the ff bench needs about 35 CPU minutes alone, so its time-out is 75 minutes.
+The bench now tries 1e-14, then 1e-15, then 1e-16, one level at a time, and a run that fails at 1e-16 fails the bench. In the whole sign-off run of 2026-12-21 the ff bench took 50 minutes of wall time, and a bench run beside one other simulation took 1076 s for its run with the step at 1e-15, so the ff bench needs about 50 CPU minutes and its time-out is 100 minutes.
 
 ## Still open
 
