@@ -18,7 +18,7 @@ UPPER_CODES = (64, 96, 127)
 LOWER_CODES = (0, 32, 64)
 FITS = 3
 SEARCH = dict(tstop=1.5e-9, settle=0.5e-9, max_step=2e-12)
-MAX_STEPS = (8e-12, 4e-12)
+MAX_STEPS = (16e-12, 8e-12)
 LIBRARY = "goovan_integ_cosim.so"
 INPUTS = ("corner.spice", "ringdiv.spice", "trim.spice", LIBRARY, "settle.dat", "settle.log")
 

@@ -8,7 +8,7 @@ Goovan settling run at N = 16: fitted ring and dividers, transistor detector, pu
 .param f_preset=4.8g         $ fitted ring at the preset code
 .param vring0=0.45           $ fitted vring at the preset code
 .param ndiv=16
-.param max_step=8p
+.param max_step=16p
 .param release={t0+2.5*tref}
 .param tstop={t0+(cycles-0.4)*tref}
 
@@ -103,8 +103,9 @@ Xring vring div_raw vband vdd 0 ringdiv phase={ring_phase}
 Xdiv_buf div_raw div_clk vddb 0 bench_buf
 .ic v(vring)={vring0}
 
-* An 8 ps maximum step moved the edge offsets by under 0.1 ps over the first 37
-* cycles at ss against 4 ps, at 60 % of the CPU (16 ps moved them by 0.16 ps).
+* A 16 ps maximum step moved the edge offsets by at most 0.22 ps over the first 37
+* cycles at ss against 8 ps, at 71 % of the CPU. 32 ps moved them by 0.39 ps and
+* saved no more, because the pump's edges then set the step.
 * The charge tolerance is tightened to 1e-16 because at ff, with the MOS capacitors of
 * gm, the default 1e-14 let the step collapse at a PFD reset.
 .options method=trap chgtol=1e-16
