@@ -230,8 +230,9 @@ def test_numbers_with_suffixes():
 def test_deck_parameters_are_read():
     values = run.parameters(run.DECK.read_text())
     assert values["tref"] == pytest.approx(TREF, rel=1e-5)
-    for key in ("tfirst", "quiet", "charge1", "charge2", "tsample", "tdecide", "tlock", "shift"):
+    for key in ("tfirst", "quiet", "charge1", "charge2", "tsample", "tdecide", "tafter", "tlock", "shift"):
         assert key in values
+    assert 0 < values["tafter"] < values["tdecide"]
 
 
 STOPS = {"reset": 0.3e-9, "running": 0.27e-9, "quiet": 0.27e-9, "threshold": 0.18e-9, "lock": 3.5e-9}
@@ -256,6 +257,12 @@ def test_log_is_parsed():
 def test_log_with_a_short_run_fails():
     with pytest.raises(run.spice.SimError):
         run.parse_log(log_text(lock_end="2E-09"), STOPS)
+
+
+def test_log_with_a_failed_measure_fails():
+    text = log_text() + " meas tran q find v(samp) at=2.7e-10 failed!\n"
+    with pytest.raises(run.spice.SimError):
+        run.parse_log(text, STOPS)
 
 
 def test_log_with_a_garbled_line_fails():

@@ -6,7 +6,7 @@ pfd_cp: pump offset, sampler trim and lock point for one mismatch seed
 .param tref=3.333333n edge=15p
 .param tfirst=0.1n quiet=0.3n tmaxlong=2p
 .param charge1=100p charge2=150p
-.param tsample=0.1n tdivrun=20p tdecide=0.15n
+.param tsample=0.1n tdivrun=20p tdecide=0.15n tafter=2p
 .param tlock=30p shift=30p
 .param vlow=-2m vhigh=3m
 
@@ -30,6 +30,7 @@ pfd_cp: pump offset, sampler trim and lock point for one mismatch seed
 .csparam tmaxlong={tmaxlong}
 .csparam tdivrun={tdivrun}
 .csparam tdecide={tdecide}
+.csparam tafter={tafter}
 .csparam tlock={tlock}
 .csparam shift={shift}
 .csparam vlow={vlow}
@@ -119,7 +120,11 @@ Rhold hold vp {hold*1m+(1-hold)*1T}
 * mismatch the operating point with the reference high failed to converge on
 * some seeds, and 1 Gohm from every node to ground lets it converge, which
 * is under a nanoampere on any node.
-.options method=gear rshunt=1e9
+* Newton from the zero start never converges on these models, and after the
+* failed attempt gmin stepping took up to 1900 iterations where it otherwise
+* takes about 500, so the operating point goes straight to gmin stepping.
+.options method=gear rshunt=1e9 noopiter
+.save v(up) i(vhold) v(samp) v(vp) v(vmid) v(xsampler.ev)
 
 .control
 set wr_singlescale
@@ -174,7 +179,7 @@ end
 * reference starts high and falls once at tsample. UP is high from the start,
 * as in the middle of a long UP pulse, and a divider edge at tdivrun resets it,
 * so the steering switches of the pump toggle just before the sampling edge.
-let stop = tsample + tdecide + 20p
+let stop = tsample + tdecide + tafter
 let tread = tsample + tdecide
 alter vpre dc = $&supply
 alter rhold = 1e12
@@ -243,7 +248,7 @@ foreach k 0 1 2 3 4
 end
 alter vpre dc = 0
 alter @vref[pulse] = [ $&supply 0 $&tlock $&edge $&edge $&width $&tref ]
-let stop = tlock + tdecide + 20p
+let stop = tlock + tdecide + tafter
 let tread = tlock + tdecide
 let lower = vlow
 let upper = vhigh
@@ -275,7 +280,7 @@ let dv = (lower + upper)/2
 let amp = dv*0.8p/12p
 alter @iinj[pulse] = [ 0 $&amp 0 2p 2p 10p 1 ]
 let design = tref/20 - resetwidth
-let stop = tlock + tref + tdecide + 20p
+let stop = tlock + tref + tdecide + tafter
 let tread = tlock + tref + tdecide
 foreach sign -1 1
   let x = design + $sign*shift

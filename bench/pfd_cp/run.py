@@ -56,11 +56,16 @@ LINES = {
     "lock": re.compile(r"^lock (\S+) first (\S+) second (\S+) q (\S+) tend (\S+)$"),
 }
 COUNTS = {"reset": 1, "running": TRIM_BITS, "quiet": TRIM_BITS, "threshold": 6, "lock": 2}
+FAILED = re.compile(r"^\s*meas\b.*\bfailed!?\s*$", re.M | re.I)
 
 
 def parse_log(log, stops):
     """Echoed results of the control section, each checked for its count and for
     a run that reached its end time."""
+    failed = FAILED.search(log)
+    if failed:
+        # a failed measure keeps its last value, so the echoed line would look valid
+        raise spice.SimError(f"measure failed: {failed.group(0).strip()}")
     found = {key: [] for key in LINES}
     for line in log.splitlines():
         for key, pattern in LINES.items():
@@ -195,10 +200,10 @@ def seed_figures(corner, seed):
     stops = {
         "reset": values["tfirst"] + 0.2e-9,
         "charge": values["tfirst"] + values["tref"],
-        "running": values["tsample"] + values["tdecide"] + 20e-12,
-        "quiet": values["tsample"] + values["tdecide"] + 20e-12,
-        "threshold": values["tlock"] + values["tdecide"] + 20e-12,
-        "lock": values["tlock"] + values["tref"] + values["tdecide"] + 20e-12,
+        "running": values["tsample"] + values["tdecide"] + values["tafter"],
+        "quiet": values["tsample"] + values["tdecide"] + values["tafter"],
+        "threshold": values["tlock"] + values["tdecide"] + values["tafter"],
+        "lock": values["tlock"] + values["tref"] + values["tdecide"] + values["tafter"],
     }
     log = spice.run(seed_deck(corner, seed), workdir, "pfd_cp")
     found = parse_log(log, stops)
