@@ -178,7 +178,10 @@ def measures(log, names):
         if key.lower() not in found:
             raise SimError(f"measure {key} failed or was not printed")
         out[key] = found[key.lower()]
+    # A .meas that fails prints "meas tran NAME ... failed!" and, when it ran
+    # before in the same session, keeps its old value for a later print.
     failed = re.findall(r"^\s*(\w+)\s*=\s*failed", log, re.M | re.I)
+    failed += re.findall(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!", log, re.M | re.I)
     bad = [key for key in names if key.lower() in (f.lower() for f in failed)]
     if bad:
         raise SimError(f"measure failed: {', '.join(bad)}")
