@@ -186,14 +186,14 @@ def fake_setting(tight):
     return transistor_loop.Setting(10, 47, 5.9e6, 4.8e9, np.array([1.94e-9, 5.31e-9]), tight)
 
 
-@pytest.mark.parametrize("tight, fails, expected", [(False, False, [False]), (False, True, [False, True]),
-                                                    (True, False, [True])])
+@pytest.mark.parametrize("tight, fails, expected", [(0, False, [0]), (0, True, [0, 1]), (2, False, [1]),
+                                                    (2, True, [1, 2]), (3, False, [3])])
 def test_step_runs_fall_back_to_the_tight_tolerance(monkeypatch, tight, fails, expected):
     calls = []
 
     def pair(*args, tight):
         calls.append(tight)
-        if fails and not tight:
+        if fails and len(calls) == 1:
             raise spice.SimError("stepped: transient stopped at 3e-09 s of 2.6e-08 s")
         return "stepped", "steady"
 
@@ -219,11 +219,11 @@ def test_probe_that_stops_short_is_repeated_tight(monkeypatch):
     monkeypatch.setattr(transistor_loop, "simulate", simulate)
     corner = type("Corner", (), {"vdd": 0.7})()
     held = transistor_loop.held_probe(corner, 10, 47, "unused", "probe1", log=lambda text: None)
-    assert calls == [False, True]
-    assert held.tight
+    assert calls == [0, 2]
+    assert held.tight == 2
     assert held.f_free == pytest.approx(4.8e9, rel=1e-3)
-    assert transistor_loop.held_probe(corner, 10, 47, "unused", "probe2", tight=True).tight
-    assert calls == [False, True, True]
+    assert transistor_loop.held_probe(corner, 10, 47, "unused", "probe2", tight=held.tight).tight == 2
+    assert calls == [0, 2, 2]
 
 
 def test_step_runs_tighten_one_level_at_a_time(monkeypatch):
@@ -231,7 +231,7 @@ def test_step_runs_tighten_one_level_at_a_time(monkeypatch):
 
     def pair(*args, tight):
         calls.append(tight)
-        if tight < 2:
+        if tight < 3:
             raise spice.SimError("steady: transient stopped at 1e-08 s of 3.5e-08 s")
         return "stepped", "steady"
 
@@ -239,7 +239,7 @@ def test_step_runs_tighten_one_level_at_a_time(monkeypatch):
     runs = transistor_loop.step_runs(None, fake_setting(0), None, 20e-12, cycles=10, stepat=1,
                                      stepped_cycles=7, log=lambda text: None)
     assert runs == ("stepped", "steady")
-    assert calls == [0, 1, 2]
+    assert calls == [0, 1, 2, 3]
 
 
 def test_step_runs_fail_once_the_tightest_tolerance_fails(monkeypatch):
@@ -254,6 +254,7 @@ def test_step_runs_fail_once_the_tightest_tolerance_fails(monkeypatch):
 
 def test_middle_tolerance_is_tried_before_the_tightest():
     text = transistor_loop.DECK.read_text()
-    middle = transistor_loop.tightened(text, 1)
+    assert transistor_loop.TOLERANCES[1] == ("chgtol=1e-14", 1e-15)
+    middle = transistor_loop.tightened(text, 2)
     assert [line for line in middle.splitlines() if line.startswith(".options")] == \
         [".options method=trap klu chgtol=1e-15"]

@@ -112,3 +112,16 @@ def test_kit_comes_from_pdk_root(monkeypatch, tmp_path):
         spice.corner_header("tt")
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     assert str(tmp_path / "nokit") in (tmp_path / spice._spiceinit_dir(tmp_path) / ".spiceinit").read_text()
+
+
+def test_measures_fail_on_a_stale_value_after_a_failed_measure():
+    log = ("igm = 1.0e-06\n"
+           "Error: measure  igm  when(WHEN) : out of interval\n"
+           " meas tran igm when v(a)=2 cross=1 failed!\n"
+           "igm = 1.0e-06\nidac = 2.0e-06\n")
+    with pytest.raises(spice.SimError):
+        spice.measures(log, ["igm", "idac"])
+    assert spice.measures(log, ["idac"])["idac"] == pytest.approx(2e-6)
+    netlist = " .meas tran idac find i(vd) at=1n failed!\nidac = 2.0e-06\n"
+    with pytest.raises(spice.SimError):
+        spice.measures(netlist, ["idac"])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from goovan_bench import loop, measure, transistor_loop
+from goovan_bench import deck, loop, measure, spice, transistor_loop
 
 T = 1 / 300e6
 VDD = 0.7
@@ -147,3 +147,86 @@ def test_power_window_outside_the_record_fails():
         measure.power_mw(t, current, 0.7, 5e-9, 11e-9)
     with pytest.raises(measure.MeasureError):
         measure.power_mw(t, current, 0.7, 5e-9, 4e-9)
+
+
+# EDGE WINDOWS
+
+PAUSED_LOG = """Reducing trtol to 1 for xspice 'A' devices
+9 : condition met: stop  when time > 2.15e-09
+doAnalyses: pause requested
+run simulation interrupted
+10: condition met: stop  when time > 3.31667e-09
+doAnalyses: pause requested
+simulation interrupted
+No. of Data Rows : 13056
+"""
+
+
+def test_pauses_of_the_edge_windows_are_no_error():
+    assert transistor_loop.check_pauses(PAUSED_LOG) == []
+
+
+def test_collapse_between_pauses_is_an_error():
+    log = PAUSED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.507e-08, timestep = 5e-24\n"
+    assert transistor_loop.check_pauses(log)
+    assert transistor_loop.check_pauses("Error: no such vector v(xip.up)\n" + PAUSED_LOG)
+
+
+@pytest.mark.parametrize("probe_level, pair_level", [(0, 0), (1, 1), (2, 1), (3, 3)])
+def test_pair_starts_as_tight_near_the_edges_as_the_probe(probe_level, pair_level):
+    assert transistor_loop.first_level_as_tight(probe_level) == pair_level
+
+
+def test_levels_tighten_in_order():
+    assert [transistor_loop.finest(level) for level in range(4)] == [1e-14, 1e-15, 1e-15, 1e-16]
+    assert transistor_loop.TOLERANCES[1][0] == transistor_loop.CHGTOL
+    assert all(transistor_loop.TOLERANCES[level][1] == 0 for level in transistor_loop.PROBE_LEVELS)
+
+
+def test_deck_takes_the_edge_tolerance():
+    text = transistor_loop.DECK.read_text()
+    assert ".csparam edge_chgtol={edge_chgtol}" in text
+    filled = deck.fill(text, {"edge_chgtol": "1e-15"})
+    assert "edge_chgtol=1e-15" in filled
+    assert "edge_chgtol=0" not in filled
+
+
+def paused_run(tmp_path, monkeypatch, end, log):
+    vectors = transistor_loop.VECTORS
+
+    def run(text, folder, name, tstop=None, wrdata=None):
+        (folder / "loop.log").write_text(log)
+        rows = "\n".join(" ".join(f"{t:.6e}" if i == 0 else "0.1" for i in range(len(vectors)))
+                         for t in np.linspace(0, end, 20))
+        (folder / "loop.dat").write_text(" ".join(vectors) + "\n" + rows + "\n")
+        raise spice.SimError("loop: doAnalyses: pause requested")
+
+    def prepare(corner, folder, text):
+        folder.mkdir(exist_ok=True)
+        (folder / "loop.sp").write_text(text)
+
+    monkeypatch.setattr(transistor_loop, "prepare", prepare)
+    monkeypatch.setattr(spice, "run", run)
+    return lambda level: transistor_loop.simulate(None, tmp_path / "run", {}, 10e-9, level)
+
+
+def test_windowed_run_that_reached_its_end_is_kept(tmp_path, monkeypatch):
+    simulate = paused_run(tmp_path, monkeypatch, 10e-9, PAUSED_LOG)
+    data, _ = simulate(1)
+    assert data["time"][-1] == pytest.approx(10e-9)
+
+
+def test_windowed_run_that_stopped_short_fails(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimError, match="stopped at"):
+        paused_run(tmp_path, monkeypatch, 6e-9, PAUSED_LOG)(1)
+
+
+def test_collapse_in_a_windowed_run_fails(tmp_path, monkeypatch):
+    log = PAUSED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.507e-08, timestep = 5e-24\n"
+    with pytest.raises(spice.SimError, match="Timestep too small"):
+        paused_run(tmp_path, monkeypatch, 10e-9, log)(1)
+
+
+def test_pause_without_edge_windows_fails(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimError, match="pause requested"):
+        paused_run(tmp_path, monkeypatch, 10e-9, PAUSED_LOG)(0)

@@ -1,4 +1,5 @@
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,12 +21,17 @@ PROBE = 6.5e-9
 HELD = 1
 TAIL = 0.15                    # run past the last reference edge, in reference periods
 MAX_STEP = 4e-12
-# Charge tolerances in the order they are tried. At ff the default stops on a
-# logic edge, and 1e-16 takes about twice the CPU of 1e-15.
-CHGTOLS = ("chgtol=1e-14", "chgtol=1e-15", "chgtol=1e-16")
+# Charge tolerance of each try, in the order tried, with the tolerance used
+# near the reference edges (0 for none). At ff the default stops on a logic
+# edge of the detector or the pump, while 1e-15 throughout takes about 1.8
+# times its time points, so the second try tightens only near the edges.
+TOLERANCES = (("chgtol=1e-14", 0.0), ("chgtol=1e-14", 1e-15), ("chgtol=1e-15", 0.0), ("chgtol=1e-16", 0.0))
+CHGTOLS = tuple(option for option, _ in TOLERANCES)
 CHGTOL = CHGTOLS[0]
-PROBE_SUFFIX = ("", "_tight", "_tighter")
-PAIR_TAG = ("", "tight_", "tighter_")
+PROBE_LEVELS = (0, 2, 3)       # a held probe has no reference edges to tighten around
+PROBE_SUFFIX = ("", "_edges", "_tight", "_tighter")
+PAIR_TAG = ("", "edges_", "tight_", "tighter_")
+PAUSE = re.compile(r"^doAnalyses: pause requested\s*$|^(run )?simulation interrupted\s*$", re.M)
 VECTORS = ("time", "v(ref_clk)", "v(div_clk)", "v(xip.up)", "v(xip.ckp)", "v(clk_out)", "v(xip.vp)",
            "v(samp)", "i(vvdd)")
 
@@ -37,7 +43,7 @@ class Setting:
     code_step: float       # Hz per DAC code in this band
     f_free: float          # ring with the loop held at this code
     div_edges: np.ndarray  # divider rising edges of the held run
-    tight: int = 0         # index in CHGTOLS that the held run needed
+    tight: int = 0         # index in TOLERANCES that the held run needed
 
 
 @dataclass
@@ -84,20 +90,53 @@ def cpu_seconds():
     return used.children_user + used.children_system
 
 
-def tightened(text, level=len(CHGTOLS) - 1):
-    """Deck text with the charge tolerance of the retry."""
+def tightened(text, level=len(TOLERANCES) - 1):
+    """Deck text with the charge tolerance of the try at this level."""
     if text.count(CHGTOL) != 1:
         raise ValueError(f"the deck must set {CHGTOL} exactly once")
-    return text.replace(CHGTOL, CHGTOLS[level])
+    return text.replace(CHGTOL, TOLERANCES[level][0])
+
+
+def finest(level):
+    """Tightest charge tolerance that a try at this level uses anywhere."""
+    option, near_edges = TOLERANCES[level]
+    tolerance = float(option.split("=")[1])
+    return min(tolerance, near_edges) if near_edges else tolerance
+
+
+def first_level_as_tight(level):
+    """Lowest level that is at least as tight near the edges as the given one."""
+    return min(index for index in range(len(TOLERANCES)) if finest(index) <= finest(level))
+
+
+def check_pauses(log):
+    """Error lines of a log once the pauses of the edge windows are taken out."""
+    lines = [line for line in PAUSE.sub("", log).splitlines() if line.strip()]
+    return [line for line in lines if any(pattern.search(line) for pattern in spice.ERROR_PATTERNS)]
 
 
 def simulate(corner, folder, values, tstop, tight=0):
-    """One run of the loop deck; returns its waveforms and the CPU seconds it took."""
-    text = DECK.read_text()
-    prepare(corner, folder, deck.fill(tightened(text, tight) if tight else text, values))
+    """One run of the loop deck; returns its waveforms and the CPU seconds it took.
+
+    The edge windows stop and resume the transient, which ngspice logs as a
+    pause, so a run at such a level is checked again without those lines.
+    """
+    folder = Path(folder)
+    values = {**values, "edge_chgtol": f"{TOLERANCES[tight][1]:.0e}"}
+    prepare(corner, folder, deck.fill(tightened(DECK.read_text(), tight), values))
     before = cpu_seconds()
-    spice.run((Path(folder) / "loop.sp").read_text(), folder, "loop", tstop=tstop, wrdata="loop.dat")
-    data = spice.read_wrdata(Path(folder) / "loop.dat")
+    try:
+        spice.run((folder / "loop.sp").read_text(), folder, "loop", tstop=tstop, wrdata="loop.dat")
+    except spice.SimError as error:
+        log = folder / "loop.log"
+        if not (TOLERANCES[tight][1] and "pause requested" in str(error) and log.exists()):
+            raise
+        errors = check_pauses(log.read_text())
+        if errors:
+            raise spice.SimError(f"loop: {errors[0].strip()}") from error
+    data = spice.read_wrdata(folder / "loop.dat")
+    if data["time"][-1] < tstop * (1 - 1e-6):
+        raise spice.SimError(f"loop: transient stopped at {data['time'][-1]:.4g} s of {tstop:.4g} s")
     missing = [key for key in VECTORS if key not in data]
     if missing:
         raise spice.SimError(f"{folder}: loop.dat lacks {', '.join(missing)}")
@@ -108,24 +147,24 @@ def held_probe(corner, band, code, workdir, name, max_step=None, tight=0, log=pr
     """Loop held at the preset for PROBE: divider edges and the ring's frequency.
 
     A run that stops short is repeated with the next tighter charge tolerance
-    in its own folder, so the log of the failed run is kept.
+    in its own folder, so the log of the failed run is kept. The probe has no
+    reference edges, so it skips the level that tightens only near them.
     """
     max_step = MAX_STEP if max_step is None else max_step
     values = {"band": band, "code": code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
               "tfirst": "1", "trelease": "1", "tstop": f"{PROBE:.6e}"}
+    levels = [level for level in PROBE_LEVELS if finest(level) <= finest(int(tight))]
     spent = 0.0
-    level = int(tight)
-    while True:
+    for index, level in enumerate(levels):
         before = cpu_seconds()
         try:
             data, cpu = simulate(corner, Path(workdir) / (name + PROBE_SUFFIX[level]), values, PROBE, tight=level)
             break
         except spice.SimError as error:
-            if level == len(CHGTOLS) - 1:
+            if index == len(levels) - 1:
                 raise
             spent += cpu_seconds() - before
-            level += 1
-            log(f"# {error}; again with {CHGTOLS[level]}")
+            log(f"# {error}; again with {CHGTOLS[levels[index + 1]]}")
     t = data["time"]
     div = measure.crossings(t, data["v(div_clk)"], corner.vdd / 2, "rise")
     ring = measure.crossings(t, data["v(xip.ckp)"], corner.vdd / 2, "rise")
@@ -210,10 +249,10 @@ def step_runs(corner, setting, workdir, step, cycles=10, stepat=4, max_step=None
     The run without the step has cycles reference edges after the release, and
     the run with it stepped_cycles (cycles if not given), which must reach five
     edges past the step. They run in the folders tag + "stepped" and
-    tag + "steady" under workdir. Both runs are repeated with the tighter charge
-    tolerance when either stops short (in folders tagged from PAIR_TAG), and
-    start from the tolerance that the probe needed. Returns the (stepped,
-    steady) runs.
+    tag + "steady" under workdir. They start at the first level of TOLERANCES
+    that is as tight near the reference edges as the probe needed, and both are
+    repeated at the next level when either stops short (in folders tagged from
+    PAIR_TAG). Returns the (stepped, steady) runs.
     """
     max_step = MAX_STEP if max_step is None else max_step
     stepped_cycles = cycles if stepped_cycles is None else stepped_cycles
@@ -221,16 +260,23 @@ def step_runs(corner, setting, workdir, step, cycles=10, stepat=4, max_step=None
         raise ValueError("the step needs one edge before it and six after it")
     tfirst, held = reference_start(setting.div_edges, setting.f_free)
     release = tfirst + (held - 0.5) * T
-    level = int(setting.tight)
+    level = first_level_as_tight(int(setting.tight))
+    if level:
+        log(f"# locked runs with {describe(level)}, as the probe needed")
     while True:
         try:
             return _step_pair(corner, setting, workdir, step, cycles, stepped_cycles, stepat, max_step, log,
                               tag + PAIR_TAG[level], tfirst, held, release, tight=level)
         except spice.SimError as error:
-            if level == len(CHGTOLS) - 1:
+            if level == len(TOLERANCES) - 1:
                 raise
             level += 1
-            log(f"# {error}; both runs again with {CHGTOLS[level]}")
+            log(f"# {error}; both runs again with {describe(level)}")
+
+
+def describe(level):
+    option, near_edges = TOLERANCES[level]
+    return f"{option}, {near_edges:.0e} near the edges" if near_edges else option
 
 
 def _step_pair(corner, setting, workdir, step, cycles, stepped_cycles, stepat, max_step, log, tag,

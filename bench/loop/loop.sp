@@ -5,7 +5,7 @@ Goovan loop on transistors at N = 16, started in lock, with a reference phase st
 * PARAMETERS
 .param band=12 code=64 nsel=3 trim=16 strim=16
 .param tfirst=2.5n held=1 cycles=10 stepat=1 step=20p
-.param tmax=4p
+.param tmax=4p edge_chgtol=0
 .param tref=3.333333333n
 .param trelease={tfirst+(held-0.5)*tref}
 .param tstop={tfirst+(held+cycles-0.85)*tref}
@@ -122,15 +122,62 @@ Cload_n clk_outb 0 100f
 
 .save v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(vvdd)
 * The default charge tolerance takes a third of the time points of 1e-16, but
-* the step can collapse on a logic edge with it (seen at ff and once at tt).
-* The bench repeats a run that stops short at 1e-15, and then at 1e-16.
+* the step can collapse on an edge of the detector or the pump with it (seen
+* at ff and once at tt). A nonzero edge_chgtol is used from the start to just
+* after the first reference edge, and then around every reference edge, while
+* the ring runs at the tolerance of the options line in between.
 .options method=trap klu chgtol=1e-14
 .tran 1p {tstop} 0 {tmax} uic
+
+.csparam edge_chgtol={edge_chgtol}
+.csparam tfirst={tfirst}
+.csparam tref={tref}
+.csparam tstop={tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+if edge_chgtol gt 0
+
+  * EDGE WINDOWS
+  set base_chgtol = $chgtol
+  option chgtol=$&edge_chgtol
+  let edge = tfirst
+  let phase = 0
+  let switch = edge + 450p
+  stop when time > $&switch
+  run
+  while switch lt tstop
+    delete all
+    if phase eq 0
+      option chgtol=$base_chgtol
+      let switch = edge + tref/2 - 50p
+    end
+    if phase eq 1
+      option chgtol=$&edge_chgtol
+      let switch = edge + tref/2 + 150p
+    end
+    if phase eq 2
+      option chgtol=$base_chgtol
+      let switch = edge + tref - 100p
+    end
+    if phase eq 3
+      option chgtol=$&edge_chgtol
+      let edge = edge + tref
+      let switch = edge + 450p
+    end
+    let phase = phase + 1
+    if phase eq 4
+      let phase = 0
+    end
+    if switch lt tstop
+      stop when time > $&switch
+    end
+    resume
+  end
+else
+  run
+end
 wrdata loop.dat v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(vvdd)
 .endc
 .end
