@@ -162,6 +162,35 @@ def test_type_one_bandwidth_is_one_and_a_half_crossovers():
     assert transfer.peaking(gains) < 0.5
 
 
+class Recorder:
+    """Logic that counts each decision into the code, up for 1 and down for 0."""
+
+    async def start(self, code):
+        self.code = code
+        self.decisions = []
+        return code
+
+    async def edge(self, decision):
+        self.decisions.append(decision.samp)
+        self.code += 1 if decision.samp else -1
+        return self.code
+
+
+def test_first_decision_is_taken_on_the_first_edge():
+    params = type_one(10e6)
+    rises = cases.reference_edges(4, TREF, 1e-9)
+    for first, code in ((1, 65.0), (0, 63.0)):
+        logic = Recorder()
+        _, codes = asyncio.run(cases.run(params, logic, rises, lock_offset(params), 64.0, first=first))
+        assert logic.decisions[0] == first
+        assert codes[0] == code
+        assert len(logic.decisions) == 5
+    logic = Recorder()
+    _, codes = asyncio.run(cases.run(params, logic, rises, lock_offset(params), 64.0))
+    assert codes[0] == 64.0
+    assert len(logic.decisions) == 4
+
+
 def test_start_needs_a_divider_edge_ahead():
     params = type_one(10e6)
     with pytest.raises(ModelError):
