@@ -123,6 +123,68 @@ def test_probe_may_be_unsettled():
         run.parse_points(point("sweep", 0, 0, 2.2e9, drift=0.02))
 
 
+def swept(bands, stopped=None):
+    """Probe and sweep lines of bands, with band k at code 0 at 2.5 GHz * 1.05**k and code
+    127 20 % over it, vring 10 mV a band and 12 mV for the DAC, and an optional STOPPED line."""
+    lines = ["POINT probe 0 0 0 2.49e9 2.49e9 2.49e9 1.2e-9 1.2e-9 0.299 -3e-04 -2e-04 -2.5e-05",
+             "POINT probe 0 127 0 2.99e9 2.99e9 2.99e9 1.2e-9 1.2e-9 0.311 -3e-04 -2e-04 -2.5e-05"]
+    for band in bands:
+        for code, share, dac in ((0, 1.0, 0.0), (127, 1.2, 0.012)):
+            freq = 2.5e9 * 1.05 ** band * share
+            lines.append(f"POINT sweep {band} {code} 0 {freq} {freq} {freq} 1.2e-9 1.2e-9 "
+                         f"{0.3 + 0.01 * band + dac} -3e-04 -2e-04 -2.5e-05")
+    if stopped is not None:
+        lines.append(f"doAnalyses: TRAN:  Timestep too small; time = 5.57e-10\nSTOPPED {stopped} 0")
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_resumes_from_the_bands_below():
+    rows = run.parse_points(swept(range(4)))
+    state = {key: float(value) for key, value in run.sweep_state(rows, 3).items()}
+    assert state["v0"] == pytest.approx(0.32) and state["v0prev"] == pytest.approx(0.31)
+    assert state["v127"] == pytest.approx(0.332)
+    assert state["f0"] == pytest.approx(2.5e9 * 1.05 ** 2) and state["f127"] == pytest.approx(3e9 * 1.05 ** 2)
+    assert state["span"] == pytest.approx(1.2)
+    assert state["flo0"] == pytest.approx(0.97 * 2.5e9 * 1.05 ** 3)
+    assert state["fhi0"] == pytest.approx(1.03 * 2.5e9 * 1.05 ** 3)
+    # band 1 has only band 0 below it: vring from the code-0 probe, up to 12 % above band 0
+    state = {key: float(value) for key, value in run.sweep_state(rows, 1).items()}
+    assert state["v0prev"] == pytest.approx(0.299)
+    assert (state["flo0"], state["fhi0"]) == pytest.approx((2.5e9, 2.8e9))
+    with pytest.raises(spice.SimError):
+        run.sweep_state(run.parse_points(swept([0, 2])), 3)
+
+
+def test_stopped_sweep_resumes_at_its_band(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, workdir, name):
+        calls.append((name, text))
+        if len(calls) == 1:
+            (tmp_path / f"{name}.log").write_text(swept(range(5), stopped=5))
+            raise spice.SimError(f"{name}: ngspice exit 1, see {name}.log")
+        return swept(range(5, 16)).split("\n", 2)[2]
+
+    monkeypatch.setattr(run.spice, "run", fake_run)
+    monkeypatch.setattr(run, "circuit", lambda name, values, *rest: " ".join(f"{k}={v}" for k, v in values.items()))
+    rows = run.run_sweep("", None, tmp_path)
+    assert len(run.sweep_table(rows)) == 32 and [tag for tag, _ in rows].count("probe") == 2
+    assert [name for name, _ in calls] == ["sweep", "sweep_from5"]
+    assert "first=0 fine=-1" in calls[0][1] and "first=5 fine=5" in calls[1][1]
+    assert "v0=0.34 " in calls[1][1]
+
+
+def test_sweep_stopped_twice_at_one_band_fails(monkeypatch, tmp_path):
+    def fake_run(text, workdir, name):
+        (tmp_path / f"{name}.log").write_text(swept(range(5), stopped=5))
+        raise spice.SimError(f"{name}: ngspice exit 1, see {name}.log")
+
+    monkeypatch.setattr(run.spice, "run", fake_run)
+    monkeypatch.setattr(run, "circuit", lambda *args: "")
+    with pytest.raises(spice.SimError, match="band 5"):
+        run.run_sweep("", None, tmp_path)
+
+
 def band_ends(low_f, high_f, low_v, high_v):
     return {(8, 0): {"f": low_f, "vr": low_v}, (8, run.CODE_MAX): {"f": high_f, "vr": high_v}}
 
@@ -132,6 +194,7 @@ def test_inside_start_interpolates_by_code():
     assert (start["band"], start["code"]) == (8, 64)
     assert float(start["vstart"]) == pytest.approx(0.34 + 0.02 * 64 / 127, abs=1e-4)
     assert float(start["fest"]) == pytest.approx(0.95 * (4.0e9 + 0.8e9 * 64 / 127), rel=1e-3)
+    assert float(start["fhi"]) == pytest.approx(1.05 * (4.0e9 + 0.8e9 * 64 / 127), rel=1e-3)
 
 
 def test_inside_start_never_above_the_point():
@@ -172,11 +235,11 @@ def test_short_window_runs_once_more(monkeypatch, tmp_path):
 def test_other_failures_and_a_second_short_window_stop_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(run, "circuit", lambda *args: "")
 
-    def stopped(text, workdir, name):
-        raise spice.SimError(f"{name}: timestep too small")
+    def crashed(text, workdir, name):
+        raise spice.SimError(f"{name}: ngspice exit 1, see {name}.log")
 
-    monkeypatch.setattr(run.spice, "run", stopped)
-    with pytest.raises(spice.SimError, match="timestep"):
+    monkeypatch.setattr(run.spice, "run", crashed)
+    with pytest.raises(spice.SimError, match="exit 1"):
         run.run_point("center", {"fest": "4e9"}, "", None, tmp_path, retry="2.8e9")
 
     def short(text, workdir, name):
@@ -187,6 +250,48 @@ def test_other_failures_and_a_second_short_window_stop_the_bench(monkeypatch, tm
         run.run_point("center", {"fest": "4e9"}, "", None, tmp_path, retry="2.8e9")
     with pytest.raises(spice.SimError, match="measure"):
         run.run_point("center", {"fest": "4e9"}, "", None, tmp_path)
+
+
+def test_step_failure_is_told_from_a_short_window(tmp_path):
+    # a stopped transient also leaves its measures out of interval, and the first error line
+    # of the log is the measure's
+    (tmp_path / "seed1_low.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.57e-10\n"
+                                           "Error: measure  tc  when(WHEN) : out of interval\n")
+    error = spice.SimError("seed1_low: Error: measure  tc  when(WHEN) : out of interval")
+    assert run.failure(error, tmp_path, "seed1_low") == "step"
+    assert run.failure(error, tmp_path, "seed2_low") == "window"
+    assert run.failure(spice.SimError("seed2_low: ngspice exit 1, see seed2_low.log"), tmp_path, "seed2_low") is None
+
+
+def test_stopped_transient_runs_once_more_at_the_fine_step(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, workdir, name):
+        calls.append((name, text))
+        if len(calls) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.SimError(f"{name}: Error: measure  tc  when(WHEN) : out of interval")
+        return point("point", 0, 0, 2.1e9)
+
+    monkeypatch.setattr(run.spice, "run", fake_run)
+    monkeypatch.setattr(run, "circuit", lambda name, values, *rest: f".param maxstep={values['maxstep']} "
+                                                                     f"fest={values['fest']}\n")
+    row = run.run_point("seed1_low", {"fest": "3e9"}, "", None, tmp_path)
+    assert row["f"] == pytest.approx(2.1e9)
+    assert [name for name, _ in calls] == ["seed1_low", "seed1_low_again"]
+    assert f"maxstep={run.STEP_LIMIT} " in calls[0][1]
+    assert f"maxstep={run.FINE_STEP} fest=3e9" in calls[1][1]
+
+
+def test_second_stopped_transient_stops_the_bench(monkeypatch, tmp_path):
+    def stopped(text, workdir, name):
+        (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        raise spice.SimError(f"{name}: Error: measure  tc  when(WHEN) : out of interval")
+
+    monkeypatch.setattr(run.spice, "run", stopped)
+    monkeypatch.setattr(run, "circuit", lambda *args: "")
+    with pytest.raises(spice.SimError, match="_again"):
+        run.run_point("seed1_low", {"fest": "3e9"}, "", None, tmp_path, retry="2.1e9")
 
 
 def test_failed_measure_fails():

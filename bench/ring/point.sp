@@ -2,9 +2,9 @@ Goovan ring bench: one point
 * corner.sp holds the corner header and cells.sp the blocks.
 
 * PARAMETERS
-* fest is a frequency at or below the point's, which sets the window after tskip.
-.param band=8 code=64 dv=0 fest=3e9 vstart=0.35 snapshot=0
-.csparam pband={band} pcode={code} pdv={dv} pfest={fest} psnapshot={snapshot}
+* fest and fhi hold the point's frequency between them. fest also sets the step limit.
+.param band=8 code=64 dv=0 fest=3e9 fhi=5e9 vstart=0.35 maxstep=4e-12 snapshot=0
+.csparam pband={band} pcode={code} pdv={dv} pfest={fest} pfhi={fhi} pmaxstep={maxstep} psnapshot={snapshot}
 
 .include corner.sp
 .include cells.sp
@@ -58,7 +58,7 @@ Vunit dunit 0 0.35
 .ic v(xring.p1)=0 v(xring.n1)=0.3 v(xring.p2)=0 v(xring.n2)=0.3 v(xring.p3)=0 v(xring.n3)=0.3
 + v(xring.p4)=0.15 v(xring.n4)=0.15 v(vring)={vstart}
 .nodeset v(vbp)={vdd-0.23} v(vband)=0.4 v(vring)=0.33
-.options method=trap gminsteps=0
+.options method=trap gminsteps=0 klu
 
 .control
 set noaskquit
@@ -74,18 +74,28 @@ if psnapshot gt 0
 end
 
 * WINDOW
-* Stage 4 crosses zero twice a period, so two periods from the first crossing after tskip
-* end within 2.5 periods.
+* Stage 4 crosses zero twice a period, and crossing k falls within 0.05 of a half period
+* of k half periods from the start. The window ends 0.1 of a half period after crossing 5
+* past tskip, at fest and at any frequency up to fhi at which the first crossing moves
+* past tskip.
 let tskip = 0.2e-9
-let periods = 2.6
-* 80 steps a period, at most 3 ps. At 4 ps band 2 stopped at vbp with a time step too
-* small (ff, 0 C).
-let maxstep = 3e-12
+* 80 steps a period, at most maxstep. At 4 ps the sweep stopped at band 2 with a time
+* step too small at vbp (ff, 0 C), so a point that stops that way is run again at 3 ps.
 let tmax = 1/(80*pfest)
-if tmax gt maxstep
-  let tmax = maxstep
+if tmax gt pmaxstep
+  let tmax = pmaxstep
 end
-let tstop = tskip + periods/pfest
+let hlong = 0.5/pfest
+let hshort = 0.5/pfhi
+let tstop = (floor(tskip/hlong + 0.1) + 5.1)*hlong
+let jump = ceil(tskip/hlong + 0.1)
+let hjump = tskip/(jump - 0.1)
+if hjump ge hshort
+  let tjump = (jump + 5.1)*hjump
+  if tjump gt tstop
+    let tstop = tjump
+  end
+end
 tran $&tmax $&tstop 0 $&tmax
 let swing = v(xring.p4) - v(xring.n4)
 meas tran ta when swing=0 cross=1 td=$&tskip

@@ -19,13 +19,22 @@ REACH_PCT = 6.25
 SETTLE_PCT = 0.5
 F_MIN_HZ, F_MAX_HZ = 0.5e9, 20e9
 
-# A point's window is sized from a frequency at or below its own. Inside a band the
-# interpolated frequency is taken 5 % low, which covers the kv points, and a mismatch draw
-# is allowed 10 % under the nominal point. A point whose window still falls short runs
-# once more at 0.7 of that frequency.
+# A point's window is sized for a frequency range that holds its own. Inside a band the
+# range is 5 % either side of the frequency interpolated by code, which covers the kv
+# points, and a mismatch draw is allowed 10 % either side of the nominal point (the draws
+# fell within 6.4 % in every run). A point whose window still falls short runs once more
+# with the low end at 0.7 of its first.
 INSIDE_SHARE = 0.95
+INSIDE_HIGH = 1.05
 DRAW_SHARE = 0.9
+DRAW_HIGH = 1.1
 RETRY_SHARE = 0.7
+
+# Step limit where 80 steps a period would be longer. Against 3 ps it moves band 0 by
+# 0.03 %. A run that stops with a time step too small runs again at 3 ps, from the band
+# that stopped in the sweep.
+STEP_LIMIT = "4e-12"
+FINE_STEP = "3e-12"
 
 # Logic nodes of the band and code decoders, the restorer outputs, the divider and the output
 # buffer. A mismatch run presets them from the nominal operating point at the same point,
@@ -90,6 +99,55 @@ def sweep_table(rows):
     return table
 
 
+def sweep_state(rows, band):
+    """Start values of the sweep at band (1 or more), from the probes and the sweep rows of
+    the bands below, as the sweep deck holds them when it reaches that band."""
+    table = {(int(row["band"]), int(row["code"])): row for tag, row in rows if tag == "sweep"}
+    probes = {int(row["code"]): row for tag, row in rows if tag == "probe"}
+    need = [(b, code) for b in range(max(band - 2, 0), band) for code in (0, CODE_MAX)]
+    if band < 1 or any(key not in table for key in need) or 0 not in probes:
+        raise spice.SimError(f"sweep cannot resume at band {band}: points below it are missing")
+    below, below_max = table[band - 1, 0], table[band - 1, CODE_MAX]
+    if band == 1:
+        v0prev, low, high = probes[0]["vr"], below["f"], 1.12 * below["f"]
+    else:
+        step = below["f"] / table[band - 2, 0]["f"]
+        v0prev = table[band - 2, 0]["vr"]
+        low, high = max(0.97 * step * below["f"], below["f"]), 1.03 * step * below["f"]
+    state = {"v0": below["vr"], "v0prev": v0prev, "v127": below_max["vr"], "f0": below["f"],
+             "f127": below_max["f"], "span": below_max["f"] / below["f"], "flo0": low, "fhi0": high}
+    return {key: f"{value:.10g}" for key, value in state.items()}
+
+
+def run_sweep(netlist, corner, workdir):
+    """Sweep rows. A sweep that stops with a time step too small resumes at the band that
+    stopped, which runs at FINE_STEP, and then goes on at STEP_LIMIT."""
+    rows, first, fine = [], 0, -1
+    for attempt in range(BANDS + 1):
+        values = {"first": first, "fine": fine, "maxstep": STEP_LIMIT}
+        if first > 0:
+            values.update(sweep_state(rows, first))
+        tag = "sweep" if attempt == 0 else f"sweep_from{first}"
+        try:
+            log = spice.run(circuit("sweep.sp", values, netlist, corner), workdir, tag)
+            return rows + parse_points(log)
+        except spice.SimError as error:
+            if failure(error, workdir, tag) != "step":
+                raise
+            log = (Path(workdir) / f"{tag}.log").read_text()
+            stopped = re.search(r"^STOPPED (\d+) (\d+)\s*$", log, re.M)
+            if stopped is None:
+                raise
+            band = int(stopped.group(1))
+            if band == fine:
+                raise spice.SimError(f"{tag}: band {band} stopped with a time step too small at {FINE_STEP} s")
+            if band > 0:
+                rows += [(kind, row) for kind, row in parse_points(log) if int(row["band"]) < band]
+            print(f"{tag}: time step too small at band {band}, resumed there at {FINE_STEP} s", file=sys.stderr)
+            first, fine = band, band
+    raise spice.SimError("sweep did not finish")
+
+
 def range_figures(freq):
     """Range figures from {(band, code): Hz} at codes 0 and CODE_MAX.
 
@@ -135,13 +193,15 @@ def pick_target(freq, target=TARGET_HZ):
 
 
 def inside_start(table, band, code):
-    """vring start and window frequency of a point inside a band, interpolated by code
-    between the band's sweep points at codes 0 and CODE_MAX."""
+    """vring start and window frequency range of a point inside a band, interpolated by
+    code between the band's sweep points at codes 0 and CODE_MAX."""
     low, high = table[band, 0], table[band, CODE_MAX]
     share = code / CODE_MAX
     vstart = low["vr"] + share * (high["vr"] - low["vr"])
-    fest = max(low["f"], INSIDE_SHARE * (low["f"] + share * (high["f"] - low["f"])))
-    return {"band": band, "code": code, "fest": f"{fest:.4g}", "vstart": f"{vstart:.4f}"}
+    middle = low["f"] + share * (high["f"] - low["f"])
+    fest = max(low["f"], INSIDE_SHARE * middle)
+    return {"band": band, "code": code, "fest": f"{fest:.4g}", "fhi": f"{INSIDE_HIGH * middle:.4g}",
+            "vstart": f"{vstart:.4f}"}
 
 
 def target_figures(center, plus, minus, freq, vdd):
@@ -222,17 +282,38 @@ def start_state(tag, values, netlist, corner, workdir):
     return read_start(raw.read_text())
 
 
+def failure(error, workdir, tag):
+    """Why a point run failed: 'step' for a time step too small, 'window' for a measure
+    out of its window, None otherwise. A stopped transient also fails its measures, so
+    the log is searched for the step failure first."""
+    log = Path(workdir) / f"{tag}.log"
+    text = str(error) + "\n" + (log.read_text() if log.exists() else "")
+    if re.search(r"timestep too small", text, re.I):
+        return "step"
+    if re.search(r"error: measure", text, re.I):
+        return "window"
+    return None
+
+
 def run_point(tag, values, netlist, corner, workdir, seed=None, presets="", retry=None):
-    """One point; with retry (a lower window frequency), a window too short for the
-    measures runs once more."""
+    """One point at STEP_LIMIT. A transient that stops with a time step too small runs once
+    more at FINE_STEP, and with retry (a lower window frequency) a window too short for
+    the measures runs once more."""
+    values = {"maxstep": STEP_LIMIT, **values}
     try:
         log = spice.run(circuit("point.sp", values, netlist, corner, seed, presets), workdir, tag)
     except spice.SimError as error:
-        if retry is None or "measure" not in str(error):
+        kind = failure(error, workdir, tag)
+        if kind == "step":
+            print(f"{tag}: time step too small at {values['maxstep']} s, run again at {FINE_STEP} s",
+                  file=sys.stderr)
+            again = {**values, "maxstep": FINE_STEP}
+        elif kind == "window" and retry is not None:
+            print(f"{tag}: window too short at {values['fest']} Hz, run again at {retry} Hz", file=sys.stderr)
+            again = {**values, "fest": retry}
+        else:
             raise
-        print(f"{tag}: window too short at {values['fest']} Hz, run again at {retry} Hz", file=sys.stderr)
-        log = spice.run(circuit("point.sp", {**values, "fest": retry}, netlist, corner, seed, presets),
-                        workdir, f"{tag}_again")
+        log = spice.run(circuit("point.sp", again, netlist, corner, seed, presets), workdir, f"{tag}_again")
     rows = parse_points(log)
     if len(rows) != 1:
         raise spice.SimError(f"{tag}: {len(rows)} point lines")
@@ -256,8 +337,7 @@ def main():
     netlist = corner.netlist.read_text()
 
     # BAND SWEEP
-    sweep_text = circuit("sweep.sp", {}, netlist, corner)
-    rows = parse_points(spice.run(sweep_text, workdir, "sweep"))
+    rows = run_sweep(netlist, corner, workdir)
     table = sweep_table(rows)
     freq = {key: row["f"] for key, row in table.items()}
     values = range_figures(freq)
@@ -281,11 +361,10 @@ def main():
         spice.figure(name, values[name])
 
     # RANGE END POINTS UNDER MISMATCH
-    # The window of each draw starts below the nominal frequency, since a draw can run slow.
     ends = {}
     for tag, (band, code) in {"low": (0, 0), "high": (BANDS - 1, CODE_MAX)}.items():
         values = {"band": band, "code": code, "dv": 0, "fest": f"{DRAW_SHARE * freq[band, code]:.4g}",
-                  "vstart": f"{table[band, code]['vr']:.4f}"}
+                  "fhi": f"{DRAW_HIGH * freq[band, code]:.4g}", "vstart": f"{table[band, code]['vr']:.4f}"}
         nodes = start_state(tag, values, netlist, corner, workdir)
         retry = f"{RETRY_SHARE * DRAW_SHARE * freq[band, code]:.4g}"
         ends[tag] = (values, logic_presets(nodes) + start_guess(nodes), retry)

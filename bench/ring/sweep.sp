@@ -5,7 +5,14 @@ Goovan ring bench: every band at DAC codes 0 and 127
 * The control section steps band and code through alterparam. A point starts from its
 * own operating point, skips tskip and takes the frequency over two ring periods, from
 * the first crossing of stage 4 after tskip.
+* The sweep can resume at band first from the state of the band below, given as the
+* band's start values (v0, v0prev, v127, f0, f127, span, flo0, fhi0 as in the control
+* section). Band fine runs at 3 ps.
 .param band=0 code=0 dv=0 vstart=0.3
+.param first=0 fine=-1 maxstep=4e-12
+.param v0=0 v0prev=0 v127=0 f0=0 f127=0 span=1 flo0=0 fhi0=0
+.csparam pfirst={first} pfine={fine} pmaxstep={maxstep}
+.csparam pv0={v0} pv0prev={v0prev} pv127={v127} pf0={f0} pf127={f127} pspan={span} pflo0={flo0} pfhi0={fhi0}
 
 .include corner.sp
 .include cells.sp
@@ -59,68 +66,117 @@ Vunit dunit 0 0.35
 .ic v(xring.p1)=0 v(xring.n1)=0.3 v(xring.p2)=0 v(xring.n2)=0.3 v(xring.p3)=0 v(xring.n3)=0.3
 + v(xring.p4)=0.15 v(xring.n4)=0.15 v(vring)={vstart}
 .nodeset v(vbp)={vdd-0.23} v(vband)=0.4 v(vring)=0.33
-.options method=trap gminsteps=0
+.options method=trap gminsteps=0 klu
 
 .control
 set noaskquit
 
 * WINDOW
-* Stage 4 crosses zero twice a period, so two periods from the first crossing after tskip
-* end within 2.5 periods. The skip is half the point deck's, because each point here
-* starts within about 1 mV of its running vring.
+* Stage 4 crosses zero twice a period, and crossing k falls within 0.05 of a half period
+* of k half periods from the start. A window ends 0.1 of a half period after crossing 5
+* past tskip, for the slowest frequency of the point's range and for any frequency in it
+* at which the first crossing moves past tskip. The skip is half the point deck's, because
+* each point here starts within about 1 mV of its running vring.
 let tskip = 0.1e-9
-let periods = 2.6
-* 80 steps a period, at most 3 ps. At 4 ps band 2 stopped at vbp with a time step too
-* small (ff, 0 C).
-let maxstep = 3e-12
+* 80 steps a period, at most maxstep. At 4 ps band 2 stopped at vbp with a time step too
+* small (ff, 0 C), so a run that stops that way ends at once and resumes at that band with
+* 3 ps (band fine). The end check allows for tstop, which reaches tran with six digits.
+* Values that last over several transients are held in variables, because each transient
+* makes a new current plot.
+let finestep = 3e-12
 let fprobe = 1.5e9
 
 * PROBES
 * Two short runs at band 0 find the running vring of both codes, averaged over their last
 * period. They need not have settled. fprobe is under band 0 at every corner (1.76 GHz at
-* ss, 0 C), and code 127 starts 12 mV up, about band 0's DAC step. Band 0 takes its window
-* from 0.9 of the code-0 probe, which can read fast while vring settles. Values that pass
-* from one point to the next are held in variables, because each transient makes a new
-* current plot.
+* ss, 0 C), and code 127 starts 12 mV up, about band 0's DAC step. Band 0 takes its step
+* limit from 0.9 of the code-0 probe, which can read up to 2 % fast while vring settles.
+* Values that pass from one point to the next are held in variables, because each
+* transient makes a new current plot.
+let maxstep = pmaxstep
+if pfine eq 0
+  let maxstep = finestep
+end
 set vguess = 0.3
-foreach code 0 127
-  alterparam band = 0
-  alterparam code = $code
-  alterparam vstart = $vguess
-  reset
-  let tstop = tskip + 1.6/fprobe
-  let tlast = tstop - 1/fprobe
-  tran $&maxstep $&tstop 0 $&maxstep
-  let swing = v(xring.p4) - v(xring.n4)
-  meas tran ta when swing=0 cross=1 td=$&tskip
-  meas tran tb when swing=0 cross=3 td=$&tskip
-  meas tran vr avg v(vring) from=$&tlast to=$&tstop
-  meas tran iring avg i(vddr) from=$&tlast to=$&tstop
-  meas tran iaux avg i(vdda) from=$&tlast to=$&tstop
-  meas tran iunit avg i(vunit) from=$&tlast to=$&tstop
-  let freq = 1/(tb - ta)
-  let tend = time[length(time) - 1]
-  echo "POINT probe 0 $code 0 $&freq $&freq $&freq $&tend $&tstop $&vr $&iring $&iaux $&iunit"
-  if $code eq 0
-    let fnext = 0.9*freq
-    set f0 = "$&fnext"
-    set v0 = "$&vr"
-  else
-    set v127 = "$&vr"
+if pfirst eq 0
+  foreach code 0 127
+    alterparam band = 0
+    alterparam code = $code
+    alterparam vstart = $vguess
+    reset
+    let tstop = tskip + 1.6/fprobe
+    let tlast = tstop - 1/fprobe
+    tran $&maxstep $&tstop 0 $&maxstep
+    let tend = time[length(time) - 1]
+    if tend lt tstop*(1 - 1e-4)
+      echo "STOPPED 0 $code"
+      quit 1
+    end
+    let swing = v(xring.p4) - v(xring.n4)
+    meas tran ta when swing=0 cross=1 td=$&tskip
+    meas tran tb when swing=0 cross=3 td=$&tskip
+    meas tran vr avg v(vring) from=$&tlast to=$&tstop
+    meas tran iring avg i(vddr) from=$&tlast to=$&tstop
+    meas tran iaux avg i(vdda) from=$&tlast to=$&tstop
+    meas tran iunit avg i(vunit) from=$&tlast to=$&tstop
+    let freq = 1/(tb - ta)
+    echo "POINT probe 0 $code 0 $&freq $&freq $&freq $&tend $&tstop $&vr $&iring $&iaux $&iunit"
+    let flow = 0.95*freq
+    let fhigh = 1.03*freq
+    if $code eq 0
+      let fnext = 0.9*freq
+      set f0 = "$&fnext"
+      set v0 = "$&vr"
+      set flo0 = "$&flow"
+      set fhi0 = "$&fhigh"
+    else
+      set v127 = "$&vr"
+      set flo127 = "$&flow"
+      set fhi127 = "$&fhigh"
+    end
+    let vnext = vr + 0.012
+    set vguess = "$&vnext"
   end
-  let vnext = vr + 0.012
-  set vguess = "$&vnext"
+  set v0prev = $v0
+  set f127 = 0
+  set span = 1
+else
+  let x = pv0
+  set v0 = "$&x"
+  let x = pv0prev
+  set v0prev = "$&x"
+  let x = pv127
+  set v127 = "$&x"
+  let x = pf0
+  set f0 = "$&x"
+  let x = pf127
+  set f127 = "$&x"
+  let x = pspan
+  set span = "$&x"
+  let x = pflo0
+  set flo0 = "$&x"
+  let x = pfhi0
+  set fhi0 = "$&x"
 end
 
 * BAND SWEEP
 * Code 0 starts from vring extrapolated over the two bands below. Band 1 has only band 0
 * below it, so it takes 0.4 of band 0's DAC step in vring, about the share of the band
 * step in the DAC span. Code 127 adds the band below's DAC step in vring to the code-0
-* level. The window comes from the band below at the same code, or from code 0 of the
+* level. The step limit comes from the band below at the same code, or from code 0 of the
 * band when that is faster, since neither runs faster than the point.
-set v0prev = $v0
-set f127 = 0
+* A window's range is the code-0 point times the band below's DAC span, or the band below
+* times its own band step, 3 % either way and never under a point known to be slower. The
+* steps shrink with the band, except that band 1 to 2 is the largest, so band 1 takes up
+* to 12 % over band 0.
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if $band lt pfirst
+    continue
+  end
+  set cap = "$&pmaxstep"
+  if $band eq pfine
+    set cap = "$&finestep"
+  end
   foreach code 0 127
     alterparam band = $band
     alterparam code = $code
@@ -131,6 +187,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         let vstart = 2*$v0 - $v0prev
       end
       let fest = $f0
+      let flo = $flo0
+      let fhi = $fhi0
     else
       let vstart = $vnext0 + $v127 - $v0
       let fest = $f127
@@ -138,16 +196,41 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       if fcode0 gt fest
         let fest = fcode0
       end
+      if $band eq 0
+        let flo = $flo127
+        let fhi = $fhi127
+      else
+        let flo = 0.97*$span*$fnext0
+        let fhi = 1.03*$span*$fnext0
+      end
+      if flo lt fest
+        let flo = fest
+      end
     end
     set fest = "$&fest"
     alterparam vstart = $&vstart
     reset
     let tmax = 1/(80*$fest)
-    if tmax gt maxstep
-      let tmax = maxstep
+    if tmax gt $cap
+      let tmax = $cap
     end
-    let tstop = tskip + periods/$fest
+    let hlong = 0.5/flo
+    let hshort = 0.5/fhi
+    let tstop = (floor(tskip/hlong + 0.1) + 5.1)*hlong
+    let jump = ceil(tskip/hlong + 0.1)
+    let hjump = tskip/(jump - 0.1)
+    if hjump ge hshort
+      let tjump = (jump + 5.1)*hjump
+      if tjump gt tstop
+        let tstop = tjump
+      end
+    end
     tran $&tmax $&tstop 0 $&tmax
+    let tend = time[length(time) - 1]
+    if tend lt tstop*(1 - 1e-4)
+      echo "STOPPED $band $code"
+      quit 1
+    end
     let swing = v(xring.p4) - v(xring.n4)
     meas tran ta when swing=0 cross=1 td=$&tskip
     meas tran tb when swing=0 cross=3 td=$&tskip
@@ -159,7 +242,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let freq = 2/(tc - ta)
     let fa = 1/(tb - ta)
     let fb = 1/(tc - tb)
-    let tend = time[length(time) - 1]
     echo "POINT sweep $band $code 0 $&freq $&fa $&fb $&tend $&tstop $&vr $&iring $&iaux $&iunit"
     if $code eq 0
       set vnext0 = "$&vr"
@@ -167,8 +249,24 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     else
       set v127 = "$&vr"
       set f127 = "$&freq"
+      let span = freq/$fnext0
+      set span = "$&span"
     end
   end
+
+  * ranges of the next band
+  let step = $fnext0/$f0
+  let flow = 0.97*step*$fnext0
+  let fhigh = 1.03*step*$fnext0
+  if $band eq 0
+    let flow = $fnext0
+    let fhigh = 1.12*$fnext0
+  end
+  if flow lt $fnext0
+    let flow = $fnext0
+  end
+  set flo0 = "$&flow"
+  set fhi0 = "$&fhigh"
   set v0prev = $v0
   set v0 = $vnext0
   set f0 = $fnext0
