@@ -71,6 +71,21 @@ def test_ring_that_never_starts_has_no_figure(case):
         run.start_ns(record(time, flat), VDD, case, stop, settled=False)
 
 
+def test_ring_that_starts_late_reads_late():
+    start = run.SUPPLY_READY + 110e-9
+    time, ckp = clock(start, run.RAMP_STOP + 1e-9, end=run.RAMP_STOP)
+    value = run.start_ns(record(time, ckp), VDD, "ramp", run.RAMP_STOP, settled=False)
+    assert value == pytest.approx(110.0, abs=0.2)
+
+
+def test_release_start_after_its_run_has_no_figure():
+    # eight periods from 29 ns after the release do not fit in the 30 ns run
+    stop = run.STOP["release"]
+    time, ckp = clock(run.RELEASE + 29e-9, stop + 1e-9, end=stop)
+    with pytest.raises(run.NotStarted):
+        run.start_ns(record(time, ckp), VDD, "release", stop, settled=False)
+
+
 def test_small_swing_is_not_a_start():
     stop = run.STOP["release"]
     time, ckp = clock(1e-9, stop + 1e-9, amplitude=0.5, end=stop)

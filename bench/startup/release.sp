@@ -2,7 +2,7 @@ Goovan start-up of the ring on release from its equal-output state
 * corner.sp holds the corner header and cells.sp the blocks.
 
 * PARAMETERS
-.param band=15 code=64 tramp=1n trelease=3n vstatic=0.30 tstop=33n tmax=4p
+.param band=15 code=64 tramp=1n trelease=2n vstatic=0.30 tstop=32n tmax=4p
 
 .include corner.sp
 .include cells.sp

@@ -20,7 +20,7 @@ RAMP_TIME = 10e-9
 SUPPLY_READY = 0.9 * RAMP_TIME  # linear ramp
 RAMP_STOP = 150e-9
 RELEASE_STOP = 30e-9
-RELEASE = 3e-9
+RELEASE = 2e-9  # vbn within 2 % of its running value at every corner
 PRINT_STEP = 4e-12
 MAX_STEP = 4e-12
 
@@ -29,11 +29,11 @@ PERIOD_TOLERANCE = 0.20
 SWING = 0.10
 
 # The transient pauses at each check and stops once ckp has run full swing at a steady
-# rate over two adjacent windows, because a running ring costs about 4 s of CPU per ns.
-# The windows grow by about 20 %, so a ring of any period is stopped within about two
-# periods after ten steady ones.
-WINDOWS = tuple(window * 1e-9 for window in (1.0, 1.2, 1.45, 1.75, 2.1, 2.5, 3.0, 3.6, 4.3, 5.0))
-CHECK_STEP = 0.25e-9
+# rate over two adjacent windows, because a running ring costs 6 to 12 s of CPU per ns.
+# The windows grow by under 20 % and the checks come every 0.1 ns, so a ring of any
+# period is stopped within about two periods after ten steady ones.
+WINDOWS = tuple(window * 1e-9 for window in (0.9, 1.05, 1.25, 1.5, 1.75, 2.1, 2.5, 3.0, 3.6, 4.3, 5.0))
+CHECK_STEP = 0.1e-9
 CHECK_EDGES = 5
 FIRST_CHECK = {"ramp": SUPPLY_READY + 2 * WINDOWS[0], "release": RELEASE + 2 * WINDOWS[0]}
 STOP = {"ramp": RAMP_STOP, "release": RELEASE + RELEASE_STOP}

@@ -3,7 +3,7 @@
 The start-up bench holds the bias, the ring with its real loads (div2 on ckp, outbuf on both outputs), the integral DAC at code 64 and the transconductor at balance. Each mismatch seed is run at bands 15 and 0 in two cases, each a plain deck in bench/startup:
 
 - Supply ramp (`ramp.sp`). The supply rises from 0 to vdd in 10 ns with every node at 0 V (`uic`), and the band and code bits ramp with it. The start is counted from the supply reaching 90 %.
-- Release (`release.sp`). The ring outputs are held with both outputs of each stage equal (0.30 V in stages 1 and 3, 0 V in stages 2 and 4) while the supply rises in 1 ns and the bias settles, and are released at 3 ns. The start is counted from the release, and vbn at the release must be within 5 % of its final value.
+- Release (`release.sp`). The ring outputs are held with both outputs of each stage equal (0.30 V in stages 1 and 3, 0 V in stages 2 and 4) while the supply rises in 1 ns and the bias settles, and are released at 2 ns (3 ns before the bench runs of 2026-12-21). The start is counted from the release, and vbn at the release must be within 5 % of its final value.
 
 The ring has started at the first rising edge of ckp that begins 8 periods, each swinging below 10 % and above 90 % of vdd and within 20 % of the final period. The final period is the median of the last 8 periods of the run, and those must reach the end of the run. A ring that has not started by the end of the run (150 ns after the ramp starts, 30 ns after the release) gets no figure, and the bench exits with an error, so the row fails.
 
