@@ -33,6 +33,14 @@ ISTEP = 10e-6
 RING_STOP = 1.65e-9
 RING_STEP = 0.85e-9
 RING_SKIP = 0.1e-9
+# The search's short runs are read before the ring has settled on either side of
+# the step. From its .ic start the ring drifts for about 1 ns, and after a current
+# step its frequency creeps for about 2 ns while the band replica recovers, so the
+# gains that the model uses come from one longer run at each setting.
+GAIN_SKIP = 1.2e-9
+GAIN_STEP = 2.0e-9
+GAIN_SETTLE = 2.4e-9
+GAIN_STOP = GAIN_STEP + GAIN_SETTLE + 0.8e-9
 CODE_RANGE = (10, 117)
 RECENTRE = 40
 LOW_SHARE = 0.94        # ring at CODE_RANGE[0] over the ring at code 64, a first guess only
@@ -150,6 +158,21 @@ class Blocks:
                                     "code": code})
         currents = spice.measures(text, ["igm", "idac"])
         return {"dv": dv, "code": code, **currents}
+
+    def settled_gains(self, band, gains):
+        """The gains of a search point with Kico read after the ring has settled."""
+        code = int(round(gains["code_center"]))
+        tag = f"ring_b{band}_c{code}_settled"
+        data = self.run("ring", tag, {"band": band, "code": code, "vring0": f"{gains['vring']:.4f}",
+                                      "istep": f"{ISTEP:.4e}", "tstep": f"{GAIN_STEP:.4e}",
+                                      "tstop": f"{GAIN_STOP:.4e}"}, "ring.dat", GAIN_STOP)
+        point = fit.ring_point(data, GAIN_SKIP, GAIN_STEP, settle=GAIN_SETTLE)
+        kico = (point["f_step"] - point["f"]) / ISTEP
+        if not kico > 0:
+            raise spice.SimError(f"{tag}: Kico {kico:.4g} is not positive")
+        note(f"band {band} code {code}: Kico {kico / 1e12:.3f} GHz/mA settled, "
+             f"{gains['kico'] / 1e12:.3f} GHz/mA in the search's short window")
+        return {**gains, "kico": kico, "kdac": kico * gains["lsb"], "f_center": point["f"]}
 
     def gains_at(self, band, code, vring0):
         point = self.ring(band, code, vring0, ISTEP)
@@ -320,6 +343,8 @@ def fitted_parameters(corner, blocks):
     note(f"divider delay {div_delay * 1e12:.1f} ps at N = 16, used at every N")
     params = {}
     for n_div, (band, code, gains) in settings.items():
+        gains = blocks.settled_gains(band, gains)
+        code = fit.code_for(TARGETS[n_div], {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
         icp_dc, isink = pumps[n_div]
         node = blocks.node(gains["vband"], gains["vring"], f"n{n_div}")
         p = parameters(n_div, gains, icp_dc * scale, isink, charge, node, sampler, div_delay)
@@ -409,7 +434,7 @@ def agreement_bench(corner):
     spent["band search and probes"] = children_cpu() - before
     before = children_cpu()
     vring = vring_at(corner, setting.band, setting.code, work / "blocks")
-    gains = blocks.gains_at(setting.band, setting.code, vring)
+    gains = blocks.settled_gains(setting.band, blocks.gains_at(setting.band, setting.code, vring))
     spent["ring gains"] = children_cpu() - before
 
     # The model's ring is centred on the whole loop's own held frequency at
