@@ -24,11 +24,11 @@ The proportional path is analog and the integral path is digital. An offset-line
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, commit 23e5781) on schematic netlists with the estimated wire load of 0.15 fF a net, and twice it where the row says so. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, commit 7aa5137) on schematic netlists with the estimated wire load of 0.15 fF a net, and twice it where the row says so. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.841 GHz (ff, 105 °C) | `ring`, every corner at 0 and 105 °C, wire load x1 and x2, nominal and 8 seeds |
+| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.840 GHz (ff, 105 °C) | `ring`, every corner at 0 and 105 °C, wire load x1 and x2, nominal and 8 seeds |
 | Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.279 GHz (ss, 0 °C, wire load x2) | `ring`, as above |
 | Overlap of adjacent bands | at least 10 % | 53.3 % (ss, 0 °C) | `ring`, as above |
 | Band step inside the DAC span less 6.25 % (own row) | margin at least 0 | 3.45 % (ff, 105 °C) | `ring`, as above |
@@ -37,21 +37,23 @@ The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean 
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
 | DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.39 to +0.42 LSB, no negative step | `idac`, every corner, 8 seeds |
 | gm output at balance (own row) | within ±10 LSB | -1.5 to +2.7 LSB | `idac`, as above |
-| Least bandwidth over N | at least 8 MHz | 16.4 MHz (ff) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
-| Greatest bandwidth over N | at most 24 MHz | 23.0 MHz (tt) | `model`, as above |
-| Greatest peaking over N | at most 2 dB | 1.70 dB (ss) | `model`, as above |
-| Reference spur at 4.8 GHz | at most -30 dBc | -33.6 dBc (ff); -37.4 at tt, -51.6 at ss | `loop`, every corner, ten cycles on transistors started in lock |
-| Reference spur, stretch | at most -35 dBc | -33.6 dBc (ff) (missed) | `loop`, as above |
+| Least bandwidth over N | at least 8 MHz | 13.5 MHz (ff) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
+| Greatest bandwidth over N | at most 24 MHz | 17.5 MHz (ss) | `model`, as above |
+| Greatest peaking over N | at most 2 dB | 1.72 dB (ss) | `model`, as above |
+| Reference spur at 4.8 GHz | at most -30 dBc | -34.3 dBc (ff); -37.4 at tt, -51.6 at ss | `loop`, every corner, ten cycles on transistors started in lock |
+| Reference spur, stretch | at most -35 dBc | -34.3 dBc (ff) (missed) | `loop`, as above |
 | Power at 4.8 GHz, typical | at most 20 mW | 1.90 mW | `loop`, tt |
 | Count error, started in lock | 0 | 0 at every corner | `loop`, as above |
-| Share of a 20 ps step removed in five cycles | at least 20 % | 66.9 % (ff); 108.9 % at tt, 73.9 % at ss | `loop`, as above |
+| Share of a 20 ps step removed in five cycles | at least 20 % | 64.3 % (ff); 108.9 % at tt, 73.9 % at ss | `loop`, as above |
 | Phase error at the start of the settling run | at least 500 ps | 995 ps (ss) | `settle`, every corner, 130 cycles |
-| Phase wander over the last 30 cycles | at most 20 ps | 7.90 ps (ss); 3.65 ps at tt, 4.85 ps at ff | `settle`, as above |
-| Phase wander, own row | at most 5.6 ps | 7.90 ps (ss) (missed) | `settle`, as above |
+| Phase wander over the last 30 cycles | at most 20 ps | 7.83 ps (ss); 3.58 ps at tt, 4.69 ps at ff | `settle`, as above |
+| Phase wander, own row | at most 5.6 ps | 7.83 ps (ss) (missed) | `settle`, as above |
 | UP pulse width at lock | 142 to 192 ps | 159.0 ps (ss) to 177.7 ps (ff) | `settle`, as above |
-| Model against the transistor loop | at most 20 % | no figure: the bench does not finish within its 20 minutes; 41.4 % at tt with Gm·Rp at 4.7 in an earlier bench run (unmet) | `agreement` |
+| Model against the transistor loop | at most 20 % | no figure: the bench does not finish within its 20 minutes; 43.7 % at tt and 52.3 % at ss from its own transistor runs carried to their end by hand (unmet) | `agreement` |
+| Ring start after a 10 ns supply ramp (own row) | at most 107 ns | 0.114 ns (ff) | `startup`, every corner, bands 0 and 15, 8 seeds |
+| Ring start on release from the equal-output state (own row) | at most 107 ns | 0.58 ns (ff) | `startup`, as above |
 
-The start-up bench needs about 25 CPU minutes a corner, so it does not finish within its time-out and its rows stand in the pending list; every start it printed in bench runs was under 0.6 ns. The CI run took 94 minutes on 8 cores; the settling runs (43 to 46 minutes each) and the loop bench at ff (50 minutes, at a charge tolerance of 1e-15) are the longest.
+The CI run took 90 minutes on 8 cores and about 500 CPU minutes, against the plan's 60 minutes. The loop bench at ff (38 minutes), the start-up bench (26 to 30 minutes a corner) and the settling runs (27 to 29 minutes each) are the longest, and signoff starts the start-up and DAC benches last because it takes the benches in the order of their rows.
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -67,7 +69,7 @@ On a fresh machine with the tools below, two commands run everything:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (94 minutes on 8 cores in the CI run of 2026-12-21) |
+| `make signoff` | installs the Python packages, builds the co-simulation library and runs `signoff run signoff/goovan.toml` (90 minutes on 8 cores in the CI run of 2026-12-21) |
 | `make test` | installs the Python packages, builds the library and runs the project's own tests with pytest |
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while working, and `make blocks CORNER=ss` runs the block checks of the dividers, output buffer and duty comparator. `bash .ci/run` is what CI runs: the tests, then every configuration in `signoff/`, then each bench run's time.
@@ -101,7 +103,7 @@ Each bench is a plain ngspice deck under `bench/NAME/` with its parameters at th
 | `model` | every block measured at the corner, the edge-by-edge model fitted and run at N = 10 to 16 with the logic through cocotb and Verilator | bw_min_mhz, bw_max_mhz, peaking_db |
 | `agreement` | as `model`, then the transistor loop and the model with the same 20 ps reference step | step_error_pct |
 
-The closed-loop benches and the model find the band and DAC code of each target at their corner by simulating the ring first, because benches share no results. The loop bench starts as from a supply step with the ring and the slow nodes preset (`doc/notes/loop-operating-point.md`). `make behav-loop` runs the first closed loop, on behavioural blocks at tt.
+The closed-loop benches and the model find the band and DAC code of each target at their corner by simulating the ring first, because benches share no results. The loop bench starts as from a supply step with the ring and the slow nodes preset (design note "Whole loop found no operating point"). `make behav-loop` runs the first closed loop, on behavioural blocks at tt.
 
 Two planted faults are patches in `tests/faults/`, each applied by signoff to a copy: the pump's sink at twice its ratio (caught by phase_offset) and Rp entered at a quarter of its value (caught by bandwidth_low).
 

@@ -24,7 +24,7 @@ The integral path runs at its acquisition gain of half an LSB a decision during 
 - **First decision.** The transistor logic registers samp on the first released edge. That decision is taken at the release, while vp is still held, and it was 1 in both runs. The model started its logic one edge later. Taking the same first decision moves the model from 79.9 % to 43.7 %. This is now part of the bench.
 - **Decisions imposed.** With the transistor runs' own decisions imposed on the model's logic, the model gives 32.8 % at tt and 12.5 % at ss. At tt the first six cycles agree within 1.4 ps, and the gap grows after the seventh (10.3, 9.2 and 11.5 ps against 7.7, 3.8 and 4.9 ps). At ss the step turns one decision of the transistor loop (the one registered two edges after the step) and none of the model's, which alone takes the model from 12.5 to 52.3 %.
 - **Ripple pole.** A 4 mV step of vp in the model's ring deck (band 10, code 47) moved the ring as the node deck's fit predicts (85.0 MHz, Kico·Gm 3.24 GHz/V) within 0.57 ps over 6 ns. With the 119.5 MHz of gm alone and the settled ring gain below it misses by 1.7 ps, because the ring's own settling adds to the lag. The node deck's pole stands.
-- **Ring gain.** Run for 3 ns on each side of its test current, the ring settles at 7.10 GHz/mA, against 6.72 GHz/mA read by the bench's 0.8 ns windows (at ss, band 11, code 74, 6.23 against 6.03 GHz/mA, 3.4 %). The 5.7 % changes the imposed-decision figure by less than 0.1 point, and the figure with the bench's own start from 43.7 to 40.8 %. The model bench reads the ring's gain from the same short runs, so its bandwidths likely read low by 3 to 6 %, which would put the 22.96 MHz at tt between 23.6 and 24.3 MHz, against the 24 MHz limit. We have not run that.
+- **Ring gain.** Run for 3 ns on each side of its test current, the ring settles at 7.10 GHz/mA, against 6.72 GHz/mA read by the bench's 0.8 ns windows (at ss, band 11, code 74, 6.23 against 6.03 GHz/mA, 3.4 %). The 5.7 % changes the imposed-decision figure by less than 0.1 point, and the figure with the bench's own start from 43.7 to 40.8 %. The model bench reads the ring's gain from the same short runs, so its bandwidths likely read low by 3 to 6 %, which would put the 22.96 MHz at tt between 23.6 and 24.3 MHz, against the 24 MHz limit. Run afterwards, the error went the other way at the high bands, where the short windows read Kico up to a third high, and the bandwidths fell (note on the ring's gain read before the ring had settled).
 - **Pump charge per ps.** The UP charge of the two runs differs by 1.514 fC in the cycle of the step, which is 75.7 µA over 20 ps against the 75.03 µA of the detector deck. vp moves 1.556 mV at the end of that pulse, against 1.487 mV from the node fit.
 - **Divider and DAC.** Three times the divider delay moves the imposed-decision figure by 0.2 points. The DAC steps at codes 44 to 51 are 0.828 to 0.830 µA, the bench's own average.
 
