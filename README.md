@@ -109,7 +109,7 @@ Two planted faults are patches in `tests/faults/`, each applied by signoff to a 
 
 ## Plots
 
-`doc/plots/make_plots.py` draws these from the run folders of a sign-off or bench run (its argument is the `spec` folder). The tuning curves come from the nominal sweeps of the CI run's ring bench at each corner and temperature end. The settling plot comes from a bench run of `settle` at tt on the final blocks with chgtol of 1e-16 (start error 1001 ps, wander 14.8 ps, UP width 164.9 ps).
+`doc/plots/make_plots.py` draws these from the run folders of a sign-off or bench run (its argument is the `spec` folder). Both come from the CI run named above: the tuning curves from the nominal sweeps of the ring bench at each corner and temperature end, and the settling plot from the 130-cycle settling run at tt (start error 1001 ps, wander 3.58 ps, UP width 164.9 ps).
 
 ![Ring tuning](doc/plots/ring_tuning.png)
 
