@@ -280,10 +280,10 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
      - serious
      - 14-bit accumulator with 7 fractional bits and GAIN_TRK of 1/128.
      - settle (row settle_wander): with the run lengthened to 130 cycles so
-       that its last 30 hold the loop at lock, 3.65 ps at tt, 4.85 ps at ff
-       and 7.90 ps at ss in bench runs. At ss the window still holds the
-       tail of the pull-in from 1 ns, so the row is missed there and
-       listed (note on the settling run's band choice).
+       that its last 30 hold the loop at lock, 3.58 ps at tt, 4.69 ps at ff
+       and 7.83 ps at ss in the CI run of 2026-12-21. At ss the window
+       still holds the tail of the pull-in from 1 ns, so the row is missed
+       there and listed (note on the settling run's band choice).
    * - P4
      - A 4-bit trim of 1.36 mV steps left up to 32 ps of lock point at ff.
      - serious
@@ -333,6 +333,9 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
 
 The loop gain was also found 2 to 2.5 times the plan's, because the ring's
 gain in current is higher than the bandwidth budget assumed. Gm·Rp was cut
-from 4.7 to 1.9 through gm's degeneration, and the model bench then gave
-16.6 to 23.0 MHz and 1.57 dB at tt, 16.6 to 19.2 MHz and 1.70 dB at ss and
-16.4 to 21.4 MHz and 1.50 dB at ff over N.
+from 4.7 to 1.9 through gm's degeneration. The model bench later read the
+ring's gain from a settled run at each setting, where its short search runs had
+read it up to a third high at the upper bands (note on the ring's gain read
+before the ring had settled). In the CI run of 2026-12-21 it gave 17.0 to
+17.4 MHz and 1.58 dB at tt, 15.4 to 17.5 MHz and 1.72 dB at ss and 13.5 to
+17.4 MHz and 1.51 dB at ff over N.
