@@ -304,3 +304,52 @@ def test_band_search_fails_out_of_reach_or_on_a_falling_ring():
     falling.base = lambda band: 6e9 - 0.2e9 * band
     with pytest.raises(bench.spice.SimError):
         falling.settings({16: 4.8e9})
+
+
+# SETTLED RING GAIN
+def settled_blocks(bench, data):
+    blocks = object.__new__(bench.Blocks)
+    blocks.run = lambda name, tag, values, output=None, tstop=None: data
+    return blocks
+
+
+def search_gains():
+    return {"kico": 9e12, "kdac": 9e12 * 0.8e-6, "lsb": 0.8e-6, "gm": 0.48e-3, "f_center": 4.79e9,
+            "code_center": 64.0, "vring": 0.37, "vband": 0.48}
+
+
+def test_settled_gain_is_read_after_the_creep(capsys):
+    bench = load_bench()
+    stop = bench.GAIN_STOP
+    data = ring_wave(4.8e9, stop=stop, points=40000, step_time=bench.GAIN_STEP, stepped=4.87e9)
+    # a creep that ends before the reading starts must not show
+    t = data["time"]
+    creep = (t > bench.GAIN_STEP) & (t < bench.GAIN_STEP + 1e-9)
+    slow = ring_wave(4.8e9, stop=stop, points=40000, step_time=bench.GAIN_STEP, stepped=4.83e9)
+    for key in ("v(xring.p4)", "v(xring.n4)"):
+        data[key] = np.where(creep, slow[key], data[key])
+    gains = settled_blocks(bench, data).settled_gains(11, search_gains())
+    assert gains["kico"] == pytest.approx(70e6 / bench.ISTEP, rel=0.02)
+    assert gains["kdac"] == pytest.approx(gains["kico"] * 0.8e-6)
+    assert gains["f_center"] == pytest.approx(4.8e9, rel=1e-4)
+    assert gains["gm"] == 0.48e-3
+
+
+def test_settled_gain_of_a_ring_that_does_not_respond_fails():
+    bench = load_bench()
+    data = ring_wave(4.8e9, stop=bench.GAIN_STOP, points=40000)
+    with pytest.raises(bench.spice.SimError):
+        settled_blocks(bench, data).settled_gains(11, search_gains())
+    data = ring_wave(4.8e9, stop=bench.GAIN_STOP, points=40000, step_time=bench.GAIN_STEP, stepped=4.7e9)
+    with pytest.raises(bench.spice.SimError):
+        settled_blocks(bench, data).settled_gains(11, search_gains())
+
+
+def test_settled_gain_of_a_ring_that_stops_fails():
+    bench = load_bench()
+    data = ring_wave(4.8e9, stop=bench.GAIN_STOP, points=40000, step_time=bench.GAIN_STEP, stepped=4.87e9)
+    late = data["time"] > bench.GAIN_STEP + 0.5e-9
+    for key in ("v(xring.p4)", "v(xring.n4)"):
+        data[key] = np.where(late, 0.15, data[key])
+    with pytest.raises(fit.FitError):
+        settled_blocks(bench, data).settled_gains(11, search_gains())
