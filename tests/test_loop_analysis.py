@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -163,13 +166,15 @@ No. of Data Rows : 13056
 
 
 def test_pauses_of_the_edge_windows_are_no_error():
-    assert transistor_loop.check_pauses(PAUSED_LOG) == []
+    assert spice.error_line(PAUSED_LOG, transistor_loop.PAUSE) is None
+    assert spice.error_line(PAUSED_LOG) == "doAnalyses: pause requested"
 
 
 def test_collapse_between_pauses_is_an_error():
     log = PAUSED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.507e-08, timestep = 5e-24\n"
-    assert transistor_loop.check_pauses(log)
-    assert transistor_loop.check_pauses("Error: no such vector v(xip.up)\n" + PAUSED_LOG)
+    assert "Timestep too small" in spice.error_line(log, transistor_loop.PAUSE)
+    log = "Error: no such vector v(xip.up)\n" + PAUSED_LOG
+    assert spice.error_line(log, transistor_loop.PAUSE).startswith("Error")
 
 
 @pytest.mark.parametrize("probe_level, pair_level", [(0, 0), (1, 1), (2, 1), (3, 3)])
@@ -192,21 +197,23 @@ def test_deck_takes_the_edge_tolerance():
 
 
 def paused_run(tmp_path, monkeypatch, end, log):
+    """simulate() through the real spice.run, with ngspice replaced by a fixed log and waveform."""
     vectors = transistor_loop.VECTORS
 
-    def run(text, folder, name, tstop=None, wrdata=None):
-        (folder / "loop.log").write_text(log)
+    def ngspice(command, cwd, **kwargs):
         rows = "\n".join(" ".join(f"{t:.6e}" if i == 0 else "0.1" for i in range(len(vectors)))
                          for t in np.linspace(0, end, 20))
-        (folder / "loop.dat").write_text(" ".join(vectors) + "\n" + rows + "\n")
-        raise spice.SimError("loop: doAnalyses: pause requested")
+        (Path(cwd) / "loop.dat").write_text(" ".join(vectors) + "\n" + rows + "\n")
+        return subprocess.CompletedProcess(command, 0, stdout=log, stderr="")
 
     def prepare(corner, folder, text):
         folder.mkdir(exist_ok=True)
         (folder / "loop.sp").write_text(text)
 
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.setattr(transistor_loop, "prepare", prepare)
-    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
     return lambda level: transistor_loop.simulate(None, tmp_path / "run", {}, 10e-9, level)
 
 

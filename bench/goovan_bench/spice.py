@@ -113,11 +113,22 @@ def _spiceinit_dir(workdir):
     return str(workdir)
 
 
-def run(deck, workdir, name, tstop=None, wrdata=None, timeout_s=3600):
+def error_line(log, ignore=None):
+    """First error line of a log, or None; lines matching ignore are passed over."""
+    checked = ignore.sub("", log) if ignore is not None else log
+    for pattern in ERROR_PATTERNS:
+        hit = pattern.search(checked)
+        if hit:
+            return checked[hit.start():checked.find("\n", hit.start())].strip()
+    return None
+
+
+def run(deck, workdir, name, tstop=None, wrdata=None, timeout_s=3600, ignore=None):
     """Run one deck in batch mode and return its log.
 
     A transient that stops short of tstop raises, because ngspice can abort
-    on these models and still exit 0.
+    on these models and still exit 0. ignore is a pattern of log lines that
+    the deck's own control section causes, such as its pauses.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -136,11 +147,9 @@ def run(deck, workdir, name, tstop=None, wrdata=None, timeout_s=3600):
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exit {proc.returncode}, see {name}.log")
-    for pattern in ERROR_PATTERNS:
-        hit = pattern.search(log)
-        if hit:
-            line = log[hit.start():log.find("\n", hit.start())]
-            raise SimError(f"{name}: {line.strip()}")
+    line = error_line(log, ignore)
+    if line:
+        raise SimError(f"{name}: {line}")
     if tstop is not None:
         if wrdata is None:
             raise SimError(f"{name}: an end-time check needs the wrdata file")
