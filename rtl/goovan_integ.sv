@@ -4,10 +4,13 @@ module goovan_integ (
   input  logic       rst_n,
   input  logic       samp,         // 1 = vp above vmid, ring slow
   input  logic       hold,
+  input  logic       restart,      // gain back to gain_acq
+  input  logic signed [7:0] hop,   // whole codes added to the accumulator this cycle
   input  logic [6:0] preset_code,
   input  logic [7:0] gain_acq,     // 1/128 LSB, 1 to 128
   input  logic [7:0] gain_trk,     // 1/128 LSB, 1 to 128
-  output logic [6:0] dac
+  output logic [6:0] dac,
+  output logic [6:0] level         // integer part of the accumulator
 );
 
   localparam logic [6:0]  RESET_CODE = 7'd64;
@@ -42,7 +45,8 @@ module goovan_integ (
 
   assign sign_change   = decided && (samp != samp_last);
   assign floor_reached = ((gain_acq >> shift) <= gain_trk) || (shift == 3'd7);
-  assign shift_next    = (sign_change && !floor_reached) ? shift + 3'd1 : shift;
+  assign shift_next    = restart ? 3'd0 :
+                         (sign_change && !floor_reached) ? shift + 3'd1 : shift;
   assign halved        = gain_acq >> shift_next;
   assign gain          = (halved > gain_trk) ? halved : gain_trk;
 
@@ -50,9 +54,14 @@ module goovan_integ (
   logic signed [15:0] acc_sum;
   logic [13:0]        acc_next;
 
+  logic signed [15:0] hop_fraction;
+
+  assign hop_fraction = {hop[7], hop, 7'd0};
+
   always_comb begin
     acc_sum = samp ? $signed({2'b00, acc}) + $signed({8'd0, gain})
                    : $signed({2'b00, acc}) - $signed({8'd0, gain});
+    acc_sum = acc_sum + hop_fraction;
     if (acc_sum < 0)
       acc_next = 14'd0;
     else if (acc_sum > $signed({2'b00, ACC_MAX}))
@@ -71,6 +80,8 @@ module goovan_integ (
     code_sum  = {1'b0, acc_next[13:7]} + {7'd0, error_sum[7]};
     dac_next  = code_sum[7] ? 7'd127 : code_sum[6:0];
   end
+
+  assign level = acc[13:7];
 
   // REGISTERS
   always_ff @(posedge ref_clk or negedge reset_n)

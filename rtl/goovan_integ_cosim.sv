@@ -4,15 +4,23 @@ module goovan_integ_cosim (
   output logic [6:0]  dout        // dac
 );
 
+  // the co-simulated decks read the DAC code alone
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6:0] level;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   goovan_integ integ (
     .ref_clk     (din[0]),
     .rst_n       (din[1]),
     .samp        (din[2]),
     .hold        (din[3]),
+    .restart     (1'b0),
+    .hop         (8'sd0),
     .preset_code (din[10:4]),
     .gain_acq    (8'd64),
     .gain_trk    (8'd1),
-    .dac         (dout)
+    .dac         (dout),
+    .level       (level)
   );
 
 endmodule

@@ -9,7 +9,10 @@ module tb_integ;
   logic [6:0] preset_code = 7'd0;
   logic [7:0] gain_acq = 8'd64;
   logic [7:0] gain_trk = 8'd1;
+  logic       restart = 1'b0;
+  logic signed [7:0] hop = 8'sd0;
   logic [6:0] dac;
+  logic [6:0] level;
 
   goovan_integ dut (.*);
 
