@@ -44,7 +44,7 @@ class IntegModel:
         self.shift = 0
         self.gain = None
 
-    def edge(self, rst_n, hold, samp, preset, gain_acq=64, gain_trk=1):
+    def edge(self, rst_n, hold, samp, preset, gain_acq=64, gain_trk=1, restart=0, hop=0):
         if not rst_n:
             self.sync = 0
             self._reset()
@@ -59,10 +59,13 @@ class IntegModel:
             self.dac = preset
         else:
             change = self.decided and samp != self.samp_last
-            if change and (gain_acq >> self.shift) > gain_trk and self.shift < 7:
+            if restart:
+                self.shift = 0
+            elif change and (gain_acq >> self.shift) > gain_trk and self.shift < 7:
                 self.shift += 1
             self.gain = max(gain_acq >> self.shift, gain_trk)
             acc = self.acc + self.gain if samp else self.acc - self.gain
+            acc += hop * FRACTION
             self.acc = min(max(acc, 0), ACC_MAX)
             total = self.error + self.acc % FRACTION
             self.error = total % FRACTION
@@ -74,8 +77,8 @@ class IntegModel:
 
 # ICARUS VECTOR BENCH
 
-def vector(rst_n=1, hold=0, samp=1, preset=64, gain_acq=64, gain_trk=1):
-    return (rst_n, hold, samp, preset, gain_acq, gain_trk)
+def vector(rst_n=1, hold=0, samp=1, preset=64, gain_acq=64, gain_trk=1, restart=0, hop=0):
+    return (rst_n, hold, samp, preset, gain_acq, gain_trk, restart, hop)
 
 
 def released(preset=64, **fields):
@@ -273,6 +276,29 @@ def test_hold_loads_preset(icarus_bench):
     assert [dac for dac, _, _ in rows[13:]] == [94, 94]
 
 
+def test_restart_returns_to_acquisition_gain_at_once(icarus_bench):
+    alternating = [vector(samp=s) for s in [1, 0, 1, 0, 1, 0]]
+    vectors = released() + alternating + [vector(samp=1, restart=1)] + [vector(samp=s) for s in [0, 1, 0]]
+    _, rows = run_vectors(icarus_bench, vectors)
+    # the restarting decision is a sign change, and still it steps by GAIN_ACQ
+    assert steps_from(rows, 5) == [64, -32, 16, -8, 4, -2, 64, -32, 16, -8]
+
+
+@pytest.mark.parametrize("hop", [47, -52, 1, -1])
+def test_hop_shifts_the_accumulator_by_whole_codes(icarus_bench, hop):
+    vectors = released() + [vector(samp=1)] * 3 + [vector(samp=1, hop=hop)] + [vector(samp=1)] * 2
+    _, rows = run_vectors(icarus_bench, vectors)
+    assert steps_from(rows, 5) == [64, 64, 64, 64 + FRACTION * hop, 64, 64]
+    assert rows[8][0] == (rows[8][1] + rows[7][2]) // FRACTION
+
+
+def test_hop_saturates_at_the_rails(icarus_bench):
+    vectors = released(preset=120) + [vector(samp=1, preset=120, hop=20)] + [vector(samp=0, preset=120, hop=-127)] * 2
+    _, rows = run_vectors(icarus_bench, vectors)
+    assert [acc for _, acc, _ in rows[5:]] == [ACC_MAX, ACC_MAX - 32 - 127 * FRACTION, 0]
+    assert rows[-1][0] == 0
+
+
 def test_reset_release_takes_two_edges(icarus_bench):
     vectors = [vector(rst_n=0, samp=1)] * 2 + [vector(samp=1)] * 4
     _, rows = run_vectors(icarus_bench, vectors)
@@ -305,7 +331,7 @@ def test_random_vectors_match_model(icarus_bench):
         shift = model.shift
         model.edge(*stimulus)
         assert row == (model.dac, model.acc, model.error), f"cycle {cycle}"
-        gain_acq, gain_trk = stimulus[4:]
+        gain_acq, gain_trk = stimulus[4:6]
         halvings += model.shift > shift
         floors += model.gain == gain_trk > gain_acq >> model.shift
         restarts += shift > 0 and model.shift == 0

@@ -17,7 +17,7 @@ module tb_integ;
   goovan_integ dut (.*);
 
   integer stimulus, trace, count;
-  integer rst_value, hold_value, samp_value, preset_value, acq_value, trk_value;
+  integer rst_value, hold_value, samp_value, preset_value, acq_value, trk_value, restart_value, hop_value;
   string  stimulus_path, trace_path;
 
   initial begin
@@ -33,14 +33,16 @@ module tb_integ;
     #100 $fdisplay(trace, "reset %b %b %b", dac, dut.acc, dut.error);
 
     // ONE VECTOR A CYCLE
-    while ($fscanf(stimulus, "%d %d %d %d %d %d\n", rst_value, hold_value, samp_value,
-                   preset_value, acq_value, trk_value) == 6) begin
+    while ($fscanf(stimulus, "%d %d %d %d %d %d %d %d\n", rst_value, hold_value, samp_value,
+                   preset_value, acq_value, trk_value, restart_value, hop_value) == 8) begin
       rst_n       = rst_value[0];
       hold        = hold_value[0];
       samp        = samp_value[0];
       preset_code = preset_value[6:0];
       gain_acq    = acq_value[7:0];
       gain_trk    = trk_value[7:0];
+      restart     = restart_value[0];
+      hop         = hop_value[7:0];
       #1566 ref_clk = 1'b1;
       #100 $fdisplay(trace, "cycle %b %b %b", dac, dut.acc, dut.error);
       #1667 ref_clk = 1'b0;
