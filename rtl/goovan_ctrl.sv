@@ -37,7 +37,7 @@ module goovan_ctrl (
 
   // TIMING, IN REFERENCE CYCLES
   localparam int         BIAS_WAIT  = 32;
-  localparam int         SETTLE     = 8;     // after a band or DAC change, before a count
+  localparam int         SETTLE     = 4;     // after a band or DAC change, before a count
   localparam logic [7:0] TARGET     = 8'd32; // divider edges in a short window at lock
   localparam logic [7:0] BALANCE    = 8'd12; // largest excess of high or low decisions in 64
   localparam logic [6:0] TRACK_LOW  = 7'd16;
@@ -198,6 +198,7 @@ module goovan_ctrl (
   logic [7:0] low_count;
   logic       moved, recounted, long_low, other_ok;
   logic       ok_prev;
+  logic       rail_prev;
   logic [5:0] highs_prev;
   logic [5:0] track_run;
   logic       preset_q;
@@ -218,7 +219,10 @@ module goovan_ctrl (
   assign high_ok  = measured > TARGET;
   assign go_down  = !low_ok;
   assign can_move = go_down ? band_q != 4'd0 : band_q != 4'd15;
-  assign long_ok  = long_low ? measured < 8'd128 : measured > 8'd128;
+  // The long recount resolves 0.8 %, so a band 0.5 % inside reach can read
+  // exactly 128 and must pass. One up to 0.8 % beyond reach then passes too,
+  // and acquisition ends it in NO_BAND when the code stays at the rail.
+  assign long_ok  = long_low ? measured <= 8'd128 : measured >= 8'd128;
 
   // lock test over the last two windows
   logic       count_ok, count_off, count_lost, rail;
@@ -260,6 +264,7 @@ module goovan_ctrl (
       long_low       <= 1'b0;
       other_ok       <= 1'b0;
       ok_prev        <= 1'b0;
+      rail_prev      <= 1'b0;
       highs_prev     <= 6'd0;
       track_run      <= 6'd0;
       preset_q       <= 1'b1;
@@ -296,6 +301,7 @@ module goovan_ctrl (
               state            <= ACQUIRE;
               preset_q         <= 1'b0;
               ok_prev          <= 1'b0;
+              rail_prev        <= 1'b0;
               track_run        <= 6'd0;
               count_go         <= 1'b1;
               count_continuous <= 1'b1;
@@ -401,6 +407,7 @@ module goovan_ctrl (
                   state            <= ACQUIRE;
                   preset_q         <= 1'b0;
                   ok_prev          <= 1'b0;
+                  rail_prev        <= 1'b0;
                   track_run        <= 6'd0;
                   count_go         <= 1'b1;
                   count_continuous <= 1'b1;
@@ -414,8 +421,11 @@ module goovan_ctrl (
             if (count_done) begin
               integ_restart <= count_off;
               ok_prev       <= count_ok;
+              rail_prev     <= rail;
               highs_prev    <= highs;
-              if (count_ok && ok_prev && balanced)
+              if (rail && rail_prev)
+                state <= NO_BAND;
+              else if (count_ok && ok_prev && balanced)
                 state <= LOCKED;
             end
 
