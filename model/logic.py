@@ -69,10 +69,11 @@ class RtlLogic:
         return int(value)
 
 
-def simulate(jobs, workdir):
+def simulate(jobs, workdir, sources=SOURCES, toplevel=TOPLEVEL, test_module="model.cocotb_loop",
+             build="logic_build"):
     """Run every job of the model around the RTL in one Verilator session.
 
-    Each job is a dict that model.cocotb_loop reads; the answers come back in
+    Each job is a dict that the test module reads; the answers come back in
     the same order.
     """
     from cocotb_tools.runner import get_runner
@@ -85,19 +86,29 @@ def simulate(jobs, workdir):
         if path.exists():
             path.unlink()
     job_path.write_text(json.dumps({"jobs": jobs, "answers": str(answer_path)}))
+    # The runner hands its own sys.path to the simulator as PYTHONPATH, so the
+    # project must be on it by an absolute path.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     runner = get_runner("verilator")
-    build_dir = workdir / "logic_build"
-    log = workdir / "logic.log"
-    runner.build(sources=SOURCES, hdl_toplevel=TOPLEVEL, build_dir=build_dir, always=True,
+    build_dir = workdir / build
+    log = workdir / f"{build}.log"
+    runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build_dir, always=True,
                  timescale=("1ns", "1ps"), log_file=log)
     env = {JOB_ENV: str(job_path),
            "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path),
            "COCOTB_RESOLVE_X": "ERROR"}
-    runner.test(test_module="model.cocotb_loop", hdl_toplevel=TOPLEVEL, build_dir=build_dir,
-                test_dir=workdir, extra_env=env, results_xml=str(results), log_file=workdir / "logic_test.log")
+    test_log = workdir / "logic_test.log"
+    # The runner exits on a failed test under pytest and on a simulator crash.
+    try:
+        runner.test(test_module=test_module, hdl_toplevel=toplevel, build_dir=build_dir,
+                    test_dir=workdir, extra_env=env, results_xml=str(results), log_file=test_log)
+    except SystemExit as stop:
+        failures = _failures(results) if results.exists() else []
+        raise LogicError(f"the model's cocotb run stopped with {stop.code}: {failures}; see {test_log}") from None
     failures = _failures(results)
     if failures:
-        raise LogicError(f"the model's cocotb run failed: {failures}; see {workdir / 'logic_test.log'}")
+        raise LogicError(f"the model's cocotb run failed: {failures}; see {test_log}")
     if not answer_path.exists():
         raise LogicError("the model's cocotb run wrote no answers")
     answers = json.loads(answer_path.read_text())
@@ -113,5 +124,10 @@ def _failures(results):
     cases = tree.findall(".//testcase")
     if not cases:
         raise LogicError("the model's cocotb run reports no test")
-    return [case.get("name") for case in cases
-            if case.find("failure") is not None or case.find("error") is not None]
+    failed = []
+    for case in cases:
+        for kind in ("failure", "error"):
+            found = case.find(kind)
+            if found is not None:
+                failed.append(f"{case.get('name')} ({found.get('type')}: {found.get('message')})")
+    return failed
