@@ -69,7 +69,7 @@ module goovan_ctrl (
   goovan_regs regs (
     .ref_clk, .reset_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
     .enable, .nsel, .auto_relock, .manual, .track, .gain_acq, .gain_trk,
-    .band_now (band_q), .hop_up, .hop_dn,
+    .band_now (band_q), .band_live (band), .hop_up, .hop_dn,
     .band_set, .band_force, .dac_set, .dac_force, .trim_set, .trim_force,
     .samp_trim_set, .samp_trim_force,
     .dac_now (dac), .trim_now (trim), .samp_trim_now (samp_trim),
@@ -198,7 +198,6 @@ module goovan_ctrl (
   logic [7:0] low_count;
   logic       moved, recounted, long_low, other_ok;
   logic       ok_prev;
-  logic       rail_prev;
   logic [5:0] highs_prev;
   logic [5:0] track_run;
   logic       preset_q;
@@ -233,6 +232,19 @@ module goovan_ctrl (
   assign count_off  = error_now > 8'd1;
   assign count_lost = error_now > 8'd2;
   assign rail       = (band_q == 4'd0 && level == 7'd0) || (band_q == 4'd15 && level == 7'd127);
+
+  // Divider edges beyond the target, summed over the windows that end with an
+  // end band's code at its rail. Contiguous windows add up to one long count,
+  // so a ring on target keeps the sum within one edge, and one that fits gains
+  // at most one edge, in the window that brings the code to the rail when
+  // pull-in overshoots. A band short of reach gains steadily.
+  logic signed [8:0] excess, rail_sum, rail_next;
+  logic              rail_lost;
+
+  assign excess    = (band_q == 4'd0) ? $signed({1'b0, measured}) - 9'sd32
+                                      : 9'sd32 - $signed({1'b0, measured});
+  assign rail_next = rail ? ((rail_sum < -9'sd64) ? rail_sum : rail_sum + excess) : 9'sd0;
+  assign rail_lost = rail_next >= 9'sd2;
   assign highs_64   = 7'(highs) + 7'(highs_prev);
   assign balanced   = (highs_64 >= 7'(32 - BALANCE)) && (highs_64 <= 7'(32 + BALANCE));
 
@@ -264,7 +276,7 @@ module goovan_ctrl (
       long_low       <= 1'b0;
       other_ok       <= 1'b0;
       ok_prev        <= 1'b0;
-      rail_prev      <= 1'b0;
+      rail_sum       <= 9'sd0;
       highs_prev     <= 6'd0;
       track_run      <= 6'd0;
       preset_q       <= 1'b1;
@@ -301,7 +313,7 @@ module goovan_ctrl (
               state            <= ACQUIRE;
               preset_q         <= 1'b0;
               ok_prev          <= 1'b0;
-              rail_prev        <= 1'b0;
+              rail_sum         <= 9'sd0;
               track_run        <= 6'd0;
               count_go         <= 1'b1;
               count_continuous <= 1'b1;
@@ -407,7 +419,7 @@ module goovan_ctrl (
                   state            <= ACQUIRE;
                   preset_q         <= 1'b0;
                   ok_prev          <= 1'b0;
-                  rail_prev        <= 1'b0;
+                  rail_sum         <= 9'sd0;
                   track_run        <= 6'd0;
                   count_go         <= 1'b1;
                   count_continuous <= 1'b1;
@@ -421,9 +433,9 @@ module goovan_ctrl (
             if (count_done) begin
               integ_restart <= count_off;
               ok_prev       <= count_ok;
-              rail_prev     <= rail;
+              rail_sum      <= rail_next;
               highs_prev    <= highs;
-              if (rail && rail_prev)
+              if (rail_lost)
                 state <= NO_BAND;
               else if (count_ok && ok_prev && balanced)
                 state <= LOCKED;
@@ -445,7 +457,8 @@ module goovan_ctrl (
             if (count_done) begin
               highs_prev <= highs;
               ok_prev    <= count_ok;
-              if (count_lost || rail) begin
+              rail_sum   <= rail_next;
+              if (count_lost || rail_lost) begin
                 loss    <= 1'b1;
                 ok_prev <= 1'b0;
                 if (auto_relock && !manual) begin
@@ -460,7 +473,7 @@ module goovan_ctrl (
           default: ;   // NO_BAND holds the preset until enable is cleared
         endcase
 
-      lock_q <= enable && state == LOCKED && !(count_done && (count_lost || rail)) &&
+      lock_q <= enable && state == LOCKED && !(count_done && (count_lost || rail_lost)) &&
                 (duty_sar_done || manual || trim_force);
     end
 

@@ -36,6 +36,7 @@ module goovan_regs (
   output logic       samp_trim_force,
 
   // READ BACK
+  input  logic [3:0] band_live,
   input  logic [6:0] dac_now,
   input  logic [4:0] trim_now,
   input  logic [4:0] samp_trim_now,
@@ -159,7 +160,7 @@ module goovan_regs (
       HOP_SEL:   prdata = {4'd0, hop_sel};
       HOP_UP:    prdata = {1'b0, hop_up_table[hop_sel]};
       HOP_DN:    prdata = {1'b0, hop_dn_table[hop_sel]};
-      BAND:      prdata = {band_force, 3'd0, band_now};
+      BAND:      prdata = {band_force, 3'd0, band_live};
       DAC:       prdata = {dac_force, dac_now};
       TRIM:      prdata = {trim_force, 2'd0, trim_now};
       SAMP_TRIM: prdata = {samp_trim_force, 2'd0, samp_trim_now};
