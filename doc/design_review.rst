@@ -46,8 +46,11 @@ Findings of the first review
        limit cycle holds one sign for 9 to 19 cycles.
      - serious
      - Lock on two window counts of 32 ± 1 and a DAC code within ± 2 for 64
-       cycles.
-     - Not built yet (lock detection is part of the controller).
+       cycles. The controller takes S1's form of the rule: two windows of
+       32 ± 1 and 20 to 44 high decisions over their 64 cycles.
+     - Logic bench cases lock_n10 to lock_n16, loop_8mhz and loop_24mhz (Kico
+       set for a jitter transfer of 8 and 24 MHz): every window phase locks in
+       1.95 µs. The model bench locks at every N in 1.95 µs at tt and ss.
    * - 4
      - A single 2 ns RC in the duty comparator ripples ±1.3 to ±1.9 % of duty,
        always sampled at the same phase, so the trimmed duty can be 2.8 % off.
@@ -71,13 +74,18 @@ Findings of the first review
        about 10 K.
      - serious
      - Band tracking in lock with a HOP shift of the accumulator.
-     - Not built yet (band tracking is part of the controller).
+     - Logic bench case drift_hops (one hop each way, at most 32.4 ps). The
+       model bench ramps each corner from 0 to 105 °C on its measured band
+       map and holds the largest hop excursion to 127 ps (project row
+       hop_excursion).
    * - 7
      - A 32-cycle count resolves only ±3.1 %, so bands beyond the DAC's reach
        are accepted and the loop relocks forever without raising no_band.
      - serious
      - Reach check of the kept band at DAC 0 and 127.
-     - Not built yet (band search is part of the controller).
+     - Logic bench cases top_beyond_1pct, 2pct and 3pct end in NO_BAND at all
+       16 window phases with the preset held. top_inside_1pct locks. The
+       planted fault that passes a count of 32 at DAC 127 is caught by them.
    * - 8
      - Recounted CI time of about 450 CPU minutes, with the duty bench over
        30 minutes a corner.
@@ -107,7 +115,9 @@ Findings of the first review
      - minor
      - Budget of 2.0 µs, lock time taken at the later of lock and the last
        SAR decision.
-     - Not built yet (lock_time comes from the loop model).
+     - model.lock_us (row lock_time): 1.95 µs at every N, set by the duty SAR,
+       which ends 0.8 µs after the release. The logic bench's slowest start
+       (reach-check move) takes 2.56 µs.
 
 Cases of the second reading
 ---------------------------
@@ -121,7 +131,7 @@ Cases of the second reading
      - Severity
      - Fix
      - Covered by
-   * - A1
+   * - S1
      - The first sign change selects the tracking gain while a band 3 % fast
        still slips cycles, so the DAC takes over 600 cycles to arrive.
      - serious
@@ -129,10 +139,11 @@ Cases of the second reading
        GAIN_TRK. A loop that slips cycles still halves its gain at each half
        beat, so the controller must also return the gain to GAIN_ACQ while a
        window count is off by more than one.
-     - Gear-shift tests in tests/test_integ.py and the settling run. The
-       window count is part of the controller, not built yet, so this case
-       stays open in the pending list.
-   * - A2
+     - Gear-shift and restart tests in tests/test_integ.py. The controller
+       returns the gain to GAIN_ACQ on a window off by more than one. Logic
+       bench case band_fast_3pct (a band 3 % fast from a 1 ns start) locks
+       only once the ring is within 0.05 % of the target.
+   * - S2
      - No bench shows that the ring and bias start, and a four-stage
        pseudo-differential ring has a static latched state.
      - serious
@@ -141,28 +152,34 @@ Cases of the second reading
      - The startup bench (rows ramp_start and latch_start): from a 10 ns
        supply ramp and from the equal-output state, at bands 0 and 15 and
        every seed, the ring starts within about 1 ns at every corner.
-   * - A3
+   * - S3
      - Start-up can stop in NO_BAND although a neighbouring band fits.
      - serious
      - On a failed reach check, move one band towards the failed count and
        check again before NO_BAND.
-     - Not built yet (band search is part of the controller).
-   * - A4
+     - Logic bench case bands_minus5_plus2 locks on the upper band at all 16
+       window phases, two of them after the move.
+   * - S4
      - The sampler is trimmed while pump current flows through the preset
        switch, moving the lock point by about 55 ps.
      - serious
      - The pump's enable is the inverse of preset, so both the UP source and
        the sink are off while vp is preset.
      - goovan_analog drives the pump's en from preset through an inverter.
-       The check of the sampler trim with the PFD off frequency is not
-       built yet and stands in the pending list.
-   * - A5
+       The pfd_cp bench trims the sampler with the PFD running off frequency
+       and quiet (row trim_shift, at most one step). Logic bench cases
+       sampler_trim_plus4mv and minus3mv trim to codes 22 and 11 with the
+       pump off.
+   * - S5
      - A band hop in service can shift the clock by almost a reference period
        with lock still high.
      - serious
      - Up and down HOP values per band, landing slow at every corner, and
        GAIN_ACQ until the loop resettles.
-     - Not built yet (band tracking is part of the controller).
+     - The hop tables reset to the ring bench's band steps over every corner,
+       temperature end and wire load, one code long for a step up and one
+       short for a step down. Logic case drift_hops and the model bench's
+       ramp (row hop_excursion).
 
 Review of the first loop on transistors
 ---------------------------------------
@@ -275,6 +292,17 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
        5.15 GHz at every condition without mismatch.
      - ring bench at the crossings: 1.815 to 2.764 GHz and 5.406 to
        6.779 GHz.
+   * - P2
+     - At band 0 or 15 the reach check has no band to move to, and a band
+       just inside reach counts 32 at half the window phases.
+     - serious
+     - The failed end of an end band is counted again over 128 cycles. It
+       passes on 128 edges too, because the recount resolves 0.8 %, and
+       acquisition ends a band still short of reach in NO_BAND once its
+       window counts at the rail add up to two edges (notes on the end-band
+       recount and on the rail).
+     - Logic bench cases band0_inside_0p5pct and band15_inside_0p5pct lock
+       at all 8 window phases, in at most 2.56 µs.
    * - P3
      - The 1/32 tracking gain wandered 4 to 13 ps peak to peak.
      - serious
@@ -315,6 +343,23 @@ run with ``signoff sim`` at one corner, as listed in the design notes.
      - The pump's sink at twice its ratio, tried on a copy: offset error of
        159 to 179 ps at tt against ±25 ps.
      - [[fault]] on phase_offset.
+   * - W3
+     - The transistor-loop decks start from preset codes, which a controller
+       that only starts from reset cannot give.
+     - serious
+     - CTRL.manual and CTRL.track, and force bits on BAND, DAC, TRIM and
+       SAMP_TRIM.
+     - The loop and settling decks co-simulate goovan_ctrl and write BAND,
+       DAC, TRIM, SAMP_TRIM and then CTRL over APB before the release. Logic
+       bench cases registers_read_back, registers_force and manual_start.
+   * - W5
+     - The temperature ramp with hops, the logic around 8 and 24 MHz loops and
+       the dividers at the crossings were in no planned work.
+     - serious
+     - A model ramp from 0 to 105 °C with a 127 ps row, logic cases at 8 and
+       24 MHz, and the divider bench among the crossings.
+     - model.hop_excursion_ps at every corner; logic cases loop_8mhz and
+       loop_24mhz. The crossings of the divider bench are not run yet.
    * - W6
      - gm's ripple pole sat at 176 MHz at ff.
      - serious
