@@ -3,7 +3,7 @@ Goovan model: ring frequency at one band and DAC code, and its gain in current
 
 * PARAMETERS
 .param band=8 code=64 vring0=0.34
-.param istep=10u tstep=0.75n tstop=1.4n
+.param istep=10u tstep=0.75n tstop=1.4n maxstep=2p
 
 .include corner.sp
 .include cells.sp
@@ -52,7 +52,7 @@ Iinj 0 vring PWL(0 0 {tstep} 0 {tstep+10p} {istep})
 .ic v(xring.p1)=0 v(xring.n1)=0.3 v(xring.p2)=0 v(xring.n2)=0.3
 + v(xring.p3)=0 v(xring.n3)=0.3 v(xring.p4)=0.15 v(xring.n4)=0.15 v(vring)={vring0}
 .options method=trap
-.tran 2p {tstop} 0 2p
+.tran {maxstep} {tstop} 0 {maxstep}
 
 .control
 set wr_singlescale

@@ -15,8 +15,9 @@ The proportional path is analog and the integral path is digital. An offset-line
     |                    | sampler |---+      |            |   +----------+ +---------+
     |                    +---------+   v      |            |   |   div2   | | dcc_cmp |
     |                        +--------------------------------+ |  div58   | +---------+
-    +------------------------| logic (ref_clk): integral path | +----------+
-              div_clk        | with delta-sigma, gear shift   |<-- div_clk
+    +------------------------| goovan_ctrl (ref_clk): sequencer| +----------+
+              div_clk        | band search, trims, integral   |<-- div_clk, dcc
+                             | path, lock, registers (APB)    |--> nsel, trim, preset
                              +--------------------------------+
   bias (constant-gm, start-up leg) feeds the ring; the ring's vband replica
   biases the pump, gm and idac, so the loop gain follows the band.
@@ -59,7 +60,42 @@ Random jitter and phase noise are not reported yet. They will be estimates from 
 
 ## Status
 
-Built: all twelve analog blocks on transistors, with the range repaired (a bias flat over temperature, 15 unary band legs, a segmented DAC), a follower transconductor, a 5-bit sampler trim, the 14-bit integral path with its co-simulation, the edge-by-edge loop model driving the logic through cocotb and Verilator, eight benches and two planted circuit faults. Not built yet: the noise estimate (jitter), the controller (sequencer, band search, trims, lock detection, registers) with its bench, lock time and OpenROAD flow, the duty bench, the wire-load report, the crossings of the blocks other than the ring, and the datasheet. `signoff/pending` lists each with its reason, and the rows that are built but unmet with their figures.
+Built: all twelve analog blocks on transistors, with the range repaired (a bias flat over temperature, 15 unary band legs, a segmented DAC), a follower transconductor, a 5-bit sampler trim, the controller goovan_ctrl (sequencer, band search with reach check, both trims, integral path, lock and band tracking, APB registers) co-simulated in the transistor loop and settling decks, the edge-by-edge loop model driving goovan_ctrl through cocotb and Verilator from reset release, the logic bench with its Icarus reset test, nine benches and three planted faults. Not built yet: the noise estimate (jitter), the OpenROAD flow of the controller, the duty bench, the wire-load report, the crossings of the blocks other than the ring, and the datasheet. `signoff/pending` lists each with its reason, and the rows that are built but unmet with their figures.
+
+## Controller
+
+goovan_ctrl (`rtl/`) runs on ref_clk and calibrates the PLL from reset release. The sequencer waits 32 reference cycles for the bias, searches the band with vp preset to vmid and the pump off while it trims the sampler, checks that the DAC reaches the target from the kept band, then releases the loop and trims the output duty cycle while the integral path acquires. In lock it follows temperature by stepping the band.
+
+| State | Code | What happens | Leaves to |
+|---|---|---|---|
+| IDLE | 0 | CTRL.enable low. Outputs follow the BAND, DAC, TRIM and SAMP_TRIM registers, preset high | BIAS, or ACQUIRE in manual mode |
+| BIAS | 1 | 32 reference cycles for the bias and the ring | SEARCH |
+| SEARCH | 2 | DAC at 64. Binary search over the four band bits from band 8, then both neighbours of the result. Each count waits 8 cycles and counts divider edges over 32 cycles, and the band whose count is nearest to 32 is kept. The sampler-trim SAR runs meanwhile, 12 cycles a bit | REACH |
+| REACH | 3 | The kept band is counted at DAC 0 and at DAC 127 and passes with 31 or less and 33 or more. A failed check moves one band towards the failed count and checks again. At band 0 or 15 the failed end is counted again over 128 cycles | ACQUIRE, or NO_BAND |
+| ACQUIRE | 4 | preset low, the integral path starts from code 64 at GAIN_ACQ and halves its gain at each sign change of the sampler. A window count off by more than 1 returns the gain to GAIN_ACQ. The duty SAR sets one trim bit every 48 cycles | LOCKED after two windows of 32 ± 1 with 20 to 44 high decisions over their 64 cycles |
+| LOCKED | 5 | lock is high once the duty SAR is done. When the accumulator's integer code stays under 16 or over 112 for 64 cycles, the band steps down or up and the accumulator is shifted in the same cycle by the band's HOP_DN or HOP_UP, with the gain back at GAIN_ACQ | SEARCH (auto-relock) or ACQUIRE on a window off by more than 2, or at band 0 or 15 with the code at a rail |
+| NO_BAND | 6 | preset held and STATUS.no_band set | IDLE when enable is cleared |
+
+In manual mode the sequencer skips the bias wait, the band search and both trims, and releases the loop from the register codes at GAIN_ACQ, or at GAIN_TRK when CTRL.track is also set. The transistor loop and settling decks start this way: they write BAND, DAC, TRIM and SAMP_TRIM and then CTRL over APB before the loop is released.
+
+The registers sit on an APB port without wait states, 4 address bits and 8 data bits.
+
+| Address | Register | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 enable, 2:1 nsel, 3 auto_relock, 4 manual, 5 track | 0x0E | N = 10, 12, 14, 16 for nsel 0 to 3 |
+| 0x1 | GAIN_ACQ | 7:0 | 64 | acquisition gain in 1/128 DAC LSB |
+| 0x2 | GAIN_TRK | 7:0 | 1 | tracking gain in 1/128 DAC LSB |
+| 0x3 | HOP_SEL | 3:0 | 0 | band whose HOP_UP and HOP_DN entries are accessed |
+| 0x4 | HOP_UP | 6:0 | table | codes subtracted from the accumulator when the band steps up from band HOP_SEL |
+| 0x5 | HOP_DN | 6:0 | table | codes added when the band steps down from band HOP_SEL |
+| 0x6 | BAND | 3:0 band, 7 force | 0x08 | reads the band in use |
+| 0x7 | DAC | 6:0 code, 7 force | 0x40 | reads the DAC code in use |
+| 0x8 | TRIM | 4:0 duty trim, 7 force | 0x10 | reads the outbuf trim in use |
+| 0x9 | SAMP_TRIM | 4:0 sampler trim, 7 force | 0x10 | reads the sampler trim in use |
+| 0xA | STATUS | 2:0 state, 4 lock, 5 no_band, 6 loss of lock | 0x00 | bit 6 is sticky and cleared by writing 1 |
+| 0xB | COUNT | 7:0 | 0 | the last window count of divider edges |
+
+The hop tables reset to the band steps measured by the ring bench over every corner, both temperature ends and both wire loads, less one code for a step down and plus one for a step up, so that a hop lands the ring slow of the target. The step shrinks from about 60 codes at the low bands to 15 at the top ones, so one value for every band would land some hops far off. The divider edges are counted on div_clk by an 8-bit Gray counter and brought into the ref_clk domain by two flip-flops.
 
 ## Sign-off
 
@@ -74,15 +110,15 @@ On a fresh machine with the tools below, two commands run everything:
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while working, and `make blocks CORNER=ss` runs the block checks of the dividers, output buffer and duty comparator. `bash .ci/run` is what CI runs: the tests, then every configuration in `signoff/`, then each bench run's time.
 
-The tools are expected on PATH: `signoff`, ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog and Yosys, and the ASAP7 kit under `$PDK_ROOT/asap7`. The Python packages are in `requirements.txt` (cocotb 2.1.0 drives the integral path's logic from the loop model).
+The tools are expected on PATH: `signoff`, ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog and Yosys, and the ASAP7 kit under `$PDK_ROOT/asap7`. The Python packages are in `requirements.txt` (cocotb 2.1.0 drives the controller from the loop model).
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `goovan_analog.sp`, which wires them |
-| `rtl/` | the integral path (`goovan_integ.sv`) and its co-simulation wrapper |
-| `model/` | the edge-by-edge loop model, its fitting and its transfer analysis |
+| `rtl/` | the controller (`goovan_ctrl.sv` with its registers, divider counter, trim SAR and integral path) and the co-simulation wrappers |
+| `model/` | the edge-by-edge loop model, its band map and controller driver (`controller.py`), its fitting and its transfer analysis |
 | `bench/` | one folder a bench with its plain ngspice decks, the block checks, the behavioural loop and the shared bench code |
 | `tests/` | pytest for the model, the logic and the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
@@ -100,12 +136,13 @@ Each bench is a plain ngspice deck under `bench/NAME/` with its parameters at th
 | `startup` | bias and ring from a 10 ns supply ramp and from the equal-output state, bands 0 and 15, 8 seeds | ramp_start_ns, latch_start_ns |
 | `settle` | ring and dividers behavioural and fitted at the corner, transistor pfd, cp, pfilt, gm, sampler and idac, logic co-simulated, 1 ns start error | start_error_ps, wander_ps, up_width_ps |
 | `loop` | every analog block on transistors at N = 16, logic co-simulated, started in lock, then a 20 ps reference step | count_error, correction_pct, spur_dbc, power_mw |
-| `model` | every block measured at the corner, the edge-by-edge model fitted and run at N = 10 to 16 with the logic through cocotb and Verilator | bw_min_mhz, bw_max_mhz, peaking_db |
+| `model` | every block measured at the corner with a band map of every band at DAC 0, 64 and 127 (and at 0 and 105 °C), the edge-by-edge model fitted and run at N = 10 to 16 with goovan_ctrl through cocotb and Verilator: the jitter transfer, a cold start from reset release at each N, and a ramp from 0 to 105 °C with its band hops | bw_min_mhz, bw_max_mhz, peaking_db, lock_us, hop_excursion_ps |
 | `agreement` | as `model`, then the transistor loop and the model with the same 20 ps reference step | step_error_pct |
+| `logic` | goovan_ctrl through cocotb and Verilator around the model with the fixed tt-like figures of `tests/cases/`: 24 self-checking cases (lock at each N, reach check and NO_BAND, end bands, trims, hops, loss of lock, every register), and the Icarus reset test; no analog corner | failures, cases, unknown_outputs |
 
 The closed-loop benches and the model find the band and DAC code of each target at their corner by simulating the ring first, because benches share no results. The loop bench starts as from a supply step with the ring and the slow nodes preset (design note "Whole loop found no operating point"). `make behav-loop` runs the first closed loop, on behavioural blocks at tt.
 
-Two planted faults are patches in `tests/faults/`, each applied by signoff to a copy: the pump's sink at twice its ratio (caught by phase_offset) and Rp entered at a quarter of its value (caught by bandwidth_low).
+Three planted faults are patches in `tests/faults/`, each applied by signoff to a copy: the pump's sink at twice its ratio (caught by phase_offset), Rp entered at a quarter of its value (caught by bandwidth_low), and a reach check that passes a count of 32 at DAC 127 (caught by logic_failures).
 
 ## Plots
 
