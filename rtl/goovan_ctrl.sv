@@ -258,6 +258,17 @@ module goovan_ctrl (
   assign integ_hop  = hop_down ? $signed({1'b0, hop_dn}) :
                       hop_up_now ? -$signed({1'b0, hop_up}) : 8'sd0;
 
+  // release of the preset and the integral path into acquisition
+  task automatic start_loop();
+    state            <= ACQUIRE;
+    preset_q         <= 1'b0;
+    ok_prev          <= 1'b0;
+    rail_sum         <= 9'sd0;
+    track_run        <= 6'd0;
+    count_go         <= 1'b1;
+    count_continuous <= 1'b1;
+  endtask
+
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
       state          <= IDLE;
@@ -309,15 +320,9 @@ module goovan_ctrl (
         case (state)
 
           IDLE:
-            if (manual) begin
-              state            <= ACQUIRE;
-              preset_q         <= 1'b0;
-              ok_prev          <= 1'b0;
-              rail_sum         <= 9'sd0;
-              track_run        <= 6'd0;
-              count_go         <= 1'b1;
-              count_continuous <= 1'b1;
-            end else begin
+            if (manual)
+              start_loop();
+            else begin
               state <= BIAS;
               timer <= 6'd0;
             end
@@ -416,14 +421,8 @@ module goovan_ctrl (
                 end
               default:
                 if (!samp_sar_busy) begin
-                  state            <= ACQUIRE;
-                  preset_q         <= 1'b0;
-                  ok_prev          <= 1'b0;
-                  rail_sum         <= 9'sd0;
-                  track_run        <= 6'd0;
-                  count_go         <= 1'b1;
-                  count_continuous <= 1'b1;
-                  duty_sar_start   <= 1'b1;
+                  start_loop();
+                  duty_sar_start <= 1'b1;
                 end
             endcase
 
