@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -194,6 +195,68 @@ def test_deck_takes_the_edge_tolerance():
     filled = deck.fill(text, {"edge_chgtol": "1e-15"})
     assert "edge_chgtol=1e-15" in filled
     assert "edge_chgtol=0" not in filled
+
+
+# CONTROLLER IN THE DECK
+
+def controller_run(tmp_path, values, tstop):
+    """The deck's burst, register writes and controller with ideal drivers, run in ngspice."""
+    assert transistor_loop.CONTROLLER.is_file(), "make build built no controller library"
+    text = deck.fill(transistor_loop.DECK.read_text(), values)
+    params = text[text.index("* PARAMETERS"):text.index(".include")]
+    section = text[text.index("* REFERENCE"):text.index("* IP")]
+    words = " ".join(f"v({name}{bit})" for name, width in WORDS.items() for bit in range(width))
+    lines = ["loop deck controller", ".param vdd=0.7 wscale=1", params,
+             ".func bit(c,k) {floor(c/2**k)-2*floor(c/2**(k+1))}", "Vvddb vddb 0 {vdd}",
+             ".subckt bench_buf a y vdd vss", "R1 a y 1", ".ends bench_buf",
+             "Vsamp samp 0 0", "Vdcc dcc 0 0", "Vdiv div_clk 0 0", section,
+             f".tran 2p {tstop} 0 5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata ctrl.dat v(ref_clk) v(preset) {words}", ".endc", ".end", ""]
+    (tmp_path / "ctrl.sp").write_text("\n".join(lines))
+    shutil.copy(transistor_loop.CONTROLLER, tmp_path / transistor_loop.LIBRARY)
+    result = subprocess.run(["ngspice", "-b", "ctrl.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert spice.error_line(result.stdout + result.stderr) is None
+    return spice.read_wrdata(tmp_path / "ctrl.dat")
+
+
+WORDS = {"band": 4, "dac": 7, "nsel": 2, "trim": 5, "strim": 5}
+CODES = {"band": 9, "code": 86, "nsel": 2, "trim": 21, "strim": 13}
+
+
+def word(data, name, at):
+    index = np.searchsorted(data["time"], at)
+    return sum(int(data[f"v({name}{bit})"][index] > VDD / 2) << bit for bit in range(WORDS[name]))
+
+
+def preset_fall(data):
+    """Last time the preset is high after the first burst edge; every earlier sample is high."""
+    t, preset = data["time"], data["v(preset)"]
+    high = t[preset > VDD / 2]
+    assert high[0] < 60e-12
+    assert np.all(preset[(t > 60e-12) & (t < high[-1] - 1e-12)] > VDD / 2)
+    return high[-1]
+
+
+def test_controller_takes_the_codes_before_the_locked_edges(tmp_path):
+    # tfirst far off, as in the held probe: the codes are set, N stays at its
+    # reset value until CTRL is written, and the preset stays
+    data = controller_run(tmp_path, {**CODES, "tfirst": "1"}, transistor_loop.FIRST_EDGE + 0.5e-9)
+    at = transistor_loop.FIRST_EDGE
+    assert [word(data, "band", at), word(data, "dac", at), word(data, "nsel", at), word(data, "trim", at),
+            word(data, "strim", at)] == [9, 86, 3, 21, 13]
+    assert preset_fall(data) == pytest.approx(data["time"][-1])
+
+
+def test_controller_releases_on_the_edge_after_the_first_locked_edge(tmp_path):
+    tfirst = transistor_loop.FIRST_EDGE
+    data = controller_run(tmp_path, {**CODES, "tfirst": f"{tfirst:.6e}"}, tfirst + 2.5 * T)
+    release = tfirst + transistor_loop.HELD * T
+    assert release < preset_fall(data) < release + 60e-12
+    assert word(data, "nsel", release) == 2
+    # the accumulator is still held at the release edge
+    assert word(data, "dac", release + 0.5 * T) == 86
 
 
 def paused_run(tmp_path, monkeypatch, end, log):

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,8 +38,9 @@ def test_shipped_deck_reads_and_fills():
     assert text.splitlines()[0].startswith("Goovan settling run")
     params = run.deck_params(text)
     assert params["tref"] == pytest.approx(TREF, rel=1e-6)
-    filled = run.fill(text, {"preset_code": 71, "f_preset": 4.81e9, "vring0": 0.3512})
+    filled = run.fill(text, {"band": 9, "preset_code": 71, "f_preset": 4.81e9, "vring0": 0.3512})
     params = run.deck_params(filled)
+    assert params["band"] == 9
     assert params["preset_code"] == 71
     assert params["f_preset"] == pytest.approx(4.81e9)
     assert params["vring0"] == pytest.approx(0.3512)
@@ -91,19 +94,62 @@ def test_preset_code_fails_outside_the_fit_or_on_a_falling_curve():
         run.preset_code(fit([40, 56, 72, 88], [4.70e9, 4.86e9, 4.84e9, 4.94e9]), 4.8e9)
 
 
-def test_trim_bus_and_sampler_agree():
-    text = run.trim_text(16, 5)
-    assert "Xsamp ref_clk vp vmid strim0 strim1 strim2 strim3 strim4 samp vdd 0 sampler" in text
-    assert "Vvs4 strim4_src 0 {1*vdd}" in text
-    assert "Vvs3 strim3_src 0 {0*vdd}" in text
-    assert text.count("Vvs") == 5
-
-
-def test_trim_width_matches_the_sampler():
+def test_sampler_trim_follows_the_controller():
     header = (run.HERE.parents[1] / "ip" / "sampler.sp").read_text().splitlines()[0].split()
-    pins = [pin for pin in header if pin.startswith("trim")]
-    assert len(pins) == run.STRIM_BITS
-    assert run.STRIM_CODE == 1 << (run.STRIM_BITS - 1)
+    width = len([pin for pin in header if pin.startswith("trim")])
+    text = run.DECK.read_text()
+    nodes = " ".join(f"strim{index}" for index in range(width))
+    assert f"Xsamp ref_clk vp vmid {nodes} samp vdd 0 sampler" in text
+    for index in range(width):
+        assert f"strim{index}_src strim{index} 1k" in text
+    assert run.deck_params(text)["strim"] == 1 << (width - 1)
+
+
+# CONTROLLER IN THE DECK
+
+def controller_run(tmp_path, values):
+    """The deck's burst, register writes and controller with ideal drivers, run in ngspice."""
+    library = run.CONTROLLER
+    assert library.is_file(), "make build built no controller library"
+    text = run.fill(run.DECK.read_text(), values)
+    params = text[text.index("\n") + 1:text.index("* CORNER")]
+    section = text[text.index("* REFERENCE"):text.index("* DETECTOR")]
+    deck = "\n".join([
+        "settling deck controller", ".param vdd=0.7 wscale=1", params,
+        ".func bit(c,k) {floor(c/2**k)-2*floor(c/2**(k+1))}", "Vvddb vddb 0 {vdd}",
+        ".subckt bench_buf a y vdd vss", "R1 a y 1", ".ends bench_buf",
+        "Vsamp samp 0 0", "Vdiv div_clk 0 0", section,
+        ".tran 2p {t0+3.5*tref} 0 5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata ctrl.dat v(ref_clk) v(preset) " + " ".join(f"v(dac{bit})" for bit in range(7))
+        + " " + " ".join(f"v(strim{bit})" for bit in range(5)), ".endc", ".end", ""])
+    (tmp_path / "ctrl.sp").write_text(deck)
+    shutil.copy(library, tmp_path / run.LIBRARY)
+    result = subprocess.run(["ngspice", "-b", "ctrl.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert spice.error_line(result.stdout + result.stderr) is None
+    return spice.read_wrdata(tmp_path / "ctrl.dat"), run.deck_params(text)
+
+
+def word(data, name, width, at):
+    index = np.searchsorted(data["time"], at)
+    return sum(int(data[f"v({name}{bit})"][index] > VDD / 2) << bit for bit in range(width))
+
+
+def test_controller_takes_the_codes_and_releases_on_the_fourth_edge(tmp_path):
+    data, params = controller_run(tmp_path, {"band": 9, "preset_code": 86, "strim": 13})
+    t0, tref = params["t0"], params["tref"]
+    assert word(data, "dac", 7, t0) == 86
+    assert word(data, "strim", 5, t0) == 13
+    # the preset is high from the first burst edge until the edge at t0+3*tref
+    preset = data["v(preset)"]
+    high = data["time"][preset > VDD / 2]
+    assert high[0] < 60e-12
+    fall = high[-1]
+    assert t0 + 3 * tref < fall < t0 + 3 * tref + 60e-12
+    # the accumulator is still held at the release edge
+    assert word(data, "dac", 7, fall + tref / 4) == 86
+    assert np.all(preset[(data["time"] > 60e-12) & (data["time"] < fall - 1e-12)] > VDD / 2)
 
 
 def test_ring_model_drives_vband_from_its_fit():

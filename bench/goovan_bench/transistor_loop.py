@@ -10,14 +10,18 @@ from . import deck, loop, measure, ringfit, spice
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "bench" / "loop" / "loop.sp"
 ANALOG = ROOT / "ip" / "goovan_analog.sp"
+LIBRARY = "goovan_ctrl_cosim.so"
+CONTROLLER = ROOT / "build" / "rtl" / LIBRARY
 
 N_DIV = 16
 NSEL = 3
 TARGET = 4.8e9
 T = deck.TREF
 LOCK_OFFSET = T / 20 - 40e-12  # divider lag at lock: 5 % UP less the reset pulse
-FIRST_EDGE = 0.9e-9            # first reference edge after the reset burst
+FIRST_EDGE = 1.0e-9            # first reference edge after the burst of register writes
 PROBE = 6.5e-9
+# CTRL is written on the first locked edge and the controller drops the
+# preset on the next, so exactly one locked edge comes before the release.
 HELD = 1
 TAIL = 0.15                    # run past the last reference edge, in reference periods
 MAX_STEP = 4e-12
@@ -67,17 +71,17 @@ class Run:
 
 
 def prepare(corner, folder, text):
-    """Run folder with the corner header, the cells and the logic library beside the deck."""
+    """Run folder with the corner header, the cells and the controller library beside the deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not deck.COSIM_LIB.exists():
-        raise FileNotFoundError(f"{deck.COSIM_LIB} is missing: run make build")
+    if not CONTROLLER.exists():
+        raise FileNotFoundError(f"{CONTROLLER} is missing: run make build")
     (folder / "corner.sp").write_text(f".include {corner.header}\n")
     (folder / "cells.sp").write_text(corner.netlist.read_text() + "\n" + ANALOG.read_text())
-    library = folder / "goovan_integ_cosim.so"
+    library = folder / LIBRARY
     if library.is_symlink() or library.exists():
         library.unlink()
-    library.symlink_to(deck.COSIM_LIB)
+    library.symlink_to(CONTROLLER)
     for stale in ("loop.dat", "loop.log"):
         if (folder / stale).exists():
             (folder / stale).unlink()
@@ -138,7 +142,7 @@ def held_probe(corner, band, code, workdir, name, max_step=None, tight=0, log=pr
     """
     max_step = MAX_STEP if max_step is None else max_step
     values = {"band": band, "code": code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
-              "tfirst": "1", "trelease": "1", "tstop": f"{PROBE:.6e}"}
+              "tfirst": "1", "tstop": f"{PROBE:.6e}"}
     levels = [level for level in PROBE_LEVELS if finest(level) <= finest(int(tight))]
     spent = 0.0
     for index, level in enumerate(levels):
@@ -271,7 +275,7 @@ def _step_pair(corner, setting, workdir, step, cycles, stepped_cycles, stepat, m
     for name, moved, count in ((tag + "stepped", step, stepped_cycles), (tag + "steady", 0.0, cycles)):
         tstop = stop_time(tfirst, held, count)
         values = {"band": setting.band, "code": setting.code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
-                  "tfirst": f"{tfirst:.6e}", "held": held, "cycles": count, "stepat": stepat,
+                  "tfirst": f"{tfirst:.6e}", "cycles": count, "stepat": stepat,
                   "step": f"{moved:.6e}", "tstop": f"{tstop:.6e}"}
         data, cpu = simulate(corner, Path(workdir) / name, values, tstop, tight)
         log(f"# {name} run: {tstop * 1e9:.1f} ns, {cpu:.0f} s CPU")

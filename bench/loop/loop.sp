@@ -1,14 +1,15 @@
 Goovan loop on transistors at N = 16, started in lock, with a reference phase step
 * corner.sp holds the corner header and cells.sp the blocks with goovan_analog.
-* goovan_integ_cosim.so is the co-simulation library built by make build.
+* goovan_ctrl_cosim.so is the controller's co-simulation library built by make build.
 
 * PARAMETERS
 .param band=12 code=64 nsel=3 trim=16 strim=16
-.param tfirst=2.5n held=1 cycles=10 stepat=1 step=20p
+.param ctrl={1+2*nsel+16}        $ enable, manual, nsel
+.param tfirst=2.5n cycles=10 stepat=1 step=20p
 .param tmax=4p edge_chgtol=0
 .param tref=3.333333333n
-.param trelease={tfirst+(held-0.5)*tref}
-.param tstop={tfirst+(held+cycles-0.85)*tref}
+.param tburst=100p tbus={15p+tburst/2}
+.param tstop={tfirst+(cycles+0.15)*tref}
 
 .include corner.sp
 .include cells.sp
@@ -29,71 +30,87 @@ Cy y vss {0.15f*wscale}
 .ends bench_buf
 
 * REFERENCE
-* Four short pulses take the logic through reset within the first nanosecond.
-* The reference then runs in step with the divider while the loop is held, and
-* its edges from number held+stepat on come later by step.
-Vburst burst 0 PULSE(0 {vdd} 90p 20p 20p 60p 200p 4)
-Vlocked locked burst PULSE(0 {vdd} {tfirst-10p} 20p 20p {tref/2-20p} {tref} {held+stepat})
-Vstepped ref_src locked PULSE(0 {vdd} {tfirst+(held+stepat)*tref+step-10p} 20p 20p {tref/2-20p} {tref} {cycles-stepat})
+* Ten fast pulses in the first nanosecond take the controller through reset
+* and the register writes. The locked reference starts at tfirst, and its
+* edges from number 1+stepat on come later by step.
+Vburst burst 0 PULSE(0 {vdd} 10p 10p 10p 40p {tburst} 10)
+Vlocked locked burst PULSE(0 {vdd} {tfirst-10p} 20p 20p {tref/2-20p} {tref} {1+stepat})
+Vstepped ref_src locked PULSE(0 {vdd} {tfirst+(1+stepat)*tref+step-10p} 20p 20p {tref/2-20p} {tref} {cycles-stepat})
 Rref ref_src ref_in 100
 Xref_buf ref_in ref_clk vddb 0 bench_buf
+* Verilator starts every flop at 0, so the derived reset never falls and the
+* controller's outputs are set only on the first clock edge. That edge comes
+* 15 ps in, just after the reset pulse.
+Vrst rst_n 0 PWL(0 {vdd} 2p {vdd} 4p 0 8p 0 10p {vdd})
 
-* RESET AND PRESET
-Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 40p 0 50p {vdd})
-Vpre preset_src 0 PWL(0 {vdd} {trelease} {vdd} {trelease+20p} 0)
-Rpre preset_src preset 1k
+* REGISTER WRITES
+* Each write takes a setup and an access cycle, so BAND, DAC, TRIM and
+* SAMP_TRIM are written on the 3rd, 5th, 7th and 9th burst edges and CTRL on
+* tfirst. The controller then drops the preset on the edge after tfirst, the
+* first released edge, and integrates first on the edge after that. The bus
+* changes halfway between burst edges.
+.subckt apb_bit out params: w1=0 w2=0 w3=0 w4=0 w5=0
+V1 out 0 PWL(0 {vdd*w1} {tbus+2*tburst} {vdd*w1} {tbus+2*tburst+10p} {vdd*w2}
++ {tbus+4*tburst} {vdd*w2} {tbus+4*tburst+10p} {vdd*w3} {tbus+6*tburst} {vdd*w3}
++ {tbus+6*tburst+10p} {vdd*w4} {tbus+8*tburst} {vdd*w4} {tbus+8*tburst+10p} {vdd*w5})
+.ends apb_bit
 
-* CONTROL BITS
-Vb0 band0_src 0 {vdd*bit(band,0)}
-Vb1 band1_src 0 {vdd*bit(band,1)}
-Vb2 band2_src 0 {vdd*bit(band,2)}
-Vb3 band3_src 0 {vdd*bit(band,3)}
+Vpsel psel 0 PWL(0 0 {tbus} 0 {tbus+10p} {vdd} {tfirst+tref/2} {vdd} {tfirst+tref/2+10p} 0)
+Vpenable burst_enable 0 PULSE(0 {vdd} {tbus+tburst} 10p 10p {tburst-10p} {2*tburst} 4)
+Vpenable_ctrl penable burst_enable PWL(0 0 {tbus+9*tburst} 0 {tbus+9*tburst+10p} {vdd} {tfirst+tref/2} {vdd}
++ {tfirst+tref/2+10p} 0)
+Vpwrite pwrite 0 {vdd}
+* addresses 6, 7, 8, 9 and 0
+Xpa0 paddr0 apb_bit w1=0 w2=1 w3=0 w4=1 w5=0
+Xpa1 paddr1 apb_bit w1=1 w2=1 w3=0 w4=0 w5=0
+Xpa2 paddr2 apb_bit w1=1 w2=1 w3=0 w4=0 w5=0
+Xpa3 paddr3 apb_bit w1=0 w2=0 w3=1 w4=1 w5=0
+Xpd0 pwdata0 apb_bit w1={bit(band,0)} w2={bit(code,0)} w3={bit(trim,0)} w4={bit(strim,0)} w5={bit(ctrl,0)}
+Xpd1 pwdata1 apb_bit w1={bit(band,1)} w2={bit(code,1)} w3={bit(trim,1)} w4={bit(strim,1)} w5={bit(ctrl,1)}
+Xpd2 pwdata2 apb_bit w1={bit(band,2)} w2={bit(code,2)} w3={bit(trim,2)} w4={bit(strim,2)} w5={bit(ctrl,2)}
+Xpd3 pwdata3 apb_bit w1={bit(band,3)} w2={bit(code,3)} w3={bit(trim,3)} w4={bit(strim,3)} w5={bit(ctrl,3)}
+Xpd4 pwdata4 apb_bit w1=0 w2={bit(code,4)} w3={bit(trim,4)} w4={bit(strim,4)} w5={bit(ctrl,4)}
+Xpd5 pwdata5 apb_bit w1=0 w2={bit(code,5)} w3=0 w4=0 w5={bit(ctrl,5)}
+Xpd6 pwdata6 apb_bit w1=0 w2={bit(code,6)} w3=0 w4=0 w5=0
+Xpd7 pwdata7 apb_bit w1=0 w2=0 w3=0 w4=0 w5=0
+
+* CONTROLLER
+* d_cosim maps the first node of a vector to its most significant bit. The
+* codes reach the IP through the bench drivers (DAC) or 1k, and lock is left
+* unconnected.
+.model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
+.model lg_cosim d_cosim simulation="./goovan_ctrl_cosim.so" delay=10p
+alg_in [ref_clk rst_n psel penable pwrite paddr0 paddr1 paddr2 paddr3 pwdata0 pwdata1 pwdata2 pwdata3
++ pwdata4 pwdata5 pwdata6 pwdata7 samp dcc div_clk]
++ [lgd_0 lgd_1 lgd_2 lgd_3 lgd_4 lgd_5 lgd_6 lgd_7 lgd_8 lgd_9 lgd_10 lgd_11 lgd_12 lgd_13 lgd_14 lgd_15
++ lgd_16 lgd_17 lgd_18 lgd_19] lg_adc
+alg [lgd_19 lgd_18 lgd_17 lgd_16 lgd_15 lgd_14 lgd_13 lgd_12 lgd_11 lgd_10 lgd_9 lgd_8 lgd_7 lgd_6 lgd_5
++ lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
++ [lgq_24 lgq_23 lgq_22 lgq_21 lgq_20 lgq_19 lgq_18 lgq_17 lgq_16 lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10
++ lgq_9 lgq_8 lgq_7 lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
+alg_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5 lgq_6 lgq_7 lgq_8 lgq_9 lgq_10 lgq_11 lgq_12 lgq_13 lgq_14 lgq_15
++ lgq_16 lgq_17 lgq_18 lgq_19 lgq_20 lgq_21 lgq_22 lgq_23]
++ [band0_src band1_src band2_src band3_src lga_0 lga_1 lga_2 lga_3 lga_4 lga_5 lga_6 nsel0_src nsel1_src
++ trim0_src trim1_src trim2_src trim3_src trim4_src strim0_src strim1_src strim2_src strim3_src strim4_src
++ preset_src] lg_dac
 Rb0 band0_src band0 1k
 Rb1 band1_src band1 1k
 Rb2 band2_src band2 1k
 Rb3 band3_src band3 1k
-Vn0 nsel0_src 0 {vdd*bit(nsel,0)}
-Vn1 nsel1_src 0 {vdd*bit(nsel,1)}
 Rn0 nsel0_src nsel0 1k
 Rn1 nsel1_src nsel1 1k
-Vt0 trim0_src 0 {vdd*bit(trim,0)}
-Vt1 trim1_src 0 {vdd*bit(trim,1)}
-Vt2 trim2_src 0 {vdd*bit(trim,2)}
-Vt3 trim3_src 0 {vdd*bit(trim,3)}
-Vt4 trim4_src 0 {vdd*bit(trim,4)}
 Rt0 trim0_src trim0 1k
 Rt1 trim1_src trim1 1k
 Rt2 trim2_src trim2 1k
 Rt3 trim3_src trim3 1k
 Rt4 trim4_src trim4 1k
-Vs0 strim0_src 0 {vdd*bit(strim,0)}
-Vs1 strim1_src 0 {vdd*bit(strim,1)}
-Vs2 strim2_src 0 {vdd*bit(strim,2)}
-Vs3 strim3_src 0 {vdd*bit(strim,3)}
-Vs4 strim4_src 0 {vdd*bit(strim,4)}
 Rs0 strim0_src strim0 1k
 Rs1 strim1_src strim1 1k
 Rs2 strim2_src strim2 1k
 Rs3 strim3_src strim3 1k
 Rs4 strim4_src strim4 1k
-
-* INTEGRAL LOGIC
-* d_cosim maps the first node of a vector to its most significant bit.
-.model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
-.model lg_cosim d_cosim simulation="./goovan_integ_cosim.so" delay=10p
-Vlgp0 lg_code0 0 {vdd*bit(code,0)}
-Vlgp1 lg_code1 0 {vdd*bit(code,1)}
-Vlgp2 lg_code2 0 {vdd*bit(code,2)}
-Vlgp3 lg_code3 0 {vdd*bit(code,3)}
-Vlgp4 lg_code4 0 {vdd*bit(code,4)}
-Vlgp5 lg_code5 0 {vdd*bit(code,5)}
-Vlgp6 lg_code6 0 {vdd*bit(code,6)}
-alg_in [ref_clk rst_n samp preset lg_code0 lg_code1 lg_code2 lg_code3 lg_code4 lg_code5 lg_code6]
-+ [lgd_0 lgd_1 lgd_2 lgd_3 lgd_4 lgd_5 lgd_6 lgd_7 lgd_8 lgd_9 lgd_10] lg_adc
-alg [lgd_10 lgd_9 lgd_8 lgd_7 lgd_6 lgd_5 lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
-+ [lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
-alg_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5 lgq_6] [lga_0 lga_1 lga_2 lga_3 lga_4 lga_5 lga_6] lg_dac
+Rpre preset_src preset 1k
 Xlg_buf0 lga_0 dac0 vddb 0 bench_buf
 Xlg_buf1 lga_1 dac1 vddb 0 bench_buf
 Xlg_buf2 lga_2 dac2 vddb 0 bench_buf

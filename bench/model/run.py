@@ -15,17 +15,15 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 from goovan_bench import deck, ringfit, spice, transistor_loop  # noqa: E402
-from model import cases, fit, logic, transfer  # noqa: E402
-from model.loop import LoopParameters  # noqa: E402
+from model import cases, controller, fit, logic, transfer  # noqa: E402
+from model.loop import LoopParameters, ModelError  # noqa: E402
+from model.ring import BandMap  # noqa: E402
 
 T = deck.TREF
 TARGETS = {10: 3.0e9, 12: 3.6e9, 14: 4.2e9, 16: 4.8e9}
 NSEL = {10: 0, 12: 1, 14: 2, 16: 3}
 
 # RING POINTS
-GRID_BANDS = (0, 15)
-GRID_SKIP = 0.6e-9
-VRING_GUESS = 0.34
 CODE = 64
 CODE_SPAN = 16
 DV = 0.02
@@ -41,9 +39,39 @@ GAIN_SKIP = 1.2e-9
 GAIN_STEP = 2.0e-9
 GAIN_SETTLE = 2.4e-9
 GAIN_STOP = GAIN_STEP + GAIN_SETTLE + 0.8e-9
+# The model bench's gains runs take a 4 ps step limit, which moved Kico by 0.3 to 0.5 %
+# against 2 ps (tt, bands 6 and 11) and saves a quarter of their CPU.
+GAIN_MAX_STEP = 4e-12
 CODE_RANGE = (10, 117)
 RECENTRE = 40
-LOW_SHARE = 0.94        # ring at CODE_RANGE[0] over the ring at code 64, a first guess only
+
+# BAND MAP
+# The map is read over one ring period after 0.15 ns at a 4 ps step limit. Against a
+# 2 ps run read over three periods after 0.5 ns it reads 0.03 to 0.21 % slow (tt,
+# bands 0 to 3), a tenth of the 3.1 % that one count of 32 resolves, so longer reads
+# would buy the band search nothing.
+# The ramp's ends are mapped at one band in five, every code. From 0 to 105 C the ring
+# speeds up 12 to 14 % at band 0 and 1 to 3 % at band 15, and within a band code 0
+# moves up to 1.8 % more than code 127, so no code is taken from another's ratio. Over
+# the bands the ratio is smooth, and a cubic through bands 0, 5, 10 and 15 met full maps
+# at 0 and 105 C within 0.22 and 0.40 % (tt), the scatter of one point between two runs.
+MAP_CODES = (0, 64, 127)
+MAP_PERIODS = 1
+MAP_TEMPS = (0.0, 105.0)
+MAP_F = (0.5e9, 20e9)
+HOP_CODES = (16, 112)
+POINT_LINE = re.compile(r"^POINT\s+(.*)$", re.M)
+# the abort of a point that the deck runs again at the fine step; a second stop quits
+FINER = re.compile(r"^.*(doAnalyses: TRAN:\s+Timestep too small|tran simulation\(s\) aborted).*$", re.M | re.I)
+
+# CONTROLLER RUNS
+# The integral path follows at most 1/128 code a cycle, so a ramp takes 512 cycles for
+# each code that the drift moves, a quarter of that slope.
+TEMP_EVERY = 5
+RAMP_CYCLES = 40000
+RAMP_CYCLES_PER_CODE = 512
+STATE_NAMES = {0: "idle", 1: "bias wait", 2: "band search", 3: "reach check", 4: "acquisition",
+               5: "locked, duty SAR", 6: "no band"}
 
 # DETECTOR AND NODE
 OFFSETS = (100e-12, 170e-12)
@@ -96,6 +124,209 @@ def sampler_instance(netlist):
     return "\n".join(lines) + "\n", 2 ** (len(trims) - 1)
 
 
+def header_at(text, temp):
+    """The corner header with its one .temp line set to temp."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.I)]
+    if len(found) != 1:
+        raise spice.SimError(f"the corner header has {len(found)} .temp lines, one needed")
+    lines[found[0]] = f".temp {temp:g}"
+    return "\n".join(lines) + "\n"
+
+
+def map_lines(log):
+    """Band, code, skip, stop time and step limit of each point of a map log, in run order."""
+    stopped = re.search(r"^STOPPED.*$", log, re.M)
+    if stopped:
+        raise spice.SimError(f"map: {stopped.group(0)}")
+    failed = re.search(r"^.*(failed|error: measure).*$", log, re.I | re.M)
+    if failed:
+        raise spice.SimError(f"map: {failed.group(0).strip()}")
+    rows = []
+    for rest in POINT_LINE.findall(log):
+        values = rest.split()
+        try:
+            if len(values) != 8:
+                raise ValueError
+            band, code = int(values[0]), int(values[1])
+            tskip, tstop, tend, freq, vring, tmax = (float(value) for value in values[2:])
+        except ValueError as error:
+            raise spice.SimError(f"map: unparsed point line: {rest}") from error
+        if not all(np.isfinite((tskip, tstop, tend, freq, vring, tmax))):
+            raise spice.SimError(f"map: point line holds nan: {rest}")
+        if tend < tstop * (1 - 1e-4):
+            raise spice.SimError(f"map: band {band} code {code} stopped at {tend:.4g} s of {tstop:.4g} s")
+        rows.append((band, code, tskip, tstop, tmax))
+    if not rows:
+        raise spice.SimError("map: the log holds no point")
+    return rows
+
+
+def map_point(data, skip, periods=MAP_PERIODS):
+    """Ring frequency over whole periods from the first zero crossing of stage 4 after skip,
+    and the mean vring and vband over them."""
+    try:
+        t = np.asarray(data["time"], dtype=float)
+        swing = np.asarray(data["v(xring.p4)"], dtype=float) - np.asarray(data["v(xring.n4)"], dtype=float)
+        vring = np.asarray(data["v(vring)"], dtype=float)
+        vband = np.asarray(data["v(vband)"], dtype=float)
+    except KeyError as error:
+        raise spice.SimError(f"map point lacks {error}") from error
+    if t.size < 2 or not (t.size == swing.size == vring.size == vband.size):
+        raise spice.SimError("map point columns are short or differ in length")
+    if not np.all(np.isfinite(swing)) or np.any(np.diff(t) <= 0):
+        raise spice.SimError("map point holds nan or time out of order")
+    edges = np.sort(np.concatenate((fit.crossings(t, swing, 0.0), fit.crossings(t, swing, 0.0, rising=False))))
+    edges = edges[edges > skip]
+    if edges.size < 2 * periods + 1:
+        raise spice.SimError(f"the ring gave {edges.size} crossings after {skip:.3g} s, {2 * periods + 1} needed")
+    edges = edges[:2 * periods + 1]
+    frequency = periods / (edges[-1] - edges[0])
+    if not MAP_F[0] < frequency < MAP_F[1]:
+        raise spice.SimError(f"map frequency {frequency:.4g} Hz is not an oscillation")
+    inside = (t > edges[0]) & (t < edges[-1])
+    grid = np.concatenate(([edges[0]], t[inside], [edges[-1]]))
+    span = edges[-1] - edges[0]
+    return {"f": float(frequency),
+            "vring": float(np.trapezoid(np.interp(grid, t, vring), grid) / span),
+            "vband": float(np.trapezoid(np.interp(grid, t, vband), grid) / span)}
+
+
+def map_bands(every):
+    """Bands of a map run at one band in every, the top band always included."""
+    return sorted(set(range(0, 16, every)) | {15})
+
+
+def with_nominal(text, points):
+    """Map deck text that runs each point from the vring and at the step limit of the same point at the corner."""
+    for name, key, form in (("vnominal", "vring", "{:.5f}"), ("tnominal", "tmax", "{:.5e}")):
+        values = " ".join(form.format(points[(band, code)][key]) for band in range(16) for code in MAP_CODES)
+        line = f"compose {name} values 0"
+        if text.count(line) != 1:
+            raise spice.SimError(f"the map deck has no single line for {name}")
+        text = text.replace(line, f"compose {name} values {values}")
+    return text
+
+
+def map_table(points, codes=MAP_CODES, bands=16):
+    """Rows of each band's frequency at the given codes; a missing point fails."""
+    missing = [(band, code) for band in range(bands) for code in codes if (band, code) not in points]
+    if missing:
+        raise spice.SimError("the band map lacks " + ", ".join(f"band {b} code {c}" for b, c in missing[:4]))
+    table = np.array([[points[(band, code)]["f"] for code in codes] for band in range(bands)])
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise spice.SimError("ring frequency does not rise with the DAC code in every band")
+    if np.any(np.diff(table[:, list(codes).index(CODE)]) <= 0):
+        raise spice.SimError("ring frequency at code 64 does not rise with band")
+    return table
+
+
+def temperature_table(table, points, every):
+    """The corner's table moved to another temperature by a map run there at one band
+    in every: at each code the ratio to the corner is a cubic over band through the
+    bands run, and the bands run keep their own frequencies."""
+    table = np.asarray(table, dtype=float)
+    bands = map_bands(every)
+    missing = [(band, code) for band in bands for code in MAP_CODES if (band, code) not in points]
+    if missing or table.shape != (16, len(MAP_CODES)):
+        raise spice.SimError("the map at the other temperature does not fit the corner's table")
+    ratios = np.array([[points[(band, code)]["f"] / table[band][index] for index, code in enumerate(MAP_CODES)]
+                       for band in bands])
+    moved = np.empty_like(table)
+    for index in range(len(MAP_CODES)):
+        curve = np.polyfit(bands, ratios[:, index], min(3, len(bands) - 1))
+        moved[:, index] = table[:, index] * np.polyval(curve, np.arange(16))
+    for band in bands:
+        moved[band] = [points[(band, code)]["f"] for code in MAP_CODES]
+    return map_table({(band, code): {"f": moved[band][index]} for band in range(16)
+                      for index, code in enumerate(MAP_CODES)})
+
+
+def code_at(row, target, codes=MAP_CODES):
+    """DAC code of the target in one band, on the quadratic through the band's map
+    points, and beyond the end codes along the quadratic's slope there."""
+    coefficients = np.polyfit(codes, row, 2)
+    slope = np.polyder(coefficients)
+    low, high = np.polyval(slope, codes[0]), np.polyval(slope, codes[-1])
+    if not (low > 0 and high > 0):
+        raise spice.SimError("the band's map does not rise over the whole DAC")
+    if target <= row[0]:
+        return codes[0] + (target - row[0]) / low
+    if target >= row[-1]:
+        return codes[-1] + (target - row[-1]) / high
+    roots = np.roots(coefficients - np.array([0.0, 0.0, target]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and codes[0] - 1e-6 <= r.real <= codes[-1] + 1e-6]
+    if len(real) != 1:
+        raise spice.SimError(f"no single code gives {target / 1e9:.4f} GHz in the band")
+    return float(real[0])
+
+
+def pick_band(table, target, lowest=CODE_RANGE[0]):
+    """Highest band whose code for the target reaches lowest, with that code."""
+    for band in range(len(table) - 1, -1, -1):
+        code = code_at(table[band], target)
+        if code >= lowest or band == 0:
+            if not 0 <= code <= 127:
+                raise spice.SimError(f"no band reaches {target / 1e9:.3f} GHz (band {band}, code {code:.0f})")
+            return band, code
+    raise spice.SimError("the band map is empty")
+
+
+def search_band(table, target):
+    """Band whose code 64 lies nearest the target in ratio, as the controller's count keeps it."""
+    middle = np.asarray(table, dtype=float)[:, MAP_CODES.index(CODE)]
+    return int(np.argmin(np.abs(np.log(middle / target))))
+
+
+def predicted_hops(cold, hot, target, steps=105, codes=HOP_CODES):
+    """Band hops of a slow ramp from the cold table to the hot one, with the loop
+    settled at every step and at most one hop a step."""
+    cold = np.asarray(cold, dtype=float)
+    hot = np.asarray(hot, dtype=float)
+    if cold.shape != hot.shape:
+        raise spice.SimError("the two temperature tables differ in shape")
+    band = search_band(cold, target)
+    hops = 0
+    for step in range(steps + 1):
+        table = cold + (hot - cold) * step / steps
+        code = code_at(table[band], target)
+        if code < codes[0] and band > 0:
+            band -= 1
+            hops += 1
+        elif code > codes[1] and band < len(table) - 1:
+            band += 1
+            hops += 1
+    return hops
+
+
+def dc_gains(low, high):
+    """Transconductance and DAC current per code from two DC points."""
+    if high["dv"] == low["dv"] or high["code"] == low["code"]:
+        raise spice.SimError("the DC points must differ in dv and in code")
+    gm = (high["igm"] - low["igm"]) / (high["dv"] - low["dv"])
+    lsb = (high["idac"] - low["idac"]) / (high["code"] - low["code"])
+    if not (gm > 0 and lsb > 0):
+        raise spice.SimError(f"Gm {gm:.4g} A/V or DAC step {lsb:.4g} A is not positive")
+    return {"gm": gm, "lsb": lsb}
+
+
+def phase_times(states, release_s, lock_s):
+    """Time in each sequencer state from reset release to the lock output, in order."""
+    if lock_s is None or not np.isfinite(lock_s):
+        raise spice.SimError("the start never locked")
+    if not states or lock_s <= release_s:
+        raise spice.SimError("no sequencer state between reset release and lock")
+    spans = []
+    for index, (_, time_s, state) in enumerate(states):
+        if state not in STATE_NAMES:
+            raise spice.SimError(f"unknown sequencer state {state}")
+        start = max(time_s, release_s)
+        end = min(states[index + 1][1] if index + 1 < len(states) else lock_s, lock_s)
+        if end > start:
+            spans.append((STATE_NAMES[state], end - start))
+    return spans
+
+
 class Blocks:
     """Short block decks of bench/model at this corner, one ngspice at a time."""
 
@@ -117,13 +348,9 @@ class Blocks:
         written = self.folder / f"{name}.dat"
         if written.exists():
             written.unlink()
-        before = os.times()
+        before = children_cpu()
         result = spice.run(text, self.folder, tag)
-        after = os.times()
-        used = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        self.cpu += used
-        runs, seconds = self.spent.get(name, (0, 0.0))
-        self.spent[name] = (runs + 1, seconds + used)
+        self.count(name, children_cpu() - before)
         if output is None:
             return result
         data = spice.read_wrdata(written)
@@ -132,6 +359,49 @@ class Blocks:
         if tstop is not None and scale[-1] < tstop * (1 - 1e-6):
             raise spice.SimError(f"{tag}: stopped at {scale[-1]:.4g} of {tstop:.4g}")
         return data
+
+    def count(self, name, used):
+        self.cpu += used
+        runs, seconds = self.spent.get(name, (0, 0.0))
+        self.spent[name] = (runs + 1, seconds + used)
+
+    # BAND MAP
+    def band_map(self, temp=None, allcodes=True, every=1, nominal=None):
+        """Map points by (band, code) at the corner's temperature, or at temp with the
+        corner's process and supply; nominal holds vring of every point at the corner."""
+        folder = self.folder / ("map" if temp is None else f"map_{temp:g}C")
+        folder.mkdir(parents=True, exist_ok=True)
+        header = self.corner.header.read_text()
+        (folder / "corner.sp").write_text(header if temp is None else header_at(header, temp))
+        (folder / "cells.sp").write_text(self.corner.netlist.read_text())
+        for stale in folder.glob("map_b*_c*.dat"):
+            stale.unlink()
+        text = deck.fill((HERE / "map.sp").read_text(), {"allcodes": int(allcodes), "every": every,
+                                                         "periods": MAP_PERIODS})
+        if nominal is not None:
+            text = with_nominal(text, nominal)
+        before = children_cpu()
+        log = spice.run(text, folder, "map", ignore=FINER)
+        self.count("map", children_cpu() - before)
+        points = {}
+        for band, code, tskip, tstop, tmax in map_lines(log):
+            data = spice.read_wrdata(folder / f"map_b{band}_c{code}.dat")
+            if data["time"][-1] < tstop * (1 - 1e-4):
+                raise spice.SimError(f"map: band {band} code {code} stopped at {data['time'][-1]:.4g} s")
+            points[(band, code)] = {**map_point(data, tskip), "band": band, "code": code, "tmax": tmax}
+        expected = {(band, code) for band in map_bands(every) for code in (MAP_CODES if allcodes else (CODE,))}
+        if set(points) != expected:
+            raise spice.SimError(f"map: {len(points)} points run, {len(expected)} expected")
+        return points
+
+    def gains_from_map(self, band, code, points):
+        """Gm and the DAC step at one setting, with vring and vband interpolated from the map."""
+        codes = [c for c in MAP_CODES if (band, c) in points]
+        vring = float(np.interp(code, codes, [points[(band, c)]["vring"] for c in codes]))
+        vband = float(np.interp(code, codes, [points[(band, c)]["vband"] for c in codes]))
+        low = self.dc(vband, vring, -DV, max(0, code - CODE_SPAN))
+        high = self.dc(vband, vring, DV, min(127, code + CODE_SPAN))
+        return {**dc_gains(low, high), "code_center": float(code), "vring": vring, "vband": vband}
 
     # RING
     def ring(self, band, code, vring0, istep):
@@ -143,11 +413,7 @@ class Blocks:
             data = self.run("ring", tag, {"band": band, "code": code, "vring0": f"{vring0:.4f}",
                                           "istep": f"{istep:.4e}", "tstep": f"{RING_STEP:.4e}",
                                           "tstop": f"{RING_STOP:.4e}"}, "ring.dat", RING_STOP)
-            if istep:
-                point = fit.ring_point(data, RING_SKIP, RING_STEP)
-            else:
-                # only a guide to the band, so a ring still settling is accepted
-                point = fit.ring_point(data, GRID_SKIP, spread=0.05)
+            point = fit.ring_point(data, RING_SKIP, RING_STEP)
             point.update(band=band, code=code)
             self.ring_points[key] = point
         return self.ring_points[key]
@@ -159,19 +425,24 @@ class Blocks:
         currents = spice.measures(text, ["igm", "idac"])
         return {"dv": dv, "code": code, **currents}
 
-    def settled_gains(self, band, gains):
+    def settled_gains(self, band, gains, maxstep=None):
         """The gains of a search point with Kico read after the ring has settled."""
         code = int(round(gains["code_center"]))
         tag = f"ring_b{band}_c{code}_settled"
-        data = self.run("ring", tag, {"band": band, "code": code, "vring0": f"{gains['vring']:.4f}",
-                                      "istep": f"{ISTEP:.4e}", "tstep": f"{GAIN_STEP:.4e}",
-                                      "tstop": f"{GAIN_STOP:.4e}"}, "ring.dat", GAIN_STOP)
+        values = {"band": band, "code": code, "vring0": f"{gains['vring']:.4f}", "istep": f"{ISTEP:.4e}",
+                  "tstep": f"{GAIN_STEP:.4e}", "tstop": f"{GAIN_STOP:.4e}"}
+        if maxstep is not None:
+            values["maxstep"] = f"{maxstep:.3e}"
+        data = self.run("ring", tag, values, "ring.dat", GAIN_STOP)
         point = fit.ring_point(data, GAIN_SKIP, GAIN_STEP, settle=GAIN_SETTLE)
         kico = (point["f_step"] - point["f"]) / ISTEP
         if not kico > 0:
             raise spice.SimError(f"{tag}: Kico {kico:.4g} is not positive")
-        note(f"band {band} code {code}: Kico {kico / 1e12:.3f} GHz/mA settled, "
-             f"{gains['kico'] / 1e12:.3f} GHz/mA in the search's short window")
+        if "kico" in gains:
+            note(f"band {band} code {code}: Kico {kico / 1e12:.3f} GHz/mA settled, "
+                 f"{gains['kico'] / 1e12:.3f} GHz/mA in the search's short window")
+        else:
+            note(f"band {band} code {code}: Kico {kico / 1e12:.3f} GHz/mA settled")
         return {**gains, "kico": kico, "kdac": kico * gains["lsb"], "f_center": point["f"]}
 
     def gains_at(self, band, code, vring0):
@@ -181,89 +452,6 @@ class Blocks:
         gains = fit.ring_gains(point, ISTEP, low, high)
         gains.update(f_center=point["f"], code_center=float(code), vband=point["vband"], vring=point["vring"])
         return gains
-
-    # BAND SEARCH OF THE MODEL
-    def probe(self, band, code, vring0):
-        """Ring frequency over the first half of a gains run, without the test current."""
-        key = (band, code, "probe")
-        if key not in self.ring_points:
-            if not (0 <= band <= 15 and 0 <= code <= 127):
-                raise spice.SimError(f"ring point band {band} code {code} is outside the ring")
-            data = self.run("ring", f"ring_b{band}_c{code}_probe",
-                            {"band": band, "code": code, "vring0": f"{vring0:.4f}", "istep": f"{0.0:.4e}",
-                             "tstep": f"{RING_STEP:.4e}", "tstop": f"{RING_STEP:.4e}"}, "ring.dat", RING_STEP)
-            point = fit.ring_point(data, RING_SKIP)
-            point.update(band=band, code=code)
-            self.ring_points[key] = point
-        return self.ring_points[key]
-
-    def code_in(self, band, target, vring0):
-        """DAC code of the target in one band, from the gains at code 64 or near the code."""
-        gains = self.gains_at(band, CODE, vring0)
-        code = fit.code_for(target, {"f": gains["f_center"]}, CODE, gains["kdac"])
-        # The DAC's gain falls towards code 0, so a code under the range from the
-        # gains at 64 lies further under it, and only a code inside is taken again.
-        if code >= CODE_RANGE[0] and abs(code - CODE) > RECENTRE:
-            near = int(round(min(127.0, max(0.0, code))))
-            gains = self.gains_at(band, near, gains["vring"])
-            code = fit.code_for(target, {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
-        return code, gains
-
-    def guess(self, target):
-        """Highest band whose ring at CODE_RANGE[0] is expected at or under the target."""
-        # gains runs first, then the grid, then probes at the range's low end
-        known = {}
-        for order in ("gains", "grid", "probe"):
-            for (band, code, kind), point in self.ring_points.items():
-                if kind == "probe":
-                    if order == "probe" and code == CODE_RANGE[0]:
-                        known.setdefault(band, point["f"] / LOW_SHARE)
-                elif code == CODE and order == ("gains" if kind else "grid"):
-                    known.setdefault(band, point["f"])
-        bands = sorted(known)
-        expected = np.interp(np.arange(16), bands, [known[band] for band in bands]) * LOW_SHARE
-        below = np.nonzero(expected <= target)[0]
-        return int(below[-1]) if below.size else 0
-
-    def settings(self, targets):
-        """Band, code and gains of each target, in the highest band whose code reaches CODE_RANGE[0].
-
-        A band that is tried is judged by its gains at code 64, or near the code when
-        that lies far from 64. The band above the one taken is left out when its
-        ring at CODE_RANGE[0], run without the test current, is already above the
-        target, and is tried in full otherwise.
-        """
-        grid = [self.ring(band, CODE, VRING_GUESS, 0.0) for band in GRID_BANDS]
-        if grid[1]["f"] <= grid[0]["f"]:
-            raise spice.SimError("ring frequency at code 64 does not rise with band")
-        vrings = [g["vring"] for g in grid]
-        found = {}
-        for key, target in targets.items():
-            tried = {}
-            band = self.guess(target)
-            for _ in range(32):
-                if band not in tried:
-                    tried[band] = self.code_in(band, target, float(np.interp(band, GRID_BANDS, vrings)))
-                code, gains = tried[band]
-                if code < CODE_RANGE[0]:
-                    if band == 0:
-                        break
-                    band -= 1
-                    continue
-                above = band + 1
-                if above > 15 or (above in tried and tried[above][0] < CODE_RANGE[0]):
-                    break
-                if above not in tried:
-                    ring = self.probe(above, CODE_RANGE[0], float(np.interp(above, GRID_BANDS, vrings)))
-                    if ring["f"] > target:
-                        break
-                band = above
-            else:
-                raise spice.SimError(f"the band search for {target / 1e9:.2f} GHz does not settle")
-            if not 0 <= code <= 127:
-                raise spice.SimError(f"no band reaches {target / 1e9:.2f} GHz")
-            found[key] = band, code, gains
-        return found
 
     # DETECTOR, PUMP, NODE
     def pump(self, vband, tag):
@@ -328,10 +516,24 @@ def describe(n_div, band, code, p, gains, node, icp_dc):
          f"Gm*Rp {p.gm * p.rp:.3f}, crossover {p.crossover_hz() / 1e6:.2f} MHz, divider {p.div_delay * 1e12:.1f} ps")
 
 
-def fitted_parameters(corner, blocks):
-    """Model parameters at every N, measured on this corner's blocks."""
+def map_settings(blocks, points):
+    """Band, code and DC gains of each target, in the highest band of the map whose code reaches CODE_RANGE[0]."""
+    table = map_table(points)
+    found = {}
+    for n_div, target in TARGETS.items():
+        band, code = pick_band(table, target)
+        # the ring's gains are taken at code 64 unless the code lies inside the range and far from it
+        centre = CODE
+        if code >= CODE_RANGE[0] and abs(code - CODE) > RECENTRE:
+            centre = int(round(min(127.0, max(0.0, code))))
+        found[n_div] = band, code, blocks.gains_from_map(band, centre, points)
+    return found
+
+
+def fitted_parameters(corner, blocks, points):
+    """Model parameters at every N, measured on this corner's blocks and band map."""
     sampler = blocks.sampler()
-    settings = blocks.settings(TARGETS)
+    settings = map_settings(blocks, points)
     pumps = {n: blocks.pump(settings[n][2]["vband"], f"n{n}") for n in TARGETS}
     charge = blocks.detector(settings[16][2]["vband"], pumps[16][1])
     scale = charge["icp"] / pumps[16][0]
@@ -343,7 +545,7 @@ def fitted_parameters(corner, blocks):
     note(f"divider delay {div_delay * 1e12:.1f} ps at N = 16, used at every N")
     params = {}
     for n_div, (band, code, gains) in settings.items():
-        gains = blocks.settled_gains(band, gains)
+        gains = blocks.settled_gains(band, gains, GAIN_MAX_STEP)
         code = fit.code_for(TARGETS[n_div], {"f": gains["f_center"]}, gains["code_center"], gains["kdac"])
         icp_dc, isink = pumps[n_div]
         node = blocks.node(gains["vband"], gains["vring"], f"n{n_div}")
@@ -380,19 +582,110 @@ def bandwidths(params, answers):
     return bw, peak
 
 
+def describe_map(table, temp):
+    note(f"band map at {temp:g} C (GHz at codes 0, 64 and 127): " + ", ".join(
+        f"{band}: {row[0] / 1e9:.4f} {row[1] / 1e9:.4f} {row[2] / 1e9:.4f}" for band, row in enumerate(table)))
+
+
+def ramp_ends(blocks, table, points, temp):
+    """The table at each end of the temperature ramp, measured where it is the corner's own."""
+    ends = {}
+    for end in MAP_TEMPS:
+        if abs(end - temp) < 1e-9:
+            ends[end] = np.asarray(table)
+        else:
+            ends[end] = temperature_table(table, blocks.band_map(end, every=TEMP_EVERY, nominal=points), TEMP_EVERY)
+    cold, hot = ends[MAP_TEMPS[0]], ends[MAP_TEMPS[1]]
+    note(f"ring from {MAP_TEMPS[0]:g} to {MAP_TEMPS[1]:g} C at code 64 (%): " + " ".join(
+        f"{band}:{100 * (hot[band][1] / cold[band][1] - 1):+.2f}" for band in range(16)))
+    return ends
+
+
+def ramp_length(cold, hot, target):
+    """Ramp cycles for the drift of the target's code in the band kept cold, at
+    RAMP_CYCLES_PER_CODE a code and never under RAMP_CYCLES."""
+    band = search_band(cold, target)
+    drift = abs(code_at(hot[band], target) - code_at(cold[band], target))
+    return int(max(RAMP_CYCLES, math.ceil(RAMP_CYCLES_PER_CODE * drift / 1000) * 1000))
+
+
+def ramp_choice(predicted):
+    """N = 16, and the other N that the map shows hopping most (the first of a tie)."""
+    others = [n_div for n_div in predicted if n_div != 16]
+    if 16 not in predicted or not others:
+        raise spice.SimError("the ramp needs N = 16 and another N")
+    busiest = max(others, key=lambda n_div: predicted[n_div])
+    return [16, busiest]
+
+
+def controller_runs(corner, params, table, ends):
+    """Cold starts at every N and the temperature ramps, the controller in the model."""
+    nominal = BandMap(np.asarray(table).tolist(), corner.temp)
+    cold, hot = ends[MAP_TEMPS[0]], ends[MAP_TEMPS[1]]
+    ramp_map = BandMap(cold.tolist(), MAP_TEMPS[0], hot.tolist(), MAP_TEMPS[1])
+    predicted = {n_div: predicted_hops(cold, hot, target) for n_div, target in TARGETS.items()}
+    note("hops of a slow ramp by the map alone: " + ", ".join(f"N = {n} {h}" for n, h in predicted.items()))
+    ramps = ramp_choice(predicted)
+    jobs = [controller.start_job(params[n_div][0], nominal, n_div, name=f"start_n{n_div}", temperature=corner.temp)
+            for n_div in TARGETS]
+    for n_div in ramps:
+        cycles = ramp_length(cold, hot, TARGETS[n_div])
+        jobs.append(controller.ramp_job(params[n_div][0], ramp_map, n_div, name=f"ramp_n{n_div}",
+                                        temperatures=MAP_TEMPS, ramp_cycles=cycles))
+    started = time.process_time() + children_cpu()
+    try:
+        answers = {answer["name"]: answer for answer in controller.simulate(jobs, corner.workdir / "ctrl")}
+        locks = {n_div: controller.lock_time_us(answers[f"start_n{n_div}"]) for n_div in TARGETS}
+    except (ModelError, logic.LogicError, KeyError) as error:
+        raise spice.SimError(f"controller in the model: {error}") from error
+    note(f"controller in the model: {time.process_time() + children_cpu() - started:.0f} s CPU with Verilator")
+
+    # LOCK TIME
+    for n_div in TARGETS:
+        answer = answers[f"start_n{n_div}"]
+        spans = phase_times(answer["states"], answer["release_s"], answer["lock_s"])
+        codes = answer["locked_codes"] or {}
+        note(f"N = {n_div}: lock {locks[n_div]:.3f} us at band {codes.get('band')} code {codes.get('dac')}, "
+             + ", ".join(f"{name} {span * 1e6:.3f} us" for name, span in spans))
+
+    # BAND HOPS
+    excursions = []
+    for n_div in ramps:
+        answer = answers[f"ramp_n{n_div}"]
+        hops = answer["hops"]
+        lost = [change for change in answer["lock"] if change[2] == 0 and change[0] > 0]
+        note(f"ramp at N = {n_div}: {len(hops)} hops, lock output fell {len(lost)} times, "
+             f"NO_BAND {'reached' if answer['no_band'] else 'not reached'}")
+        for hop in hops:
+            note(f"ramp at N = {n_div}: band {hop['from_band']} to {hop['to_band']} at "
+                 f"{answer['temperature'][hop['cycle']]:.1f} C, excursion {hop['excursion_s'] * 1e12:.1f} ps")
+            excursions.append(hop["excursion_s"])
+    spice.figure("lock_us", max(locks.values()))
+    if not excursions:
+        note(f"the ramp from {MAP_TEMPS[0]:g} to {MAP_TEMPS[1]:g} C forces no band hop at N = "
+             + " or ".join(str(n_div) for n_div in ramps) + ", so hop_excursion_ps is not printed at this corner")
+        return
+    spice.figure("hop_excursion_ps", max(excursions) * 1e12)
+
+
 def model_bench(corner):
     blocks = Blocks(corner, corner.workdir / "blocks")
-    params = fitted_parameters(corner, blocks)
+    points = blocks.band_map()
+    table = map_table(points)
+    describe_map(table, corner.temp)
+    params = fitted_parameters(corner, blocks, points)
+    ends = ramp_ends(blocks, table, points, corner.temp)
     note(f"block decks: {blocks.cpu:.0f} s CPU, " + ", ".join(
         f"{name} {runs} runs {seconds:.0f} s" for name, (runs, seconds) in blocks.spent.items()))
     started = time.process_time() + children_cpu()
     answers = logic.simulate(transfer_jobs(params), corner.workdir / "logic")
     bw, peak = bandwidths(params, answers)
     note(f"model with the logic: {time.process_time() + children_cpu() - started:.0f} s CPU with Verilator")
-    note(f"CPU in all: {time.process_time() + children_cpu():.0f} s")
     spice.figure("bw_min_mhz", transfer.worst(bw, "min"))
     spice.figure("bw_max_mhz", transfer.worst(bw, "max"))
     spice.figure("peaking_db", transfer.worst(peak, "max"))
+    controller_runs(corner, params, table, ends)
+    note(f"CPU in all: {time.process_time() + children_cpu():.0f} s")
 
 
 def children_cpu():
@@ -465,11 +758,12 @@ def agreement_bench(corner):
     note("transistor offsets without the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in steady.offsets))
 
     # MODEL FROM THE SAME START
-    # The logic of the transistor loop registers a decision on the first
-    # released edge, made at the release while the loop was still held, so
-    # the model's logic takes the same one.
+    # The controller of the transistor loop drops the preset on the first
+    # released edge and registers its first decision on the next, as the
+    # model's logic does from its own first cycle, so no decision of the
+    # transistor run is carried over.
     taken = [decisions(run.data, run.ref, corner.vdd) for run in (stepped, steady)]
-    if taken[0][0] != taken[1][0]:
+    if taken[0][1:STEP_AT + 1] != taken[1][1:STEP_AT + 1]:
         raise spice.SimError("the two transistor runs differ before the step")
     note("transistor decisions with the step: " + " ".join(map(str, taken[0])))
     note("transistor decisions without the step: " + " ".join(map(str, taken[1])))
@@ -477,7 +771,7 @@ def agreement_bench(corner):
     jobs = []
     for name, moved in (("stepped", STEP), ("steady", 0.0)):
         jobs.append({"name": name, "params": p.as_dict(), "offset": float(steady.offsets[0]),
-                     "code": setting.code, "first": taken[1][0],
+                     "code": setting.code,
                      "reference": {"cycles": stepped.offsets.size, "start": float(steady.ref[0]),
                                    "step": [STEP_AT, moved]}})
     answers = logic.simulate(jobs, work / "logic")

@@ -19,11 +19,9 @@ LOWER_CODES = (0, 32, 64)
 FITS = 3
 SEARCH = dict(tstop=1.5e-9, settle=0.5e-9, max_step=2e-12)
 MAX_STEPS = (16e-12, 8e-12)
-LIBRARY = "goovan_integ_cosim.so"
-INPUTS = ("corner.spice", "ringdiv.spice", "trim.spice", LIBRARY, "settle.dat", "settle.log")
-
-# SAMPLER TRIM AT MID-SCALE
-STRIM_CODE, STRIM_BITS = 16, 5
+LIBRARY = "goovan_ctrl_cosim.so"
+CONTROLLER = deck.ROOT / "build" / "rtl" / LIBRARY
+INPUTS = ("corner.spice", "ringdiv.spice", LIBRARY, "settle.dat", "settle.log")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -63,7 +61,11 @@ def fill(text, values):
 
 
 def timing(params):
-    """Release, stop time and the reference edges after release, as the deck sets them."""
+    """Release, stop time and the reference edges after release, as the deck sets them.
+
+    The controller drops the preset on the edge at t0+3*tref, the first one
+    measured, so the release is read as half a period before it.
+    """
     for key in ("tref", "t0", "cycles"):
         if key not in params:
             raise ValueError(f"the deck has no plain parameter {key}")
@@ -106,11 +108,6 @@ def preset_code(points, target):
         raise ValueError(f"{target / 1e9:.3f} GHz lies outside the fitted "
                          f"{freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz")
     return int(round(np.interp(target, freqs, codes)))
-
-
-def trim_text(code, width):
-    bits = " ".join(f"strim{index}" for index in range(width))
-    return loop.bus("vs", "strim", code, width) + f"Xsamp ref_clk vp vmid {bits} samp vdd 0 sampler\n"
 
 
 # FIGURES
@@ -180,7 +177,7 @@ def main():
 
     code = preset_code(points, TARGET)
     fit_code = [p["code"] for p in points]
-    values = {"preset_code": code,
+    values = {"band": band, "preset_code": code,
               "f_preset": float(np.interp(code, fit_code, [p["f"] for p in points])),
               "vring0": float(np.interp(code, fit_code, [p["vring"] for p in points]))}
 
@@ -191,10 +188,9 @@ def main():
     (work / "corner.spice").write_text(f".include {corner.header}\n.include {corner.netlist}\n")
     (work / "ringdiv.spice").write_text(behav.ring_divider(
         [(p["vring"], p["iport"], p["f"], p["vband"]) for p in points], int(deck_params(text)["ndiv"])))
-    (work / "trim.spice").write_text(trim_text(STRIM_CODE, STRIM_BITS))
-    if not deck.COSIM_LIB.exists():
-        raise FileNotFoundError(f"{deck.COSIM_LIB} is missing: run make build")
-    shutil.copy(deck.COSIM_LIB, work / LIBRARY)
+    if not CONTROLLER.exists():
+        raise FileNotFoundError(f"{CONTROLLER} is missing: run make build")
+    shutil.copy(CONTROLLER, work / LIBRARY)
     # ngspice can stop with "Timestep too small" at a sampler or logic event,
     # so the run is made once more at a smaller maximum step.
     for attempt, max_step in enumerate(MAX_STEPS):

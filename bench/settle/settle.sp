@@ -4,21 +4,25 @@ Goovan settling run at N = 16: fitted ring and dividers, transistor detector, pu
 .param edge=20p
 .param cycles=130               $ the pull-in from 1 ns takes about 75 cycles at ss
 .param start_error=1n        $ divider late at the first decision
+.param band=8
 .param preset_code=64
+.param trim=16
+.param strim=16              $ sampler trim at mid-scale
+.param nsel=3
+.param ctrl={1+2*nsel+16}    $ enable, manual, nsel
 .param f_preset=4.8g         $ fitted ring at the preset code
 .param vring0=0.45           $ fitted vring at the preset code
 .param ndiv=16
 .param max_step=16p
-.param release={t0+2.5*tref}
+.param tburst=100p           $ start-up burst
+.param tbus={15p+tburst/2}
 .param tstop={t0+(cycles-0.4)*tref}
 
 * CORNER, BLOCKS AND FITTED RING
-* corner.spice holds the corner header and the block netlists, ringdiv.spice
-* the ring and dividers fitted at the corner, and trim.spice the sampler with
-* its trim word, whose width follows the sampler.
+* corner.spice holds the corner header and the block netlists, and
+* ringdiv.spice the ring and dividers fitted at the corner.
 .include corner.spice
 .include ringdiv.spice
-.include trim.spice
 
 .func bit(c,k) {floor(c/2**k)-2*floor(c/2**(k+1))}
 
@@ -46,39 +50,80 @@ Cy y vss {0.15f*wscale}
 .ends bench_buf
 
 * REFERENCE
-* Four short pulses before t0 take the logic through reset and load the
-* preset code while the ring settles, then the PWL repeats one reference
-* period from t0 on.
-Vref ref_src 0 PWL(0 0 0.1n 0 0.12n {vdd} 0.18n {vdd} 0.2n 0 0.3n 0 0.32n {vdd} 0.38n {vdd} 0.4n 0
-+ 0.5n 0 0.52n {vdd} 0.58n {vdd} 0.6n 0 0.7n 0 0.72n {vdd} 0.78n {vdd} 0.8n 0
-+ {t0-edge/2} 0 {t0+edge/2} {vdd} {t0+tref/2-edge/2} {vdd} {t0+tref/2+edge/2} 0
+* Nine fast pulses in the first nanosecond take the controller through reset
+* and four register writes, then the PWL repeats one reference period from
+* t0 on.
+Vburst burst 0 PULSE(0 {vdd} 10p 10p 10p 40p {tburst} 9)
+Vref ref_src burst PWL(0 0 {t0-edge/2} 0 {t0+edge/2} {vdd} {t0+tref/2-edge/2} {vdd} {t0+tref/2+edge/2} 0
 + {t0+tref-edge/2} 0) r={t0-edge/2}
 Rref ref_src ref_in 100
 Xref_buf ref_in ref_clk vddb 0 bench_buf
 
-* RESET AND PRESET
-Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 40p 0 50p {vdd})
-Vpre preset_src 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
-Rpre preset_src preset 1k
+* Verilator starts every flop at 0, so the derived reset never falls and the
+* controller's outputs are set only on the first clock edge. That edge comes
+* 15 ps in, just after the reset pulse.
+Vrst rst_n 0 PWL(0 {vdd} 2p {vdd} 4p 0 8p 0 10p {vdd})
 
-* INTEGRAL LOGIC
-* d_cosim fills a vector from its most significant bit, so the first node of
-* each list is preset_code[6] and dac6, and the last is ref_clk and dac0.
-Vlgp0 lg_code0 0 {vdd*bit(preset_code,0)}
-Vlgp1 lg_code1 0 {vdd*bit(preset_code,1)}
-Vlgp2 lg_code2 0 {vdd*bit(preset_code,2)}
-Vlgp3 lg_code3 0 {vdd*bit(preset_code,3)}
-Vlgp4 lg_code4 0 {vdd*bit(preset_code,4)}
-Vlgp5 lg_code5 0 {vdd*bit(preset_code,5)}
-Vlgp6 lg_code6 0 {vdd*bit(preset_code,6)}
-alg_in [lg_code6 lg_code5 lg_code4 lg_code3 lg_code2 lg_code1 lg_code0 preset samp rst_n ref_clk]
-+ [lgd_10 lgd_9 lgd_8 lgd_7 lgd_6 lgd_5 lgd_4 lgd_3 lgd_2 lgd_1 lgd_0] lg_adc
-alg [lgd_10 lgd_9 lgd_8 lgd_7 lgd_6 lgd_5 lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
-+ [lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
-alg_out [lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] [lga_6 lga_5 lga_4 lga_3 lga_2 lga_1 lga_0] lg_dac
+* REGISTER WRITES
+* BAND, DAC, TRIM and SAMP_TRIM are written on the 3rd, 5th, 7th and 9th
+* burst edges, each after a setup cycle. CTRL is written on the edge at
+* t0+2*tref, so the controller drops the preset on the first released edge at
+* t0+3*tref and integrates first on the edge after it.
+.subckt apb_bit out params: w1=0 w2=0 w3=0 w4=0 w5=0
+V1 out 0 PWL(0 {vdd*w1} {tbus+2*tburst} {vdd*w1} {tbus+2*tburst+10p} {vdd*w2}
++ {tbus+4*tburst} {vdd*w2} {tbus+4*tburst+10p} {vdd*w3} {tbus+6*tburst} {vdd*w3}
++ {tbus+6*tburst+10p} {vdd*w4} {tbus+8*tburst} {vdd*w4} {tbus+8*tburst+10p} {vdd*w5})
+.ends apb_bit
+
+Vpsel psel 0 PWL(0 0 {tbus} 0 {tbus+10p} {vdd} {tbus+8*tburst} {vdd} {tbus+8*tburst+10p} 0
++ {t0+0.5*tref} 0 {t0+0.5*tref+10p} {vdd} {t0+2.5*tref} {vdd} {t0+2.5*tref+10p} 0)
+Vpenable burst_enable 0 PULSE(0 {vdd} {tbus+tburst} 10p 10p {tburst-10p} {2*tburst} 4)
+Vpenable_ctrl penable burst_enable PWL(0 0 {t0+1.5*tref} 0 {t0+1.5*tref+10p} {vdd} {t0+2.5*tref} {vdd}
++ {t0+2.5*tref+10p} 0)
+Vpwrite pwrite 0 {vdd}
+* addresses 6, 7, 8, 9 and 0
+Xpa0 paddr0 apb_bit w1=0 w2=1 w3=0 w4=1 w5=0
+Xpa1 paddr1 apb_bit w1=1 w2=1 w3=0 w4=0 w5=0
+Xpa2 paddr2 apb_bit w1=1 w2=1 w3=0 w4=0 w5=0
+Xpa3 paddr3 apb_bit w1=0 w2=0 w3=1 w4=1 w5=0
+Xpd0 pwdata0 apb_bit w1={bit(band,0)} w2={bit(preset_code,0)} w3={bit(trim,0)} w4={bit(strim,0)} w5={bit(ctrl,0)}
+Xpd1 pwdata1 apb_bit w1={bit(band,1)} w2={bit(preset_code,1)} w3={bit(trim,1)} w4={bit(strim,1)} w5={bit(ctrl,1)}
+Xpd2 pwdata2 apb_bit w1={bit(band,2)} w2={bit(preset_code,2)} w3={bit(trim,2)} w4={bit(strim,2)} w5={bit(ctrl,2)}
+Xpd3 pwdata3 apb_bit w1={bit(band,3)} w2={bit(preset_code,3)} w3={bit(trim,3)} w4={bit(strim,3)} w5={bit(ctrl,3)}
+Xpd4 pwdata4 apb_bit w1=0 w2={bit(preset_code,4)} w3={bit(trim,4)} w4={bit(strim,4)} w5={bit(ctrl,4)}
+Xpd5 pwdata5 apb_bit w1=0 w2={bit(preset_code,5)} w3=0 w4=0 w5={bit(ctrl,5)}
+Xpd6 pwdata6 apb_bit w1=0 w2={bit(preset_code,6)} w3=0 w4=0 w5=0
+Xpd7 pwdata7 apb_bit w1=0 w2=0 w3=0 w4=0 w5=0
+
+* CONTROLLER
+* d_cosim maps the first node of a vector to its most significant bit. The
+* fitted ring has no band, N or duty pins, so those outputs stay digital, and
+* the ring has no duty comparator, so dcc is held low.
+Vdcc dcc 0 0
 .model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model lg_cosim d_cosim simulation="./goovan_integ_cosim.so" delay=10p
 .model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
+.model lg_cosim d_cosim simulation="./goovan_ctrl_cosim.so" delay=10p
+alg_in [ref_clk rst_n psel penable pwrite paddr0 paddr1 paddr2 paddr3 pwdata0 pwdata1 pwdata2 pwdata3
++ pwdata4 pwdata5 pwdata6 pwdata7 samp dcc div_clk]
++ [lgd_0 lgd_1 lgd_2 lgd_3 lgd_4 lgd_5 lgd_6 lgd_7 lgd_8 lgd_9 lgd_10 lgd_11 lgd_12 lgd_13 lgd_14 lgd_15
++ lgd_16 lgd_17 lgd_18 lgd_19] lg_adc
+alg [lgd_19 lgd_18 lgd_17 lgd_16 lgd_15 lgd_14 lgd_13 lgd_12 lgd_11 lgd_10 lgd_9 lgd_8 lgd_7 lgd_6 lgd_5
++ lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
++ [lgq_24 lgq_23 lgq_22 lgq_21 lgq_20 lgq_19 lgq_18 lgq_17 lgq_16 lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10
++ lgq_9 lgq_8 lgq_7 lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
+alg_out [lgq_4 lgq_5 lgq_6 lgq_7 lgq_8 lgq_9 lgq_10 lgq_18 lgq_19 lgq_20 lgq_21 lgq_22 lgq_23]
++ [lga_0 lga_1 lga_2 lga_3 lga_4 lga_5 lga_6 strim0_src strim1_src strim2_src strim3_src strim4_src
++ preset_src] lg_dac
+Rs0 strim0_src strim0 1k
+Rs1 strim1_src strim1 1k
+Rs2 strim2_src strim2 1k
+Rs3 strim3_src strim3 1k
+Rs4 strim4_src strim4 1k
+Rpre preset_src preset 1k
+* The controller's outputs are 0 until its first clock edge, so the operating
+* point is found with the preset forced high, as in the held loop. With the
+* preset low there, vp was still 40 mV low at t0.
+.ic v(preset)={vdd}
 Xlg_buf0 lga_0 dac0 vddb 0 bench_buf
 Xlg_buf1 lga_1 dac1 vddb 0 bench_buf
 Xlg_buf2 lga_2 dac2 vddb 0 bench_buf
@@ -97,6 +142,7 @@ Xcp up upb vp vband en vdd 0 cp
 Xpfilt vp vmid preset vdd 0 pfilt
 Xgm vp vmid vband vring vdd 0 gm
 Xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 vring vband vdd 0 idac
+Xsamp ref_clk vp vmid strim0 strim1 strim2 strim3 strim4 samp vdd 0 sampler
 
 * RING AND DIVIDERS
 Xring vring div_raw vband vdd 0 ringdiv phase={ring_phase}
