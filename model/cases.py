@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .loop import Decision, LoopModel
+from .loop import LoopModel
 
 
 def reference_edges(cycles, tref, start=0.0, tone=None, step=None, ramp=0.0):
@@ -28,19 +28,14 @@ def reference_edges(cycles, tref, start=0.0, tone=None, step=None, ramp=0.0):
     return edges
 
 
-async def run(params, logic, rises, offset, code, v=0.0, first=None):
+async def run(params, logic, rises, offset, code, v=0.0):
     """The loop over the given reference edges, with logic giving the DAC code each cycle.
 
     logic has async start(code) and edge(decision), so the same loop runs with
-    the RTL under cocotb and with a stand-in. first, when given, is the sampler
-    decision that the logic takes on the first edge. Returns the model and the codes.
+    the RTL under cocotb and with a stand-in. Returns the model and the codes.
     """
     model = LoopModel.start(params, rises[0], offset, code, v)
     code = await logic.start(code)
-    if first is not None:
-        # The sampler decides on the falling edge at the release, while vp is
-        # still held at vmid, so that decision is taken from the transistor run.
-        code = await logic.edge(Decision(int(first), 0.0))
     codes = []
     for k in range(len(rises) - 1):
         codes.append(code)

@@ -16,8 +16,7 @@ async def loop_jobs(dut):
         params = LoopParameters(**job["params"])
         rises = cases.reference_edges(tref=params.tref, **job["reference"])
         logic = RtlLogic(dut, *job.get("gains", ()))
-        model, codes = await cases.run(params, logic, rises, job["offset"], job["code"], job.get("v", 0.0),
-                                       job.get("first"))
+        model, codes = await cases.run(params, logic, rises, job["offset"], job["code"], job.get("v", 0.0))
         answers.append({"name": job["name"], "rises": rises.tolist(), "div_edges": model.div_edges,
                         "codes": codes.tolist(), "up_widths": model.up_widths})
     with open(job_file["answers"], "w") as handle:

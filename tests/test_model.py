@@ -176,15 +176,9 @@ class Recorder:
         return self.code
 
 
-def test_first_decision_is_taken_on_the_first_edge():
+def test_each_edge_takes_one_decision():
     params = type_one(10e6)
     rises = cases.reference_edges(4, TREF, 1e-9)
-    for first, code in ((1, 65.0), (0, 63.0)):
-        logic = Recorder()
-        _, codes = asyncio.run(cases.run(params, logic, rises, lock_offset(params), 64.0, first=first))
-        assert logic.decisions[0] == first
-        assert codes[0] == code
-        assert len(logic.decisions) == 5
     logic = Recorder()
     _, codes = asyncio.run(cases.run(params, logic, rises, lock_offset(params), 64.0))
     assert codes[0] == 64.0

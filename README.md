@@ -134,8 +134,8 @@ Each bench is a plain ngspice deck under `bench/NAME/` with its parameters at th
 | `idac` | bias, ring replica, idac and gm at DC, every code step built from the cells, for each of 8 seeds | dnl_worst_lsb, negative_steps, gm_balance_lsb |
 | `pfd_cp` | bias, pfd, cp, pfilt and sampler, the pump's net-zero-charge offset, the sampler's trim SAR and the trimmed lock point, for each of 8 seeds | offset_error_ps, reset_delay_ps, sink_ratio_pct, lock_error_ps, trim_shift_steps |
 | `startup` | bias and ring from a 10 ns supply ramp and from the equal-output state, bands 0 and 15, 8 seeds | ramp_start_ns, latch_start_ns |
-| `settle` | ring and dividers behavioural and fitted at the corner, transistor pfd, cp, pfilt, gm, sampler and idac, logic co-simulated, 1 ns start error | start_error_ps, wander_ps, up_width_ps |
-| `loop` | every analog block on transistors at N = 16, logic co-simulated, started in lock, then a 20 ps reference step | count_error, correction_pct, spur_dbc, power_mw |
+| `settle` | ring and dividers behavioural and fitted at the corner, transistor pfd, cp, pfilt, gm, sampler and idac, goovan_ctrl co-simulated in manual mode, 1 ns start error | start_error_ps, wander_ps, up_width_ps |
+| `loop` | every analog block on transistors at N = 16, goovan_ctrl co-simulated in manual mode, started in lock, then a 20 ps reference step | count_error, correction_pct, spur_dbc, power_mw |
 | `model` | every block measured at the corner with a band map of every band at DAC 0, 64 and 127 (and at 0 and 105 °C), the edge-by-edge model fitted and run at N = 10 to 16 with goovan_ctrl through cocotb and Verilator: the jitter transfer, a cold start from reset release at each N, and a ramp from 0 to 105 °C with its band hops | bw_min_mhz, bw_max_mhz, peaking_db, lock_us, hop_excursion_ps |
 | `agreement` | as `model`, then the transistor loop and the model with the same 20 ps reference step | step_error_pct |
 | `logic` | goovan_ctrl through cocotb and Verilator around the model with the fixed tt-like figures of `tests/cases/`: 24 self-checking cases (lock at each N, reach check and NO_BAND, end bands, trims, hops, loss of lock, every register), and the Icarus reset test; no analog corner | failures, cases, unknown_outputs |

@@ -9,3 +9,5 @@
 **Fix.** None in the decks, which now run the controller as it is. The figure can be improved in the design, for example by halving the gain once on release or by starting the settling run at a gain between GAIN_ACQ and GAIN_TRK, and either is a change to the controller rather than to the bench.
 
 **Run that showed it.** `settle --corner tt` with the controller released on the first measured edge: start_error 999.5 ps, wander 7.898 ps, UP width 164.2 ps. The first try, released one edge earlier, read 7.751 ps.
+
+**Tried: the tracking gain from the release.** The deck was run on a copy with CTRL.track set (CTRL 0x37), so that the integral path starts at GAIN_TRK, on the grounds that the row is about the wander at the tracking gain. It made the figure worse: 8.99 ps at tt, 6.40 ps at ss and 6.23 ps at ff (start error 999.5, 995.9 and 1006 ps, UP width 154.1, 156.5 and 165.0 ps; `signoff sim signoff/goovan.toml settle --corner C` on the copy). At 1/128 code a cycle the accumulator is still walking towards the needed code after 130 cycles, and the last 30 cycles hold a drift of about 9 ps instead of the limit cycle. The decks keep GAIN_ACQ.
