@@ -25,7 +25,7 @@ The proportional path is analog and the integral path is digital. An offset-line
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, commit 7aa5137) on schematic netlists with the estimated wire load of 0.15 fF a net, and twice it where the row says so. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, commit 8951684) on schematic netlists with the estimated wire load of 0.15 fF a net, and twice it where the row says so. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
@@ -38,23 +38,28 @@ The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean 
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
 | DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.39 to +0.42 LSB, no negative step | `idac`, every corner, 8 seeds |
 | gm output at balance (own row) | within ±10 LSB | -1.5 to +2.7 LSB | `idac`, as above |
-| Least bandwidth over N | at least 8 MHz | 13.5 MHz (ff) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
-| Greatest bandwidth over N | at most 24 MHz | 17.5 MHz (ss) | `model`, as above |
-| Greatest peaking over N | at most 2 dB | 1.72 dB (ss) | `model`, as above |
-| Reference spur at 4.8 GHz | at most -30 dBc | -34.3 dBc (ff); -37.4 at tt, -51.6 at ss | `loop`, every corner, ten cycles on transistors started in lock |
-| Reference spur, stretch | at most -35 dBc | -34.3 dBc (ff) (missed) | `loop`, as above |
+| Least bandwidth over N | at least 8 MHz | 14.6 MHz (ss) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
+| Greatest bandwidth over N | at most 24 MHz | 17.9 MHz (tt) | `model`, as above |
+| Greatest peaking over N | at most 2 dB | 1.73 dB (ss) | `model`, as above |
+| Reference spur at 4.8 GHz | at most -30 dBc | -33.0 dBc (ff); -37.8 at tt, -47.6 at ss | `loop`, every corner, ten cycles on transistors started in lock |
+| Reference spur, stretch | at most -35 dBc | -33.0 dBc (ff) (missed) | `loop`, as above |
 | Power at 4.8 GHz, typical | at most 20 mW | 1.90 mW | `loop`, tt |
 | Count error, started in lock | 0 | 0 at every corner | `loop`, as above |
-| Share of a 20 ps step removed in five cycles | at least 20 % | 64.3 % (ff); 108.9 % at tt, 73.9 % at ss | `loop`, as above |
-| Phase error at the start of the settling run | at least 500 ps | 995 ps (ss) | `settle`, every corner, 130 cycles |
-| Phase wander over the last 30 cycles | at most 20 ps | 7.83 ps (ss); 3.58 ps at tt, 4.69 ps at ff | `settle`, as above |
-| Phase wander, own row | at most 5.6 ps | 7.83 ps (ss) (missed) | `settle`, as above |
-| UP pulse width at lock | 142 to 192 ps | 159.0 ps (ss) to 177.7 ps (ff) | `settle`, as above |
+| Share of a 20 ps step removed in five cycles | at least 20 % | 54.5 % (ss); 63.2 % at tt, 67.8 % at ff | `loop`, as above |
+| Phase error at the start of the settling run | at least 500 ps | 996 ps | `settle`, every corner, 130 cycles |
+| Phase wander over the last 30 cycles | at most 20 ps | 9.21 ps (ss); 7.90 ps at tt, 6.43 ps at ff | `settle`, as above |
+| Phase wander, own row | at most 5.6 ps | 9.21 ps (missed at every corner) | `settle`, as above |
+| UP pulse width at lock | 142 to 192 ps | 158.9 to 176.5 ps | `settle`, as above |
 | Model against the transistor loop | at most 20 % | no figure: the bench does not finish within its 20 minutes; 43.7 % at tt and 52.3 % at ss from its own transistor runs carried to their end by hand (unmet) | `agreement` |
 | Ring start after a 10 ns supply ramp (own row) | at most 107 ns | 0.114 ns (ff) | `startup`, every corner, bands 0 and 15, 8 seeds |
-| Ring start on release from the equal-output state (own row) | at most 107 ns | 0.58 ns (ff) | `startup`, as above |
+| Ring start on release from the equal-output state (own row) | at most 107 ns | 0.43 ns (ss) |
+| Lock time from reset release, worst over N | at most 3 µs | 1.95 µs at every corner | `model`, cold starts of goovan_ctrl on the model with the corner's band map |
+| Phase excursion of a band hop (own row) | at most 127 ps | 53.9 ps (ff); 32.5 at tt, 23.8 at ss | `model`, ramp from 0 to 105 °C at N = 16 and at the N with the most hops |
+| Failed cases of the logic bench | 0 | 0 of 24 | `logic`, goovan_ctrl around the model |
+| Cases of the logic bench | at least 8 | 24 | `logic` |
+| Unknown outputs after reset | 0 | 0 | `logic`, Icarus | `startup`, as above |
 
-The CI run took 90 minutes on 8 cores and about 500 CPU minutes, against the plan's 60 minutes. The loop bench at ff (38 minutes), the start-up bench (26 to 30 minutes a corner) and the settling runs (27 to 29 minutes each) are the longest, and signoff starts the start-up and DAC benches last because it takes the benches in the order of their rows.
+The CI run took 115 minutes on 8 cores, against the plan's 60 minutes. The settling run at ff (its 16 ps run stopped at 393 ns with a time step too small and the 8 ps fall-back ran it again), the loop bench at ff, the start-up bench and the settling runs are the longest, and signoff starts the start-up and DAC benches last because it takes the benches in the order of their rows.
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -77,6 +82,15 @@ goovan_ctrl (`rtl/`) runs on ref_clk and calibrates the PLL from reset release. 
 | NO_BAND | 6 | preset held and STATUS.no_band set | IDLE when enable is cleared |
 
 In manual mode the sequencer skips the bias wait, the band search and both trims, and releases the loop from the register codes at GAIN_ACQ, or at GAIN_TRK when CTRL.track is also set. The transistor loop and settling decks start this way: they write BAND, DAC, TRIM and SAMP_TRIM and then CTRL over APB before the loop is released.
+
+The lock time is set by the sequence, not by the loop. In the model bench's cold starts (CI run of 2026-12-21 at commit 8951684) every N at every corner locks 1.95 µs after reset release:
+
+| Phase | Time (µs) | What sets it |
+|---|---|---|
+| register write and bias wait | 0.12 | the CTRL write, then 32 reference cycles |
+| band search | 0.76 | 6 counts of 4 settling and 32 counting cycles |
+| reach check | 0.26 | 2 counts, or 4 with a band move (0.27 µs more), or 128 cycles more at an end band |
+| acquisition and duty trim | 0.80 | the duty SAR, 5 bits of 48 cycles, which the lock output waits for; the loop itself locks 0.2 to 0.45 µs after the release |
 
 The registers sit on an APB port without wait states, 4 address bits and 8 data bits.
 

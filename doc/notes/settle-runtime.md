@@ -17,3 +17,7 @@
 With 130 cycles at an 8 ps maximum step the CI run of 2026-12-21 took 43 to 46 minutes of wall time a corner. The behavioural ring integrates its phase at every step, so the step limit also sets the phase error. We ran the first 37 cycles of the ss deck by hand at 8, 16 and 32 ps. Against 8 ps the edge offsets moved by at most 0.22 ps at 16 ps and 0.39 ps at 32 ps, and the CPU was 8.3, 6.4 and 6.8 minutes, so 32 ps saves nothing because the pump's edges then set the step. The bench now runs at 16 ps and falls back to 8 ps on a step collapse.
 
 The bench run at ss at 16 ps (`signoff sim signoff/goovan.toml settle --corner ss`, 31 minutes of wall time at a load of 6 to 8) gave start_error_ps 995.3, wander_ps 7.83 and up_width_ps 159, against 995.3, 7.90 and 159 in the CI run. Over all 127 cycles the offsets moved by at most 0.20 ps, and by at most 0.10 ps over the last 30.
+
+## The 16 ps step at ff with the controller
+
+In the CI run of 2026-12-21 at commit 8951684, the first with goovan_ctrl co-simulated, the ff run at a 16 ps maximum step stopped at 393 ns of 433 ns with a time step too small. The 8 ps fall-back then ran the whole deck again and met every row (start error 1006 ps, wander 6.43 ps, UP width 176.5 ps), but the bench took 70 minutes of wall time against its 90-minute time-out, over half of it. The stop was not reproduced by hand, so its cause is not known. A resume from the stop at 8 ps, in place of a second whole run, would save about 25 minutes there.
