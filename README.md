@@ -160,7 +160,7 @@ Three planted faults are patches in `tests/faults/`, each applied by signoff to 
 
 ## Plots
 
-`doc/plots/make_plots.py` draws these from the run folders of a sign-off or bench run (its argument is the `spec` folder). Both come from the CI run named above: the tuning curves from the nominal sweeps of the ring bench at each corner and temperature end, and the settling plot from the 130-cycle settling run at tt (start error 1001 ps, wander 3.58 ps, UP width 164.9 ps).
+`doc/plots/make_plots.py` draws these from the run folders of a sign-off or bench run (its argument is the `spec` folder). Both come from the CI run named above: the tuning curves from the nominal sweeps of the ring bench at each corner and temperature end, and the settling plot from the 130-cycle settling run at tt with goovan_ctrl co-simulated (start error 999.5 ps, wander 7.90 ps, UP width 164.2 ps).
 
 ![Ring tuning](doc/plots/ring_tuning.png)
 
