@@ -6,22 +6,22 @@
 * R and C of the kit would move it 2:1.
 Rfp vp gp {16k*rscale}
 Rfm vmid gn {16k*rscale}
-Ncfpn vss gp vss vss nmos_lvt nfin=2 l=42n m=148
-Ncfpp vdd gp vdd vdd pmos_lvt nfin=2 l=42n m=148   $ PMOS beside NMOS keeps C flat over vp
-Ncfmn vss gn vss vss nmos_lvt nfin=2 l=42n m=148
-Ncfmp vdd gn vdd vdd pmos_lvt nfin=2 l=42n m=148
+Ncfpn vss gp vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148
+Ncfpp vdd gp vdd vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148   $ PMOS beside NMOS keeps C flat over vp
+Ncfmn vss gn vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148
+Ncfmp vdd gn vdd vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148
 
 * BIAS FROM VBAND
-Nref pb vband vss vss nmos_lvt nfin=2 l=336n m=32   $ 64 fins, about 2.5 % rms, long L keeps it near 150 uA
-Npb pb pb spb vdd pmos_lvt nfin=2 l=42n m=64
+Nref pb vband vss vss nmos_lvt nfin=2 l=336n asej=2916a adej=2916a psej=108n pdej=108n m=32   $ 64 fins, about 2.5 % rms, long L keeps it near 150 uA
+Npb pb pb spb vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=64
 Rpb vdd spb {1k*rscale}
-Npc nb pb spc vdd pmos_lvt nfin=2 l=42n m=16
+Npc nb pb spc vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=16
 Rpc vdd spc {4k*rscale}
-Nnb nb nb snb vss nmos_lvt nfin=2 l=42n m=384
+Nnb nb nb snb vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=384
 Rnb snb vss {1.67k*rscale}
-Nia xp nb sia vss nmos_lvt nfin=2 l=42n m=512        $ 1024 fins, each 1 % of sink current is 0.4 mV at the input
+Nia xp nb sia vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=512        $ 1024 fins, each 1 % of sink current is 0.4 mV at the input
 Ria sia vss {7.5k*rscale}
-Nib xm nb sib vss nmos_lvt nfin=2 l=42n m=512
+Nib xm nb sib vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=512
 Rib sib vss {7.5k*rscale}
 
 * FOLLOWERS
@@ -32,22 +32,22 @@ Rib sib vss {7.5k*rscale}
 * is left above them at ss and a resistor adds no threshold mismatch.
 Rtp vdd sp {2.7k*rscale}
 Rtm vdd sm {2.7k*rscale}
-N1p xp gp sp vdd pmos_lvt nfin=4 l=336n m=512       $ 2048 fins for 0.55 mV, long L lifts sp clear of the shunt at ss
-N1m xm gn sm vdd pmos_lvt nfin=4 l=336n m=512
-N2p sp xp s2p vss nmos_lvt nfin=4 l=42n m=256       $ 1024 fins with 65 mV of degeneration for matching
+N1p xp gp sp vdd pmos_lvt nfin=4 l=336n asej=5832a adej=5832a psej=216n pdej=216n m=512       $ 2048 fins for 0.55 mV, long L lifts sp clear of the shunt at ss
+N1m xm gn sm vdd pmos_lvt nfin=4 l=336n asej=5832a adej=5832a psej=216n pdej=216n m=512
+N2p sp xp s2p vss nmos_lvt nfin=4 l=42n asej=5832a adej=5832a psej=216n pdej=216n m=256       $ 1024 fins with 65 mV of degeneration for matching
 R2p s2p vss {1.3k*rscale}
-N2m sm xm s2m vss nmos_lvt nfin=4 l=42n m=256
+N2m sm xm s2m vss nmos_lvt nfin=4 l=42n asej=5832a adej=5832a psej=216n pdej=216n m=256
 R2m s2m vss {1.3k*rscale}
 Rdeg sp sm {16k*rscale}                                $ Gm·Rp near 1.9, because the ring's Kico is 2 to 2.5 times the plan's
 
 * OUTPUT
-N3p vring xp s3p vss nmos_lvt nfin=4 l=42n m=256       $ copies N2p 1:1
+N3p vring xp s3p vss nmos_lvt nfin=4 l=42n asej=5832a adej=5832a psej=216n pdej=216n m=256       $ copies N2p 1:1
 R3p s3p vss {1.3k*rscale}
-N3m om xm s3m vss nmos_lvt nfin=4 l=42n m=256
+N3m om xm s3m vss nmos_lvt nfin=4 l=42n asej=5832a adej=5832a psej=216n pdej=216n m=256
 R3m s3m vss {1.3k*rscale}
-Npd om om spd vdd pmos_lvt nfin=2 l=42n m=256        $ 512 fins, degeneration limited by vring at ss
+Npd om om spd vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=256        $ 512 fins, degeneration limited by vring at ss
 Rpd vdd spd {2k*rscale}
-Npo vring om spo vdd pmos_lvt nfin=2 l=42n m=256
+Npo vring om spo vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=256
 Rpo vdd spo {2k*rscale}
 
 * WIRE LOAD

@@ -12,10 +12,10 @@ Rbot vmid vss {10k*rscale}
 Cmid vmid vss {10p*cscale}
 
 * PRESET SWITCH
-Npi1 presetb preset vdd vdd pmos_lvt nfin=1 l=21n
-Npi2 presetb preset vss vss nmos_lvt nfin=1 l=21n
-Ntn vp preset vmid vss nmos_lvt nfin=4 l=21n $ a few hundred ohms beside Rp
-Ntp vp presetb vmid vdd pmos_lvt nfin=4 l=21n $ a few hundred ohms beside Rp
+Npi1 presetb preset vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
+Npi2 presetb preset vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
+Ntn vp preset vmid vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n $ a few hundred ohms beside Rp
+Ntp vp presetb vmid vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n $ a few hundred ohms beside Rp
 
 * WIRE LOAD
 Cwvmid vmid vss {0.15f*wscale}

@@ -11,17 +11,17 @@ Vss vss 0 0
 * OUTPUT CLOCK WITH SET DUTY
 Vinp inp 0 pulse(0 {vdd} 50p 10p 10p {(1-duty)/fin-10p} {1/fin})
 Vinn inn 0 pulse({vdd} 0 50p 10p 10p {(1-duty)/fin-10p} {1/fin})
-Npdrvp clk_out inp vdd vdd pmos_lvt nfin=16 l=21n
-Nndrvp clk_out inp vss vss nmos_lvt nfin=16 l=21n
-Npdrvn clk_outb inn vdd vdd pmos_lvt nfin=16 l=21n
-Nndrvn clk_outb inn vss vss nmos_lvt nfin=16 l=21n
+Npdrvp clk_out inp vdd vdd pmos_lvt nfin=16 l=21n asej=23328a adej=23328a psej=864n pdej=864n
+Nndrvp clk_out inp vss vss nmos_lvt nfin=16 l=21n asej=23328a adej=23328a psej=864n pdej=864n
+Npdrvn clk_outb inn vdd vdd pmos_lvt nfin=16 l=21n asej=23328a adej=23328a psej=864n pdej=864n
+Nndrvn clk_outb inn vss vss nmos_lvt nfin=16 l=21n asej=23328a adej=23328a psej=864n pdej=864n
 Cout clk_out vss 100f
 Coutb clk_outb vss 100f
 
 * REFERENCE CLOCK
 Vref refin 0 pulse({vdd} 0 1n 10p 10p {1.6667n-10p} 3.3333n)
-Npref clk refin vdd vdd pmos_lvt nfin=2 l=21n
-Nnref clk refin vss vss nmos_lvt nfin=2 l=21n
+Npref clk refin vdd vdd pmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
+Nnref clk refin vss vss nmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
 
 * DEVICE UNDER TEST
 Xdut clk_out clk_outb clk q vdd vss dcc_cmp

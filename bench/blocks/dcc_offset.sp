@@ -15,8 +15,8 @@ Ecmn clk_outb 0 value={vdd/2-v(dif)/2}
 
 * REFERENCE CLOCK
 Vref refin 0 pulse({vdd} 0 1n 10p 10p {1.6667n-10p} 3.3333n)
-Npref clk refin vdd vdd pmos_lvt nfin=2 l=21n
-Nnref clk refin vss vss nmos_lvt nfin=2 l=21n
+Npref clk refin vdd vdd pmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
+Nnref clk refin vss vss nmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
 
 * DEVICE UNDER TEST
 Xdut clk_out clk_outb clk q vdd vss dcc_cmp

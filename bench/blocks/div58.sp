@@ -14,8 +14,8 @@ Vsel1 nsel1 0 {vdd*bit(sel,1)}
 
 * CLOCK DRIVER
 Vin in 0 pulse(0 {vdd} 50p 10p 10p {0.5/fin-10p} {1/fin})
-Npdrv ck in vdd vdd pmos_lvt nfin=2 l=21n
-Nndrv ck in vss vss nmos_lvt nfin=2 l=21n
+Npdrv ck in vdd vdd pmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
+Nndrv ck in vss vss nmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
 
 * DEVICE UNDER TEST
 Xdut ck nsel0 nsel1 q vdut vss div58

@@ -18,10 +18,10 @@ Vtrim4 trim4 0 {vdd*bit(code,4)}
 * DIFFERENTIAL CLOCK WITH DUTY ERROR
 Vinp inp 0 pulse(0 {vdd} 50p 10p 10p {(1-din)/fin-10p} {1/fin})
 Vinn inn 0 pulse({vdd} 0 50p 10p 10p {(1-din)/fin-10p} {1/fin})
-Npdrvp ckp inp vdd vdd pmos_lvt nfin=2 l=21n
-Nndrvp ckp inp vss vss nmos_lvt nfin=2 l=21n
-Npdrvn ckn inn vdd vdd pmos_lvt nfin=2 l=21n
-Nndrvn ckn inn vss vss nmos_lvt nfin=2 l=21n
+Npdrvp ckp inp vdd vdd pmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
+Nndrvp ckp inp vss vss nmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
+Npdrvn ckn inn vdd vdd pmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
+Nndrvn ckn inn vss vss nmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
 
 * DEVICE UNDER TEST
 Xdut ckp ckn trim0 trim1 trim2 trim3 trim4 clk_out clk_outb vdut vss outbuf

@@ -11,10 +11,10 @@ DRIVERS = """* BENCH DRIVERS
 * their own supply vddb, which the power figure leaves out.
 Vvddb vddb 0 {vdd}
 .subckt bench_buf a y vdd vss
-Nn1 m a vss vss nmos_lvt nfin=3 l=21n
-Np1 m a vdd vdd pmos_lvt nfin=3 l=21n
-Nn2 y m vss vss nmos_lvt nfin=4 l=21n
-Np2 y m vdd vdd pmos_lvt nfin=4 l=21n
+Nn1 m a vss vss nmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n
+Np1 m a vdd vdd pmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n
+Nn2 y m vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Np2 y m vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
 Cm m vss {0.15f*wscale}
 Cy y vss {0.15f*wscale}
 .ends bench_buf

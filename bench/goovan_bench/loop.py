@@ -13,8 +13,8 @@ BURST_WIDTH = 0.08e-9
 # at div_clk. The pump is held off while the filter node is preset, as in
 # goovan_analog.
 DETECTOR_AND_PATHS = """Xpfd ref_clk div_clk up upb dn dnb vdd 0 pfd
-Nenn en preset 0 0 nmos_lvt nfin=1 l=21n
-Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n
+Nenn en preset 0 0 nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
+Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 Xcp up upb vp vband en vdd 0 cp
 Xpfilt vp vmid preset vdd 0 pfilt
 Xgm vp vmid vband vring vdd 0 gm

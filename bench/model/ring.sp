@@ -9,19 +9,45 @@ Goovan model: ring frequency at one band and DAC code, and its gain in current
 .include cells.sp
 .func bit(c,k) {floor(c/2**k)-2*floor(c/2**(k+1))}
 
+* THERMOMETER LINES
+.func above(c,k) {c>k ? 1 : 0}
+Vleg0 leg0 0 {vdd*above(band,0)}
+Vleg1 leg1 0 {vdd*above(band,1)}
+Vleg2 leg2 0 {vdd*above(band,2)}
+Vleg3 leg3 0 {vdd*above(band,3)}
+Vleg4 leg4 0 {vdd*above(band,4)}
+Vleg5 leg5 0 {vdd*above(band,5)}
+Vleg6 leg6 0 {vdd*above(band,6)}
+Vleg7 leg7 0 {vdd*above(band,7)}
+Vleg8 leg8 0 {vdd*above(band,8)}
+Vleg9 leg9 0 {vdd*above(band,9)}
+Vleg10 leg10 0 {vdd*above(band,10)}
+Vleg11 leg11 0 {vdd*above(band,11)}
+Vleg12 leg12 0 {vdd*above(band,12)}
+Vleg13 leg13 0 {vdd*above(band,13)}
+Vleg14 leg14 0 {vdd*above(band,14)}
+Vseg0 seg0 0 {vdd*above(floor(code/8),0)}
+Vseg1 seg1 0 {vdd*above(floor(code/8),1)}
+Vseg2 seg2 0 {vdd*above(floor(code/8),2)}
+Vseg3 seg3 0 {vdd*above(floor(code/8),3)}
+Vseg4 seg4 0 {vdd*above(floor(code/8),4)}
+Vseg5 seg5 0 {vdd*above(floor(code/8),5)}
+Vseg6 seg6 0 {vdd*above(floor(code/8),6)}
+Vseg7 seg7 0 {vdd*above(floor(code/8),7)}
+Vseg8 seg8 0 {vdd*above(floor(code/8),8)}
+Vseg9 seg9 0 {vdd*above(floor(code/8),9)}
+Vseg10 seg10 0 {vdd*above(floor(code/8),10)}
+Vseg11 seg11 0 {vdd*above(floor(code/8),11)}
+Vseg12 seg12 0 {vdd*above(floor(code/8),12)}
+Vseg13 seg13 0 {vdd*above(floor(code/8),13)}
+Vseg14 seg14 0 {vdd*above(floor(code/8),14)}
+Vbin0 bin0 0 {vdd*bit(code,0)}
+Vbin1 bin1 0 {vdd*bit(code,1)}
+Vbin2 bin2 0 {vdd*bit(code,2)}
+Vfb filter_bypass 0 0
+
 * SUPPLY AND CODES
 Vdd vdd 0 {vdd}
-Vb0 band0 0 {vdd*bit(band,0)}
-Vb1 band1 0 {vdd*bit(band,1)}
-Vb2 band2 0 {vdd*bit(band,2)}
-Vb3 band3 0 {vdd*bit(band,3)}
-Vc0 code0 0 {vdd*bit(code,0)}
-Vc1 code1 0 {vdd*bit(code,1)}
-Vc2 code2 0 {vdd*bit(code,2)}
-Vc3 code3 0 {vdd*bit(code,3)}
-Vc4 code4 0 {vdd*bit(code,4)}
-Vc5 code5 0 {vdd*bit(code,5)}
-Vc6 code6 0 {vdd*bit(code,6)}
 
 * PROPORTIONAL INPUT AT BALANCE
 Rtop vdd vmid {20k*rscale}
@@ -31,8 +57,10 @@ Vdv vp vmid 0
 
 * OSCILLATOR
 Xbias vdd 0 vbn vbp bias
-Xring band0 band1 band2 band3 vring ckp ckn vband vbp vdd 0 ring
-Xidac code0 code1 code2 code3 code4 code5 code6 vring vband vdd 0 idac
+Xring leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14
++ filter_bypass dump vring ckp ckn vband vbp vdd 0 ring
+Xidac seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bin0 bin1 bin2
++ dump vring vband vdd 0 idac
 Xgm vp vmid vband vring vdd 0 gm
 
 * NEXT STAGES

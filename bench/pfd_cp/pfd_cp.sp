@@ -41,10 +41,10 @@ Vdd vdd 0 {vdd}
 Vvddb vddb 0 {vdd}
 
 .subckt bench_buf a y vdd vss
-Nn1 m a vss vss nmos_lvt nfin=3 l=21n
-Np1 m a vdd vdd pmos_lvt nfin=3 l=21n
-Nn2 y m vss vss nmos_lvt nfin=4 l=21n
-Np2 y m vdd vdd pmos_lvt nfin=4 l=21n
+Nn1 m a vss vss nmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n
+Np1 m a vdd vdd pmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n
+Nn2 y m vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Np2 y m vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
 Cm m vss {0.15f*wscale}
 Cy y vss {0.15f*wscale}
 .ends bench_buf
@@ -58,16 +58,16 @@ Xsampler ref vp vmid strim0 strim1 strim2 strim3 strim4 samp vdd 0 sampler
 
 * PUMP ENABLE
 * The same inverter as in goovan_analog holds the pump off while preset is high.
-Nenn en preset 0 0 nmos_lvt nfin=1 l=21n
-Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n
+Nenn en preset 0 0 nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
+Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 Cen en 0 {0.15f*wscale}
 
 * VBAND FIXTURE
 * A copy of the bias's vbp diode feeds two band units as a diode, sized so that
 * one unit with its drain at 0.35 V carries 25 uA at tt, as the ring's replica
 * does at the 4.8 GHz band.
-Nfx1 vband vbp vdd vdd pmos_lvt nfin=4 l=126n m=194
-Nfx2 vband vband 0 0 nmos_lvt nfin=2 l=42n m=2
+Nfx1 vband vbp vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=194
+Nfx2 vband vband 0 0 nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=2
 Cfx vband 0 1p
 
 * CLOCKS

@@ -41,10 +41,10 @@ Vvddb vddb 0 {vdd}
 * Clocks and levels reach the IP through two inverters of kit devices on
 * their own supply vddb, so every edge has a real slope and source impedance.
 .subckt bench_buf a y vdd vss
-Nn1 m a vss vss nmos_lvt nfin=3 l=21n
-Np1 m a vdd vdd pmos_lvt nfin=3 l=21n
-Nn2 y m vss vss nmos_lvt nfin=4 l=21n
-Np2 y m vdd vdd pmos_lvt nfin=4 l=21n
+Nn1 m a vss vss nmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n
+Np1 m a vdd vdd pmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n
+Nn2 y m vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Np2 y m vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
 Cm m vss {0.15f*wscale}
 Cy y vss {0.15f*wscale}
 .ends bench_buf
@@ -135,8 +135,8 @@ Xlg_buf6 lga_6 dac6 vddb 0 bench_buf
 * DETECTOR, PUMP AND BOTH PATHS
 * The pump is held off while the filter node is preset, as in goovan_analog.
 Xpfd ref_clk div_clk up upb dn dnb vdd 0 pfd
-Nenn en preset 0 0 nmos_lvt nfin=1 l=21n
-Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n
+Nenn en preset 0 0 nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
+Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 Cen en 0 {0.15f*wscale}
 Xcp up upb vp vband en vdd 0 cp
 Xpfilt vp vmid preset vdd 0 pfilt
