@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from goovan_bench import behav, loop, mismatch, spice
+from goovan_bench import behav, deck, loop, mismatch, spice
 
 NETLIST = """title
 .subckt inv a y vdd vss
@@ -125,3 +125,19 @@ def test_measures_fail_on_a_stale_value_after_a_failed_measure():
     netlist = " .meas tran idac find i(vd) at=1n failed!\nidac = 2.0e-06\n"
     with pytest.raises(spice.SimError):
         spice.measures(netlist, ["idac"])
+
+
+def test_thermometer_lines_of_a_band_and_code():
+    levels = deck.thermometer_lines(5, 77)
+    assert [levels[f"leg{k}"] for k in range(15)] == [1] * 5 + [0] * 10
+    assert [levels[f"seg{k}"] for k in range(15)] == [1] * 9 + [0] * 6
+    assert [levels[f"bin{k}"] for k in range(3)] == [1, 0, 1]
+    assert sum(deck.thermometer_lines(0, 0).values()) == 0
+    ends = deck.thermometer_lines(15, 127)
+    assert all(ends[f"leg{k}"] == 1 and ends[f"seg{k}"] == 1 for k in range(15))
+
+
+@pytest.mark.parametrize("band, code", [(16, 0), (-1, 0), (0, 128), (3.5, 1)])
+def test_thermometer_lines_refuse_a_code_out_of_range(band, code):
+    with pytest.raises(ValueError):
+        deck.thermometer_lines(band, code)

@@ -206,6 +206,7 @@ def controller_run(tmp_path, values, tstop):
     params = text[text.index("* PARAMETERS"):text.index(".include")]
     section = text[text.index("* REFERENCE"):text.index("* IP")]
     words = " ".join(f"v({name}{bit})" for name, width in WORDS.items() for bit in range(width))
+    words += " v(filter_bypass)"
     lines = ["loop deck controller", ".param vdd=0.7 wscale=1", params,
              ".func bit(c,k) {floor(c/2**k)-2*floor(c/2**(k+1))}", "Vvddb vddb 0 {vdd}",
              ".subckt bench_buf a y vdd vss", "R1 a y 1", ".ends bench_buf",
@@ -221,13 +222,26 @@ def controller_run(tmp_path, values, tstop):
     return spice.read_wrdata(tmp_path / "ctrl.dat")
 
 
-WORDS = {"band": 4, "dac": 7, "nsel": 2, "trim": 5, "strim": 5}
+WORDS = {"leg": 15, "seg": 15, "bin": 3, "nsel": 2, "trim": 5, "strim": 5}
 CODES = {"band": 9, "code": 86, "nsel": 2, "trim": 21, "strim": 13}
 
 
-def word(data, name, at):
+def levels(data, name, at):
     index = np.searchsorted(data["time"], at)
-    return sum(int(data[f"v({name}{bit})"][index] > VDD / 2) << bit for bit in range(WORDS[name]))
+    return [int(data[f"v({name}{bit})"][index] > VDD / 2) for bit in range(WORDS[name])]
+
+
+def word(data, name, at):
+    """A binary word, or the band and DAC code read back from their thermometer lines."""
+    if name == "band":
+        legs = levels(data, "leg", at)
+        assert legs == sorted(legs, reverse=True), f"leg lines {legs} are not a thermometer"
+        return sum(legs)
+    if name == "dac":
+        segments = levels(data, "seg", at)
+        assert segments == sorted(segments, reverse=True), f"seg lines {segments} are not a thermometer"
+        return 8 * sum(segments) + word(data, "bin", at)
+    return sum(level << bit for bit, level in enumerate(levels(data, name, at)))
 
 
 def preset_fall(data):
@@ -247,6 +261,7 @@ def test_controller_takes_the_codes_before_the_locked_edges(tmp_path):
     assert [word(data, "band", at), word(data, "dac", at), word(data, "nsel", at), word(data, "trim", at),
             word(data, "strim", at)] == [9, 86, 3, 21, 13]
     assert preset_fall(data) == pytest.approx(data["time"][-1])
+    assert np.all(data["v(filter_bypass)"][data["time"] > 60e-12] > VDD / 2)
 
 
 def test_controller_releases_on_the_edge_after_the_first_locked_edge(tmp_path):
@@ -257,6 +272,10 @@ def test_controller_releases_on_the_edge_after_the_first_locked_edge(tmp_path):
     assert word(data, "nsel", release) == 2
     # the accumulator is still held at the release edge
     assert word(data, "dac", release + 0.5 * T) == 86
+    # the filter's bypass opens with the release
+    t = data["time"]
+    assert np.all(data["v(filter_bypass)"][(t > 60e-12) & (t < release - 1e-12)] > VDD / 2)
+    assert np.all(data["v(filter_bypass)"][t > release + 60e-12] < VDD / 2)
 
 
 def paused_run(tmp_path, monkeypatch, end, log):

@@ -204,24 +204,6 @@ def test_sampler_instance_follows_the_trim_pins():
         bench.sampler_instance(".subckt pfd ref div up upb dn dnb vdd vss\n.ends")
 
 
-# SAMPLER DECISIONS OF THE TRANSISTOR LOOP
-def test_decisions_read_samp_before_each_edge():
-    bench = load_bench()
-    t = np.linspace(0, 10e-9, 10001)
-    # samp rises at 3.5 ns and falls at 7.5 ns
-    samp = np.where((t > 3.5e-9) & (t < 7.5e-9), VDD, 0.0)
-    data = {"time": t, "v(samp)": samp}
-    assert bench.decisions(data, [2e-9, 4e-9, 7e-9, 8e-9], VDD) == [0, 1, 1, 0]
-    assert bench.decisions(data, [8e-9, 4e-9], VDD) == [0, 1]
-    with pytest.raises(bench.spice.SimError):
-        bench.decisions(data, [11e-9], VDD)
-    with pytest.raises(bench.spice.SimError):
-        bench.decisions({"time": t, "v(samp)": np.full(t.size, VDD / 2)}, [4e-9], VDD)
-    with pytest.raises(KeyError):
-        bench.decisions({"time": t}, [4e-9], VDD)
-
-
-# BAND SEARCH
 # SETTLED RING GAIN
 def settled_blocks(bench, data):
     blocks = object.__new__(bench.Blocks)

@@ -120,7 +120,8 @@ def controller_run(tmp_path, values):
         ".subckt bench_buf a y vdd vss", "R1 a y 1", ".ends bench_buf",
         "Vsamp samp 0 0", "Vdiv div_clk 0 0", section,
         ".tran 2p {t0+3.5*tref} 0 5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata ctrl.dat v(ref_clk) v(preset) " + " ".join(f"v(dac{bit})" for bit in range(7))
+        "wrdata ctrl.dat v(ref_clk) v(preset) " + " ".join(f"v(seg{k})" for k in range(15))
+        + " " + " ".join(f"v(bin{bit})" for bit in range(3))
         + " " + " ".join(f"v(strim{bit})" for bit in range(5)), ".endc", ".end", ""])
     (tmp_path / "ctrl.sp").write_text(deck)
     shutil.copy(library, tmp_path / run.LIBRARY)
@@ -139,7 +140,7 @@ def word(data, name, width, at):
 def test_controller_takes_the_codes_and_releases_on_the_fourth_edge(tmp_path):
     data, params = controller_run(tmp_path, {"band": 9, "preset_code": 86, "strim": 13})
     t0, tref = params["t0"], params["tref"]
-    assert word(data, "dac", 7, t0) == 86
+    assert run.dac_codes(data, VDD, [t0])[0] == 86
     assert word(data, "strim", 5, t0) == 13
     # the preset is high from the first burst edge until the edge at t0+3*tref
     preset = data["v(preset)"]
@@ -148,7 +149,7 @@ def test_controller_takes_the_codes_and_releases_on_the_fourth_edge(tmp_path):
     fall = high[-1]
     assert t0 + 3 * tref < fall < t0 + 3 * tref + 60e-12
     # the accumulator is still held at the release edge
-    assert word(data, "dac", 7, fall + tref / 4) == 86
+    assert run.dac_codes(data, VDD, [fall + tref / 4])[0] == 86
     assert np.all(preset[(data["time"] > 60e-12) & (data["time"] < fall - 1e-12)] > VDD / 2)
 
 
@@ -206,15 +207,27 @@ def test_figures_fail_on_a_slip_or_a_short_run():
         run.figures(offsets, widths[:run.LAST - 1], 40, 40)
 
 
-def test_dac_codes_are_read_from_the_bits():
-    time = np.array([0.0, 1e-9, 2e-9])
-    data = {"time": time}
-    for bit in range(7):
-        levels = [(code >> bit) & 1 for code in (0, 100, 27)]
-        data[f"v(dac{bit})"] = VDD * np.array(levels, dtype=float)
-    assert list(run.dac_codes(data, VDD, [0.0, 0.5e-9, 2e-9])) == [0, 100, 27]
+def line_data(codes):
+    data = {"time": np.arange(len(codes)) * 1e-9}
+    for k in range(15):
+        data[f"v(seg{k})"] = VDD * np.array([code // 8 > k for code in codes], dtype=float)
+    for bit in range(3):
+        data[f"v(bin{bit})"] = VDD * np.array([(code >> bit) & 1 for code in codes], dtype=float)
+    return data
+
+
+def test_dac_codes_are_read_from_the_lines():
+    data = line_data([0, 100, 27, 127, 64])
+    assert list(run.dac_codes(data, VDD, [0.0, 0.5e-9, 2e-9, 3e-9, 4e-9])) == [0, 100, 27, 127, 64]
     with pytest.raises(ValueError):
-        run.dac_codes(data, VDD, [3e-9])
+        run.dac_codes(data, VDD, [5e-9])
+
+
+def test_dac_codes_fail_on_broken_segment_lines():
+    data = line_data([100])
+    data["v(seg3)"] = np.zeros(1)
+    with pytest.raises(ValueError):
+        run.dac_codes(data, VDD, [0.0])
 
 
 # BAND SEARCH

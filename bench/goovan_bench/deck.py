@@ -21,6 +21,16 @@ Cy y vss {0.15f*wscale}
 """
 
 
+def thermometer_lines(band, code):
+    """Levels (0 or 1) of the leg, seg and bin lines that the controller drives for a band and DAC code."""
+    if not (0 <= band <= 15 and 0 <= code <= 127) or int(band) != band or int(code) != code:
+        raise ValueError(f"band {band} and code {code} are not a band and a DAC code")
+    levels = {f"leg{k}": int(band > k) for k in range(15)}
+    levels.update({f"seg{k}": int(code // 8 > k) for k in range(15)})
+    levels.update({f"bin{k}": (code >> k) & 1 for k in range(3)})
+    return levels
+
+
 def pwl_clock(edges, period, rise=20e-12, duty=0.5):
     """PWL text of a clock whose rising edges fall at the given times."""
     points = [(0.0, 0.0)]

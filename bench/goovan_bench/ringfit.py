@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import deck, measure, spice
 
 # Ring nodes preset so the transient starts oscillating at once: the four
 # stages alternate, with one stage pair already crossed.
@@ -18,6 +18,10 @@ def _bits(prefix, value, width):
     return [f"V{prefix}{i} {prefix}{i} 0 {{{(value >> i) & 1}*vdd}}" for i in range(width)]
 
 
+def _lines(band, code):
+    return [f"V{node} {node} 0 {{{level}*vdd}}" for node, level in deck.thermometer_lines(band, code).items()]
+
+
 def tuning_deck(corner, cells, points, tstop=3e-9, settle=1e-9, max_step=1e-12, name="tune"):
     """One ngspice session measuring the ring at each (band, code, dv) point.
 
@@ -31,21 +35,21 @@ def tuning_deck(corner, cells, points, tstop=3e-9, settle=1e-9, max_step=1e-12, 
              "Rm1 vdd vmid {20k*rscale}", "Rm2 vmid 0 {20k*rscale}", "Cm vmid 0 {2p*cscale}",
              "Vdv vp vmid 0",
              "Xgm vp vmid vband gm_out vdd 0 gm", "Vigm gm_out vring 0",
-             "Xidac c0 c1 c2 c3 c4 c5 c6 dac_out vband vdd 0 idac", "Vidac dac_out vring 0",
-             "Xring b0 b1 b2 b3 vring ckp ckn vband vbp vdd 0 ring",
+             "Xidac " + " ".join(f"seg{k}" for k in range(15)) + " bin0 bin1 bin2 dump dac_out vband vdd 0 idac",
+             "Vidac dac_out vring 0",
+             "Xring " + " ".join(f"leg{k}" for k in range(15)) + " filter_bypass dump vring ckp ckn vband vbp vdd 0 ring",
+             "Vfilter_bypass filter_bypass 0 0",
              "Xdiv2 ckp d2 d2b vdd 0 div2",
              "Xout ckp ckn t0 t1 t2 t3 t4 co cob vdd 0 outbuf",
              "Cco co 0 100f", "Ccob cob 0 100f"]
-    lines += _bits("b", 0, 4) + _bits("c", 0, 7) + _bits("t", 16, 5)
+    lines += _lines(0, 0) + _bits("t", 16, 5)
     # Gmin stepping never finds this operating point and takes four times as
     # long as the source stepping that then does, so it is skipped.
     lines += [ring_ic("xring"), ".options method=trap klu gminsteps=0", ".control", "set wr_singlescale",
               "set wr_vecnames"]
     for index, (band, code, dv) in enumerate(points):
-        for i in range(4):
-            lines.append(f"alter Vb{i} dc={((band >> i) & 1) * corner.vdd}")
-        for i in range(7):
-            lines.append(f"alter Vc{i} dc={((code >> i) & 1) * corner.vdd}")
+        for node, level in deck.thermometer_lines(band, code).items():
+            lines.append(f"alter V{node} dc={level * corner.vdd}")
         lines.append(f"alter Vdv dc={dv}")
         lines.append(f"tran 1p {tstop:.4e} 0 {max_step:.3e}")
         lines.append(f"meas tran vr{index} avg v(vring) from={settle:.4e} to={tstop:.4e}")

@@ -204,9 +204,17 @@ def figure(name, value, fmt="{:.4g}"):
 
 
 def bench_main(main, label):
-    """Run a bench's main and turn a failed simulation or input into exit 1."""
+    """Run a bench's main and turn a failed simulation or input into exit 1.
+
+    The bench's CPU seconds, its own and those of every ngspice and Verilator
+    run it started, are printed last whether it passed or not.
+    """
     try:
         sys.exit(main())
     except (SimError, ValueError, OSError) as error:
         print(f"{label}: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        used = os.times()
+        print(f"# {label}: {used.user + used.system + used.children_user + used.children_system:.0f} s CPU",
+              flush=True)

@@ -4,6 +4,7 @@ Goovan loop on transistors at N = 16, started in lock, with a reference phase st
 
 * PARAMETERS
 .param band=12 code=64 nsel=3 trim=16 strim=16
+.param vbias=0.47               $ bias vbp at its operating point
 .param ctrl={1+2*nsel+16}        $ enable, manual, nsel
 .param tfirst=2.5n cycles=10 stepat=1 step=20p
 .param tmax=4p edge_chgtol=0
@@ -75,54 +76,84 @@ Xpd6 pwdata6 apb_bit w1=0 w2={bit(code,6)} w3=0 w4=0 w5=0
 Xpd7 pwdata7 apb_bit w1=0 w2=0 w3=0 w4=0 w5=0
 
 * CONTROLLER
-* d_cosim maps the first node of a vector to its most significant bit. The
-* codes reach the IP through the bench drivers (DAC) or 1k, and lock is left
+* d_cosim maps the first node of a vector to its most significant bit. Every
+* line and code reaches the IP through 1k with 15 ps edges, and lock is left
 * unconnected.
 .model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
 .model lg_cosim d_cosim simulation="./goovan_ctrl_cosim.so" delay=10p
 alg_in [ref_clk rst_n psel penable pwrite paddr0 paddr1 paddr2 paddr3 pwdata0 pwdata1 pwdata2 pwdata3
 + pwdata4 pwdata5 pwdata6 pwdata7 samp dcc div_clk]
-+ [lgd_0 lgd_1 lgd_2 lgd_3 lgd_4 lgd_5 lgd_6 lgd_7 lgd_8 lgd_9 lgd_10 lgd_11 lgd_12 lgd_13 lgd_14 lgd_15
-+ lgd_16 lgd_17 lgd_18 lgd_19] lg_adc
-alg [lgd_19 lgd_18 lgd_17 lgd_16 lgd_15 lgd_14 lgd_13 lgd_12 lgd_11 lgd_10 lgd_9 lgd_8 lgd_7 lgd_6 lgd_5
-+ lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
-+ [lgq_24 lgq_23 lgq_22 lgq_21 lgq_20 lgq_19 lgq_18 lgq_17 lgq_16 lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10
-+ lgq_9 lgq_8 lgq_7 lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
-alg_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5 lgq_6 lgq_7 lgq_8 lgq_9 lgq_10 lgq_11 lgq_12 lgq_13 lgq_14 lgq_15
-+ lgq_16 lgq_17 lgq_18 lgq_19 lgq_20 lgq_21 lgq_22 lgq_23]
-+ [band0_src band1_src band2_src band3_src lga_0 lga_1 lga_2 lga_3 lga_4 lga_5 lga_6 nsel0_src nsel1_src
-+ trim0_src trim1_src trim2_src trim3_src trim4_src strim0_src strim1_src strim2_src strim3_src strim4_src
-+ preset_src] lg_dac
-Rb0 band0_src band0 1k
-Rb1 band1_src band1 1k
-Rb2 band2_src band2 1k
-Rb3 band3_src band3 1k
-Rn0 nsel0_src nsel0 1k
-Rn1 nsel1_src nsel1 1k
-Rt0 trim0_src trim0 1k
-Rt1 trim1_src trim1 1k
-Rt2 trim2_src trim2 1k
-Rt3 trim3_src trim3 1k
-Rt4 trim4_src trim4 1k
-Rs0 strim0_src strim0 1k
-Rs1 strim1_src strim1 1k
-Rs2 strim2_src strim2 1k
-Rs3 strim3_src strim3 1k
-Rs4 strim4_src strim4 1k
-Rpre preset_src preset 1k
-Xlg_buf0 lga_0 dac0 vddb 0 bench_buf
-Xlg_buf1 lga_1 dac1 vddb 0 bench_buf
-Xlg_buf2 lga_2 dac2 vddb 0 bench_buf
-Xlg_buf3 lga_3 dac3 vddb 0 bench_buf
-Xlg_buf4 lga_4 dac4 vddb 0 bench_buf
-Xlg_buf5 lga_5 dac5 vddb 0 bench_buf
-Xlg_buf6 lga_6 dac6 vddb 0 bench_buf
++ [lgd_0 lgd_1 lgd_2 lgd_3 lgd_4 lgd_5 lgd_6 lgd_7 lgd_8 lgd_9 lgd_10 lgd_11 lgd_12 lgd_13 lgd_14
++ lgd_15 lgd_16 lgd_17 lgd_18 lgd_19] lg_adc
+alg [lgd_19 lgd_18 lgd_17 lgd_16 lgd_15 lgd_14 lgd_13 lgd_12 lgd_11 lgd_10 lgd_9 lgd_8 lgd_7 lgd_6
++ lgd_5 lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
++ [lgq_47 lgq_46 lgq_45 lgq_44 lgq_43 lgq_42 lgq_41 lgq_40 lgq_39 lgq_38 lgq_37 lgq_36 lgq_35 lgq_34
++ lgq_33 lgq_32 lgq_31 lgq_30 lgq_29 lgq_28 lgq_27 lgq_26 lgq_25 lgq_24 lgq_23 lgq_22 lgq_21 lgq_20
++ lgq_19 lgq_18 lgq_17 lgq_16 lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10 lgq_9 lgq_8 lgq_7 lgq_6
++ lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
+alg_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5 lgq_6 lgq_7 lgq_8 lgq_9 lgq_10 lgq_11 lgq_12 lgq_13
++ lgq_14 lgq_15 lgq_16 lgq_17 lgq_18 lgq_19 lgq_20 lgq_21 lgq_22 lgq_23 lgq_24 lgq_25 lgq_26 lgq_27
++ lgq_28 lgq_29 lgq_30 lgq_31 lgq_32 lgq_33 lgq_34 lgq_35 lgq_36 lgq_37 lgq_38 lgq_39 lgq_40 lgq_41
++ lgq_42 lgq_43 lgq_44 lgq_45 lgq_46]
++ [leg0_src leg1_src leg2_src leg3_src leg4_src leg5_src leg6_src leg7_src leg8_src leg9_src
++ leg10_src leg11_src leg12_src leg13_src leg14_src seg0_src seg1_src seg2_src seg3_src seg4_src
++ seg5_src seg6_src seg7_src seg8_src seg9_src seg10_src seg11_src seg12_src seg13_src seg14_src
++ bin0_src bin1_src bin2_src nsel0_src nsel1_src trim0_src trim1_src trim2_src trim3_src trim4_src
++ strim0_src strim1_src strim2_src strim3_src strim4_src preset_src filter_bypass_src] lg_dac
+Rleg0 leg0_src leg0 1k
+Rleg1 leg1_src leg1 1k
+Rleg2 leg2_src leg2 1k
+Rleg3 leg3_src leg3 1k
+Rleg4 leg4_src leg4 1k
+Rleg5 leg5_src leg5 1k
+Rleg6 leg6_src leg6 1k
+Rleg7 leg7_src leg7 1k
+Rleg8 leg8_src leg8 1k
+Rleg9 leg9_src leg9 1k
+Rleg10 leg10_src leg10 1k
+Rleg11 leg11_src leg11 1k
+Rleg12 leg12_src leg12 1k
+Rleg13 leg13_src leg13 1k
+Rleg14 leg14_src leg14 1k
+Rseg0 seg0_src seg0 1k
+Rseg1 seg1_src seg1 1k
+Rseg2 seg2_src seg2 1k
+Rseg3 seg3_src seg3 1k
+Rseg4 seg4_src seg4 1k
+Rseg5 seg5_src seg5 1k
+Rseg6 seg6_src seg6 1k
+Rseg7 seg7_src seg7 1k
+Rseg8 seg8_src seg8 1k
+Rseg9 seg9_src seg9 1k
+Rseg10 seg10_src seg10 1k
+Rseg11 seg11_src seg11 1k
+Rseg12 seg12_src seg12 1k
+Rseg13 seg13_src seg13 1k
+Rseg14 seg14_src seg14 1k
+Rbin0 bin0_src bin0 1k
+Rbin1 bin1_src bin1 1k
+Rbin2 bin2_src bin2 1k
+Rnsel0 nsel0_src nsel0 1k
+Rnsel1 nsel1_src nsel1 1k
+Rtrim0 trim0_src trim0 1k
+Rtrim1 trim1_src trim1 1k
+Rtrim2 trim2_src trim2 1k
+Rtrim3 trim3_src trim3 1k
+Rtrim4 trim4_src trim4 1k
+Rstrim0 strim0_src strim0 1k
+Rstrim1 strim1_src strim1 1k
+Rstrim2 strim2_src strim2 1k
+Rstrim3 strim3_src strim3 1k
+Rstrim4 strim4_src strim4 1k
+Rpreset preset_src preset 1k
+Rfilter_bypass filter_bypass_src filter_bypass 1k
 
 * IP
-Xip ref_clk band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 nsel0 nsel1
-+ trim0 trim1 trim2 trim3 trim4 strim0 strim1 strim2 strim3 strim4 preset samp dcc div_clk
-+ clk_out clk_outb vdd 0 goovan_analog
+Xip ref_clk leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 seg0
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bin0 bin1 bin2
++ filter_bypass nsel0 nsel1 trim0 trim1 trim2 trim3 trim4 strim0 strim1 strim2 strim3 strim4 preset
++ samp dcc div_clk clk_out clk_outb vdd 0 goovan_analog
 Cload_p clk_out 0 100f
 Cload_n clk_outb 0 100f
 
@@ -131,11 +162,13 @@ Cload_n clk_outb 0 100f
 * starts with uic as from a supply step, with the ring and the slow nodes set
 * to their running values. The pump's dump capacitor is tied to vp while the
 * loop is held, and from 0 V it pulled vp and vmid 60 mV low for tens of ns.
+* The ring's filtered bias settles over microseconds, so it starts at the
+* bias's own operating point.
 .ic v(xip.xring.p1)=0 v(xip.xring.n1)={vdd/2} v(xip.xring.p2)=0 v(xip.xring.n2)={vdd/2}
 + v(xip.xring.p3)={vdd/2} v(xip.xring.n3)=0 v(xip.xring.p4)={vdd/2} v(xip.xring.n4)=0
 + v(xip.vp)={vdd/2} v(xip.vmid)={vdd/2} v(xip.xgm.gp)={vdd/2} v(xip.xgm.gn)={vdd/2}
 + v(xip.xdcc.ap1)={vdd/2} v(xip.xdcc.avgp)={vdd/2} v(xip.xdcc.an1)={vdd/2} v(xip.xdcc.avgn)={vdd/2}
-+ v(xip.xcp.dump)={vdd/2}
++ v(xip.xcp.dump)={vdd/2} v(xip.vbp)={vbias} v(xip.xring.xlegs.vbpf)={vbias}
 
 .save v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(vvdd)
 * The default charge tolerance takes a third of the time points of 1e-16, but

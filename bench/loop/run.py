@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at N = 16: started in lock, then a 20 ps reference step."""
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -17,7 +16,6 @@ def log(text):
 
 
 def main():
-    started = time.monotonic()
     corner = spice.corner()
     work = corner.workdir
 
@@ -45,8 +43,6 @@ def main():
     spice.figure("spur_dbc", measure.spur_dbc(edges, 1 / deck.TREF))
     spice.figure("power_mw", measure.power_mw(t, steady.data["i(vvdd)"], corner.vdd,
                                               steady.ref[1], steady.ref[1] + 8 * deck.TREF))
-
-    log(f"# loop: {transistor_loop.cpu_seconds():.0f} s CPU in all, {time.monotonic() - started:.0f} s wall")
     return 0
 
 

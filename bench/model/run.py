@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
-from goovan_bench import deck, ringfit, spice, transistor_loop  # noqa: E402
+from goovan_bench import deck, spice  # noqa: E402
 from model import cases, controller, fit, logic, transfer  # noqa: E402
 from model.loop import LoopParameters, ModelError  # noqa: E402
 from model.ring import BandMap  # noqa: E402
@@ -86,15 +86,6 @@ TONES_MHZ = (2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 23, 26, 30, 35, 40, 50)
 TONE = 10e-12
 SETTLE = 150
 WINDOW = 300
-
-# PHASE STEP
-STEP = 20e-12
-STEP_AT = 1
-AFTER_STEP = 10
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 def note(text):
@@ -685,7 +676,6 @@ def model_bench(corner):
     spice.figure("bw_max_mhz", transfer.worst(bw, "max"))
     spice.figure("peaking_db", transfer.worst(peak, "max"))
     controller_runs(corner, params, table, ends)
-    note(f"CPU in all: {time.process_time() + children_cpu():.0f} s")
 
 
 def children_cpu():
@@ -693,113 +683,11 @@ def children_cpu():
     return used.children_user + used.children_system
 
 
-def decisions(data, edges, vdd, lead=5e-12):
-    """Sampler output that the logic takes on each of the given reference edges."""
-    t = np.asarray(data["time"], dtype=float)
-    samp = np.asarray(data["v(samp)"], dtype=float)
-    at = np.asarray(edges, dtype=float) - lead
-    if t.size < 2 or at.size == 0 or at.min() < t[0] or at.max() > t[-1]:
-        raise spice.SimError("the run does not cover the reference edges")
-    levels = np.interp(at, t, samp)
-    if np.any(np.abs(levels - vdd / 2) < 0.25 * vdd):
-        raise spice.SimError("samp sits between 0 and 1 on a reference edge")
-    return [int(level > vdd / 2) for level in levels]
-
-
-def vring_at(corner, band, code, folder):
-    """Mean vring of the tuning deck at one band and code, to start the gains run near it."""
-    point = ringfit.tune(corner, corner.netlist.read_text(), [(band, code, 0.0)], folder, name="vring",
-                         tstop=ringfit.SEARCH_STOP, settle=ringfit.SEARCH_SETTLE,
-                         max_step=ringfit.SEARCH_STEP)[0]
-    return point["vring"]
-
-
-def agreement_bench(corner):
-    work = corner.workdir
-    blocks = Blocks(corner, work / "blocks")
-    spent = {}
-
-    # OPERATING POINT
-    # The loop bench's band search lands nearer the held loop's code than a
-    # search on the model's ring deck, which saves a probe at tt and ss.
-    before = children_cpu()
-    setting = transistor_loop.find_setting(corner, work / "loop", log=log)
-    spent["band search and probes"] = children_cpu() - before
-    before = children_cpu()
-    vring = vring_at(corner, setting.band, setting.code, work / "blocks")
-    gains = blocks.settled_gains(setting.band, blocks.gains_at(setting.band, setting.code, vring))
-    spent["ring gains"] = children_cpu() - before
-
-    # The model's ring is centred on the whole loop's own held frequency at
-    # the preset code, so both start from the same ring and the same offset.
-    note(f"ring deck: {gains['f_center'] / 1e9:.4f} GHz at code {gains['code_center']:.0f}, whole loop held "
-         f"{setting.f_free / 1e9:.4f} GHz at code {setting.code}")
-    gains.update(f_center=setting.f_free, code_center=float(setting.code))
-
-    # BLOCKS
-    before = children_cpu()
-    sampler = blocks.sampler()
-    icp_dc, isink = blocks.pump(gains["vband"], "n16")
-    charge = blocks.detector(gains["vband"], isink)
-    node = blocks.node(gains["vband"], gains["vring"], "n16")
-    p = parameters(16, gains, charge["icp"], isink, charge, node, sampler, blocks.divider(16))
-    spent["other block decks"] = children_cpu() - before
-    describe(16, setting.band, setting.code, p, gains, node, icp_dc)
-    note(f"sampler offset {sampler['offset'] * 1e3:.3f} mV, decision {sampler['delay'] * 1e12:.1f} ps, "
-         f"PFD reset delay {charge['reset_delay'] * 1e12:.2f} ps, charge beyond the pulse "
-         f"{charge['charge_offset'] * 1e15:.3f} fC")
-
-    # TRANSISTOR LOOP
-    before = children_cpu()
-    stepped, steady = transistor_loop.step_runs(corner, setting, work / "loop", STEP, STEP_AT + AFTER_STEP,
-                                                STEP_AT, log=log)
-    spent["transistor runs"] = children_cpu() - before
-    note("transistor offsets with the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in stepped.offsets))
-    note("transistor offsets without the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in steady.offsets))
-
-    # MODEL FROM THE SAME START
-    # The controller of the transistor loop drops the preset on the first
-    # released edge and registers its first decision on the next, as the
-    # model's logic does from its own first cycle, so no decision of the
-    # transistor run is carried over.
-    taken = [decisions(run.data, run.ref, corner.vdd) for run in (stepped, steady)]
-    if taken[0][1:STEP_AT + 1] != taken[1][1:STEP_AT + 1]:
-        raise spice.SimError("the two transistor runs differ before the step")
-    note("transistor decisions with the step: " + " ".join(map(str, taken[0])))
-    note("transistor decisions without the step: " + " ".join(map(str, taken[1])))
-    before = children_cpu() + time.process_time()
-    jobs = []
-    for name, moved in (("stepped", STEP), ("steady", 0.0)):
-        jobs.append({"name": name, "params": p.as_dict(), "offset": float(steady.offsets[0]),
-                     "code": setting.code,
-                     "reference": {"cycles": stepped.offsets.size, "start": float(steady.ref[0]),
-                                   "step": [STEP_AT, moved]}})
-    answers = logic.simulate(jobs, work / "logic")
-    spent["model with the logic"] = children_cpu() + time.process_time() - before
-    model_offsets = [np.asarray(a["div_edges"][:stepped.offsets.size]) - np.asarray(a["rises"][:stepped.offsets.size])
-                     for a in answers]
-    note("model offsets with the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in model_offsets[0]))
-    note("model offsets without the step (ps): " + " ".join(f"{o * 1e12:.1f}" for o in model_offsets[1]))
-    note("model codes with the step: " + " ".join(str(int(c)) for c in answers[0]["codes"]))
-    note("model codes without the step: " + " ".join(str(int(c)) for c in answers[1]["codes"]))
-    model_answer = (model_offsets[0] - model_offsets[1])[STEP_AT:]
-    transistor_answer = (stepped.offsets - steady.offsets)[STEP_AT:]
-    note("model answer to the step (ps): " + " ".join(f"{x * 1e12:.2f}" for x in model_answer))
-    note("transistor answer to the step (ps): " + " ".join(f"{x * 1e12:.2f}" for x in transistor_answer))
-    note("CPU by part: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in spent.items()))
-    note(f"CPU in all: {children_cpu() + time.process_time():.0f} s")
-    spice.figure("step_error_pct", transfer.step_error_pct(model_answer, transistor_answer, STEP, AFTER_STEP))
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("model", "agreement"))
-    bench = parser.parse_args().bench
-    corner = spice.corner()
-    if bench == "model":
-        model_bench(corner)
-    else:
-        agreement_bench(corner)
+    parser.add_argument("bench", choices=("model",))
+    parser.parse_args()
+    model_bench(spice.corner())
     return 0
 
 

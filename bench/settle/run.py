@@ -18,7 +18,7 @@ UPPER_CODES = (64, 96, 127)
 LOWER_CODES = (0, 32, 64)
 FITS = 3
 SEARCH = dict(tstop=1.5e-9, settle=0.5e-9, max_step=2e-12)
-MAX_STEPS = (16e-12, 8e-12)
+MAX_STEPS = (12e-12, 8e-12)
 LIBRARY = "goovan_ctrl_cosim.so"
 CONTROLLER = deck.ROOT / "build" / "rtl" / LIBRARY
 INPUTS = ("corner.spice", "ringdiv.spice", LIBRARY, "settle.dat", "settle.log")
@@ -113,11 +113,16 @@ def preset_code(points, target):
 # FIGURES
 
 def dac_codes(data, vdd, times):
-    """DAC code read from the seven bit nodes at each time."""
+    """DAC code read from the segment and binary lines at each time; segment lines
+    that are not a thermometer fail."""
     index = np.searchsorted(data["time"], times)
     if np.any(index >= data["time"].size):
         raise ValueError("a code is asked for after the end of the run")
-    return sum((data[f"v(dac{bit})"][index] > vdd / 2).astype(int) << bit for bit in range(7))
+    segments = np.array([data[f"v(seg{k})"][index] > vdd / 2 for k in range(15)], dtype=int)
+    if np.any(np.diff(segments, axis=0) > 0):
+        raise ValueError("the segment lines are not a thermometer")
+    binary = sum((data[f"v(bin{bit})"][index] > vdd / 2).astype(int) << bit for bit in range(3))
+    return 8 * segments.sum(axis=0) + binary
 
 
 def figures(offsets, widths, ref_count, expected):

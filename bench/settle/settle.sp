@@ -13,7 +13,7 @@ Goovan settling run at N = 16: fitted ring and dividers, transistor detector, pu
 .param f_preset=4.8g         $ fitted ring at the preset code
 .param vring0=0.45           $ fitted vring at the preset code
 .param ndiv=16
-.param max_step=16p
+.param max_step=12p
 .param tburst=100p           $ start-up burst
 .param tbus={15p+tburst/2}
 .param tstop={t0+(cycles-0.4)*tref}
@@ -97,40 +97,56 @@ Xpd7 pwdata7 apb_bit w1=0 w2=0 w3=0 w4=0 w5=0
 
 * CONTROLLER
 * d_cosim maps the first node of a vector to its most significant bit. The
-* fitted ring has no band, N or duty pins, so those outputs stay digital, and
-* the ring has no duty comparator, so dcc is held low.
+* fitted ring has no leg, N or duty pins, so those outputs stay digital, and
+* the ring has no duty comparator, so dcc is held low. The DAC lines, the
+* sampler trim and the preset reach the blocks through 1k with 15 ps edges.
 Vdcc dcc 0 0
 .model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
 .model lg_cosim d_cosim simulation="./goovan_ctrl_cosim.so" delay=10p
 alg_in [ref_clk rst_n psel penable pwrite paddr0 paddr1 paddr2 paddr3 pwdata0 pwdata1 pwdata2 pwdata3
 + pwdata4 pwdata5 pwdata6 pwdata7 samp dcc div_clk]
-+ [lgd_0 lgd_1 lgd_2 lgd_3 lgd_4 lgd_5 lgd_6 lgd_7 lgd_8 lgd_9 lgd_10 lgd_11 lgd_12 lgd_13 lgd_14 lgd_15
-+ lgd_16 lgd_17 lgd_18 lgd_19] lg_adc
-alg [lgd_19 lgd_18 lgd_17 lgd_16 lgd_15 lgd_14 lgd_13 lgd_12 lgd_11 lgd_10 lgd_9 lgd_8 lgd_7 lgd_6 lgd_5
-+ lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
-+ [lgq_24 lgq_23 lgq_22 lgq_21 lgq_20 lgq_19 lgq_18 lgq_17 lgq_16 lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10
-+ lgq_9 lgq_8 lgq_7 lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
-alg_out [lgq_4 lgq_5 lgq_6 lgq_7 lgq_8 lgq_9 lgq_10 lgq_18 lgq_19 lgq_20 lgq_21 lgq_22 lgq_23]
-+ [lga_0 lga_1 lga_2 lga_3 lga_4 lga_5 lga_6 strim0_src strim1_src strim2_src strim3_src strim4_src
-+ preset_src] lg_dac
-Rs0 strim0_src strim0 1k
-Rs1 strim1_src strim1 1k
-Rs2 strim2_src strim2 1k
-Rs3 strim3_src strim3 1k
-Rs4 strim4_src strim4 1k
-Rpre preset_src preset 1k
++ [lgd_0 lgd_1 lgd_2 lgd_3 lgd_4 lgd_5 lgd_6 lgd_7 lgd_8 lgd_9 lgd_10 lgd_11 lgd_12 lgd_13 lgd_14
++ lgd_15 lgd_16 lgd_17 lgd_18 lgd_19] lg_adc
+alg [lgd_19 lgd_18 lgd_17 lgd_16 lgd_15 lgd_14 lgd_13 lgd_12 lgd_11 lgd_10 lgd_9 lgd_8 lgd_7 lgd_6
++ lgd_5 lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
++ [lgq_47 lgq_46 lgq_45 lgq_44 lgq_43 lgq_42 lgq_41 lgq_40 lgq_39 lgq_38 lgq_37 lgq_36 lgq_35 lgq_34
++ lgq_33 lgq_32 lgq_31 lgq_30 lgq_29 lgq_28 lgq_27 lgq_26 lgq_25 lgq_24 lgq_23 lgq_22 lgq_21 lgq_20
++ lgq_19 lgq_18 lgq_17 lgq_16 lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10 lgq_9 lgq_8 lgq_7 lgq_6
++ lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
+alg_out [lgq_15 lgq_16 lgq_17 lgq_18 lgq_19 lgq_20 lgq_21 lgq_22 lgq_23 lgq_24 lgq_25 lgq_26 lgq_27
++ lgq_28 lgq_29 lgq_30 lgq_31 lgq_32 lgq_40 lgq_41 lgq_42 lgq_43 lgq_44 lgq_45]
++ [seg0_src seg1_src seg2_src seg3_src seg4_src seg5_src seg6_src seg7_src seg8_src seg9_src
++ seg10_src seg11_src seg12_src seg13_src seg14_src bin0_src bin1_src bin2_src strim0_src strim1_src
++ strim2_src strim3_src strim4_src preset_src] lg_dac
+Rseg0 seg0_src seg0 1k
+Rseg1 seg1_src seg1 1k
+Rseg2 seg2_src seg2 1k
+Rseg3 seg3_src seg3 1k
+Rseg4 seg4_src seg4 1k
+Rseg5 seg5_src seg5 1k
+Rseg6 seg6_src seg6 1k
+Rseg7 seg7_src seg7 1k
+Rseg8 seg8_src seg8 1k
+Rseg9 seg9_src seg9 1k
+Rseg10 seg10_src seg10 1k
+Rseg11 seg11_src seg11 1k
+Rseg12 seg12_src seg12 1k
+Rseg13 seg13_src seg13 1k
+Rseg14 seg14_src seg14 1k
+Rbin0 bin0_src bin0 1k
+Rbin1 bin1_src bin1 1k
+Rbin2 bin2_src bin2 1k
+Rstrim0 strim0_src strim0 1k
+Rstrim1 strim1_src strim1 1k
+Rstrim2 strim2_src strim2 1k
+Rstrim3 strim3_src strim3 1k
+Rstrim4 strim4_src strim4 1k
+Rpreset preset_src preset 1k
 * The controller's outputs are 0 until its first clock edge, so the operating
 * point is found with the preset forced high, as in the held loop. With the
 * preset low there, vp was still 40 mV low at t0.
 .ic v(preset)={vdd}
-Xlg_buf0 lga_0 dac0 vddb 0 bench_buf
-Xlg_buf1 lga_1 dac1 vddb 0 bench_buf
-Xlg_buf2 lga_2 dac2 vddb 0 bench_buf
-Xlg_buf3 lga_3 dac3 vddb 0 bench_buf
-Xlg_buf4 lga_4 dac4 vddb 0 bench_buf
-Xlg_buf5 lga_5 dac5 vddb 0 bench_buf
-Xlg_buf6 lga_6 dac6 vddb 0 bench_buf
 
 * DETECTOR, PUMP AND BOTH PATHS
 * The pump is held off while the filter node is preset, as in goovan_analog.
@@ -141,7 +157,8 @@ Cen en 0 {0.15f*wscale}
 Xcp up upb vp vband en vdd 0 cp
 Xpfilt vp vmid preset vdd 0 pfilt
 Xgm vp vmid vband vring vdd 0 gm
-Xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 vring vband vdd 0 idac
+Xidac seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bin0 bin1 bin2
++ dump vring vband vdd 0 idac
 Xsamp ref_clk vp vmid strim0 strim1 strim2 strim3 strim4 samp vdd 0 sampler
 
 * RING AND DIVIDERS
@@ -149,9 +166,9 @@ Xring vring div_raw vband vdd 0 ringdiv phase={ring_phase}
 Xdiv_buf div_raw div_clk vddb 0 bench_buf
 .ic v(vring)={vring0}
 
-* A 16 ps maximum step moved the edge offsets by at most 0.22 ps over the first 37
-* cycles at ss against 8 ps, at 71 % of the CPU. 32 ps moved them by 0.39 ps and
-* saved no more, because the pump's edges then set the step.
+* A 12 ps maximum step gave the figures of 8 ps at ff. 16 ps moved the edge offsets
+* by at most 0.22 ps over the first 37 cycles at ss, but stopped with a time step too
+* small at ff, and 32 ps saved no more, because the pump's edges then set the step.
 * The charge tolerance is tightened to 1e-16 because at ff, with the MOS capacitors of
 * gm, the default 1e-14 let the step collapse at a PFD reset.
 .options method=trap chgtol=1e-16
@@ -161,7 +178,9 @@ Xdiv_buf div_raw div_clk vddb 0 bench_buf
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.dat v(ref_clk) v(div_clk) v(up) v(vp) v(vring) v(samp) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6)
+wrdata settle.dat v(ref_clk) v(div_clk) v(up) v(vp) v(vring) v(samp) v(seg0) v(seg1) v(seg2) v(seg3)
++ v(seg4) v(seg5) v(seg6) v(seg7) v(seg8) v(seg9) v(seg10) v(seg11) v(seg12) v(seg13) v(seg14)
++ v(bin0) v(bin1) v(bin2)
 .endc
 
 .end
