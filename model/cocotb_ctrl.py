@@ -5,13 +5,14 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
+from model.controller import band_of, code_of
 from model.logic import JOB_ENV, LogicError
 from model.loop import LoopParameters
 from model.plant import Outputs, PlantModel, Temperature, Trims
 from model.ring import BandMap
 
 STATUS = 0xA
-OUTPUTS = ("band", "dac", "nsel", "trim", "samp_trim", "preset", "lock", "prdata")
+OUTPUTS = ("leg", "seg", "bin", "nsel", "trim", "samp_trim", "preset", "filter_bypass", "lock", "prdata")
 FIRST_RISE = 2e-9
 RESET_AT = 0.5e-9
 HELD_CYCLES = 2          # rising edges with rst_n low
@@ -83,12 +84,15 @@ class Session:
 
 
 def read_outputs(dut):
+    """Every output as an integer, with the band and DAC code decoded from their lines."""
     values = {}
     for name in OUTPUTS:
         value = getattr(dut, name).value
         if not value.is_resolvable:
             raise LogicError(f"{name} is unknown: {value}")
         values[name] = int(value)
+    values["band"] = band_of(values["leg"])
+    values["dac"] = code_of(values["seg"], values["bin"])
     return values
 
 
@@ -112,7 +116,8 @@ async def run_job(dut, job):
     dut.rst_n.value = 0
 
     model = PlantModel.begin(p, band_map, trims, FIRST_RISE, job["phase"], temperature=profile.at(0.0))
-    record = {key: [] for key in ("rises", "band", "dac", "preset", "state", "lock", "temperature")}
+    record = {key: [] for key in ("rises", "band", "dac", "preset", "filter_bypass", "state", "lock",
+                                  "temperature")}
     state = 0
     lock_cycle = None
     no_band_cycle = None
@@ -138,8 +143,8 @@ async def run_job(dut, job):
                 state = values["prdata"] & 7
             temperature = profile.at(rise - release)
             for key, value in (("rises", rise), ("band", values["band"]), ("dac", values["dac"]),
-                               ("preset", values["preset"]), ("state", state), ("lock", values["lock"]),
-                               ("temperature", temperature)):
+                               ("preset", values["preset"]), ("filter_bypass", values["filter_bypass"]),
+                               ("state", state), ("lock", values["lock"]), ("temperature", temperature)):
                 record[key].append(value)
             if values["lock"] and lock_cycle is None:
                 lock_cycle = cycle

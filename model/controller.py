@@ -22,6 +22,40 @@ AFTER_HOP = 500
 LEAST_BEFORE = 32
 
 
+# BAND AND DAC LINES
+
+LINES = 15
+
+
+def thermometer_level(lines, name="lines"):
+    """Lines high counted from line 0; anything but a run of ones from the bottom fails."""
+    lines = int(lines)
+    if not 0 <= lines < 1 << LINES:
+        raise logic.LogicError(f"{name} 0x{lines:x} has more than {LINES} lines")
+    level = lines.bit_length()
+    if lines != (1 << level) - 1:
+        raise logic.LogicError(f"{name} {lines:0{LINES}b} is not a thermometer")
+    return level
+
+
+def band_of(leg):
+    return thermometer_level(leg, "leg")
+
+
+def code_of(seg, bin_lines):
+    bin_lines = int(bin_lines)
+    if not 0 <= bin_lines < 8:
+        raise logic.LogicError(f"bin {bin_lines} has more than 3 bits")
+    return 8 * thermometer_level(seg, "seg") + bin_lines
+
+
+def lines_of(band, code):
+    """(leg, seg, bin) that show a band and a DAC code."""
+    if not (0 <= band <= LINES and 0 <= code <= 127):
+        raise ModelError(f"band {band} or code {code} does not exist")
+    return (1 << band) - 1, (1 << (code >> 3)) - 1, code & 7
+
+
 def nsel_for(n_div):
     if n_div not in (10, 12, 14, 16):
         raise ModelError(f"N = {n_div} is not one of 10, 12, 14 and 16")
@@ -152,6 +186,7 @@ def analyse(job, answer):
         "lock": changes(answer["lock"], rises),
         "rises": rises, "div_edges": answer["div_edges"], "phase_s": phase.tolist(),
         "band": answer["band"], "dac": answer["dac"], "preset": answer["preset"],
+        "filter_bypass": answer["filter_bypass"],
         "hops": [{"cycle": cycle, "time_s": rises[cycle], "from_band": answer["band"][cycle - 1],
                   "to_band": answer["band"][cycle], "excursion_s": excursion}
                  for cycle, excursion in zip(hops, excursions)],

@@ -10,6 +10,7 @@ module goovan_integ (
   input  logic [7:0] gain_acq,     // 1/128 LSB, 1 to 128
   input  logic [7:0] gain_trk,     // 1/128 LSB, 1 to 128
   output logic [6:0] dac,
+  output logic [6:0] dac_next,     // code that dac takes at the next edge
   output logic [6:0] level         // integer part of the accumulator
 );
 
@@ -73,13 +74,15 @@ module goovan_integ (
   // DELTA-SIGMA ON THE FRACTION
   logic [7:0] error_sum;
   logic [7:0] code_sum;
-  logic [6:0] dac_next;
+  logic [6:0] code_next;
 
   always_comb begin
     error_sum = {1'b0, error} + {1'b0, acc_next[6:0]};
     code_sum  = {1'b0, acc_next[13:7]} + {7'd0, error_sum[7]};
-    dac_next  = code_sum[7] ? 7'd127 : code_sum[6:0];
+    code_next = code_sum[7] ? 7'd127 : code_sum[6:0];
   end
+
+  assign dac_next = hold ? preset_code : code_next;
 
   assign level = acc[13:7];
 
@@ -95,7 +98,7 @@ module goovan_integ (
     end else if (hold) begin
       acc        <= {preset_code, HALF};
       error      <= 7'd0;
-      dac        <= preset_code;
+      dac        <= dac_next;
       samp_last  <= 1'b0;
       decided    <= 1'b0;
       shift      <= 3'd0;

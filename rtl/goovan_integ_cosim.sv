@@ -6,7 +6,7 @@ module goovan_integ_cosim (
 
   // the co-simulated decks read the DAC code alone
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [6:0] level;
+  logic [6:0] level, dac_next;
   /* verilator lint_on UNUSEDSIGNAL */
 
   goovan_integ integ (
@@ -20,6 +20,7 @@ module goovan_integ_cosim (
     .gain_acq    (8'd64),
     .gain_trk    (8'd1),
     .dac         (dout),
+    .dac_next    (dac_next),
     .level       (level)
   );
 

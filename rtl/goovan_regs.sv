@@ -27,9 +27,11 @@ module goovan_regs (
 
   // FORCED OR MANUAL CODES
   output logic [3:0] band_set,
-  output logic       band_force,
   output logic [6:0] dac_set,
   output logic       dac_force,
+  output logic [3:0] band_set_next,  // values after this edge, for the registered lines
+  output logic       band_force_next,
+  output logic       dac_force_next,
   output logic [4:0] trim_set,
   output logic       trim_force,
   output logic [4:0] samp_trim_set,
@@ -88,12 +90,22 @@ module goovan_regs (
   endfunction
 
   logic       write;
+  logic       band_force;
   logic [3:0] hop_sel;
   logic [6:0] hop_up_table [16];
   logic [6:0] hop_dn_table [16];
   logic       loss_sticky;
 
   assign write = psel && penable && pwrite;
+
+  // BAND AND DAC WRITES
+  logic band_write, dac_write;
+
+  assign band_write      = write && paddr == BAND;
+  assign dac_write       = write && paddr == DAC;
+  assign band_set_next   = band_write ? pwdata[3:0] : band_set;
+  assign band_force_next = band_write ? pwdata[7] : band_force;
+  assign dac_force_next  = dac_write ? pwdata[7] : dac_force;
 
   // REGISTERS
   always_ff @(posedge ref_clk or negedge reset_n)
@@ -120,6 +132,12 @@ module goovan_regs (
         hop_dn_table[i] <= hop_dn_reset(i);
       end
     end else begin
+      band_set   <= band_set_next;
+      band_force <= band_force_next;
+      dac_force  <= dac_force_next;
+      if (dac_write)
+        dac_set <= pwdata[6:0];
+
       if (write)
         case (paddr)
           CTRL: begin
@@ -134,8 +152,6 @@ module goovan_regs (
           HOP_SEL:   hop_sel <= pwdata[3:0];
           HOP_UP:    hop_up_table[hop_sel] <= pwdata[6:0];
           HOP_DN:    hop_dn_table[hop_sel] <= pwdata[6:0];
-          BAND:      {band_force, band_set} <= {pwdata[7], pwdata[3:0]};
-          DAC:       {dac_force, dac_set} <= {pwdata[7], pwdata[6:0]};
           TRIM:      {trim_force, trim_set} <= {pwdata[7], pwdata[4:0]};
           SAMP_TRIM: {samp_trim_force, samp_trim_set} <= {pwdata[7], pwdata[4:0]};
           default: ;

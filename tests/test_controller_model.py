@@ -203,7 +203,7 @@ def raw_answer(lock, hold_band=9):
     return {"name": "ramp", "release_s": 0.5e-9, "lock_cycle": lock.index(1) if 1 in lock else None,
             "locked_codes": None, "div_edges": [r + 130e-12 for r in rises], "up_widths": [], "reads": [],
             "rises": rises, "band": [hold_band] * cycles, "dac": [64] * cycles, "preset": [0] * cycles,
-            "state": [5 if value else 4 for value in lock], "lock": lock, "temperature": [0.0] * cycles}
+            "filter_bypass": [0] * cycles, "state": [5 if value else 4 for value in lock], "lock": lock, "temperature": [0.0] * cycles}
 
 
 def test_analysis_counts_each_loss_of_lock():
@@ -233,17 +233,56 @@ class Port:
         self.value = LogicArray(value)
 
 
-class Outputs8:
-    def __init__(self, unknown):
-        for name in ("band", "dac", "nsel", "trim", "samp_trim", "preset", "lock", "prdata"):
-            setattr(self, name, Port("0101"))
-        setattr(self, unknown, Port("01X1"))
+class Pins:
+    """Outputs of band 5 and code 83, with one output changed."""
+
+    def __init__(self, name=None, value=None):
+        pins = {"leg": "000000000011111", "seg": "000001111111111", "bin": "011", "nsel": "11", "trim": "10000",
+                "samp_trim": "10011", "preset": "0", "filter_bypass": "0", "lock": "1", "prdata": "00000101"}
+        if name is not None:
+            pins[name] = value
+        for key, bits in pins.items():
+            setattr(self, key, Port(bits))
 
 
-@pytest.mark.parametrize("unknown", ["dac", "prdata", "lock"])
-def test_unknown_output_fails(unknown):
+def test_outputs_give_band_and_code_from_their_lines():
+    values = read_outputs(Pins())
+    assert (values["band"], values["dac"]) == (5, 83)
+    assert (values["leg"], values["seg"], values["bin"]) == (0x1F, 0x3FF, 3)
+    assert values["samp_trim"] == 19 and values["lock"] == 1
+
+
+@pytest.mark.parametrize("name, value", [("seg", "0000000001X1111"), ("prdata", "0000X101"), ("lock", "X"),
+                                         ("filter_bypass", "Z")])
+def test_unknown_output_fails(name, value):
     with pytest.raises(LogicError):
-        read_outputs(Outputs8(unknown))
+        read_outputs(Pins(name, value))
+
+
+@pytest.mark.parametrize("name, value", [("leg", "000000000010111"), ("leg", "000000000011110"),
+                                         ("seg", "100000000000000"), ("seg", "010000000111111")])
+def test_line_pattern_that_is_not_a_thermometer_fails(name, value):
+    with pytest.raises(LogicError, match="not a thermometer"):
+        read_outputs(Pins(name, value))
+
+
+def test_lines_of_every_band_and_code_decode_to_it():
+    for band in range(16):
+        leg, _, _ = controller.lines_of(band, 0)
+        assert bin(leg).count("1") == band and controller.band_of(leg) == band
+    for code in range(128):
+        _, seg, low = controller.lines_of(0, code)
+        assert controller.code_of(seg, low) == code
+    # the lower bits weigh one code each and a segment eight, never the other way round
+    assert controller.code_of(0b1, 0) == 8 and controller.code_of(0, 0b1) == 1
+    assert controller.code_of(0b11, 0b100) == 20 and controller.code_of(0b111, 0b010) == 26
+    assert controller.lines_of(15, 127) == (0x7FFF, 0x7FFF, 7)
+    with pytest.raises(LogicError):
+        controller.band_of(1 << 15)
+    with pytest.raises(LogicError):
+        controller.code_of(0, 8)
+    with pytest.raises(ModelError):
+        controller.lines_of(16, 0)
 
 
 def test_lock_time_of_a_start_that_never_locked_fails():

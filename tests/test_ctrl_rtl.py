@@ -38,8 +38,66 @@ def test_controller_synthesises_without_latches(tmp_path):
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     last = result.stdout.rsplit("=== goovan_ctrl ===", 1)[-1]
     flops = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_(?:DFF|DFFE)_\w+", last, re.M))
-    # the hop tables alone hold 224 flip-flops
-    assert 400 < flops < 800, flops
+    # The hop tables hold 224 flip-flops and the leg and segment lines 30, so
+    # lines left unregistered fall below the range.
+    assert 515 < flops < 560, flops
+
+
+# BAND AND DAC LINES
+
+LINE_FIGURES = {
+    "checks": r"^checks (\d+)$",
+    "changes": r"^changes (\d+)$",
+    "mismatches": r"^mismatches (\d+)$",
+    "forced": r"^forced bands (\d+) codes (\d+)$",
+    "running": r"^running bands (\d+) codes (\d+)$",
+}
+
+
+def line_report(out):
+    """Figures of the line bench; a missing, doubled or garbled line, or no end, fails."""
+    figures = {}
+    for name, pattern in LINE_FIGURES.items():
+        found = re.findall(pattern, out, re.M)
+        if len(found) != 1:
+            raise AssertionError(f"{len(found)} '{name}' lines in {out!r}")
+        figures[name] = tuple(int(n) for n in found[0]) if isinstance(found[0], tuple) else int(found[0])
+    if not re.search(r"^reset lines good$", out, re.M) or not re.search(r"^lines done$", out, re.M):
+        raise AssertionError(f"the line bench failed its reset check or did not end: {out!r}")
+    return figures
+
+
+def test_lines_show_every_band_and_code_on_the_edge_of_the_code(tmp_path):
+    # Every cycle compares the lines with the binary code held in the registers,
+    # the sequencer and the integral path, so a line a cycle late is a mismatch.
+    out = run_icarus(tmp_path, "tb_lines", CTRL_SOURCES, {})
+    figures = line_report(out)
+    assert figures["mismatches"] == 0, out
+    assert figures["forced"] == (16, 128), out
+    assert figures["running"] == (16, 128), out
+    assert figures["checks"] > 8000 and figures["changes"] > 1000, figures
+    # every band search ends on the band of its target
+    assert re.findall(r"^target (\d+): state 4 band (\d+)$", out, re.M) == [(str(k), str(k)) for k in range(16)], out
+
+
+LINE_TEXT = ("reset lines good\nchecks 9000\nchanges 1400\nmismatches 3\nforced bands 16 codes 128\n"
+             "running bands 12 codes 127\nlines done\n")
+
+
+def test_line_report_reads_its_figures():
+    assert line_report(LINE_TEXT) == {"checks": 9000, "changes": 1400, "mismatches": 3, "forced": (16, 128),
+                                      "running": (12, 127)}
+
+
+@pytest.mark.parametrize("change", [
+    ("running bands 12 codes 127", "running bands 12 codes x"),
+    ("lines done\n", ""),
+    ("reset lines good", "reset lines wrong"),
+    ("checks 9000\n", "checks 9000\nchecks 9000\n"),
+])
+def test_line_report_missing_or_garbled_fails(change):
+    with pytest.raises(AssertionError):
+        line_report(LINE_TEXT.replace(*change))
 
 
 # TRIM SAR

@@ -153,7 +153,7 @@ def test_hop_codes_land_the_ring_slow():
 # JUDGING
 
 def answer(cycles=400, lock_at=200, phase=LOCK_POINT, slip_at=None, states=None, band=10, dac=64, preset=None,
-           reads=(), lock=None, hops=(), temperature=25.0):
+           reads=(), lock=None, hops=(), temperature=25.0, bypass=None):
     """A start that locked at lock_at with the divider a steady phase behind the reference."""
     rises = [k * TREF for k in range(cycles)]
     edges = [rise + phase for rise in rises]
@@ -168,6 +168,7 @@ def answer(cycles=400, lock_at=200, phase=LOCK_POINT, slip_at=None, states=None,
         "states": states or [[0, 0.0, 0], [4, 0.0, 1], [36, 0.0, 2], [150, 0.0, 4], [lock_at or 390, 0.0, 5]],
         "no_band": False, "band": [band] * cycles, "dac": [dac] * cycles,
         "preset": preset or [1] * 150 + [0] * (cycles - 150), "reads": list(reads), "hops": list(hops),
+        "filter_bypass": bypass or [1] * 36 + [0] * (cycles - 36),
         "temperature": [temperature] * cycles,
     }
 
@@ -235,6 +236,26 @@ def test_preset_must_hold_through_the_search(setting):
     assert run.judge(case, answer(), *setting) == []
     dropped = [1] * 100 + [0] * 300
     assert run.judge(case, answer(preset=dropped), *setting) == ["preset dropped during the search"]
+
+
+@pytest.mark.parametrize("bypass, word", [
+    ([1] * 400, "filter_bypass 1 at cycle 36"),                      # never released
+    ([1] * 35 + [0] * 365, "filter_bypass 0 at cycle 35"),           # one cycle early
+    ([1] * 37 + [0] * 363, "filter_bypass 1 at cycle 36"),           # one cycle late
+    ([0] * 400, "filter_bypass 0 at cycle 0"),
+    ([1] * 36 + [0] * 300 + [1] * 64, "filter_bypass 1 at cycle 336"),
+])
+def test_filter_bypass_follows_the_bias_wait(setting, bypass, word):
+    assert run.judge(LOCK_CASE, answer(), *setting) == []
+    assert run.judge(LOCK_CASE, answer(bypass=bypass), *setting) == [f"{word}, with the bias wait left at cycle 36"]
+
+
+def test_filter_bypass_of_a_manual_start_and_a_garbled_record(setting):
+    manual = answer(states=[[0, 0.0, 0], [12, 0.0, 4], [200, 0.0, 5]], bypass=[1] * 12 + [0] * 388)
+    assert run.judge(LOCK_CASE, manual, *setting) == []
+    assert run.judge(LOCK_CASE, answer(states=[[0, 0.0, 0], [4, 0.0, 1]]), *setting)[-1] == "never left the bias wait"
+    with pytest.raises(run.BenchError):
+        run.judge(LOCK_CASE, answer(bypass=[1] * 36 + [0] * 300), *setting)
 
 
 def hop(cycle, from_band, to_band, excursion):

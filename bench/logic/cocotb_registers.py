@@ -2,8 +2,11 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from model.controller import band_of, code_of, lines_of
+from model.logic import LogicError
+
 TREF_PS = 3334
-OUTPUTS = ("band", "dac", "nsel", "trim", "samp_trim", "preset", "lock", "prdata")
+OUTPUTS = ("leg", "seg", "bin", "nsel", "trim", "samp_trim", "preset", "filter_bypass", "lock", "prdata")
 
 # ADDRESSES
 CTRL, GAIN_ACQ, GAIN_TRK, HOP_SEL, HOP_UP, HOP_DN = range(6)
@@ -23,9 +26,29 @@ def known(dut, name):
     return int(value)
 
 
+def pin(dut, name):
+    """An output's value, with band and dac decoded from their lines; a broken thermometer fails."""
+    try:
+        if name == "band":
+            return band_of(known(dut, "leg"))
+        if name == "dac":
+            return code_of(known(dut, "seg"), known(dut, "bin"))
+    except LogicError as error:
+        raise AssertionError(str(error)) from None
+    return known(dut, name)
+
+
 def check_known(dut):
     for name in OUTPUTS:
         known(dut, name)
+
+
+def check_lines(dut, band, code, label):
+    """Every leg, segment and bin line against the band and code it must show."""
+    found = tuple(known(dut, name) for name in ("leg", "seg", "bin"))
+    wanted = lines_of(band, code)
+    assert found == wanted, (f"{label}: leg {found[0]:015b} seg {found[1]:015b} bin {found[2]:03b}, expected "
+                             f"{wanted[0]:015b} {wanted[1]:015b} {wanted[2]:03b} for band {band} code {code}")
 
 
 async def start(dut, div_period_ps=None):
@@ -107,7 +130,9 @@ async def registers_reset(dut):
         await expect(dut, address, value, "reset value")
     for address in range(12, 16):
         await expect(dut, address, 0, "unused address")
-    pins = {"band": 8, "dac": 64, "nsel": 3, "trim": 16, "samp_trim": 16, "preset": 1, "lock": 0}
+    check_lines(dut, 8, 64, "after reset")
+    pins = {"leg": 0x00FF, "seg": 0x00FF, "bin": 0, "nsel": 3, "trim": 16, "samp_trim": 16, "preset": 1,
+            "filter_bypass": 1, "lock": 0}
     for name, value in pins.items():
         assert known(dut, name) == value, f"{name} = {known(dut, name)} after reset, expected {value}"
     for band in range(16):
@@ -133,7 +158,8 @@ async def registers_read_back(dut):
 
     # outputs follow the registers in IDLE
     assert known(dut, "nsel") == 2, "nsel does not follow CTRL"
-    for name, value in (("band", 2), ("dac", 0x71), ("trim", 5), ("samp_trim", 0x15), ("preset", 1)):
+    check_lines(dut, 2, 0x71, "in IDLE")
+    for name, value in (("trim", 5), ("samp_trim", 0x15), ("preset", 1), ("filter_bypass", 1)):
         assert known(dut, name) == value, f"{name} = {known(dut, name)} in IDLE, expected {value}"
 
     # hop tables, a distinct entry per band and direction
@@ -167,7 +193,8 @@ async def registers_force(dut):
     for _ in range(140):
         await FallingEdge(dut.ref_clk)
         check_known(dut)
-        for name, value in (("band", 5), ("dac", 17), ("trim", 3), ("samp_trim", 29)):
+        check_lines(dut, 5, 17, "forced")
+        for name, value in (("trim", 3), ("samp_trim", 29)):
             assert known(dut, name) == value, f"forced {name} reads {known(dut, name)}, expected {value}"
     for _ in range(3):
         seen.add(await state(dut))
@@ -185,7 +212,21 @@ async def registers_force(dut):
     value = await read(dut, DAC)
     assert value & 0x80 == 0, "DAC force bit still set"
     assert await state(dut) == SEARCH, "the band search ended before the force was released"
-    assert known(dut, "dac") == 64, f"dac {known(dut, 'dac')} in the band search once released, expected 64"
+    assert pin(dut, "dac") == 64, f"dac {pin(dut, 'dac')} in the band search once released, expected 64"
+
+    # Every forced band and code on its lines, and read back in binary. A forced
+    # code reaches the lines one edge after its write, through the integral path's preset.
+    await write(dut, DAC, 0x80 | 64)
+    for band in range(16):
+        await write(dut, BAND, 0x80 | band)
+        await cycles(dut, 1)
+        check_lines(dut, band, 64, f"forced band {band}")
+        await expect(dut, BAND, 0x80 | band, f"forced band {band}")
+    for code in range(128):
+        await write(dut, DAC, 0x80 | code)
+        await cycles(dut, 1)
+        check_lines(dut, 15, code, f"forced code {code}")
+        await expect(dut, DAC, 0x80 | code, f"forced code {code}")
 
 
 @cocotb.test()
@@ -196,7 +237,8 @@ async def manual_start(dut):
     await write(dut, TRIM, 7)
     await write(dut, SAMP_TRIM, 21)
     await cycles(dut, 2)
-    for name, value in (("band", 5), ("dac", 100), ("trim", 7), ("samp_trim", 21), ("preset", 1)):
+    check_lines(dut, 5, 100, "before enable")
+    for name, value in (("trim", 7), ("samp_trim", 21), ("preset", 1), ("filter_bypass", 1)):
         assert known(dut, name) == value, f"{name} = {known(dut, name)} before enable, expected {value}"
 
     # CTRL write; its access edge A, then the release edge R
@@ -214,17 +256,19 @@ async def manual_start(dut):
     dut.penable.value = 0
     dut.pwrite.value = 0
     assert known(dut, "preset") == 1, "preset dropped on the CTRL write's access edge"
+    assert known(dut, "filter_bypass") == 1, "filter_bypass dropped on the CTRL write's access edge"
     await RisingEdge(dut.ref_clk)
     await FallingEdge(dut.ref_clk)
     assert known(dut, "preset") == 0, "preset still high one edge after the CTRL write"
-    assert known(dut, "dac") == 100, f"dac {known(dut, 'dac')} at the release edge, expected the held 100"
+    assert known(dut, "filter_bypass") == 0, "filter_bypass still high when the loop is released"
+    assert pin(dut, "dac") == 100, f"dac {pin(dut, 'dac')} at the release edge, expected the held 100"
     await FallingEdge(dut.ref_clk)
-    assert known(dut, "dac") in (100, 101), f"dac {known(dut, 'dac')} after one high decision"
+    assert pin(dut, "dac") in (100, 101), f"dac {pin(dut, 'dac')} after one high decision"
     for name, value in (("band", 5), ("trim", 7), ("samp_trim", 21), ("nsel", 3), ("lock", 0)):
-        assert known(dut, name) == value, f"{name} = {known(dut, name)} in manual, expected {value}"
+        assert pin(dut, name) == value, f"{name} = {pin(dut, name)} in manual, expected {value}"
     assert await state(dut) == ACQUIRE, "manual start is not in ACQUIRE"
     await cycles(dut, 20)
-    assert known(dut, "dac") > 100, "a run of high decisions does not raise the DAC"
+    assert pin(dut, "dac") > 100, "a run of high decisions does not raise the DAC"
 
 
 @cocotb.test()

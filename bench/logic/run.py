@@ -33,7 +33,7 @@ LOCK_POINT_WINDOW = 25e-12        # mean phase at the end against 5 % of the per
 END_CYCLES = 64
 DAC_MEAN_WINDOW = 0.25            # LSB; the proportional path holds about a tenth of a code
 STATUS, STATE_BITS, LOCK_BIT, NO_BAND_BIT, LOSS_BIT = 0xA, 0x7, 0x10, 0x20, 0x40
-NO_BAND, SEARCH = 6, 2
+IDLE, BIAS, SEARCH, NO_BAND = 0, 1, 2, 6
 NO_BAND_READS = range(400, 800, 25)
 MISSES_SHOWN = 4
 HOP_SEL, HOP_UP, HOP_DN = 0x3, 0x4, 0x5
@@ -429,11 +429,25 @@ def judge_no_band(case, answer):
     return problems
 
 
+def judge_bypass(answer):
+    """filter_bypass must be high until the sequencer leaves the bias wait and low from then on."""
+    bypass = answer["filter_bypass"]
+    if len(bypass) != len(answer["rises"]):
+        raise BenchError(f"{answer['name']}: {len(bypass)} filter_bypass values for {len(answer['rises'])} cycles")
+    later = [cycle for cycle, _, state in answer["states"] if state not in (IDLE, BIAS)]
+    if not later:
+        return ["never left the bias wait"]
+    wrong = [cycle for cycle, value in enumerate(bypass) if value != int(cycle < later[0])]
+    if wrong:
+        return [f"filter_bypass {bypass[wrong[0]]} at cycle {wrong[0]}, with the bias wait left at cycle {later[0]}"]
+    return []
+
+
 def judge(case, answer, params, ring):
     """Problems of one answer against its case's expected outcome; none means a pass."""
     if case["expect"] == "no_band":
-        return judge_no_band(case, answer)
-    return judge_lock(case, answer, params, ring)
+        return judge_no_band(case, answer) + judge_bypass(answer)
+    return judge_lock(case, answer, params, ring) + judge_bypass(answer)
 
 
 def summary(case, answer, ring):

@@ -12,6 +12,7 @@ module tb_integ;
   logic       restart = 1'b0;
   logic signed [7:0] hop = 8'sd0;
   logic [6:0] dac;
+  logic [6:0] dac_next;
   logic [6:0] level;
 
   goovan_integ dut (.*);

@@ -73,15 +73,15 @@ goovan_ctrl (`rtl/`) runs on ref_clk and calibrates the PLL from reset release. 
 
 | State | Code | What happens | Leaves to |
 |---|---|---|---|
-| IDLE | 0 | CTRL.enable low. Outputs follow the BAND, DAC, TRIM and SAMP_TRIM registers, preset high | BIAS, or ACQUIRE in manual mode |
-| BIAS | 1 | 32 reference cycles for the bias and the ring | SEARCH |
+| IDLE | 0 | CTRL.enable low. Outputs follow the BAND, DAC, TRIM and SAMP_TRIM registers, preset and filter_bypass high | BIAS, or ACQUIRE in manual mode |
+| BIAS | 1 | 32 reference cycles for the bias and the ring, with filter_bypass high | SEARCH |
 | SEARCH | 2 | DAC at 64. Binary search over the four band bits from band 8, then both neighbours of the result. Each count waits 8 cycles and counts divider edges over 32 cycles, and the band whose count is nearest to 32 is kept. The sampler-trim SAR runs meanwhile, 12 cycles a bit | REACH |
 | REACH | 3 | The kept band is counted at DAC 0 and at DAC 127 and passes with 31 or less and 33 or more. A failed check moves one band towards the failed count and checks again. At band 0 or 15 the failed end is counted again over 128 cycles | ACQUIRE, or NO_BAND |
 | ACQUIRE | 4 | preset low, the integral path starts from code 64 at GAIN_ACQ and halves its gain at each sign change of the sampler. A window count off by more than 1 returns the gain to GAIN_ACQ. The duty SAR sets one trim bit every 48 cycles | LOCKED after two windows of 32 ± 1 with 20 to 44 high decisions over their 64 cycles |
 | LOCKED | 5 | lock is high once the duty SAR is done. When the accumulator's integer code stays under 16 or over 112 for 64 cycles, the band steps down or up and the accumulator is shifted in the same cycle by the band's HOP_DN or HOP_UP, with the gain back at GAIN_ACQ | SEARCH (auto-relock) or ACQUIRE on a window off by more than 2, or at band 0 or 15 with the code at a rail |
 | NO_BAND | 6 | preset held and STATUS.no_band set | IDLE when enable is cleared |
 
-In manual mode the sequencer skips the bias wait, the band search and both trims, and releases the loop from the register codes at GAIN_ACQ, or at GAIN_TRK when CTRL.track is also set. The transistor loop and settling decks start this way: they write BAND, DAC, TRIM and SAMP_TRIM and then CTRL over APB before the loop is released.
+In manual mode the sequencer skips the bias wait, the band search and both trims, and releases the loop from the register codes at GAIN_ACQ, or at GAIN_TRK when CTRL.track is also set. filter_bypass drops on the edge that releases the loop. The transistor loop and settling decks start this way: they write BAND, DAC, TRIM and SAMP_TRIM and then CTRL over APB before the loop is released.
 
 The lock time is set by the sequence, not by the loop. In the model bench's cold starts (CI run of 2026-12-21 at commit 8951684) every N at every corner locks 1.95 µs after reset release:
 
@@ -91,6 +91,17 @@ The lock time is set by the sequence, not by the loop. In the model bench's cold
 | band search | 0.76 | 6 counts of 4 settling and 32 counting cycles |
 | reach check | 0.26 | 2 counts, or 4 with a band move (0.27 µs more), or 128 cycles more at an end band |
 | acquisition and duty trim | 0.80 | the duty SAR, 5 bits of 48 cycles, which the lock output waits for; the loop itself locks 0.2 to 0.45 µs after the release |
+
+The band and the DAC code leave the controller as thermometer lines, decoded and registered on ref_clk. Each line changes on the same edge as the binary code that BAND or DAC reads back, so the integral path has no added cycle. A code written to DAC reaches the lines one edge after the write, through the integral path's preset.
+
+| Output | Width | Meaning | Reset |
+|---|---|---|---|
+| leg | 15 | leg k is high in every band above k | legs 0 to 7 high (band 8) |
+| seg | 15 | segment k is high while the DAC code's upper four bits exceed k | segments 0 to 7 high (code 64) |
+| bin | 3 | the DAC code's three lower bits | 0 |
+| filter_bypass | 1 | closes the switch across the resistor of the ring's bias filter, high in IDLE and BIAS | 1 |
+
+The co-simulation wrapper `goovan_ctrl_cosim` carries the outputs in one 48-bit vector: leg in bits 14:0, seg in 29:15, bin in 32:30, nsel in 34:33, trim in 39:35, samp_trim in 44:40, then preset, filter_bypass and lock in bits 45 to 47.
 
 The registers sit on an APB port without wait states, 4 address bits and 8 data bits.
 
@@ -102,8 +113,8 @@ The registers sit on an APB port without wait states, 4 address bits and 8 data 
 | 0x3 | HOP_SEL | 3:0 | 0 | band whose HOP_UP and HOP_DN entries are accessed |
 | 0x4 | HOP_UP | 6:0 | table | codes subtracted from the accumulator when the band steps up from band HOP_SEL |
 | 0x5 | HOP_DN | 6:0 | table | codes added when the band steps down from band HOP_SEL |
-| 0x6 | BAND | 3:0 band, 7 force | 0x08 | reads the band in use |
-| 0x7 | DAC | 6:0 code, 7 force | 0x40 | reads the DAC code in use |
+| 0x6 | BAND | 3:0 band, 7 force | 0x08 | reads the band in use, which the leg lines show |
+| 0x7 | DAC | 6:0 code, 7 force | 0x40 | reads the DAC code in use, which the seg and bin lines show |
 | 0x8 | TRIM | 4:0 duty trim, 7 force | 0x10 | reads the outbuf trim in use |
 | 0x9 | SAMP_TRIM | 4:0 sampler trim, 7 force | 0x10 | reads the sampler trim in use |
 | 0xA | STATUS | 2:0 state, 4 lock, 5 no_band, 6 loss of lock | 0x00 | bit 6 is sticky and cleared by writing 1 |
