@@ -1,8 +1,12 @@
 // Co-simulation wrapper of the PLL controller with one input and one output vector.
 module goovan_ctrl_cosim (
   input  logic [19:0] din,        // {div_clk, dcc, samp, pwdata, paddr, pwrite, penable, psel, rst_n, ref_clk}
-  output logic [47:0] dout        // {lock, filter_bypass, preset, samp_trim, trim, nsel, bin, seg, leg}
+  output logic [29:0] lines,      // {seg, leg}
+  output logic [17:0] codes       // {lock, filter_bypass, preset, samp_trim, trim, nsel, bin}
 );
+
+  // Two output vectors, because the co-simulation shim shifts an int, so bits
+  // of one port above 31 come out wrong. The decks list lines, then codes.
 
   // the decks write the registers and never read them
   /* verilator lint_off UNUSEDSIGNAL */
@@ -21,15 +25,15 @@ module goovan_ctrl_cosim (
     .samp          (din[17]),
     .dcc           (din[18]),
     .div_clk       (din[19]),
-    .leg           (dout[14:0]),
-    .seg           (dout[29:15]),
-    .bin           (dout[32:30]),
-    .nsel          (dout[34:33]),
-    .trim          (dout[39:35]),
-    .samp_trim     (dout[44:40]),
-    .preset        (dout[45]),
-    .filter_bypass (dout[46]),
-    .lock          (dout[47])
+    .leg           (lines[14:0]),
+    .seg           (lines[29:15]),
+    .bin           (codes[2:0]),
+    .nsel          (codes[4:3]),
+    .trim          (codes[9:5]),
+    .samp_trim     (codes[14:10]),
+    .preset        (codes[15]),
+    .filter_bypass (codes[16]),
+    .lock          (codes[17])
   );
 
 endmodule

@@ -76,7 +76,8 @@ Xpd6 pwdata6 apb_bit w1=0 w2={bit(code,6)} w3=0 w4=0 w5=0
 Xpd7 pwdata7 apb_bit w1=0 w2=0 w3=0 w4=0 w5=0
 
 * CONTROLLER
-* d_cosim maps the first node of a vector to its most significant bit. Every
+* d_cosim maps the first node of a vector to its most significant bit, and
+* the controller's outputs come as two vectors, the lines and then the codes. Every
 * line and code reaches the IP through 1k with 15 ps edges, and lock is left
 * unconnected.
 .model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -88,10 +89,10 @@ alg_in [ref_clk rst_n psel penable pwrite paddr0 paddr1 paddr2 paddr3 pwdata0 pw
 + lgd_15 lgd_16 lgd_17 lgd_18 lgd_19] lg_adc
 alg [lgd_19 lgd_18 lgd_17 lgd_16 lgd_15 lgd_14 lgd_13 lgd_12 lgd_11 lgd_10 lgd_9 lgd_8 lgd_7 lgd_6
 + lgd_5 lgd_4 lgd_3 lgd_2 lgd_1 lgd_0]
-+ [lgq_47 lgq_46 lgq_45 lgq_44 lgq_43 lgq_42 lgq_41 lgq_40 lgq_39 lgq_38 lgq_37 lgq_36 lgq_35 lgq_34
-+ lgq_33 lgq_32 lgq_31 lgq_30 lgq_29 lgq_28 lgq_27 lgq_26 lgq_25 lgq_24 lgq_23 lgq_22 lgq_21 lgq_20
-+ lgq_19 lgq_18 lgq_17 lgq_16 lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10 lgq_9 lgq_8 lgq_7 lgq_6
-+ lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_cosim
++ [lgq_29 lgq_28 lgq_27 lgq_26 lgq_25 lgq_24 lgq_23 lgq_22 lgq_21 lgq_20 lgq_19 lgq_18 lgq_17 lgq_16
++ lgq_15 lgq_14 lgq_13 lgq_12 lgq_11 lgq_10 lgq_9 lgq_8 lgq_7 lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1
++ lgq_0 lgq_47 lgq_46 lgq_45 lgq_44 lgq_43 lgq_42 lgq_41 lgq_40 lgq_39 lgq_38 lgq_37 lgq_36 lgq_35
++ lgq_34 lgq_33 lgq_32 lgq_31 lgq_30] lg_cosim
 alg_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5 lgq_6 lgq_7 lgq_8 lgq_9 lgq_10 lgq_11 lgq_12 lgq_13
 + lgq_14 lgq_15 lgq_16 lgq_17 lgq_18 lgq_19 lgq_20 lgq_21 lgq_22 lgq_23 lgq_24 lgq_25 lgq_26 lgq_27
 + lgq_28 lgq_29 lgq_30 lgq_31 lgq_32 lgq_33 lgq_34 lgq_35 lgq_36 lgq_37 lgq_38 lgq_39 lgq_40 lgq_41

@@ -101,7 +101,7 @@ The band and the DAC code leave the controller as thermometer lines, decoded and
 | bin | 3 | the DAC code's three lower bits | 0 |
 | filter_bypass | 1 | closes the switch across the resistor of the ring's bias filter, high in IDLE and BIAS | 1 |
 
-The co-simulation wrapper `goovan_ctrl_cosim` carries the outputs in one 48-bit vector: leg in bits 14:0, seg in 29:15, bin in 32:30, nsel in 34:33, trim in 39:35, samp_trim in 44:40, then preset, filter_bypass and lock in bits 45 to 47.
+The co-simulation wrapper `goovan_ctrl_cosim` carries the outputs in two vectors, because ngspice's Verilator shim reads the bits of a port above 31 wrongly: `lines` holds leg in bits 14:0 and seg in 29:15, and `codes` holds bin in 2:0, nsel in 4:3, trim in 9:5, samp_trim in 14:10, then preset, filter_bypass and lock in bits 15 to 17.
 
 The registers sit on an APB port without wait states, 4 address bits and 8 data bits.
 
