@@ -45,18 +45,15 @@ Ndn6 dn yd vss vss nmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=16
 Ndn7 dn dnb vss vss nmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n
 
 * RESET
-* Both outputs high clear the two armed nodes. The inverter pair stretches
-* the reset so that the UP pulse at zero phase error is near 40 ps.
+* Both outputs high clear the two armed nodes. The junction loads of the
+* stages alone hold the UP pulse at zero phase error near 40 ps, so the reset
+* path has no delay stage.
 Nsp1 rb up vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 Nsp2 rb dn vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 Nsn1 rb up sm vss nmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
 Nsn2 sm dn vss vss nmos_lvt nfin=2 l=21n asej=2916a adej=2916a psej=108n pdej=108n
-Ndl1 r1 rb vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ndl2 r1 rb vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ndl3 r2 r1 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ndl4 r2 r1 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ndl5 rst r2 vdd vdd pmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n $ drives four reset gates
-Ndl6 rst r2 vss vss nmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n $ drives four reset gates
+Nri1 rst rb vdd vdd pmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n $ drives four reset gates
+Nri2 rst rb vss vss nmos_lvt nfin=3 l=21n asej=4374a adej=4374a psej=162n pdej=162n $ drives four reset gates
 
 * WIRE LOAD
 Cwra ra vss {0.15f*wscale}
@@ -79,8 +76,6 @@ Cwdn dn vss {0.15f*wscale}
 Cwdnb dnb vss {0.15f*wscale}
 Cwrb rb vss {0.15f*wscale}
 Cwsm sm vss {0.15f*wscale}
-Cwr1 r1 vss {0.15f*wscale}
-Cwr2 r2 vss {0.15f*wscale}
 Cwrst rst vss {0.15f*wscale}
 
 .ends pfd

@@ -22,7 +22,9 @@ Xdut ck nsel0 nsel1 q vdut vss div58
 Cq q vss 1f $ PFD and logic inputs with wire
 .ic v(xdut.s0)={vdd*bit(start,0)} v(xdut.s1)={vdd*bit(start,1)} v(xdut.s2)={vdd*bit(start,2)}
 
-.options method=trap
+* With junction areas the operating point from start state 5 at ff needs
+* more Newton iterations than the default 100.
+.options method=trap itl1=1000
 .tran 1p 14n
 
 .control
