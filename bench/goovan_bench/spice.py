@@ -207,14 +207,19 @@ def bench_main(main, label):
     """Run a bench's main and turn a failed simulation or input into exit 1.
 
     The bench's CPU seconds, its own and those of every ngspice and Verilator
-    run it started, are printed last whether it passed or not.
+    run it started, are printed at its end, ahead of the error that stopped it.
     """
     try:
-        sys.exit(main())
+        code = main()
     except (SimError, ValueError, OSError) as error:
-        print(f"{label}: {error}", file=sys.stderr)
+        print_cpu(label, sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
-    finally:
-        used = os.times()
-        print(f"# {label}: {used.user + used.system + used.children_user + used.children_system:.0f} s CPU",
-              flush=True)
+    print_cpu(label, sys.stdout)
+    sys.exit(code)
+
+
+def print_cpu(label, stream):
+    used = os.times()
+    print(f"# {label}: {used.user + used.system + used.children_user + used.children_system:.0f} s CPU",
+          file=stream, flush=True)

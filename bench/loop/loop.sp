@@ -164,12 +164,13 @@ Cload_n clk_outb 0 100f
 * to their running values. The pump's dump capacitor is tied to vp while the
 * loop is held, and from 0 V it pulled vp and vmid 60 mV low for tens of ns.
 * The ring's filtered bias settles over microseconds, so it starts at the
-* bias's own operating point.
+* bias's own operating point, and vdd is set too, because a capacitor to vdd
+* takes its initial charge from the nodes' preset values.
 .ic v(xip.xring.p1)=0 v(xip.xring.n1)={vdd/2} v(xip.xring.p2)=0 v(xip.xring.n2)={vdd/2}
 + v(xip.xring.p3)={vdd/2} v(xip.xring.n3)=0 v(xip.xring.p4)={vdd/2} v(xip.xring.n4)=0
 + v(xip.vp)={vdd/2} v(xip.vmid)={vdd/2} v(xip.xgm.gp)={vdd/2} v(xip.xgm.gn)={vdd/2}
 + v(xip.xdcc.ap1)={vdd/2} v(xip.xdcc.avgp)={vdd/2} v(xip.xdcc.an1)={vdd/2} v(xip.xdcc.avgn)={vdd/2}
-+ v(xip.xcp.dump)={vdd/2} v(xip.vbp)={vbias} v(xip.xring.xlegs.vbpf)={vbias}
++ v(xip.xcp.dump)={vdd/2} v(vdd)={vdd} v(xip.vbp)={vbias} v(xip.xring.xlegs.vbpf)={vbias}
 
 .save v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(vvdd)
 * The default charge tolerance takes a third of the time points of 1e-16, but

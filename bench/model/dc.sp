@@ -8,23 +8,8 @@ Goovan model: transconductor and DAC currents into a held vring
 .include cells.sp
 .func bit(c,k) {floor(c/2**k)-2*floor(c/2**(k+1))}
 
-* THERMOMETER LINES
+* DAC LINES
 .func above(c,k) {c>k ? 1 : 0}
-Vleg0 leg0 0 {vdd*above(band,0)}
-Vleg1 leg1 0 {vdd*above(band,1)}
-Vleg2 leg2 0 {vdd*above(band,2)}
-Vleg3 leg3 0 {vdd*above(band,3)}
-Vleg4 leg4 0 {vdd*above(band,4)}
-Vleg5 leg5 0 {vdd*above(band,5)}
-Vleg6 leg6 0 {vdd*above(band,6)}
-Vleg7 leg7 0 {vdd*above(band,7)}
-Vleg8 leg8 0 {vdd*above(band,8)}
-Vleg9 leg9 0 {vdd*above(band,9)}
-Vleg10 leg10 0 {vdd*above(band,10)}
-Vleg11 leg11 0 {vdd*above(band,11)}
-Vleg12 leg12 0 {vdd*above(band,12)}
-Vleg13 leg13 0 {vdd*above(band,13)}
-Vleg14 leg14 0 {vdd*above(band,14)}
 Vseg0 seg0 0 {vdd*above(floor(code/8),0)}
 Vseg1 seg1 0 {vdd*above(floor(code/8),1)}
 Vseg2 seg2 0 {vdd*above(floor(code/8),2)}
@@ -43,7 +28,6 @@ Vseg14 seg14 0 {vdd*above(floor(code/8),14)}
 Vbin0 bin0 0 {vdd*bit(code,0)}
 Vbin1 bin1 0 {vdd*bit(code,1)}
 Vbin2 bin2 0 {vdd*bit(code,2)}
-Vfb filter_bypass 0 0
 
 * SUPPLY, BIAS AND CODE
 Vdd vdd 0 {vdd}
