@@ -182,11 +182,8 @@ def test_correction_beyond_the_dac_fails():
         transistor_loop.corrected_code(87, 4.75e9, 4.8e9, 0.0)
 
 
-BIAS = {"vbp": 0.39, "vbn": 0.45, "xbias.nd": 0.2}
-
-
 def fake_setting(tight):
-    return transistor_loop.Setting(10, 47, 5.9e6, 4.8e9, np.array([1.94e-9, 5.31e-9]), BIAS, tight)
+    return transistor_loop.Setting(10, 47, 5.9e6, 4.8e9, np.array([1.94e-9, 5.31e-9]), 0.47, tight)
 
 
 @pytest.mark.parametrize("tight, fails, expected", [(0, False, [0]), (0, True, [0, 1]), (2, False, [1]),
@@ -213,7 +210,7 @@ def test_probe_that_stops_short_is_repeated_tight(monkeypatch):
     wave = np.where(np.sin(2 * np.pi * 4.8e9 * t) > 0, 0.7, 0.0)
     divider = np.where(np.sin(2 * np.pi * 4.8e9 / 16 * t) > 0, 0.7, 0.0)
 
-    def simulate(corner, folder, values, tstop, tight=False, presets=""):
+    def simulate(corner, folder, values, tstop, tight=False):
         calls.append(tight)
         if not tight:
             raise spice.SimError("probe1: timestep too small")
@@ -221,11 +218,11 @@ def test_probe_that_stops_short_is_repeated_tight(monkeypatch):
 
     monkeypatch.setattr(transistor_loop, "simulate", simulate)
     corner = type("Corner", (), {"vdd": 0.7})()
-    held = transistor_loop.held_probe(corner, 10, 47, BIAS, "unused", "probe1", log=lambda text: None)
+    held = transistor_loop.held_probe(corner, 10, 47, 0.47, "unused", "probe1", log=lambda text: None)
     assert calls == [0, 2]
     assert held.tight == 2
     assert held.f_free == pytest.approx(4.8e9, rel=1e-3)
-    assert transistor_loop.held_probe(corner, 10, 47, BIAS, "unused", "probe2", tight=held.tight).tight == 2
+    assert transistor_loop.held_probe(corner, 10, 47, 0.47, "unused", "probe2", tight=held.tight).tight == 2
     assert calls == [0, 2, 2]
 
 
@@ -261,25 +258,3 @@ def test_middle_tolerance_is_tried_before_the_tightest():
     middle = transistor_loop.tightened(text, 2)
     assert [line for line in middle.splitlines() if line.startswith(".options")] == \
         [".options method=trap klu chgtol=1e-15"]
-
-
-def test_bias_presets_hold_every_bias_node_but_vbp():
-    card = transistor_loop.bias_presets({"vbp": 0.39, "vbn": 0.45, "xbias.nd": 0.2, "xbias.kick": 0.01})
-    assert card.startswith(".ic ")
-    assert "v(xip.vbn)=0.45" in card and "v(xip.xbias.nd)=0.2" in card and "v(xip.xbias.kick)=0.01" in card
-    assert "xip.vbp" not in card
-    with pytest.raises(ValueError):
-        transistor_loop.bias_presets({"vbp": 0.39})
-
-
-def test_bias_point_reads_the_bias_nodes(monkeypatch, tmp_path):
-    log = "vbp = 3.894887e-01\nvbn = 4.5e-01\nxbias.nd = 2.0e-01\nvvdd#branch = -1e-05\n"
-    monkeypatch.setattr(transistor_loop.spice, "run", lambda *args, **kwargs: log)
-    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": type("N", (), {"read_text": lambda self: ""})()})()
-    assert transistor_loop.bias_point(corner, tmp_path) == {"vbp": 0.3894887, "vbn": 0.45, "xbias.nd": 0.2}
-    monkeypatch.setattr(transistor_loop.spice, "run", lambda *args, **kwargs: "vbn = 4.5e-01\n")
-    with pytest.raises(transistor_loop.spice.SimError):
-        transistor_loop.bias_point(corner, tmp_path)
-    monkeypatch.setattr(transistor_loop.spice, "run", lambda *args, **kwargs: "vbp = 0.9\nvbn = 0.4\n")
-    with pytest.raises(transistor_loop.spice.SimError):
-        transistor_loop.bias_point(corner, tmp_path)

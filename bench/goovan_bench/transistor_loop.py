@@ -47,7 +47,7 @@ class Setting:
     code_step: float       # Hz per DAC code in this band
     f_free: float          # ring with the loop held at this code
     div_edges: np.ndarray  # divider rising edges of the held run
-    bias: dict             # bias node voltages at its operating point, the presets of the bias and filter
+    vbias: float           # bias vbp at its operating point, the preset of the ring's filter
     tight: int = 0         # index in TOLERANCES that the held run needed
 
 
@@ -114,9 +114,8 @@ def first_level_as_tight(level):
     return min(index for index in range(len(TOLERANCES)) if finest(index) <= finest(level))
 
 
-def simulate(corner, folder, values, tstop, tight=0, presets=""):
-    """One run of the loop deck, with the .ic card presets added; returns its
-    waveforms and the CPU seconds it took.
+def simulate(corner, folder, values, tstop, tight=0):
+    """One run of the loop deck; returns its waveforms and the CPU seconds it took.
 
     The edge windows stop and resume the transient, which ngspice logs as a
     pause, so only a run at such a level passes over those lines.
@@ -124,12 +123,7 @@ def simulate(corner, folder, values, tstop, tight=0, presets=""):
     folder = Path(folder)
     windows = TOLERANCES[tight][1]
     values = {**values, "edge_chgtol": f"{windows:.0e}"}
-    text = deck.fill(tightened(DECK.read_text(), tight), values)
-    if presets:
-        if text.count("\n.save ") != 1:
-            raise ValueError("the loop deck must hold one .save line")
-        text = text.replace("\n.save ", f"\n{presets}.save ")
-    prepare(corner, folder, text)
+    prepare(corner, folder, deck.fill(tightened(DECK.read_text(), tight), values))
     before = cpu_seconds()
     spice.run((folder / "loop.sp").read_text(), folder, "loop", tstop=tstop, wrdata="loop.dat",
               ignore=PAUSE if windows else None)
@@ -140,35 +134,19 @@ def simulate(corner, folder, values, tstop, tight=0, presets=""):
     return data, cpu_seconds() - before
 
 
-BIAS_NODE = re.compile(r"^\s*(xbias\.[\w.]+|vbp|vbn)\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
-
-
-def bias_point(corner, workdir):
-    """Node voltages of the bias alone at its operating point, keyed as the IP names them
-    (vbp, vbn and xbias.NODE)."""
+def bias_voltage(corner, workdir):
+    """vbp of the bias alone at its operating point, for the preset of the ring's filtered copy."""
     text = "\n".join(["bias operating point", f".include {corner.header}", corner.netlist.read_text(),
-                      "Vvdd vdd 0 {vdd}", "Xbias vdd 0 vbn vbp bias", ".control", "op", "print all",
+                      "Vvdd vdd 0 {vdd}", "Xbias vdd 0 vbn vbp bias", ".control", "op", "let vbias = v(vbp)", "print vbias",
                       ".endc", ".end", ""])
     log = spice.run(text, workdir, "bias_op")
-    nodes = {name.lower(): float(value) for name, value in BIAS_NODE.findall(log)}
-    if "vbp" not in nodes or "vbn" not in nodes:
-        raise spice.SimError("bias operating point: vbp or vbn was not printed")
-    if not all(-0.01 < value < corner.vdd + 0.01 for value in nodes.values()):
-        raise spice.SimError("bias operating point: a node lies outside the supply")
-    return nodes
+    value = spice.measures(log, ["vbias"])["vbias"]
+    if not 0 < value < corner.vdd:
+        raise spice.SimError(f"bias operating point: vbp {value:.4g} V lies outside the supply")
+    return value
 
 
-def bias_presets(nodes):
-    """.ic card that starts the IP's bias at its operating point. With uic the bias
-    would otherwise start from 0 V and pull the ring's filtered bias down through
-    the closed bypass for nanoseconds."""
-    items = [f"v(xip.{name})={value:.6g}" for name, value in sorted(nodes.items()) if name != "vbp"]
-    if not items:
-        raise ValueError("no bias node to preset")
-    return ".ic " + "\n+ ".join(" ".join(items[index:index + 4]) for index in range(0, len(items), 4)) + "\n"
-
-
-def held_probe(corner, band, code, bias, workdir, name, max_step=None, tight=0, log=print):
+def held_probe(corner, band, code, vbias, workdir, name, max_step=None, tight=0, log=print):
     """Loop held at the preset for PROBE: divider edges and the ring's frequency.
 
     A run that stops short is repeated with the next tighter charge tolerance
@@ -176,15 +154,14 @@ def held_probe(corner, band, code, bias, workdir, name, max_step=None, tight=0, 
     reference edges, so it skips the level that tightens only near them.
     """
     max_step = MAX_STEP if max_step is None else max_step
-    values = {"band": band, "code": code, "nsel": NSEL, "tmax": f"{max_step:.3e}", "vbias": f"{bias['vbp']:.6f}",
+    values = {"band": band, "code": code, "nsel": NSEL, "tmax": f"{max_step:.3e}", "vbias": f"{vbias:.6f}",
               "tfirst": "1", "tstop": f"{PROBE:.6e}"}
     levels = [level for level in PROBE_LEVELS if finest(level) <= finest(int(tight))]
     spent = 0.0
     for index, level in enumerate(levels):
         before = cpu_seconds()
         try:
-            data, cpu = simulate(corner, Path(workdir) / (name + PROBE_SUFFIX[level]), values, PROBE, tight=level,
-                                 presets=bias_presets(bias))
+            data, cpu = simulate(corner, Path(workdir) / (name + PROBE_SUFFIX[level]), values, PROBE, tight=level)
             break
         except spice.SimError as error:
             if index == len(levels) - 1:
@@ -208,8 +185,8 @@ def find_setting(corner, workdir, target=TARGET, max_step=None, log=print):
     cells = corner.netlist.read_text()
     band, code, code_step = ringfit.find_setting(corner, cells, target, workdir)
     log(f"# band search: band {band}, code {code}, {cpu_seconds() - before:.0f} s CPU")
-    bias = bias_point(corner, workdir)
-    held = held_probe(corner, band, code, bias, workdir, "probe1", max_step, log=log)
+    vbias = bias_voltage(corner, workdir)
+    held = held_probe(corner, band, code, vbias, workdir, "probe1", max_step, log=log)
     log(f"# probe: band {band}, code {code}, free-running {held.f_free / 1e9:.4f} GHz, {held.cpu_s:.0f} s CPU")
 
     # The tuning deck loads the ring a little differently from the whole loop,
@@ -218,10 +195,10 @@ def find_setting(corner, workdir, target=TARGET, max_step=None, log=print):
     corrected = corrected_code(code, held.f_free, target, code_step)
     if abs(corrected - code) > 1:
         code = corrected
-        held = held_probe(corner, band, code, bias, workdir, "probe2", max_step, held.tight, log)
+        held = held_probe(corner, band, code, vbias, workdir, "probe2", max_step, held.tight, log)
         log(f"# probe: band {band}, code {code}, free-running {held.f_free / 1e9:.4f} GHz, "
             f"{held.cpu_s:.0f} s CPU")
-    return Setting(band, code, code_step, held.f_free, held.div_edges, bias, held.tight)
+    return Setting(band, code, code_step, held.f_free, held.div_edges, vbias, held.tight)
 
 
 def corrected_code(code, f_free, target, code_step):
@@ -306,9 +283,9 @@ def _step_pair(corner, setting, workdir, step, cycles, stepped_cycles, stepat, m
     for name, moved, count in ((tag + "stepped", step, stepped_cycles), (tag + "steady", 0.0, cycles)):
         tstop = stop_time(tfirst, held, count)
         values = {"band": setting.band, "code": setting.code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
-                  "vbias": f"{setting.bias['vbp']:.6f}", "tfirst": f"{tfirst:.6e}", "cycles": count, "stepat": stepat,
+                  "vbias": f"{setting.vbias:.6f}", "tfirst": f"{tfirst:.6e}", "cycles": count, "stepat": stepat,
                   "step": f"{moved:.6e}", "tstop": f"{tstop:.6e}"}
-        data, cpu = simulate(corner, Path(workdir) / name, values, tstop, tight, bias_presets(setting.bias))
+        data, cpu = simulate(corner, Path(workdir) / name, values, tstop, tight)
         log(f"# {name} run: {tstop * 1e9:.1f} ns, {cpu:.0f} s CPU")
         ref, div, offsets, widths = loop.analyse(data, corner.vdd, release, up="v(xip.up)")
         if ref.size != count or offsets.size != ref.size:
