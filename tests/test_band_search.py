@@ -153,7 +153,7 @@ def test_retry_tightens_the_charge_tolerance_of_the_deck():
     text = transistor_loop.DECK.read_text()
     tight = transistor_loop.tightened(text)
     options = [line for line in tight.splitlines() if line.startswith(".options")]
-    assert options == [".options method=trap klu chgtol=1e-16"]
+    assert options == [".options gminsteps=0", ".options method=trap klu chgtol=1e-16"]
     assert transistor_loop.CHGTOL not in tight
     assert len(tight.splitlines()) == len(text.splitlines())
 
@@ -183,7 +183,7 @@ def test_correction_beyond_the_dac_fails():
 
 
 def fake_setting(tight):
-    return transistor_loop.Setting(10, 47, 5.9e6, 4.8e9, np.array([1.94e-9, 5.31e-9]), 0.47, tight)
+    return transistor_loop.Setting(10, 47, 5.9e6, 4.8e9, np.array([1.94e-9, 5.31e-9]), tight)
 
 
 @pytest.mark.parametrize("tight, fails, expected", [(0, False, [0]), (0, True, [0, 1]), (2, False, [1]),
@@ -218,11 +218,11 @@ def test_probe_that_stops_short_is_repeated_tight(monkeypatch):
 
     monkeypatch.setattr(transistor_loop, "simulate", simulate)
     corner = type("Corner", (), {"vdd": 0.7})()
-    held = transistor_loop.held_probe(corner, 10, 47, 0.47, "unused", "probe1", log=lambda text: None)
+    held = transistor_loop.held_probe(corner, 10, 47, "unused", "probe1", log=lambda text: None)
     assert calls == [0, 2]
     assert held.tight == 2
     assert held.f_free == pytest.approx(4.8e9, rel=1e-3)
-    assert transistor_loop.held_probe(corner, 10, 47, 0.47, "unused", "probe2", tight=held.tight).tight == 2
+    assert transistor_loop.held_probe(corner, 10, 47, "unused", "probe2", tight=held.tight).tight == 2
     assert calls == [0, 2, 2]
 
 
@@ -257,4 +257,4 @@ def test_middle_tolerance_is_tried_before_the_tightest():
     assert transistor_loop.TOLERANCES[1] == ("chgtol=1e-14", 1e-15)
     middle = transistor_loop.tightened(text, 2)
     assert [line for line in middle.splitlines() if line.startswith(".options")] == \
-        [".options method=trap klu chgtol=1e-15"]
+        [".options gminsteps=0", ".options method=trap klu chgtol=1e-15"]

@@ -47,7 +47,6 @@ class Setting:
     code_step: float       # Hz per DAC code in this band
     f_free: float          # ring with the loop held at this code
     div_edges: np.ndarray  # divider rising edges of the held run
-    vbias: float           # bias vbp at its operating point, the preset of the ring's filter
     tight: int = 0         # index in TOLERANCES that the held run needed
 
 
@@ -134,19 +133,7 @@ def simulate(corner, folder, values, tstop, tight=0):
     return data, cpu_seconds() - before
 
 
-def bias_voltage(corner, workdir):
-    """vbp of the bias alone at its operating point, for the preset of the ring's filtered copy."""
-    text = "\n".join(["bias operating point", f".include {corner.header}", corner.netlist.read_text(),
-                      "Vvdd vdd 0 {vdd}", "Xbias vdd 0 vbn vbp bias", ".control", "op", "let vbias = v(vbp)", "print vbias",
-                      ".endc", ".end", ""])
-    log = spice.run(text, workdir, "bias_op")
-    value = spice.measures(log, ["vbias"])["vbias"]
-    if not 0 < value < corner.vdd:
-        raise spice.SimError(f"bias operating point: vbp {value:.4g} V lies outside the supply")
-    return value
-
-
-def held_probe(corner, band, code, vbias, workdir, name, max_step=None, tight=0, log=print):
+def held_probe(corner, band, code, workdir, name, max_step=None, tight=0, log=print):
     """Loop held at the preset for PROBE: divider edges and the ring's frequency.
 
     A run that stops short is repeated with the next tighter charge tolerance
@@ -154,7 +141,7 @@ def held_probe(corner, band, code, vbias, workdir, name, max_step=None, tight=0,
     reference edges, so it skips the level that tightens only near them.
     """
     max_step = MAX_STEP if max_step is None else max_step
-    values = {"band": band, "code": code, "nsel": NSEL, "tmax": f"{max_step:.3e}", "vbias": f"{vbias:.6f}",
+    values = {"band": band, "code": code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
               "tfirst": "1", "tstop": f"{PROBE:.6e}"}
     levels = [level for level in PROBE_LEVELS if finest(level) <= finest(int(tight))]
     spent = 0.0
@@ -185,8 +172,7 @@ def find_setting(corner, workdir, target=TARGET, max_step=None, log=print):
     cells = corner.netlist.read_text()
     band, code, code_step = ringfit.find_setting(corner, cells, target, workdir)
     log(f"# band search: band {band}, code {code}, {cpu_seconds() - before:.0f} s CPU")
-    vbias = bias_voltage(corner, workdir)
-    held = held_probe(corner, band, code, vbias, workdir, "probe1", max_step, log=log)
+    held = held_probe(corner, band, code, workdir, "probe1", max_step, log=log)
     log(f"# probe: band {band}, code {code}, free-running {held.f_free / 1e9:.4f} GHz, {held.cpu_s:.0f} s CPU")
 
     # The tuning deck loads the ring a little differently from the whole loop,
@@ -195,10 +181,10 @@ def find_setting(corner, workdir, target=TARGET, max_step=None, log=print):
     corrected = corrected_code(code, held.f_free, target, code_step)
     if abs(corrected - code) > 1:
         code = corrected
-        held = held_probe(corner, band, code, vbias, workdir, "probe2", max_step, held.tight, log)
+        held = held_probe(corner, band, code, workdir, "probe2", max_step, held.tight, log)
         log(f"# probe: band {band}, code {code}, free-running {held.f_free / 1e9:.4f} GHz, "
             f"{held.cpu_s:.0f} s CPU")
-    return Setting(band, code, code_step, held.f_free, held.div_edges, vbias, held.tight)
+    return Setting(band, code, code_step, held.f_free, held.div_edges, held.tight)
 
 
 def corrected_code(code, f_free, target, code_step):
@@ -283,7 +269,7 @@ def _step_pair(corner, setting, workdir, step, cycles, stepped_cycles, stepat, m
     for name, moved, count in ((tag + "stepped", step, stepped_cycles), (tag + "steady", 0.0, cycles)):
         tstop = stop_time(tfirst, held, count)
         values = {"band": setting.band, "code": setting.code, "nsel": NSEL, "tmax": f"{max_step:.3e}",
-                  "vbias": f"{setting.vbias:.6f}", "tfirst": f"{tfirst:.6e}", "cycles": count, "stepat": stepat,
+                  "tfirst": f"{tfirst:.6e}", "cycles": count, "stepat": stepat,
                   "step": f"{moved:.6e}", "tstop": f"{tstop:.6e}"}
         data, cpu = simulate(corner, Path(workdir) / name, values, tstop, tight)
         log(f"# {name} run: {tstop * 1e9:.1f} ns, {cpu:.0f} s CPU")

@@ -4,7 +4,6 @@ Goovan loop on transistors at N = 16, started in lock, with a reference phase st
 
 * PARAMETERS
 .param band=12 code=64 nsel=3 trim=16 strim=16
-.param vbias=0.47               $ bias vbp at its operating point
 .param ctrl={1+2*nsel+16}        $ enable, manual, nsel
 .param tfirst=2.5n cycles=10 stepat=1 step=20p
 .param tmax=4p edge_chgtol=0
@@ -159,18 +158,16 @@ Cload_p clk_out 0 100f
 Cload_n clk_outb 0 100f
 
 * PRESETS
-* The whole loop finds no operating point from scratch at a high band, so it
-* starts with uic as from a supply step, with the ring and the slow nodes set
-* to their running values. The pump's dump capacitor is tied to vp while the
-* loop is held, and from 0 V it pulled vp and vmid 60 mV low for tens of ns.
-* The ring's filtered bias settles over microseconds, so it starts at the
-* bias's own operating point, and vdd is set too, because a capacitor to vdd
-* takes its initial charge from the nodes' preset values.
+* The operating point is found with the ring and the slow nodes held at their
+* running values, by source stepping, since gmin stepping never converges here.
+* A start with uic, as from a supply step, left the bias to start up while the
+* filter's bypass was closed, and the bias pulled the ring's filtered bias
+* 20 mV low for nanoseconds, which the filter then held for microseconds.
 .ic v(xip.xring.p1)=0 v(xip.xring.n1)={vdd/2} v(xip.xring.p2)=0 v(xip.xring.n2)={vdd/2}
 + v(xip.xring.p3)={vdd/2} v(xip.xring.n3)=0 v(xip.xring.p4)={vdd/2} v(xip.xring.n4)=0
 + v(xip.vp)={vdd/2} v(xip.vmid)={vdd/2} v(xip.xgm.gp)={vdd/2} v(xip.xgm.gn)={vdd/2}
 + v(xip.xdcc.ap1)={vdd/2} v(xip.xdcc.avgp)={vdd/2} v(xip.xdcc.an1)={vdd/2} v(xip.xdcc.avgn)={vdd/2}
-+ v(xip.xcp.dump)={vdd/2} v(vdd)={vdd} v(xip.vbp)={vbias} v(xip.xring.xlegs.vbpf)={vbias}
++ v(xip.xcp.dump)={vdd/2}
 
 .save v(ref_clk) v(div_clk) v(xip.up) v(xip.ckp) v(clk_out) v(xip.vp) v(samp) i(vvdd)
 * The default charge tolerance takes a third of the time points of 1e-16, but
@@ -178,8 +175,9 @@ Cload_n clk_outb 0 100f
 * at ff and once at tt). A nonzero edge_chgtol is used from the start to just
 * after the first reference edge, and then around every reference edge, while
 * the ring runs at the tolerance of the options line in between.
+.options gminsteps=0
 .options method=trap klu chgtol=1e-14
-.tran 1p {tstop} 0 {tmax} uic
+.tran 1p {tstop} 0 {tmax}
 
 .csparam edge_chgtol={edge_chgtol}
 .csparam tfirst={tfirst}
