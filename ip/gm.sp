@@ -3,13 +3,12 @@
 * RIPPLE POLE
 * Gate capacitance instead of MIM capacitors. In these models it is larger at ff and smaller
 * at ss, against the resistor spread, so the pole moves about 1.2:1 over the corners where
-* R and C of the kit would move it 2:1.
+* R and C of the kit would move it 2:1. Only vp carries the pump ripple, so vmid drives its
+* follower directly. A matching 16 kohm on vmid gave as much noise as Rfp, 0.7 ps of the
+* ring feed's jitter at tt.
 Rfp vp gp {16k*rscale}
-Rfm vmid gn {16k*rscale}
 Ncfpn vss gp vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148
 Ncfpp vdd gp vdd vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148   $ PMOS beside NMOS keeps C flat over vp
-Ncfmn vss gn vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148
-Ncfmp vdd gn vdd vdd pmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=148
 
 * BIAS FROM VBAND
 Nref pb vband vss vss nmos_lvt nfin=2 l=336n asej=2916a adej=2916a psej=108n pdej=108n m=32   $ 64 fins, about 2.5 % rms, long L keeps it near 150 uA
@@ -33,7 +32,7 @@ Rib sib vss {7.5k*rscale}
 Rtp vdd sp {2.7k*rscale}
 Rtm vdd sm {2.7k*rscale}
 N1p xp gp sp vdd pmos_lvt nfin=4 l=336n asej=5832a adej=5832a psej=216n pdej=216n m=512       $ 2048 fins for 0.55 mV, long L lifts sp clear of the shunt at ss
-N1m xm gn sm vdd pmos_lvt nfin=4 l=336n asej=5832a adej=5832a psej=216n pdej=216n m=512
+N1m xm vmid sm vdd pmos_lvt nfin=4 l=336n asej=5832a adej=5832a psej=216n pdej=216n m=512
 N2p sp xp s2p vss nmos_lvt nfin=4 l=42n asej=5832a adej=5832a psej=216n pdej=216n m=256       $ 1024 fins with 65 mV of degeneration for matching
 R2p s2p vss {1.3k*rscale}
 N2m sm xm s2m vss nmos_lvt nfin=4 l=42n asej=5832a adej=5832a psej=216n pdej=216n m=256
@@ -52,7 +51,6 @@ Rpo vdd spo {2k*rscale}
 
 * WIRE LOAD
 Cwgp gp vss {0.15f*wscale}
-Cwgn gn vss {0.15f*wscale}
 Cwpb pb vss {0.15f*wscale}
 Cwspb spb vss {0.15f*wscale}
 Cwspc spc vss {0.15f*wscale}

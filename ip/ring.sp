@@ -1,13 +1,18 @@
 .subckt ring_legs leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13
 + leg14 filter_bypass dump vring vband vbp vdd vss
+
 * BIAS FILTER
-* The legs and the replica mirror vbp through an RC, which keeps the bias noise off the
-* ring. The logic bypasses the resistor from reset through the bias wait.
-Rf vbp vbpf {200k*rscale}
-Cf vbpf vdd {5p*cscale}
+* The legs see vbp through a 4 us RC, which pushes the bias noise and the filter's own kT/C
+* mostly under 100 kHz. With a 20 kohm resistor the kT/C alone cost 0.9 ps of the feed's
+* jitter at tt. Any charge that reaches vbpf comes back into vring multiplied by gm times
+* Rf, about 450, so nothing that switches may couple to it. The logic closes the bypass
+* from reset through the bias wait, and the bypassed time constant is 11 ns at ss.
+Rf vbp vbpf {100k*rscale}
+Cf vbpf vdd {40p*cscale}
 Nfi fbb filter_bypass vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 Nfn fbb filter_bypass vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Nfs vbp fbb vbpf vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2   $ bypass, 5 ns with Cf
+Nfsn vbp filter_bypass vbpf vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=48   $ NMOS and PMOS, vbp sits mid-rail
+Nfsp vbp fbb vbpf vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=48
 
 * LINE INVERTERS
 Ni0p legb0 leg0 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
@@ -42,110 +47,153 @@ Ni14p legb14 leg14 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n 
 Ni14n legb14 leg14 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 
 * BAND LEGS
-* Fifteen unary legs on a base leg. A leg's gate and source stay on vbpf and vdd, and its
-* drain is steered to vring when its line is high and to the dump node otherwise, so a band
-* step moves no charge on the filtered bias.
-Nlbase vring vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=438   $ 117 uA at tt
-Nl1 d1 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=53
-Nlon1 vring legb0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nloff1 dump leg0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nl2 d2 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=68
-Nlon2 vring legb1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nloff2 dump leg1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nl3 d3 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=74
-Nlon3 vring legb2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nloff3 dump leg2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nl4 d4 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=80
-Nlon4 vring legb3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nloff4 dump leg3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nl5 d5 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=87
-Nlon5 vring legb4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nloff5 dump leg4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nl6 d6 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=94
-Nlon6 vring legb5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nloff6 dump leg5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nl7 d7 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=101
-Nlon7 vring legb6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nloff7 dump leg6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nl8 d8 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=107
-Nlon8 vring legb7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nloff8 dump leg7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nl9 d9 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=113
-Nlon9 vring legb8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nloff9 dump leg8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nl10 d10 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=122
-Nlon10 vring legb9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nloff10 dump leg9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nl11 d11 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=125
-Nlon11 vring legb10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nloff11 dump leg10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nl12 d12 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=112
-Nlon12 vring legb11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nloff12 dump leg11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
-Nl13 d13 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=94
-Nlon13 vring legb12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nloff13 dump leg12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nl14 d14 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=73
-Nlon14 vring legb13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nloff14 dump leg13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nl15 d15 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=49
-Nlon15 vring legb14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nloff15 dump leg14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+* Fifteen unary legs on a base leg. A leg's gate and source stay put and its drain is steered
+* to vring when its line is high and to the dump node otherwise, so a band step moves no
+* charge on vbpf. Each copy carries 0.3 uA at tt over a resistor that drops about 80 mV
+* (two nVt), which cuts the legs' own noise to 0.6 of a plain mirror's and their gain from
+* vbpf three times. The bias diode is degenerated the same way, so the ratio stays one
+* of fins. At ss and band 15 a leg keeps 0.11 V across it. The steps are set for an equal
+* reach margin at every band, from 7.6 % at band 0 to 3.5 % at band 14 (ff, 105 C).
+Rlbase vdd sbase {261k/394*rscale}
+Nlbase vring vbpf sbase vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=394   $ 120 uA at tt
+Rl1 vdd s1 {261k/56*rscale}
+Nl1 d1 vbpf s1 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=56
+Nlon1 vring legb0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=7   $ one switch copy to eight of the leg, 10 mV at ss
+Nloff1 dump leg0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=7
+Rl2 vdd s2 {261k/63*rscale}
+Nl2 d2 vbpf s2 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=63
+Nlon2 vring legb1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Nloff2 dump leg1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Rl3 vdd s3 {261k/68*rscale}
+Nl3 d3 vbpf s3 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=68
+Nlon3 vring legb2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Nloff3 dump leg2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Rl4 vdd s4 {261k/75*rscale}
+Nl4 d4 vbpf s4 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=75
+Nlon4 vring legb3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=9
+Nloff4 dump leg3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=9
+Rl5 vdd s5 {261k/81*rscale}
+Nl5 d5 vbpf s5 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=81
+Nlon5 vring legb4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=10
+Nloff5 dump leg4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=10
+Rl6 vdd s6 {261k/85*rscale}
+Nl6 d6 vbpf s6 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=85
+Nlon6 vring legb5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Nloff6 dump leg5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Rl7 vdd s7 {261k/91*rscale}
+Nl7 d7 vbpf s7 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=91
+Nlon7 vring legb6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Nloff7 dump leg6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Rl8 vdd s8 {261k/94*rscale}
+Nl8 d8 vbpf s8 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=94
+Nlon8 vring legb7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff8 dump leg7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Rl9 vdd s9 {261k/97*rscale}
+Nl9 d9 vbpf s9 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=97
+Nlon9 vring legb8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff9 dump leg8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Rl10 vdd s10 {261k/100*rscale}
+Nl10 d10 vbpf s10 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=100
+Nlon10 vring legb9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff10 dump leg9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Rl11 vdd s11 {261k/101*rscale}
+Nl11 d11 vbpf s11 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=101
+Nlon11 vring legb10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Nloff11 dump leg10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Rl12 vdd s12 {261k/101*rscale}
+Nl12 d12 vbpf s12 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=101
+Nlon12 vring legb11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Nloff12 dump leg11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Rl13 vdd s13 {261k/100*rscale}
+Nl13 d13 vbpf s13 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=100
+Nlon13 vring legb12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff13 dump leg12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Rl14 vdd s14 {261k/98*rscale}
+Nl14 d14 vbpf s14 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=98
+Nlon14 vring legb13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff14 dump leg13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Rl15 vdd s15 {261k/96*rscale}
+Nl15 d15 vbpf s15 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=96
+Nlon15 vring legb14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff15 dump leg14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
 
 * VBAND REPLICA
-* Every leg has a copy of 29 % of its width, steered like the leg between the vband diode
-* and the dump node, so one vband unit follows the band current.
-Nrbase vband vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=127
-Nr1 e1 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=15
-Nron1 vband legb0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff1 dump leg0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr2 e2 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=20
-Nron2 vband legb1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff2 dump leg1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr3 e3 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=21
-Nron3 vband legb2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff3 dump leg2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr4 e4 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=23
-Nron4 vband legb3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff4 dump leg3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr5 e5 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=25
-Nron5 vband legb4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff5 dump leg4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr6 e6 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
-Nron6 vband legb5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff6 dump leg5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr7 e7 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=29
-Nron7 vband legb6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff7 dump leg6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr8 e8 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=31
-Nron8 vband legb7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff8 dump leg7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr9 e9 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=33
-Nron9 vband legb8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff9 dump leg8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr10 e10 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=35
-Nron10 vband legb9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff10 dump leg9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr11 e11 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=36
-Nron11 vband legb10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff11 dump leg10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr12 e12 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=32
-Nron12 vband legb11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff12 dump leg11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr13 e13 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
-Nron13 vband legb12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff13 dump leg12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr14 e14 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=21
-Nron14 vband legb13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff14 dump leg13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nr15 e15 vbpf vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=14
-Nron15 vband legb14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nroff15 dump leg14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
-Nrd vband vband vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=4     $ four vband units share the replica current
+* Every leg has a copy of 27 % of its width, steered like the leg between the vband diode
+* and the dump node, so one vband unit follows the band current (25 uA near 4.8 GHz at tt).
+* The replica mirrors vbp ahead of the filter. A steered replica drain swings from dump to
+* vband, about 70 mV, and on vbpf that coupling came back through Rf as 57 fC into vring
+* at a band step. On vbp it settles at once, and the DAC path takes the unfiltered bias
+* noise instead (0.3 ps of the feed's jitter at tt). At ss and the top bands the replica
+* has only 50 mV across it and the unit sags by a few percent.
+Rrbase vdd rbase {261k/106*rscale}
+Nrbase vband vbp rbase vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=106
+Rr1 vdd t1 {261k/15*rscale}
+Nr1 e1 vbp t1 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=15
+Nron1 vband legb0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Nroff1 dump leg0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Rr2 vdd t2 {261k/17*rscale}
+Nr2 e2 vbp t2 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=17
+Nron2 vband legb1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Nroff2 dump leg1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Rr3 vdd t3 {261k/18*rscale}
+Nr3 e3 vbp t3 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=18
+Nron3 vband legb2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Nroff3 dump leg2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Rr4 vdd t4 {261k/20*rscale}
+Nr4 e4 vbp t4 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=20
+Nron4 vband legb3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Nroff4 dump leg3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
+Rr5 vdd t5 {261k/22*rscale}
+Nr5 e5 vbp t5 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=22
+Nron5 vband legb4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff5 dump leg4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr6 vdd t6 {261k/23*rscale}
+Nr6 e6 vbp t6 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=23
+Nron6 vband legb5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff6 dump leg5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr7 vdd t7 {261k/25*rscale}
+Nr7 e7 vbp t7 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=25
+Nron7 vband legb6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff7 dump leg6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr8 vdd t8 {261k/25*rscale}
+Nr8 e8 vbp t8 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=25
+Nron8 vband legb7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff8 dump leg7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr9 vdd t9 {261k/26*rscale}
+Nr9 e9 vbp t9 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=26
+Nron9 vband legb8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff9 dump leg8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr10 vdd t10 {261k/27*rscale}
+Nr10 e10 vbp t10 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
+Nron10 vband legb9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff10 dump leg9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr11 vdd t11 {261k/27*rscale}
+Nr11 e11 vbp t11 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
+Nron11 vband legb10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff11 dump leg10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr12 vdd t12 {261k/27*rscale}
+Nr12 e12 vbp t12 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
+Nron12 vband legb11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff12 dump leg11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr13 vdd t13 {261k/27*rscale}
+Nr13 e13 vbp t13 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
+Nron13 vband legb12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff13 dump leg12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr14 vdd t14 {261k/26*rscale}
+Nr14 e14 vbp t14 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=26
+Nron14 vband legb13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff14 dump leg13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Rr15 vdd t15 {261k/26*rscale}
+Nr15 e15 vbp t15 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=26
+Nron15 vband legb14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nroff15 dump leg14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
+Nrd vband vband vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=4   $ four vband units share the replica current
 
 * WIRE LOAD
 Cwvbpf vbpf vss {0.15f*wscale}
 Cwfbb fbb vss {0.15f*wscale}
+Cwsbase sbase vss {0.15f*wscale}
+Cwrbase rbase vss {0.15f*wscale}
 Cwlegb0 legb0 vss {0.15f*wscale}
 Cwlegb1 legb1 vss {0.15f*wscale}
 Cwlegb2 legb2 vss {0.15f*wscale}
@@ -161,6 +209,21 @@ Cwlegb11 legb11 vss {0.15f*wscale}
 Cwlegb12 legb12 vss {0.15f*wscale}
 Cwlegb13 legb13 vss {0.15f*wscale}
 Cwlegb14 legb14 vss {0.15f*wscale}
+Cws1 s1 vss {0.15f*wscale}
+Cws2 s2 vss {0.15f*wscale}
+Cws3 s3 vss {0.15f*wscale}
+Cws4 s4 vss {0.15f*wscale}
+Cws5 s5 vss {0.15f*wscale}
+Cws6 s6 vss {0.15f*wscale}
+Cws7 s7 vss {0.15f*wscale}
+Cws8 s8 vss {0.15f*wscale}
+Cws9 s9 vss {0.15f*wscale}
+Cws10 s10 vss {0.15f*wscale}
+Cws11 s11 vss {0.15f*wscale}
+Cws12 s12 vss {0.15f*wscale}
+Cws13 s13 vss {0.15f*wscale}
+Cws14 s14 vss {0.15f*wscale}
+Cws15 s15 vss {0.15f*wscale}
 Cwd1 d1 vss {0.15f*wscale}
 Cwd2 d2 vss {0.15f*wscale}
 Cwd3 d3 vss {0.15f*wscale}
@@ -176,6 +239,21 @@ Cwd12 d12 vss {0.15f*wscale}
 Cwd13 d13 vss {0.15f*wscale}
 Cwd14 d14 vss {0.15f*wscale}
 Cwd15 d15 vss {0.15f*wscale}
+Cwt1 t1 vss {0.15f*wscale}
+Cwt2 t2 vss {0.15f*wscale}
+Cwt3 t3 vss {0.15f*wscale}
+Cwt4 t4 vss {0.15f*wscale}
+Cwt5 t5 vss {0.15f*wscale}
+Cwt6 t6 vss {0.15f*wscale}
+Cwt7 t7 vss {0.15f*wscale}
+Cwt8 t8 vss {0.15f*wscale}
+Cwt9 t9 vss {0.15f*wscale}
+Cwt10 t10 vss {0.15f*wscale}
+Cwt11 t11 vss {0.15f*wscale}
+Cwt12 t12 vss {0.15f*wscale}
+Cwt13 t13 vss {0.15f*wscale}
+Cwt14 t14 vss {0.15f*wscale}
+Cwt15 t15 vss {0.15f*wscale}
 Cwe1 e1 vss {0.15f*wscale}
 Cwe2 e2 vss {0.15f*wscale}
 Cwe3 e3 vss {0.15f*wscale}
@@ -202,44 +280,45 @@ Xlegs leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 
 
 
 * RING CORE
-* Copies of 42 nm devices set the current per GHz (about 0.4 mA at 4.8 GHz), so the wire
-* load is a small part of each node. The latches have 63 copies of one fin against 42 of
-* two fins in the main NMOS, so the static state (both outputs of a stage equal) is
-* unstable. With half that latch, the ring stayed in it at ss in band 15.
-Na1p n1 n4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42   $ 3 fins to match the 2-fin NMOS, 2x L for flicker
-Na1n n1 n4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
-Nb1p p1 p4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42
-Nb1n p1 p4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
-Na2p n2 p1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42
-Na2n n2 p1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
-Nb2p p2 n1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42
-Nb2n p2 n1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
-Na3p n3 p2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42
-Na3n n3 p2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
-Nb3p p3 n2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42
-Nb3n p3 n2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
-Na4p n4 p3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42
-Na4n n4 p3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
-Nb4p p4 n3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=42
-Nb4n p4 n3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=42
+* Copies of 42 nm devices set the current per GHz (about 0.5 mA at 4.8 GHz with the junction
+* capacitance of the per-fin rule), so the wire load is a small part of each node. The
+* latches have 39 copies of one fin against 26 of two fins in the main NMOS, so the static
+* state (both outputs of a stage equal) is unstable. With half that latch ratio, the ring
+* stayed in it at ss in band 15.
+Na1p n1 n4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26   $ 3 fins to match the 2-fin NMOS, 2x L for flicker
+Na1n n1 n4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Nb1p p1 p4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
+Nb1n p1 p4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Na2p n2 p1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
+Na2n n2 p1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Nb2p p2 n1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
+Nb2n p2 n1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Na3p n3 p2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
+Na3n n3 p2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Nb3p p3 n2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
+Nb3n p3 n2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Na4p n4 p3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
+Na4n n4 p3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Nb4p p4 n3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
+Nb4n p4 n3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
 
 * LATCHES
-Nk1ap n1 p1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk1an n1 p1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk1bp p1 n1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk1bn p1 n1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk2ap n2 p2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk2an n2 p2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk2bp p2 n2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk2bn p2 n2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk3ap n3 p3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk3an n3 p3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk3bp p3 n3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk3bn p3 n3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk4ap n4 p4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk4an n4 p4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk4bp p4 n4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
-Nk4bn p4 n4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=63
+Nk1ap n1 p1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk1an n1 p1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk1bp p1 n1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk1bn p1 n1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk2ap n2 p2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk2an n2 p2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk2bp p2 n2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk2bn p2 n2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk3ap n3 p3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk3an n3 p3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk3bp p3 n3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk3bn p3 n3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk4ap n4 p4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk4an n4 p4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk4bp p4 n4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk4bn p4 n4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
 
 * LEVEL RESTORERS
 * The ring swings only from ground to vring (0.27 to 0.38 V), so the restorer inputs are AC

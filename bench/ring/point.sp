@@ -3,8 +3,11 @@ Goovan ring bench: one point
 
 * PARAMETERS
 * fest and fhi hold the point's frequency between them. fest also sets the step limit.
-.param band=8 code=64 dv=0 fest=3e9 fhi=5e9 vstart=0.35 maxstep=4e-12 snapshot=0
+* With safe=1 the currents converge to the default tolerance.
+.param band=8 code=64 dv=0 fest=3e9 fhi=5e9 vstart=0.38 maxstep=4e-12 snapshot=0 safe=0
 .csparam pband={band} pcode={code} pdv={dv} pfest={fest} pfhi={fhi} pmaxstep={maxstep} psnapshot={snapshot}
+.csparam psafe={safe}
+.csparam pcklow={0.2*vdd} pckhigh={0.8*vdd}
 
 .include corner.sp
 .include cells.sp
@@ -77,14 +80,20 @@ Nunit dunit vband 0 0 nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej
 Vunit dunit 0 0.35
 
 * RING START
-* Stage 4 starts at mid-swing, so the restorer coupling capacitors start near their
-* running charge, and vring starts at its running level (vstart) because from the
-* operating point of the stopped ring it settles for over 1 ns. Source stepping alone finds the operating point in about 1 s, where
-* the failing gmin steps before it take over 15 s a point.
-.ic v(xring.p1)=0 v(xring.n1)=0.3 v(xring.p2)=0 v(xring.n2)=0.3 v(xring.p3)=0 v(xring.n3)=0.3
-+ v(xring.p4)=0.15 v(xring.n4)=0.15 v(vring)={vstart}
-.nodeset v(vbp)={vdd-0.23} v(vband)=0.4 v(vring)=0.33
-.options method=trap gminsteps=0 klu
+* The ring starts at a falling crossing of stage 4 in the shape of the running ring, scaled
+* to vstart, which is vring at that crossing. From the old pattern (stages at 0 and 0.3 V)
+* the first two periods ran up to 1.7 % long and the points did not settle. Source stepping
+* alone finds the operating point in about 1 s, where the failing gmin steps before it take
+* over 15 s a point.
+.ic v(xring.p1)=0 v(xring.n1)={1.03*vstart} v(xring.p2)=0 v(xring.n2)={vstart} v(xring.p3)=0
++ v(xring.n3)={0.98*vstart} v(xring.p4)={0.46*vstart} v(xring.n4)={0.46*vstart} v(vring)={vstart}
+.nodeset v(vbp)={vdd-0.31} v(xbias.vbpc)={vdd-0.27} v(vband)=0.45
+* Currents converge to 10 pA, which cut the Newton iterations by a quarter at ss, 0 C and
+* by a sixth at ff, 0 C. At 0.1 nA the sweep lost four operating points at ff, 0 C. A
+* 1 Tohm shunt on every node keeps source stepping from diverging, which it did for one
+* start in seven at ff, 0 C with the dump holder's amplifier; no frequency moved by more
+* than 0.002 %.
+.options method=trap gminsteps=0 klu abstol=1e-11 rshunt=1e12
 
 .control
 set noaskquit
@@ -100,42 +109,60 @@ if psnapshot gt 0
 end
 
 * WINDOW
-* Stage 4 crosses zero twice a period, and crossing k falls within 0.05 of a half period
-* of k half periods from the start. The window ends 0.1 of a half period after crossing 5
-* past tskip, at fest and at any frequency up to fhi at which the first crossing moves
-* past tskip.
-let tskip = 0.2e-9
-* 80 steps a period, at most maxstep. At 4 ps the sweep stopped at band 2 with a time
-* step too small at vbp (ff, 0 C), so a point that stops that way is run again at 3 ps.
-let tmax = 1/(80*pfest)
-if tmax gt pmaxstep
-  let tmax = pmaxstep
-end
-let hlong = 0.5/pfest
-let hshort = 0.5/pfhi
-let tstop = (floor(tskip/hlong + 0.1) + 5.1)*hlong
-let jump = ceil(tskip/hlong + 0.1)
-let hjump = tskip/(jump - 0.1)
-if hjump ge hshort
-  let tjump = (jump + 5.1)*hjump
-  if tjump gt tstop
-    let tstop = tjump
+* The ring starts on a crossing of stage 4, so crossing k falls near k half periods. The
+* window ends a tenth of a period after crossing 4 at fest, and the first tenth of a half
+* period at fhi is skipped, so the start's own crossing is never counted. Two periods
+* that overlap by half are measured, and a point whose two differ by more than drift (a
+* fraction) runs once more from the vring it reached, with a window around its frequency.
+let drift = 0.0015
+let flo = pfest
+let fhi = pfhi
+foreach try 1 2
+  if psafe gt 0
+    option abstol=1e-12
+  end
+  * 50 steps a period, at most maxstep. A point that stops with a time step too small runs
+  * again at 3 ps.
+  let tmax = 1/(50*flo)
+  if tmax gt pmaxstep
+    let tmax = pmaxstep
+  end
+  let tskip = 0.05/fhi
+  let tstop = 2.1/flo
+  tran $&tmax $&tstop 0 $&tmax
+  let swing = v(xring.p4) - v(xring.n4)
+  meas tran t1 when swing=0 cross=1 td=$&tskip
+  meas tran t2 when swing=0 cross=2 td=$&tskip
+  meas tran t3 when swing=0 cross=3 td=$&tskip
+  meas tran t4 when swing=0 cross=4 td=$&tskip
+  let fa = 1/(t3 - t1)
+  let fb = 1/(t4 - t2)
+  let freq = 2/(t3 - t1 + t4 - t2)
+  let moved = abs(fb - fa)/freq
+  if moved le drift
+    break
+  end
+  if $try eq 1
+    meas tran vnext find v(vring) at=$&t4
+    let flo = 0.97*freq
+    let fhi = 1.03*freq
+    alterparam vstart = $&vnext
+    reset
   end
 end
-tran $&tmax $&tstop 0 $&tmax
-let swing = v(xring.p4) - v(xring.n4)
-meas tran ta when swing=0 cross=1 td=$&tskip
-meas tran tb when swing=0 cross=3 td=$&tskip
-meas tran tc when swing=0 cross=5 td=$&tskip
-meas tran vr avg v(vring) from=$&ta to=$&tc
-meas tran iring avg i(vddr) from=$&ta to=$&tc
-meas tran iaux avg i(vdda) from=$&ta to=$&tc
-meas tran iunit avg i(vunit) from=$&ta to=$&tc
-let freq = 2/(tc - ta)
-let fa = 1/(tb - ta)
-let fb = 1/(tc - tb)
+meas tran vr avg v(vring) from=$&t1 to=$&t3
+meas tran vx find v(vring) at=$&t4
+meas tran iring avg i(vddr) from=$&t1 to=$&t3
+meas tran iaux avg i(vdda) from=$&t1 to=$&t3
+meas tran iunit avg i(vunit) from=$&t1 to=$&t3
 let tend = time[length(time) - 1]
-echo "POINT point $&pband $&pcode $&pdv $&freq $&fa $&fb $&tend $&tstop $&vr $&iring $&iaux $&iunit"
+echo "POINT point $&pband $&pcode $&pdv $&freq $&fa $&fb $&tend $&tstop $&vr $&iring $&iaux $&iunit $&vx"
+
+* RESTORER DRIVE
+* ckp's 20 to 80 % edges into div2 and outbuf, the first of each after crossing 1.
+meas tran ckrise trig v(ckp) val=$&pcklow rise=1 td=$&t1 targ v(ckp) val=$&pckhigh rise=1 td=$&t1
+meas tran ckfall trig v(ckp) val=$&pckhigh fall=1 td=$&t1 targ v(ckp) val=$&pcklow fall=1 td=$&t1
+echo "CLOCK point $&ckrise $&ckfall"
 quit 0
 .endc
 .end

@@ -3,15 +3,16 @@ Goovan ring bench: every band at DAC codes 0 and 127
 
 * PARAMETERS
 * The control section steps band and code through alterparam. A point starts from its
-* own operating point, skips tskip and takes the frequency over two ring periods, from
-* the first crossing of stage 4 after tskip.
+* own operating point on a crossing of stage 4 and takes the frequency over two periods
+* that overlap by half, from the first crossing after the start.
 * The sweep can resume at band first from the state of the band below, given as the
 * band's start values (v0, v0prev, v127, f0, f127, span, flo0, fhi0 as in the control
-* section). Band fine runs at 3 ps.
-.param band=0 code=0 dv=0 vstart=0.3
-.param first=0 fine=-1 maxstep=4e-12
+* section). Band fine runs at 3 ps and with the default current tolerance, from vring
+* moved by nudge, because a lost operating point came back at the same start.
+.param band=0 code=0 dv=0 vstart=0.31
+.param first=0 fine=-1 nudge=0 maxstep=4e-12
 .param v0=0 v0prev=0 v127=0 f0=0 f127=0 span=1 flo0=0 fhi0=0
-.csparam pfirst={first} pfine={fine} pmaxstep={maxstep}
+.csparam pfirst={first} pfine={fine} pnudge={nudge} pmaxstep={maxstep}
 .csparam pv0={v0} pv0prev={v0prev} pv127={v127} pf0={f0} pf127={f127} pspan={span} pflo0={flo0} pfhi0={fhi0}
 
 .include corner.sp
@@ -85,85 +86,41 @@ Nunit dunit vband 0 0 nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej
 Vunit dunit 0 0.35
 
 * RING START
-* Stage 4 starts at mid-swing, so the restorer coupling capacitors start near their
-* running charge, and vring starts at its running level (vstart) because from the
-* operating point of the stopped ring it settles for over 1 ns. Source stepping alone finds the operating point in about 1 s, where
-* the failing gmin steps before it take over 15 s a point.
-.ic v(xring.p1)=0 v(xring.n1)=0.3 v(xring.p2)=0 v(xring.n2)=0.3 v(xring.p3)=0 v(xring.n3)=0.3
-+ v(xring.p4)=0.15 v(xring.n4)=0.15 v(vring)={vstart}
-.nodeset v(vbp)={vdd-0.23} v(vband)=0.4 v(vring)=0.33
-.options method=trap gminsteps=0 klu
+* The ring starts at a falling crossing of stage 4 in the shape of the running ring, scaled
+* to vstart, which is vring at that crossing (see the point deck).
+.ic v(xring.p1)=0 v(xring.n1)={1.03*vstart} v(xring.p2)=0 v(xring.n2)={vstart} v(xring.p3)=0
++ v(xring.n3)={0.98*vstart} v(xring.p4)={0.46*vstart} v(xring.n4)={0.46*vstart} v(vring)={vstart}
+.nodeset v(vbp)={vdd-0.31} v(xbias.vbpc)={vdd-0.27} v(vband)=0.45
+* Currents converge to 10 pA, which cut the Newton iterations by a quarter at ss, 0 C and
+* by a sixth at ff, 0 C. At 0.1 nA the sweep lost four operating points at ff, 0 C. A
+* 1 Tohm shunt on every node keeps source stepping from diverging, which it did for one
+* start in seven at ff, 0 C with the dump holder's amplifier; no frequency moved by more
+* than 0.002 %.
+.options method=trap gminsteps=0 klu abstol=1e-11 rshunt=1e12
 
 .control
 set noaskquit
 
-* WINDOW
-* Stage 4 crosses zero twice a period, and crossing k falls within 0.05 of a half period
-* of k half periods from the start. A window ends 0.1 of a half period after crossing 5
-* past tskip, for the slowest frequency of the point's range and for any frequency in it
-* at which the first crossing moves past tskip. The skip is half the point deck's, because
-* each point here starts within about 1 mV of its running vring.
-let tskip = 0.1e-9
-* 80 steps a period, at most maxstep. At 4 ps band 2 stopped at vbp with a time step too
-* small (ff, 0 C), so a run that stops that way ends at once and resumes at that band with
-* 3 ps (band fine). The end check allows for tstop, which reaches tran with six digits.
-* Values that last over several transients are held in variables, because each transient
-* makes a new current plot.
+* SETTINGS
+* A point whose two overlapping periods differ by more than drift (a fraction) runs once
+* more from the vring it reached, with a window around the frequency it found. fprobe
+* is under band 0 at every corner (1.84 GHz at ss, 0 C). The end check allows for tstop,
+* which reaches tran with six digits. Values that pass from one point to the next are
+* held in variables, because each transient makes a new current plot.
+let drift = 0.0015
 let finestep = 3e-12
 let fprobe = 1.5e9
-
-* PROBES
-* Two short runs at band 0 find the running vring of both codes, averaged over their last
-* period. They need not have settled. fprobe is under band 0 at every corner (1.76 GHz at
-* ss, 0 C), and code 127 starts 12 mV up, about band 0's DAC step. Band 0 takes its step
-* limit from 0.9 of the code-0 probe, which can read up to 2 % fast while vring settles.
-* Values that pass from one point to the next are held in variables, because each
-* transient makes a new current plot.
 let maxstep = pmaxstep
-if pfine eq 0
-  let maxstep = finestep
-end
-set vguess = 0.3
+
+* BAND 0 OR RESUME
 if pfirst eq 0
-  foreach code 0 127
-    alterparam band = 0
-    alterparam code = $code
-    alterparam vstart = $vguess
-    reset
-    let tstop = tskip + 1.6/fprobe
-    let tlast = tstop - 1/fprobe
-    tran $&maxstep $&tstop 0 $&maxstep
-    let tend = time[length(time) - 1]
-    if tend lt tstop*(1 - 1e-4)
-      echo "STOPPED 0 $code"
-      quit 1
-    end
-    let swing = v(xring.p4) - v(xring.n4)
-    meas tran ta when swing=0 cross=1 td=$&tskip
-    meas tran tb when swing=0 cross=3 td=$&tskip
-    meas tran vr avg v(vring) from=$&tlast to=$&tstop
-    meas tran iring avg i(vddr) from=$&tlast to=$&tstop
-    meas tran iaux avg i(vdda) from=$&tlast to=$&tstop
-    meas tran iunit avg i(vunit) from=$&tlast to=$&tstop
-    let freq = 1/(tb - ta)
-    echo "POINT probe 0 $code 0 $&freq $&freq $&freq $&tend $&tstop $&vr $&iring $&iaux $&iunit"
-    let flow = 0.95*freq
-    let fhigh = 1.03*freq
-    if $code eq 0
-      let fnext = 0.9*freq
-      set f0 = "$&fnext"
-      set v0 = "$&vr"
-      set flo0 = "$&flow"
-      set fhi0 = "$&fhigh"
-    else
-      set v127 = "$&vr"
-      set flo127 = "$&flow"
-      set fhi127 = "$&fhigh"
-    end
-    let vnext = vr + 0.012
-    set vguess = "$&vnext"
-  end
-  set v0prev = $v0
+  set v0 = 0.31
+  set v0prev = 0.31
+  set v127 = 0
+  set f0 = "$&fprobe"
+  set flo0 = "$&fprobe"
+  let x = 2*fprobe
+  set fhi0 = "$&x"
   set f127 = 0
   set span = 1
 else
@@ -186,20 +143,18 @@ else
 end
 
 * BAND SWEEP
-* Code 0 starts from vring extrapolated over the two bands below. Band 1 has only band 0
-* below it, so it takes 0.4 of band 0's DAC step in vring, about the share of the band
-* step in the DAC span. Code 127 adds the band below's DAC step in vring to the code-0
-* level. The step limit comes from the band below at the same code, or from code 0 of the
-* band when that is faster, since neither runs faster than the point.
+* Code 0 starts from vring extrapolated over the two bands below, and band 1 from 0.4 of
+* band 0's DAC step, about the share of the band step in the DAC span. Code 127 adds the
+* band below's DAC step in vring to the code-0 level, and band 0 at code 127 adds 12 mV.
 * A window's range is the code-0 point times the band below's DAC span, or the band below
-* times its own band step, 3 % either way and never under a point known to be slower. The
-* steps shrink with the band, except that band 1 to 2 is the largest, so band 1 takes up
-* to 12 % over band 0.
+* times its own band step, 3 % either way and never under a point known to be slower.
+* Band 0 takes its code-127 range from 8 to 30 % over code 0, and band 1 up to 15 % over
+* band 0.
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $band lt pfirst
     continue
   end
-  set cap = "$&pmaxstep"
+  set cap = "$&maxstep"
   if $band eq pfine
     set cap = "$&finestep"
   end
@@ -207,73 +162,96 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam band = $band
     alterparam code = $code
     if $code eq 0
-      if $band eq 1
-        let vstart = $v0 + 0.4*($v127 - $v0)
+      if $band eq 0
+        let vstart = $v0
       else
-        let vstart = 2*$v0 - $v0prev
+        if $band eq 1
+          let vstart = $v0 + 0.4*($v127 - $v0)
+        else
+          let vstart = 2*$v0 - $v0prev
+        end
       end
-      let fest = $f0
       let flo = $flo0
       let fhi = $fhi0
     else
-      let vstart = $vnext0 + $v127 - $v0
-      let fest = $f127
-      let fcode0 = $fnext0
-      if fcode0 gt fest
-        let fest = fcode0
-      end
       if $band eq 0
-        let flo = $flo127
-        let fhi = $fhi127
+        let vstart = $vnext0 + 0.012
+        let flo = 1.08*$fnext0
+        let fhi = 1.3*$fnext0
       else
+        let vstart = $vnext0 + $v127 - $v0
         let flo = 0.97*$span*$fnext0
         let fhi = 1.03*$span*$fnext0
-      end
-      if flo lt fest
-        let flo = fest
-      end
-    end
-    set fest = "$&fest"
-    alterparam vstart = $&vstart
-    reset
-    let tmax = 1/(80*$fest)
-    if tmax gt $cap
-      let tmax = $cap
-    end
-    let hlong = 0.5/flo
-    let hshort = 0.5/fhi
-    let tstop = (floor(tskip/hlong + 0.1) + 5.1)*hlong
-    let jump = ceil(tskip/hlong + 0.1)
-    let hjump = tskip/(jump - 0.1)
-    if hjump ge hshort
-      let tjump = (jump + 5.1)*hjump
-      if tjump gt tstop
-        let tstop = tjump
+        let fslow = $f127
+        if $fnext0 gt fslow
+          let fslow = $fnext0
+        end
+        if flo lt fslow
+          let flo = fslow
+        end
       end
     end
-    tran $&tmax $&tstop 0 $&tmax
-    let tend = time[length(time) - 1]
-    if tend lt tstop*(1 - 1e-4)
-      echo "STOPPED $band $code"
-      quit 1
+    if $band eq pfine
+      let vstart = vstart + pnudge
     end
-    let swing = v(xring.p4) - v(xring.n4)
-    meas tran ta when swing=0 cross=1 td=$&tskip
-    meas tran tb when swing=0 cross=3 td=$&tskip
-    meas tran tc when swing=0 cross=5 td=$&tskip
-    meas tran vr avg v(vring) from=$&ta to=$&tc
-    meas tran iring avg i(vddr) from=$&ta to=$&tc
-    meas tran iaux avg i(vdda) from=$&ta to=$&tc
-    meas tran iunit avg i(vunit) from=$&ta to=$&tc
-    let freq = 2/(tc - ta)
-    let fa = 1/(tb - ta)
-    let fb = 1/(tc - tb)
-    echo "POINT sweep $band $code 0 $&freq $&fa $&fb $&tend $&tstop $&vr $&iring $&iaux $&iunit"
+    foreach try 1 2
+      alterparam vstart = $&vstart
+      reset
+      if $band eq pfine
+        option abstol=1e-12
+      end
+      let tmax = 1/(50*flo)
+      if tmax gt $cap
+        let tmax = $cap
+      end
+      let tskip = 0.05/fhi
+      let tstop = 2.1/flo
+      tran $&tmax $&tstop 0 $&tmax
+      * A lost operating point leaves a plot without a time vector, where the test on its
+      * length reads false, and the sweep must stop there too rather than run its
+      * remaining bands for nothing.
+      let ran = 0
+      if length(time) gt 1
+        let ran = 1
+      end
+      if ran lt 1
+        echo "STOPPED $band $code"
+        quit 1
+      end
+      let tend = time[length(time) - 1]
+      if tend lt tstop*(1 - 1e-4)
+        echo "STOPPED $band $code"
+        quit 1
+      end
+      let swing = v(xring.p4) - v(xring.n4)
+      meas tran t1 when swing=0 cross=1 td=$&tskip
+      meas tran t2 when swing=0 cross=2 td=$&tskip
+      meas tran t3 when swing=0 cross=3 td=$&tskip
+      meas tran t4 when swing=0 cross=4 td=$&tskip
+      meas tran vr avg v(vring) from=$&t1 to=$&t3
+      meas tran vx find v(vring) at=$&t4
+      meas tran iring avg i(vddr) from=$&t1 to=$&t3
+      meas tran iaux avg i(vdda) from=$&t1 to=$&t3
+      meas tran iunit avg i(vunit) from=$&t1 to=$&t3
+      let fa = 1/(t3 - t1)
+      let fb = 1/(t4 - t2)
+      let freq = 2/(t3 - t1 + t4 - t2)
+      let moved = abs(fb - fa)/freq
+      if moved le drift
+        break
+      end
+      if $try eq 1
+        let vstart = vx
+        let flo = 0.97*freq
+        let fhi = 1.03*freq
+      end
+    end
+    echo "POINT sweep $band $code 0 $&freq $&fa $&fb $&tend $&tstop $&vr $&iring $&iaux $&iunit $&vx"
     if $code eq 0
-      set vnext0 = "$&vr"
+      set vnext0 = "$&vx"
       set fnext0 = "$&freq"
     else
-      set v127 = "$&vr"
+      set v127 = "$&vx"
       set f127 = "$&freq"
       let span = freq/$fnext0
       set span = "$&span"
@@ -286,7 +264,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let fhigh = 1.03*step*$fnext0
   if $band eq 0
     let flow = $fnext0
-    let fhigh = 1.12*$fnext0
+    let fhigh = 1.15*$fnext0
   end
   if flow lt $fnext0
     let flow = $fnext0

@@ -2,7 +2,9 @@ Goovan start-up of the bias and the ring from a supply ramp
 * corner.sp holds the corner header and cells.sp the blocks.
 
 * PARAMETERS
-.param band=15 code=64 tramp=10n tstop=150n tmax=4p
+* The lines ramp with the supply to their reset values (band 8, DAC 64, filter bypass
+* closed), and the legs move to band at tband.
+.param band=15 code=64 tramp=10n tband=10.5n tstop=150n tmax=8p
 
 .include corner.sp
 .include cells.sp
@@ -10,21 +12,21 @@ Goovan start-up of the bias and the ring from a supply ramp
 
 * THERMOMETER LINES
 .func above(c,k) {c>k ? 1 : 0}
-Vleg0 leg0 0 PWL(0 0 {tramp} {vdd*above(band,0)})
-Vleg1 leg1 0 PWL(0 0 {tramp} {vdd*above(band,1)})
-Vleg2 leg2 0 PWL(0 0 {tramp} {vdd*above(band,2)})
-Vleg3 leg3 0 PWL(0 0 {tramp} {vdd*above(band,3)})
-Vleg4 leg4 0 PWL(0 0 {tramp} {vdd*above(band,4)})
-Vleg5 leg5 0 PWL(0 0 {tramp} {vdd*above(band,5)})
-Vleg6 leg6 0 PWL(0 0 {tramp} {vdd*above(band,6)})
-Vleg7 leg7 0 PWL(0 0 {tramp} {vdd*above(band,7)})
-Vleg8 leg8 0 PWL(0 0 {tramp} {vdd*above(band,8)})
-Vleg9 leg9 0 PWL(0 0 {tramp} {vdd*above(band,9)})
-Vleg10 leg10 0 PWL(0 0 {tramp} {vdd*above(band,10)})
-Vleg11 leg11 0 PWL(0 0 {tramp} {vdd*above(band,11)})
-Vleg12 leg12 0 PWL(0 0 {tramp} {vdd*above(band,12)})
-Vleg13 leg13 0 PWL(0 0 {tramp} {vdd*above(band,13)})
-Vleg14 leg14 0 PWL(0 0 {tramp} {vdd*above(band,14)})
+Vleg0 leg0 0 PWL(0 0 {tramp} {vdd*above(8,0)} {tband} {vdd*above(8,0)} {tband+15p} {vdd*above(band,0)})
+Vleg1 leg1 0 PWL(0 0 {tramp} {vdd*above(8,1)} {tband} {vdd*above(8,1)} {tband+15p} {vdd*above(band,1)})
+Vleg2 leg2 0 PWL(0 0 {tramp} {vdd*above(8,2)} {tband} {vdd*above(8,2)} {tband+15p} {vdd*above(band,2)})
+Vleg3 leg3 0 PWL(0 0 {tramp} {vdd*above(8,3)} {tband} {vdd*above(8,3)} {tband+15p} {vdd*above(band,3)})
+Vleg4 leg4 0 PWL(0 0 {tramp} {vdd*above(8,4)} {tband} {vdd*above(8,4)} {tband+15p} {vdd*above(band,4)})
+Vleg5 leg5 0 PWL(0 0 {tramp} {vdd*above(8,5)} {tband} {vdd*above(8,5)} {tband+15p} {vdd*above(band,5)})
+Vleg6 leg6 0 PWL(0 0 {tramp} {vdd*above(8,6)} {tband} {vdd*above(8,6)} {tband+15p} {vdd*above(band,6)})
+Vleg7 leg7 0 PWL(0 0 {tramp} {vdd*above(8,7)} {tband} {vdd*above(8,7)} {tband+15p} {vdd*above(band,7)})
+Vleg8 leg8 0 PWL(0 0 {tramp} {vdd*above(8,8)} {tband} {vdd*above(8,8)} {tband+15p} {vdd*above(band,8)})
+Vleg9 leg9 0 PWL(0 0 {tramp} {vdd*above(8,9)} {tband} {vdd*above(8,9)} {tband+15p} {vdd*above(band,9)})
+Vleg10 leg10 0 PWL(0 0 {tramp} {vdd*above(8,10)} {tband} {vdd*above(8,10)} {tband+15p} {vdd*above(band,10)})
+Vleg11 leg11 0 PWL(0 0 {tramp} {vdd*above(8,11)} {tband} {vdd*above(8,11)} {tband+15p} {vdd*above(band,11)})
+Vleg12 leg12 0 PWL(0 0 {tramp} {vdd*above(8,12)} {tband} {vdd*above(8,12)} {tband+15p} {vdd*above(band,12)})
+Vleg13 leg13 0 PWL(0 0 {tramp} {vdd*above(8,13)} {tband} {vdd*above(8,13)} {tband+15p} {vdd*above(band,13)})
+Vleg14 leg14 0 PWL(0 0 {tramp} {vdd*above(8,14)} {tband} {vdd*above(8,14)} {tband+15p} {vdd*above(band,14)})
 Vseg0 seg0 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),0)})
 Vseg1 seg1 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),1)})
 Vseg2 seg2 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),2)})
@@ -71,11 +73,12 @@ Xout ckp ckn 0 0 0 0 0 clk_out clk_outb vdd 0 outbuf
 Cout1 clk_out 0 100f
 Cout2 clk_outb 0 100f
 
-.save v(ckp) v(vbn) v(vdd) v(xring.n1) v(xring.p1)
-* At ff the default charge tolerance let the step collapse ("timestep too small" at
-* vp, vmid or vbp), and so did 1e-15 C and gear on other seeds. 1e-16 C ran every
-* such case we tried through. Steps of 6 ps and more collapsed at the other
-* tolerances, and at 1e-16 C they cost more or collapsed too.
-.options method=trap klu chgtol=1e-16
+.save v(ckp) v(vbn) v(vdd) v(vring) v(xring.n1) v(xring.p1)
+* The ring bench's current tolerance and step, with a 1 Tohm shunt on every node. Steps
+* of 10 ps stopped with "timestep too small" at quiet nodes (vmid, vp, the filter bypass)
+* in 6 of 48 runs at tt, with KLU or sparse and at a charge tolerance of 1e-16 C as well,
+* and each of those runs went through at 8 ps. The start only has to be told from no
+* start, so the period needs no finer steps.
+.options method=trap klu abstol=1e-11 rshunt=1e12
 .tran {tmax} {tstop} 0 {tmax} uic
 .end

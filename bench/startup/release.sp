@@ -2,7 +2,10 @@ Goovan start-up of the ring on release from its equal-output state
 * corner.sp holds the corner header and cells.sp the blocks.
 
 * PARAMETERS
-.param band=15 code=64 tramp=1n trelease=2n vstatic=0.30 tstop=32n tmax=4p
+.param band=15 code=64 trelease=0.2n vstatic=0.30 tstop=30n tmax=8p
+* ramped=1 brings the supply and lines up over tramp with the ring held throughout,
+* which gives the held state. ramped=0 starts from that state, given by an .ic card.
+.param ramped=0 tramp=10n
 
 .include corner.sp
 .include cells.sp
@@ -10,46 +13,45 @@ Goovan start-up of the ring on release from its equal-output state
 
 * THERMOMETER LINES
 .func above(c,k) {c>k ? 1 : 0}
-Vleg0 leg0 0 PWL(0 0 {tramp} {vdd*above(band,0)})
-Vleg1 leg1 0 PWL(0 0 {tramp} {vdd*above(band,1)})
-Vleg2 leg2 0 PWL(0 0 {tramp} {vdd*above(band,2)})
-Vleg3 leg3 0 PWL(0 0 {tramp} {vdd*above(band,3)})
-Vleg4 leg4 0 PWL(0 0 {tramp} {vdd*above(band,4)})
-Vleg5 leg5 0 PWL(0 0 {tramp} {vdd*above(band,5)})
-Vleg6 leg6 0 PWL(0 0 {tramp} {vdd*above(band,6)})
-Vleg7 leg7 0 PWL(0 0 {tramp} {vdd*above(band,7)})
-Vleg8 leg8 0 PWL(0 0 {tramp} {vdd*above(band,8)})
-Vleg9 leg9 0 PWL(0 0 {tramp} {vdd*above(band,9)})
-Vleg10 leg10 0 PWL(0 0 {tramp} {vdd*above(band,10)})
-Vleg11 leg11 0 PWL(0 0 {tramp} {vdd*above(band,11)})
-Vleg12 leg12 0 PWL(0 0 {tramp} {vdd*above(band,12)})
-Vleg13 leg13 0 PWL(0 0 {tramp} {vdd*above(band,13)})
-Vleg14 leg14 0 PWL(0 0 {tramp} {vdd*above(band,14)})
-Vseg0 seg0 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),0)})
-Vseg1 seg1 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),1)})
-Vseg2 seg2 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),2)})
-Vseg3 seg3 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),3)})
-Vseg4 seg4 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),4)})
-Vseg5 seg5 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),5)})
-Vseg6 seg6 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),6)})
-Vseg7 seg7 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),7)})
-Vseg8 seg8 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),8)})
-Vseg9 seg9 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),9)})
-Vseg10 seg10 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),10)})
-Vseg11 seg11 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),11)})
-Vseg12 seg12 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),12)})
-Vseg13 seg13 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),13)})
-Vseg14 seg14 0 PWL(0 0 {tramp} {vdd*above(floor(code/8),14)})
-Vbin0 bin0 0 PWL(0 0 {tramp} {vdd*bit(code,0)})
-Vbin1 bin1 0 PWL(0 0 {tramp} {vdd*bit(code,1)})
-Vbin2 bin2 0 PWL(0 0 {tramp} {vdd*bit(code,2)})
-Vfb filter_bypass 0 PWL(0 0 {tramp} {vdd})
+Vleg0 leg0 0 PWL(0 {vdd*above(band,0)*(1-ramped)} {tramp} {vdd*above(band,0)})
+Vleg1 leg1 0 PWL(0 {vdd*above(band,1)*(1-ramped)} {tramp} {vdd*above(band,1)})
+Vleg2 leg2 0 PWL(0 {vdd*above(band,2)*(1-ramped)} {tramp} {vdd*above(band,2)})
+Vleg3 leg3 0 PWL(0 {vdd*above(band,3)*(1-ramped)} {tramp} {vdd*above(band,3)})
+Vleg4 leg4 0 PWL(0 {vdd*above(band,4)*(1-ramped)} {tramp} {vdd*above(band,4)})
+Vleg5 leg5 0 PWL(0 {vdd*above(band,5)*(1-ramped)} {tramp} {vdd*above(band,5)})
+Vleg6 leg6 0 PWL(0 {vdd*above(band,6)*(1-ramped)} {tramp} {vdd*above(band,6)})
+Vleg7 leg7 0 PWL(0 {vdd*above(band,7)*(1-ramped)} {tramp} {vdd*above(band,7)})
+Vleg8 leg8 0 PWL(0 {vdd*above(band,8)*(1-ramped)} {tramp} {vdd*above(band,8)})
+Vleg9 leg9 0 PWL(0 {vdd*above(band,9)*(1-ramped)} {tramp} {vdd*above(band,9)})
+Vleg10 leg10 0 PWL(0 {vdd*above(band,10)*(1-ramped)} {tramp} {vdd*above(band,10)})
+Vleg11 leg11 0 PWL(0 {vdd*above(band,11)*(1-ramped)} {tramp} {vdd*above(band,11)})
+Vleg12 leg12 0 PWL(0 {vdd*above(band,12)*(1-ramped)} {tramp} {vdd*above(band,12)})
+Vleg13 leg13 0 PWL(0 {vdd*above(band,13)*(1-ramped)} {tramp} {vdd*above(band,13)})
+Vleg14 leg14 0 PWL(0 {vdd*above(band,14)*(1-ramped)} {tramp} {vdd*above(band,14)})
+Vseg0 seg0 0 PWL(0 {vdd*above(floor(code/8),0)*(1-ramped)} {tramp} {vdd*above(floor(code/8),0)})
+Vseg1 seg1 0 PWL(0 {vdd*above(floor(code/8),1)*(1-ramped)} {tramp} {vdd*above(floor(code/8),1)})
+Vseg2 seg2 0 PWL(0 {vdd*above(floor(code/8),2)*(1-ramped)} {tramp} {vdd*above(floor(code/8),2)})
+Vseg3 seg3 0 PWL(0 {vdd*above(floor(code/8),3)*(1-ramped)} {tramp} {vdd*above(floor(code/8),3)})
+Vseg4 seg4 0 PWL(0 {vdd*above(floor(code/8),4)*(1-ramped)} {tramp} {vdd*above(floor(code/8),4)})
+Vseg5 seg5 0 PWL(0 {vdd*above(floor(code/8),5)*(1-ramped)} {tramp} {vdd*above(floor(code/8),5)})
+Vseg6 seg6 0 PWL(0 {vdd*above(floor(code/8),6)*(1-ramped)} {tramp} {vdd*above(floor(code/8),6)})
+Vseg7 seg7 0 PWL(0 {vdd*above(floor(code/8),7)*(1-ramped)} {tramp} {vdd*above(floor(code/8),7)})
+Vseg8 seg8 0 PWL(0 {vdd*above(floor(code/8),8)*(1-ramped)} {tramp} {vdd*above(floor(code/8),8)})
+Vseg9 seg9 0 PWL(0 {vdd*above(floor(code/8),9)*(1-ramped)} {tramp} {vdd*above(floor(code/8),9)})
+Vseg10 seg10 0 PWL(0 {vdd*above(floor(code/8),10)*(1-ramped)} {tramp} {vdd*above(floor(code/8),10)})
+Vseg11 seg11 0 PWL(0 {vdd*above(floor(code/8),11)*(1-ramped)} {tramp} {vdd*above(floor(code/8),11)})
+Vseg12 seg12 0 PWL(0 {vdd*above(floor(code/8),12)*(1-ramped)} {tramp} {vdd*above(floor(code/8),12)})
+Vseg13 seg13 0 PWL(0 {vdd*above(floor(code/8),13)*(1-ramped)} {tramp} {vdd*above(floor(code/8),13)})
+Vseg14 seg14 0 PWL(0 {vdd*above(floor(code/8),14)*(1-ramped)} {tramp} {vdd*above(floor(code/8),14)})
+Vbin0 bin0 0 PWL(0 {vdd*bit(code,0)*(1-ramped)} {tramp} {vdd*bit(code,0)})
+Vbin1 bin1 0 PWL(0 {vdd*bit(code,1)*(1-ramped)} {tramp} {vdd*bit(code,1)})
+Vbin2 bin2 0 PWL(0 {vdd*bit(code,2)*(1-ramped)} {tramp} {vdd*bit(code,2)})
+Vfb filter_bypass 0 PWL(0 {vdd*(1-ramped)} {tramp} {vdd})
 
 * SUPPLY
-* Every node starts at 0 V, and the control bits ramp with the supply.
-* The bias settles while the ring is held, so the start is counted from the
-* release alone.
-Vsupply vdd 0 PWL(0 0 {tramp} {vdd})
+* In the held run every node starts at 0 V and the bias settles while the ring is
+* held, so the start is counted from the release alone.
+Vsupply vdd 0 PWL(0 {vdd*(1-ramped)} {tramp} {vdd})
 
 * PROPORTIONAL NODE AT BALANCE
 * The filter's divider and proportional node with their own values. With vp
@@ -100,11 +102,10 @@ Nhn4p xring.n4 holdb 0 vddb pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216
 Nhp4n xring.p4 hold 0 0 nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
 Nhp4p xring.p4 holdb 0 vddb pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
 
-.save v(ckp) v(vbn) v(vdd) v(xring.n1) v(xring.p1)
-* At ff the default charge tolerance let the step collapse ("timestep too small" at
-* vp, vmid or vbp), and so did 1e-15 C and gear on other seeds. 1e-16 C ran every
-* such case we tried through. Steps of 6 ps and more collapsed at the other
-* tolerances, and at 1e-16 C they cost more or collapsed too.
-.options method=trap klu chgtol=1e-16
-.tran {tmax} {tstop} 0 {tmax} uic
+* The session saves the vectors of each run. The held run starts with uic, and the
+* release from an operating point with every node set by its .ic card (with uic
+* the kit's devices kept none of those voltages).
+* See the ramp deck for the tolerance and the step.
+.options method=trap klu abstol=1e-11 rshunt=1e12
+.tran {tmax} {tstop} 0 {tmax}
 .end

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from goovan_bench import deck, measure, mismatch, spice  # noqa: E402
+from goovan_bench import deck, feed, measure, mismatch, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -18,30 +18,63 @@ BANDS = (15, 0)
 CODE = 64
 RAMP_TIME = 10e-9
 SUPPLY_READY = 0.9 * RAMP_TIME  # linear ramp
+BAND_SET = 10.5e-9  # the legs leave their reset values after the ramp
 RAMP_STOP = 150e-9
 RELEASE_STOP = 30e-9
-RELEASE = 2e-9  # vbn within 2 % of its running value at every corner
-PRINT_STEP = 4e-12
-MAX_STEP = 4e-12
+RELEASE = 0.2e-9
+PRINT_STEP = 10e-12
+# A case that gives up on its step runs again at the next one. At ff, 6 ps ran every
+# case that stopped at 8 ps, at three quarters of the cost of 4 ps.
+STEPS = (8e-12, 6e-12, 4e-12)
+MAX_STEP = STEPS[0]
+
+# The ring's current has settled once the feed into a held vring stays within this share
+# of its value at the end, 134 ns after the filter bypass opened. The bypass opens at
+# the end of the bias wait, 32 reference cycles after the supply is ready.
+FEED_SHARE = 0.01
+BYPASS_OPEN = SUPPLY_READY + 32 / 300e6
+FEED_STOP = 250e-9
+FEED_STEP = 1e-9
 
 PERIODS = 8
 PERIOD_TOLERANCE = 0.20
 SWING = 0.10
 
-# The transient pauses at each check and stops once ckp has run full swing at a steady
-# rate over two adjacent windows, because a running ring costs 6 to 12 s of CPU per ns.
-# The windows grow by under 20 % and the checks come every 0.1 ns, so a ring of any
-# period is stopped within about two periods after ten steady ones.
+# The transient pauses at each check and stops once ckp has run full swing over two
+# adjacent windows whose counts of rising edges differ by one at most, because a running
+# ring costs about 0.3 s of CPU per ns. A ring whose current still rises after the bias
+# wait passes that check and the start measure alike, since its neighbouring periods
+# differ by well under the tolerance. Equal counts held such a ramp 4 to 8 ns longer.
+# Only edges after the band is set (or after the release) count, and only the last
+# 10 ns are searched. The windows grow by under 20 %, so a ring of any period is stopped
+# within about two periods and one check after ten steady ones. Each pause and resume
+# costs about 0.07 s (0.13 s with the sparse solver), so the ramp, whose ring takes 5 to
+# 12 ns to steady, is checked every nanosecond.
 WINDOWS = tuple(window * 1e-9 for window in (0.9, 1.05, 1.25, 1.5, 1.75, 2.1, 2.5, 3.0, 3.6, 4.3, 5.0))
-CHECK_STEP = 0.1e-9
+CHECK_STEP = {"ramp": 1e-9, "release": 0.5e-9}
 CHECK_EDGES = 5
-FIRST_CHECK = {"ramp": SUPPLY_READY + 2 * WINDOWS[0], "release": RELEASE + 2 * WINDOWS[0]}
+SINCE = {"ramp": BAND_SET, "release": RELEASE}
+FIRST_CHECK = {case: since + 2 * WINDOWS[0] for case, since in SINCE.items()}
 STOP = {"ramp": RAMP_STOP, "release": RELEASE + RELEASE_STOP}
 NOT_STARTED = {"ramp": RAMP_STOP, "release": RELEASE_STOP}
 REFERENCE = {"ramp": SUPPLY_READY, "release": RELEASE}
 RETRIES = 2
 RETRY_DELAY = 3e-9
-SAVED = ("v(ckp)", "v(vbn)", "v(vdd)", "v(xring.n1)", "v(xring.p1)")
+
+# The release starts from the held state that a run with the ring held throughout
+# reaches from 0 V, given to the release run node by node. An operating point of the
+# held ring by source stepping failed for some seeds and bands at every held level tried
+# (0.26 to 0.32 V). The held run keeps only its last nanosecond, and its 60 ns after the
+# 10 ns supply ramp are five and a half time constants of the bypassed bias filter at ss
+# and 105 C. Steps of 250 ps and more stopped with "timestep too small" near 4.5 ns
+# (vdd near 0.32 V, at tt and ff), with or without breakpoints along the ramp, and a
+# held run that stops short runs again at the next step.
+HELD_STOP = 70e-9
+HELD_STEPS = (1e-10, 5e-11, 2.5e-11)
+HELD_KEPT = 1e-9
+HELD_LEVEL = 0.30
+SAVED = ("v(ckp)", "v(vbn)", "v(vdd)", "v(vring)", "v(xring.n1)", "v(xring.p1)")
+FEED_SAVED = ("i(vhold)", "v(vdd)")
 FIGURE = {"ramp": "ramp_start_ns", "release": "latch_start_ns"}
 
 END = re.compile(r"^END (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
@@ -62,29 +95,126 @@ class NotStarted(spice.SimError):
     pass
 
 
-def circuit(corner, netlist, band, case, seed, step=MAX_STEP):
-    """The case's deck at this band, with the cells inlined and this seed's mismatch."""
-    values = {"band": band, "code": CODE, "tmax": f"{step:g}", "tstop": f"{STOP[case]:g}"}
-    if case == "release":
-        values["trelease"] = f"{RELEASE:g}"
+def circuit(corner, netlist, band, case, seed, step=MAX_STEP, start=None):
+    """The case's deck at this band, with the cells inlined and this seed's mismatch.
+    The release case starts from the node voltages in start, and case "held" is the
+    release deck with the ring held throughout and the supply ramped."""
+    values = {"band": band, "code": CODE, "tmax": f"{step:g}", "tstop": f"{STOP.get(case, HELD_STOP):g}"}
+    if case == "held":
+        values.update(trelease="1", vstatic=f"{HELD_LEVEL:.3f}", ramped=1)
+    elif case == "release":
+        values.update(trelease=f"{RELEASE:g}", vstatic=f"{HELD_LEVEL:.3f}", ramped=0)
     else:
         values["tramp"] = f"{RAMP_TIME:g}"
-    text = deck.fill((HERE / f"{case}.sp").read_text(), values)
+        values["tband"] = f"{BAND_SET:g}"
+    name = "release.sp" if case == "held" else f"{case}.sp"
+    text = deck.fill((HERE / name).read_text(), values)
     if text.count(".include cells.sp") != 1:
-        raise spice.SimError(f"{case}.sp must include cells.sp once")
+        raise spice.SimError(f"{name} must include cells.sp once")
     text = text.replace(".include cells.sp", netlist)
+    if case == "release":
+        if not start:
+            raise spice.SimError("the release case needs the held state")
+        if text.count("\n.end\n") != 1:
+            raise spice.SimError(f"{name} must end with one .end")
+        text = text.replace("\n.end\n", "\n" + initial_card(start) + ".end\n")
     return mismatch.apply(text, corner.sigma, seed)
+
+
+def initial_card(nodes):
+    """.ic card of the given node voltages."""
+    chosen = [f"v({name})={value:.6g}" for name, value in nodes.items()]
+    rows = [" ".join(chosen[index:index + 6]) for index in range(0, len(chosen), 6)]
+    return ".ic " + "\n+ ".join(rows) + "\n"
+
+
+def held_state(text):
+    """Node voltages at the last point of a held run's ascii raw file. Internal device
+    nodes (names holding #) and branch currents are left out."""
+    names, values = feed.read_raw(text)
+    if values.shape[0] < 1:
+        raise spice.SimError("held state: no points")
+    nodes = {name[2:-1]: float(value) for name, value in zip(names, values[-1])
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    for need in ("vdd", "vbp", "vring", "xring.n1"):
+        if need not in nodes:
+            raise spice.SimError(f"held state holds no {need}")
+    return nodes
+
+
+def held_session(tags, step):
+    """One ngspice session for the held runs of the given tags at this maximum step,
+    each writing its last nanosecond to an ascii raw file."""
+    runs = "".join(f"""source {tag}.cir
+tran {step:g} {HELD_STOP:g} {HELD_STOP - HELD_KEPT:g} {step:g} uic
+if length(time) gt 0
+  write {tag}.raw
+  let tend = time[length(time) - 1]
+else
+  let tend = 0
+end
+echo "END {tag} $&tend 1 0"
+destroy all
+remcirc
+""" for tag in tags)
+    return f"""Goovan start-up bench: the held ring
+.control
+set noaskquit
+set filetype=ascii
+{runs}quit 0
+.endc
+.end
+"""
+
+
+def held_states(corner, netlist, seed, workdir):
+    """Held state of each band, from held runs at the first step of HELD_STEPS and, for
+    a run that stopped short, at the next."""
+    pending = {}
+    for band in BANDS:
+        tag = f"held_b{band}"
+        (workdir / f"{tag}.cir").write_text(circuit(corner, netlist, band, "held", seed))
+        pending[tag] = band
+    states = {}
+    for attempt, step in enumerate(HELD_STEPS):
+        for tag in pending:
+            (workdir / f"{tag}.raw").unlink(missing_ok=True)
+        name = "held" if attempt == 0 else f"held_retry{attempt}"
+        log = simulate(held_session(pending, step), workdir, name)
+        found = ends(log)
+        short = [tag for tag in pending if tag in found and found[tag][0] < HELD_STOP * (1 - 1e-5)]
+        check_log(log, name, bool(short))
+        again = {}
+        for tag, band in pending.items():
+            if tag not in found:
+                raise spice.SimError(f"seed {seed}: {tag} did not finish")
+            if tag in short:
+                if attempt == len(HELD_STEPS) - 1:
+                    raise spice.SimError(f"seed {seed}: {tag} stopped at {found[tag][0]:.4g} s "
+                                         f"with a {step * 1e12:g} ps step")
+                print(f"startup: seed {seed}: {tag} stopped at {found[tag][0]:.4g} s; run again at "
+                      f"{HELD_STEPS[attempt + 1] * 1e12:g} ps", file=sys.stderr)
+                again[tag] = band
+                continue
+            raw = workdir / f"{tag}.raw"
+            if not raw.exists():
+                raise spice.SimError(f"seed {seed}: {tag} wrote no {raw.name}")
+            states[band] = held_state(raw.read_text())
+        if not again:
+            break
+        pending = again
+    return states
 
 
 def settle_checks():
     lines = []
     for window in WINDOWS:
-        lines.append(f"""  let late = time[1, n - 1] gt (tnow - {window:g})
-  let early = (time[1, n - 1] gt (tnow - {2 * window:g}))*(1 - late)
-  let rise_late = mean(rise*late)*(n - 1)
-  let rise_early = mean(rise*early)*(n - 1)
-  let fall_late = mean(fall*late)*(n - 1)
-  let fall_early = mean(fall*early)*(n - 1)
+        lines.append(f"""  let late = recent gt (tnow - {window:g})
+  let early = (recent gt (tnow - {2 * window:g}))*(1 - late)
+  let rise_late = mean(rise*late)*m
+  let rise_early = mean(rise*early)*m
+  let fall_late = mean(fall*late)*m
+  let fall_early = mean(fall*early)*m
   if min(rise_late, rise_early) gt {CHECK_EDGES - 0.5}
     if abs(rise_late - rise_early) lt 1.5
       if abs(fall_late - rise_late) lt 1.5
@@ -100,14 +230,16 @@ def settle_checks():
 def transient(corner, tag, case, first_check, step=MAX_STEP):
     stop = STOP[case]
     high, low = 0.9 * corner.vdd, 0.1 * corner.vdd
-    checks = int(np.ceil((stop - first_check) / CHECK_STEP)) + 2
+    checks = int(np.ceil((stop - first_check) / CHECK_STEP[case])) + 2
     # A transient that aborts ends short of its pause, and a resume would then start it
     # again from 0 in a new plot, where the loop's vectors are gone and its count no
     # longer holds. So a run that stops short of its check leaves the loop at once.
+    start = " uic" if case == "ramp" else ""
     return f"""source {tag}.cir
+save {' '.join(SAVED)}
 let check = {first_check:g}
 stop when time > $&check
-tran {PRINT_STEP:g} {stop:g} 0 {step:g} uic
+tran {PRINT_STEP:g} {stop:g} 0 {step:g}{start}
 let tnow = time[length(time) - 1]
 let settled = 0
 let aborted = 0
@@ -122,15 +254,19 @@ while tnow < {stop * (1 - 1e-9):g}
   end
   let count = count + 1
   let n = length(time)
-  let high = v(ckp) gt {high:.4f}
-  let low = v(ckp) lt {low:.4f}
-  let rise = high[1, n - 1]*(1 - high[0, n - 2])
-  let fall = low[1, n - 1]*(1 - low[0, n - 2])
+  let cut = max(tnow - {2 * WINDOWS[-1]:g}, {SINCE[case]:g})
+  let k = max(floor(mean(time le cut)*n + 0.5), 1)
+  let m = n - k
+  let recent = time[k, n - 1]
+  let high = v(ckp)[k - 1, n - 1] gt {high:.4f}
+  let low = v(ckp)[k - 1, n - 1] lt {low:.4f}
+  let rise = high[1, m]*(1 - high[0, m - 1])
+  let fall = low[1, m]*(1 - low[0, m - 1])
 {settle_checks()}
   if settled gt 0
     break
   end
-  let check = check + {CHECK_STEP:g}
+  let check = check + {CHECK_STEP[case]:g}
   delete all
   stop when time > $&check
   resume
@@ -213,30 +349,35 @@ def load(path):
 
 
 def ring_start(time, ckp, vdd):
-    """Time of the first rising edge of ckp that begins PERIODS full-swing periods
-    within PERIOD_TOLERANCE of the final period, or None.
+    """Time of the first rising edge of ckp that begins PERIODS full-swing periods, each
+    within PERIOD_TOLERANCE of the one before it, or None.
 
-    The final period is the median of the last PERIODS periods, and those must
-    themselves qualify and reach the end of the run, so a ring that is not running
-    steadily at the end reads as not started.
+    The last PERIODS periods must meet the same test and reach the end of the run, so a
+    ring that is not running steadily at the end reads as not started. A ring whose
+    current still rises is running; whether its current has settled is judged from the
+    feed.
     """
     try:
         edges = measure.crossings(time, ckp, vdd / 2, "rise")
     except measure.MeasureError as error:
         raise spice.SimError(f"ckp: {error}") from error
-    if edges.size < PERIODS + 1:
+    if edges.size < PERIODS + 2:
         return None
     bounds = np.searchsorted(time, edges)
     lowest = np.minimum.reduceat(ckp, bounds)[:-1]
     highest = np.maximum.reduceat(ckp, bounds)[:-1]
     full = (lowest <= SWING * vdd) & (highest >= (1 - SWING) * vdd)
     periods = np.diff(edges)
-    final = np.median(periods[-PERIODS:])
-    good = full & (np.abs(periods / final - 1) <= PERIOD_TOLERANCE)
-    if not good[-PERIODS:].all() or time[-1] - edges[-1] > 2 * final:
+    even = np.abs(periods[1:] / periods[:-1] - 1) <= PERIOD_TOLERANCE
+
+    def steady(index):
+        return bool(full[index:index + PERIODS].all() and even[index:index + PERIODS - 1].all())
+
+    last = periods.size - PERIODS
+    if not steady(last) or time[-1] - edges[-1] > 2 * periods[-1]:
         return None
-    for index in range(good.size - PERIODS + 1):
-        if good[index:index + PERIODS].all():
+    for index in range(last + 1):
+        if steady(index):
             return float(edges[index])
     return None
 
@@ -259,22 +400,82 @@ def start_ns(data, vdd, case, tend, settled):
     return max(start - reference, 0.0) * 1e9
 
 
+def feed_circuit(corner, netlist, band, seed, vhold):
+    """The feed deck at this band with vring held at vhold, the cells inlined and this
+    seed's mismatch."""
+    values = {"band": band, "code": CODE, "vhold": f"{vhold:.4f}", "tramp": f"{RAMP_TIME:g}",
+              "tband": f"{BAND_SET:g}", "topen": f"{BYPASS_OPEN:.6g}", "tstop": f"{FEED_STOP:g}",
+              "tmax": f"{FEED_STEP:g}"}
+    text = deck.fill((HERE / "settle.sp").read_text(), values)
+    if text.count(".include cells.sp") != 1:
+        raise spice.SimError("settle.sp must include cells.sp once")
+    return mismatch.apply(text.replace(".include cells.sp", netlist), corner.sigma, seed)
+
+
+def feed_session(tags):
+    """One ngspice session for the feed decks of the given tags."""
+    runs = "".join(f"""source {tag}.cir
+tran {FEED_STEP:g} {FEED_STOP:g} 0 {FEED_STEP:g} uic
+let tend = time[length(time) - 1]
+echo "END {tag} $&tend 1 0"
+wrdata {tag}.txt {' '.join(FEED_SAVED)}
+destroy all
+remcirc
+""" for tag in tags)
+    return f"""Goovan start-up bench: the ring's feed
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+{runs}quit 0
+.endc
+.end
+"""
+
+
+def feed_settled_ns(time, current, ready=SUPPLY_READY, share=FEED_SHARE):
+    """Time in ns from ready after which the feed current stays within share of its end
+    value, the mean over the last tenth of the run.
+
+    A current still moving at the end has no settled time and raises."""
+    try:
+        time, current = measure._arrays(time, current)
+    except measure.MeasureError as error:
+        raise spice.SimError(f"feed: {error}") from error
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    if tail.sum() < 2:
+        raise spice.SimError("feed: too few points at the end of the run")
+    final = float(np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+    if not final > 0:
+        raise spice.SimError(f"feed current {final:.3g} A at the end is not a current into vring")
+    if np.any(np.abs(current[tail] - final) > share * final):
+        raise spice.SimError("feed current still moves over the last tenth of the run")
+    outside = np.nonzero(np.abs(current - final) > share * final)[0]
+    if outside.size == 0:
+        return 0.0
+    settled = time[outside[-1] + 1]
+    return max(settled - ready, 0.0) * 1e9
+
+
 def seed_figures(corner, seed):
     workdir = corner.workdir / f"seed{seed}"
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "corner.sp").write_text(f".include {corner.header}\n")
     netlist = corner.netlist.read_text()
 
+    starts = held_states(corner, netlist, seed, workdir)
+
     cases = {}
     for band in BANDS:
         for case in ("ramp", "release"):
             tag = f"{case}_b{band}"
-            (workdir / f"{tag}.cir").write_text(circuit(corner, netlist, band, case, seed))
+            (workdir / f"{tag}.cir").write_text(circuit(corner, netlist, band, case, seed,
+                                                        start=starts[band]))
             cases[tag] = (band, case, FIRST_CHECK[case], MAX_STEP)
 
     # A ring whose period is still drifting can pass the pause check and then fail the
     # start measure, and a transient can give up on its time step. Only those cases are
-    # run again, the first checked from a later time, the second at half the step.
+    # run again, the first checked from a later time, the second at the next step.
     results = {}
     for attempt in range(RETRIES + 1):
         name = "startup" if attempt == 0 else f"startup_retry{attempt}"
@@ -286,16 +487,17 @@ def seed_figures(corner, seed):
         missing = [tag for tag in cases if tag not in found]
         if missing:
             raise spice.SimError(f"seed {seed}: {', '.join(missing)} did not finish")
-        check_log(log, name, any(found[tag][2] for tag in cases))
+        check_log(log, name, any(found[tag][2] for tag in found))
         again = {}
         for tag, (band, case, first, step) in cases.items():
             tend, settled, aborted = found[tag]
             if aborted:
                 message = f"seed {seed}: {tag} stopped at {tend:.4g} s with a {step * 1e12:g} ps step"
-                if step < MAX_STEP or attempt == RETRIES:
+                finer = [value for value in STEPS if value < step * (1 - 1e-6)]
+                if not finer or attempt == RETRIES:
                     raise spice.SimError(message)
-                print(f"startup: {message}; run again at {step / 2 * 1e12:g} ps", file=sys.stderr)
-                again[tag] = (band, case, first, step / 2)
+                print(f"startup: {message}; run again at {finer[0] * 1e12:g} ps", file=sys.stderr)
+                again[tag] = (band, case, first, finer[0])
                 continue
             data = load(workdir / f"{tag}.txt")
             try:
@@ -319,6 +521,34 @@ def seed_figures(corner, seed):
         if not again:
             break
         cases = again
+
+    # FEED SETTLING
+    # The ramp's start counts once the ring's current has settled too, from a deck without
+    # the ring core and vring held where the ramp's ring ran at its end.
+    tags = {}
+    for band in BANDS:
+        ramp = results[f"ramp_b{band}"][3]
+        late = ramp["time"] >= ramp["time"][-1] - 1e-9
+        vhold = float(np.mean(ramp["v(vring)"][late]))
+        tag = f"feed_b{band}"
+        (workdir / f"{tag}.cir").write_text(feed_circuit(corner, netlist, band, seed, vhold))
+        (workdir / f"{tag}.txt").unlink(missing_ok=True)
+        tags[tag] = band
+    log = simulate(feed_session(tags), workdir, "feed")
+    found = ends(log)
+    check_log(log, "feed", False)
+    for tag, band in tags.items():
+        if tag not in found or found[tag][0] < FEED_STOP * (1 - 1e-5):
+            raise spice.SimError(f"seed {seed}: {tag} did not finish")
+        data = spice.read_wrdata(workdir / f"{tag}.txt")
+        if "i(vhold)" not in data:
+            raise spice.SimError(f"{tag}.txt holds no i(vhold)")
+        settled = feed_settled_ns(data["time"], data["i(vhold)"])
+        _, case, value, ramp = results[f"ramp_b{band}"]
+        if value is not None:
+            print(f"startup: seed {seed} band {band} ring running {value:.3f} ns and its feed settled "
+                  f"{settled:.3f} ns after the supply", file=sys.stderr)
+            results[f"ramp_b{band}"] = (band, case, max(value, settled), ramp)
     return [results[f"{case}_b{band}"] for band in BANDS for case in ("ramp", "release")]
 
 
