@@ -165,7 +165,7 @@ Cload_n clk_outb 0 100f
 * 20 mV low for nanoseconds, which the filter then held for microseconds.
 .ic v(xip.xring.p1)=0 v(xip.xring.n1)={vdd/2} v(xip.xring.p2)=0 v(xip.xring.n2)={vdd/2}
 + v(xip.xring.p3)={vdd/2} v(xip.xring.n3)=0 v(xip.xring.p4)={vdd/2} v(xip.xring.n4)=0
-+ v(xip.vp)={vdd/2} v(xip.vmid)={vdd/2} v(xip.xgm.gp)={vdd/2} v(xip.xgm.gn)={vdd/2}
++ v(xip.vp)={vdd/2} v(xip.vmid)={vdd/2} v(xip.xgm.gp)={vdd/2}
 + v(xip.xdcc.ap1)={vdd/2} v(xip.xdcc.avgp)={vdd/2} v(xip.xdcc.an1)={vdd/2} v(xip.xdcc.avgn)={vdd/2}
 + v(xip.xcp.dump)={vdd/2}
 
