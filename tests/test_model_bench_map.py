@@ -330,8 +330,8 @@ def run_controller(monkeypatch, tmp_path, hops_by_name, **keywords):
 @pytest.mark.parametrize("first, second", [(61e-12, 35e-12), (35e-12, 61e-12)])
 def test_controller_runs_print_the_worst_lock_and_the_largest_hop(monkeypatch, tmp_path, capsys, first, second):
     locks = {"start_n10": 1.9, "start_n12": 2.6, "start_n14": 2.1, "start_n16": 1.95}
-    run_controller(monkeypatch, tmp_path, {"ramp_n16": [(900, 20e-12)], "ramp_n10": [(700, first), (1500, second)]},
-                   lock_us=locks)
+    run_controller(monkeypatch, tmp_path, {"ramp_n16_warming": [(900, 20e-12)], "ramp_n10_cooling": [(700, first)],
+                                           "ramp_n10_warming": [(1500, second)]}, lock_us=locks)
     out = capsys.readouterr().out
     assert "lock_us = 2.6\n" in out
     assert "hop_excursion_ps = 61\n" in out
@@ -342,7 +342,27 @@ def test_a_ramp_without_a_hop_prints_no_excursion(monkeypatch, tmp_path, capsys)
     run_controller(monkeypatch, tmp_path, {})
     out = capsys.readouterr().out
     assert "lock_us = 1.948" in out and "hop_excursion_ps" not in out.replace("hop_excursion_ps is not", "")
-    assert "forces no band hop" in out
+    assert "force no band hop" in out
+
+
+def test_ramps_run_both_ways_at_both_chosen_n(monkeypatch, tmp_path):
+    seen = []
+    answer = fake_answers({})
+
+    def simulate(jobs, workdir):
+        seen.extend(jobs)
+        return answer(jobs, workdir)
+
+    monkeypatch.setattr(bench.controller, "simulate", simulate)
+    corner = type("Corner", (), {"temp": 25.0, "workdir": tmp_path})()
+    params = {n_div: (loop_parameters(n_div), 40.0) for n_div in bench.TARGETS}
+    table = geometric()
+    bench.controller_runs(corner, params, table, {0.0: table, 105.0: table * 1.12})
+    ramps = {job["name"]: job for job in seen if job["name"].startswith("ramp_")}
+    assert "ramp_n16_warming" in ramps and "ramp_n16_cooling" in ramps and len(ramps) == 4
+    for name, job in ramps.items():
+        temperatures = [point[1] for point in job["temperature"]]
+        assert temperatures == ([0.0, 105.0] if name.endswith("warming") else [105.0, 0.0])
 
 
 def test_a_start_that_never_locks_fails(monkeypatch, tmp_path):

@@ -610,19 +610,23 @@ def ramp_choice(predicted):
 
 
 def controller_runs(corner, params, table, ends):
-    """Cold starts at every N and the temperature ramps, the controller in the model."""
+    """Cold starts at every N and the temperature ramps both ways, the controller in the model."""
     nominal = BandMap(np.asarray(table).tolist(), corner.temp)
     cold, hot = ends[MAP_TEMPS[0]], ends[MAP_TEMPS[1]]
     ramp_map = BandMap(cold.tolist(), MAP_TEMPS[0], hot.tolist(), MAP_TEMPS[1])
-    predicted = {n_div: predicted_hops(cold, hot, target) for n_div, target in TARGETS.items()}
-    note("hops of a slow ramp by the map alone: " + ", ".join(f"N = {n} {h}" for n, h in predicted.items()))
+    directions = {"warming": (cold, hot, MAP_TEMPS), "cooling": (hot, cold, MAP_TEMPS[::-1])}
+    predicted = {n_div: sum(predicted_hops(start, end, target) for start, end, _ in directions.values())
+                 for n_div, target in TARGETS.items()}
+    note("hops of slow ramps both ways by the map alone: "
+         + ", ".join(f"N = {n} {h}" for n, h in predicted.items()))
     ramps = ramp_choice(predicted)
     jobs = [controller.start_job(params[n_div][0], nominal, n_div, name=f"start_n{n_div}", temperature=corner.temp)
             for n_div in TARGETS]
     for n_div in ramps:
-        cycles = ramp_length(cold, hot, TARGETS[n_div])
-        jobs.append(controller.ramp_job(params[n_div][0], ramp_map, n_div, name=f"ramp_n{n_div}",
-                                        temperatures=MAP_TEMPS, ramp_cycles=cycles))
+        for way, (start, end, temperatures) in directions.items():
+            cycles = ramp_length(start, end, TARGETS[n_div])
+            jobs.append(controller.ramp_job(params[n_div][0], ramp_map, n_div, name=f"ramp_n{n_div}_{way}",
+                                            temperatures=temperatures, ramp_cycles=cycles))
     started = time.process_time() + children_cpu()
     try:
         answers = {answer["name"]: answer for answer in controller.simulate(jobs, corner.workdir / "ctrl")}
@@ -642,18 +646,19 @@ def controller_runs(corner, params, table, ends):
     # BAND HOPS
     excursions = []
     for n_div in ramps:
-        answer = answers[f"ramp_n{n_div}"]
-        hops = answer["hops"]
-        lost = [change for change in answer["lock"] if change[2] == 0 and change[0] > 0]
-        note(f"ramp at N = {n_div}: {len(hops)} hops, lock output fell {len(lost)} times, "
-             f"NO_BAND {'reached' if answer['no_band'] else 'not reached'}")
-        for hop in hops:
-            note(f"ramp at N = {n_div}: band {hop['from_band']} to {hop['to_band']} at "
-                 f"{answer['temperature'][hop['cycle']]:.1f} C, excursion {hop['excursion_s'] * 1e12:.1f} ps")
-            excursions.append(hop["excursion_s"])
+        for way in directions:
+            answer = answers[f"ramp_n{n_div}_{way}"]
+            hops = answer["hops"]
+            lost = [change for change in answer["lock"] if change[2] == 0 and change[0] > 0]
+            note(f"{way} ramp at N = {n_div}: {len(hops)} hops, lock output fell {len(lost)} times, "
+                 f"NO_BAND {'reached' if answer['no_band'] else 'not reached'}")
+            for hop in hops:
+                note(f"{way} ramp at N = {n_div}: band {hop['from_band']} to {hop['to_band']} at "
+                     f"{answer['temperature'][hop['cycle']]:.1f} C, excursion {hop['excursion_s'] * 1e12:.1f} ps")
+                excursions.append(hop["excursion_s"])
     spice.figure("lock_us", max(locks.values()))
     if not excursions:
-        note(f"the ramp from {MAP_TEMPS[0]:g} to {MAP_TEMPS[1]:g} C forces no band hop at N = "
+        note(f"the ramps between {MAP_TEMPS[0]:g} and {MAP_TEMPS[1]:g} C force no band hop at N = "
              + " or ".join(str(n_div) for n_div in ramps) + ", so hop_excursion_ps is not printed at this corner")
         return
     spice.figure("hop_excursion_ps", max(excursions) * 1e12)
