@@ -7,21 +7,26 @@ The proportional path is analog and the integral path is digital. An offset-line
 ```
             +-----+ up +----+ vp  +----+ iprop
  ref_clk -->| pfd |--->| cp |--+->| gm |-------+
- div_clk -->|     |    +----+  |  +----+       v vring  +------+ ckp,ckn +--------+
-    ^       +-----+            | Rp,Cp  +------------+  | ring |-------->| outbuf |--> clk_out
-    |                          | (pfilt)|    idac    |->|      |--+      +--------+
-    |                          v        +------------+  +------+  |          |
-    |                    +---------+ samp     ^ dac        ^ band  v          v
-    |                    | sampler |---+      |            |   +----------+ +---------+
-    |                    +---------+   v      |            |   |   div2   | | dcc_cmp |
-    |                        +--------------------------------+ |  div58   | +---------+
-    +------------------------| goovan_ctrl (ref_clk): sequencer| +----------+
-              div_clk        | band search, trims, integral   |<-- div_clk, dcc
-                             | path, lock, registers (APB)    |--> nsel, trim, preset
+ div_clk -->|     |    +----+  |  +----+       v vring   +------+ ckp,ckn +--------+
+    ^       +-----+            | Rp,Cp  +------------+   | ring |-------->| outbuf |--> clk_out
+    |                          | (pfilt)|    idac    |-->|      |--+      +--------+
+    |                          v        +------------+   +------+  |          |
+    |                    +---------+ samp  ^ seg, bin  dump ^ leg,  v          v
+    |                    | sampler |---+   |               | filter_bypass  +---------+
+    |                    +---------+   v   |               |   +----------+ | dcc_cmp |
+    |                        +--------------------------------+ |   div2   | +---------+
+    +------------------------| goovan_ctrl (ref_clk): sequencer| |   div58  |
+              div_clk        | band search, trims, integral   | +----------+
+                             | path, lock, registers (APB),   |<-- div_clk, dcc
+                             | band and DAC line decoders     |--> nsel, trim, preset
                              +--------------------------------+
-  bias (constant-gm, start-up leg) feeds the ring; the ring's vband replica
-  biases the pump, gm and idac, so the loop gain follows the band.
+  bias (constant-gm, start-up leg) feeds the ring through an RC filter; the ring's
+  vband replica biases the pump, gm and idac, so the loop gain follows the band.
 ```
+
+The controller decodes the band and the DAC code into registered thermometer lines (leg[14:0], seg[14:0] and bin[2:0]), so every line of a code change switches on one reference edge and the analog blocks hold no decoder. The ring's legs and the DAC's cells keep their gates and sources static and steer their drains between vring and a shared dump node, which the DAC holds on vring, so a band or code step moves almost no charge into the ring. The legs mirror vbp through a 100 kΩ and 40 pF filter inside the ring, whose resistor the controller bypasses (filter_bypass) from reset through the bias wait.
+
+Every device carries source and drain junction areas and perimeters by one rule a fin: 27 nm by 54 nm of area and 54 nm of perimeter on each side (asej = adej = 1458a, that is 1458 nm², and psej = pdej = 54n a fin). A fin's unshared diffusion is one fin pitch (27 nm) wide and reaches one gate pitch (54 nm) to its diffusion break. A device of n fins has an unshared diffusion n fin pitches wide with two end edges of one gate pitch, so its sidewall away from the gate is 2 × 54 nm + n × 27 nm, which the rule of two fin pitches a fin gives exactly at four fins, the usual count here. The kit's cards leave the junction section empty, so BSIM-CMG's default capacitances apply (0.5 fF/µm² and 0.5 fF/µm). `tests/test_junction.py` checks every device in `ip/` and in the benches against the rule.
 
 ## Results
 
