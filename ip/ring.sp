@@ -15,36 +15,39 @@ Nfsn vbp filter_bypass vbpf vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej
 Nfsp vbp fbb vbpf vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=48
 
 * LINE INVERTERS
-Ni0p legb0 leg0 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni0n legb0 leg0 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni1p legb1 leg1 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni1n legb1 leg1 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni2p legb2 leg2 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni2n legb2 leg2 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni3p legb3 leg3 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni3n legb3 leg3 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni4p legb4 leg4 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni4n legb4 leg4 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni5p legb5 leg5 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni5n legb5 leg5 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni6p legb6 leg6 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni6n legb6 leg6 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni7p legb7 leg7 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni7n legb7 leg7 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni8p legb8 leg8 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni8n legb8 leg8 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni9p legb9 leg9 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni9n legb9 leg9 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni10p legb10 leg10 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni10n legb10 leg10 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni11p legb11 leg11 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni11n legb11 leg11 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni12p legb12 leg12 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni12n legb12 leg12 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni13p legb13 leg13 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni13n legb13 leg13 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni14p legb14 leg14 vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Ni14n legb14 leg14 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
+* Four fins, so that legb follows its line within a few ps. With one fin the on switch
+* turned on about 80 ps after the off switch had turned off, and the current the leg
+* missed in that gap was most of a band step's charge (3 to 6 fC).
+Ni0p legb0 leg0 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni0n legb0 leg0 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni1p legb1 leg1 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni1n legb1 leg1 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni2p legb2 leg2 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni2n legb2 leg2 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni3p legb3 leg3 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni3n legb3 leg3 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni4p legb4 leg4 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni4n legb4 leg4 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni5p legb5 leg5 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni5n legb5 leg5 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni6p legb6 leg6 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni6n legb6 leg6 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni7p legb7 leg7 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni7n legb7 leg7 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni8p legb8 leg8 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni8n legb8 leg8 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni9p legb9 leg9 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni9n legb9 leg9 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni10p legb10 leg10 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni10n legb10 leg10 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni11p legb11 leg11 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni11n legb11 leg11 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni12p legb12 leg12 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni12n legb12 leg12 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni13p legb13 leg13 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni13n legb13 leg13 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni14p legb14 leg14 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
+Ni14n legb14 leg14 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
 
 * BAND LEGS
 * Fifteen unary legs on a base leg. A leg's gate and source stay put and its drain is steered
@@ -54,68 +57,83 @@ Ni14n legb14 leg14 vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n 
 * vbpf three times. The bias diode is degenerated the same way, so the ratio stays one
 * of fins. At ss and band 15 a leg keeps 0.11 V across it. The steps are set for an equal
 * reach margin at every band, from 7.6 % at band 0 to 3.5 % at band 14 (ff, 105 C).
-Rlbase vdd sbase {261k/394*rscale}
-Nlbase vring vbpf sbase vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=394   $ 120 uA at tt
-Rl1 vdd s1 {261k/56*rscale}
-Nl1 d1 vbpf s1 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=56
-Nlon1 vring legb0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=7   $ one switch copy to eight of the leg, 10 mV at ss
-Nloff1 dump leg0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=7
-Rl2 vdd s2 {261k/63*rscale}
-Nl2 d2 vbpf s2 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=63
-Nlon2 vring legb1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
-Nloff2 dump leg1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
-Rl3 vdd s3 {261k/68*rscale}
-Nl3 d3 vbpf s3 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=68
-Nlon3 vring legb2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
-Nloff3 dump leg2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
-Rl4 vdd s4 {261k/75*rscale}
-Nl4 d4 vbpf s4 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=75
-Nlon4 vring legb3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=9
-Nloff4 dump leg3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=9
-Rl5 vdd s5 {261k/81*rscale}
-Nl5 d5 vbpf s5 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=81
-Nlon5 vring legb4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=10
-Nloff5 dump leg4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=10
-Rl6 vdd s6 {261k/85*rscale}
-Nl6 d6 vbpf s6 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=85
-Nlon6 vring legb5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
-Nloff6 dump leg5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
-Rl7 vdd s7 {261k/91*rscale}
-Nl7 d7 vbpf s7 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=91
-Nlon7 vring legb6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
-Nloff7 dump leg6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
-Rl8 vdd s8 {261k/94*rscale}
-Nl8 d8 vbpf s8 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=94
-Nlon8 vring legb7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Nloff8 dump leg7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Rl9 vdd s9 {261k/97*rscale}
-Nl9 d9 vbpf s9 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=97
-Nlon9 vring legb8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Nloff9 dump leg8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Rl10 vdd s10 {261k/100*rscale}
-Nl10 d10 vbpf s10 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=100
-Nlon10 vring legb9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Nloff10 dump leg9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Rl11 vdd s11 {261k/101*rscale}
-Nl11 d11 vbpf s11 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=101
-Nlon11 vring legb10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
-Nloff11 dump leg10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
-Rl12 vdd s12 {261k/101*rscale}
-Nl12 d12 vbpf s12 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=101
-Nlon12 vring legb11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
-Nloff12 dump leg11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
-Rl13 vdd s13 {261k/100*rscale}
-Nl13 d13 vbpf s13 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=100
-Nlon13 vring legb12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Nloff13 dump leg12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Rl14 vdd s14 {261k/98*rscale}
-Nl14 d14 vbpf s14 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=98
-Nlon14 vring legb13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Nloff14 dump leg13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Rl15 vdd s15 {261k/96*rscale}
-Nl15 d15 vbpf s15 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=96
-Nlon15 vring legb14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
-Nloff15 dump leg14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Rlbase vdd sbase {261k/788*rscale}
+Nlbase vring vbpf sbase vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=788   $ 240 uA at tt
+Rl1 vdd s1 {261k/112*rscale}
+Nl1 d1 vbpf s1 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=112
+Nlon1 vring legb0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=14   $ one switch copy to eight of the leg, 10 mV at ss
+Nldm1 vring leg0 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=7
+Nloff1 dump leg0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=14
+Rl2 vdd s2 {261k/126*rscale}
+Nl2 d2 vbpf s2 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=126
+Nlon2 vring legb1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
+Nldm2 vring leg1 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Nloff2 dump leg1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
+Rl3 vdd s3 {261k/136*rscale}
+Nl3 d3 vbpf s3 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=136
+Nlon3 vring legb2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
+Nldm3 vring leg2 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Nloff3 dump leg2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
+Rl4 vdd s4 {261k/150*rscale}
+Nl4 d4 vbpf s4 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=150
+Nlon4 vring legb3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=18
+Nldm4 vring leg3 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=9
+Nloff4 dump leg3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=18
+Rl5 vdd s5 {261k/162*rscale}
+Nl5 d5 vbpf s5 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=162
+Nlon5 vring legb4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=20
+Nldm5 vring leg4 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=10
+Nloff5 dump leg4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=20
+Rl6 vdd s6 {261k/170*rscale}
+Nl6 d6 vbpf s6 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=170
+Nlon6 vring legb5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
+Nldm6 vring leg5 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Nloff6 dump leg5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
+Rl7 vdd s7 {261k/182*rscale}
+Nl7 d7 vbpf s7 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=182
+Nlon7 vring legb6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
+Nldm7 vring leg6 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Nloff7 dump leg6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
+Rl8 vdd s8 {261k/188*rscale}
+Nl8 d8 vbpf s8 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=188
+Nlon8 vring legb7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Nldm8 vring leg7 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff8 dump leg7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Rl9 vdd s9 {261k/194*rscale}
+Nl9 d9 vbpf s9 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=194
+Nlon9 vring legb8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Nldm9 vring leg8 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff9 dump leg8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Rl10 vdd s10 {261k/200*rscale}
+Nl10 d10 vbpf s10 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=200
+Nlon10 vring legb9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Nldm10 vring leg9 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff10 dump leg9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Rl11 vdd s11 {261k/202*rscale}
+Nl11 d11 vbpf s11 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=202
+Nlon11 vring legb10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
+Nldm11 vring leg10 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Nloff11 dump leg10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
+Rl12 vdd s12 {261k/202*rscale}
+Nl12 d12 vbpf s12 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=202
+Nlon12 vring legb11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
+Nldm12 vring leg11 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Nloff12 dump leg11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
+Rl13 vdd s13 {261k/200*rscale}
+Nl13 d13 vbpf s13 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=200
+Nlon13 vring legb12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Nldm13 vring leg12 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff13 dump leg12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Rl14 vdd s14 {261k/196*rscale}
+Nl14 d14 vbpf s14 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=196
+Nlon14 vring legb13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Nldm14 vring leg13 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff14 dump leg13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Rl15 vdd s15 {261k/192*rscale}
+Nl15 d15 vbpf s15 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=192
+Nlon15 vring legb14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
+Nldm15 vring leg14 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nloff15 dump leg14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 
 * VBAND REPLICA
 * Every leg has a copy of 27 % of its width, steered like the leg between the vband diode
@@ -125,69 +143,69 @@ Nloff15 dump leg14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n
 * at a band step. On vbp it settles at once, and the DAC path takes the unfiltered bias
 * noise instead (0.3 ps of the feed's jitter at tt). At ss and the top bands the replica
 * has only 50 mV across it and the unit sags by a few percent.
-Rrbase vdd rbase {261k/106*rscale}
-Nrbase vband vbp rbase vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=106
-Rr1 vdd t1 {261k/15*rscale}
-Nr1 e1 vbp t1 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=15
-Nron1 vband legb0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nroff1 dump leg0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Rr2 vdd t2 {261k/17*rscale}
-Nr2 e2 vbp t2 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=17
-Nron2 vband legb1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nroff2 dump leg1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Rr3 vdd t3 {261k/18*rscale}
-Nr3 e3 vbp t3 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=18
-Nron3 vband legb2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nroff3 dump leg2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Rr4 vdd t4 {261k/20*rscale}
-Nr4 e4 vbp t4 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=20
-Nron4 vband legb3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Nroff4 dump leg3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=2
-Rr5 vdd t5 {261k/22*rscale}
-Nr5 e5 vbp t5 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=22
-Nron5 vband legb4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff5 dump leg4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr6 vdd t6 {261k/23*rscale}
-Nr6 e6 vbp t6 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=23
-Nron6 vband legb5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff6 dump leg5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr7 vdd t7 {261k/25*rscale}
-Nr7 e7 vbp t7 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=25
-Nron7 vband legb6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff7 dump leg6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr8 vdd t8 {261k/25*rscale}
-Nr8 e8 vbp t8 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=25
-Nron8 vband legb7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff8 dump leg7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr9 vdd t9 {261k/26*rscale}
-Nr9 e9 vbp t9 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=26
-Nron9 vband legb8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff9 dump leg8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr10 vdd t10 {261k/27*rscale}
-Nr10 e10 vbp t10 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
-Nron10 vband legb9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff10 dump leg9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr11 vdd t11 {261k/27*rscale}
-Nr11 e11 vbp t11 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
-Nron11 vband legb10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff11 dump leg10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr12 vdd t12 {261k/27*rscale}
-Nr12 e12 vbp t12 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
-Nron12 vband legb11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff12 dump leg11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr13 vdd t13 {261k/27*rscale}
-Nr13 e13 vbp t13 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=27
-Nron13 vband legb12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff13 dump leg12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr14 vdd t14 {261k/26*rscale}
-Nr14 e14 vbp t14 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=26
-Nron14 vband legb13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff14 dump leg13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Rr15 vdd t15 {261k/26*rscale}
-Nr15 e15 vbp t15 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=26
-Nron15 vband legb14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nroff15 dump leg14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=3
-Nrd vband vband vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=4   $ four vband units share the replica current
+Rrbase vdd rbase {261k/212*rscale}
+Nrbase vband vbp rbase vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=212
+Rr1 vdd t1 {261k/30*rscale}
+Nr1 e1 vbp t1 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=30
+Nron1 vband legb0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Nroff1 dump leg0 e1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Rr2 vdd t2 {261k/34*rscale}
+Nr2 e2 vbp t2 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=34
+Nron2 vband legb1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Nroff2 dump leg1 e2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Rr3 vdd t3 {261k/36*rscale}
+Nr3 e3 vbp t3 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=36
+Nron3 vband legb2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Nroff3 dump leg2 e3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Rr4 vdd t4 {261k/40*rscale}
+Nr4 e4 vbp t4 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=40
+Nron4 vband legb3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Nroff4 dump leg3 e4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=4
+Rr5 vdd t5 {261k/44*rscale}
+Nr5 e5 vbp t5 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=44
+Nron5 vband legb4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff5 dump leg4 e5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr6 vdd t6 {261k/46*rscale}
+Nr6 e6 vbp t6 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=46
+Nron6 vband legb5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff6 dump leg5 e6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr7 vdd t7 {261k/50*rscale}
+Nr7 e7 vbp t7 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=50
+Nron7 vband legb6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff7 dump leg6 e7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr8 vdd t8 {261k/50*rscale}
+Nr8 e8 vbp t8 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=50
+Nron8 vband legb7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff8 dump leg7 e8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr9 vdd t9 {261k/52*rscale}
+Nr9 e9 vbp t9 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=52
+Nron9 vband legb8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff9 dump leg8 e9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr10 vdd t10 {261k/54*rscale}
+Nr10 e10 vbp t10 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=54
+Nron10 vband legb9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff10 dump leg9 e10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr11 vdd t11 {261k/54*rscale}
+Nr11 e11 vbp t11 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=54
+Nron11 vband legb10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff11 dump leg10 e11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr12 vdd t12 {261k/54*rscale}
+Nr12 e12 vbp t12 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=54
+Nron12 vband legb11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff12 dump leg11 e12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr13 vdd t13 {261k/54*rscale}
+Nr13 e13 vbp t13 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=54
+Nron13 vband legb12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff13 dump leg12 e13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr14 vdd t14 {261k/52*rscale}
+Nr14 e14 vbp t14 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=52
+Nron14 vband legb13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff14 dump leg13 e14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Rr15 vdd t15 {261k/52*rscale}
+Nr15 e15 vbp t15 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=52
+Nron15 vband legb14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nroff15 dump leg14 e15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=6
+Nrd vband vband vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=8   $ eight vband units share the replica current
 
 * WIRE LOAD
 Cwvbpf vbpf vss {0.15f*wscale}
@@ -280,45 +298,45 @@ Xlegs leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 
 
 
 * RING CORE
-* Copies of 42 nm devices set the current per GHz (about 0.5 mA at 4.8 GHz with the junction
+* Copies of 42 nm devices set the current per GHz (about 1 mA at 4.8 GHz with the junction
 * capacitance of the per-fin rule), so the wire load is a small part of each node. The
-* latches have 39 copies of one fin against 26 of two fins in the main NMOS, so the static
+* latches have 78 copies of one fin against 52 of two fins in the main NMOS, so the static
 * state (both outputs of a stage equal) is unstable. With half that latch ratio, the ring
 * stayed in it at ss in band 15.
-Na1p n1 n4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26   $ 3 fins to match the 2-fin NMOS, 2x L for flicker
-Na1n n1 n4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
-Nb1p p1 p4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
-Nb1n p1 p4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
-Na2p n2 p1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
-Na2n n2 p1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
-Nb2p p2 n1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
-Nb2n p2 n1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
-Na3p n3 p2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
-Na3n n3 p2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
-Nb3p p3 n2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
-Nb3n p3 n2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
-Na4p n4 p3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
-Na4n n4 p3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
-Nb4p p4 n3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=26
-Nb4n p4 n3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=26
+Na1p n1 n4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52   $ 3 fins to match the 2-fin NMOS, 2x L for flicker
+Na1n n1 n4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
+Nb1p p1 p4 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52
+Nb1n p1 p4 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
+Na2p n2 p1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52
+Na2n n2 p1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
+Nb2p p2 n1 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52
+Nb2n p2 n1 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
+Na3p n3 p2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52
+Na3n n3 p2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
+Nb3p p3 n2 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52
+Nb3n p3 n2 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
+Na4p n4 p3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52
+Na4n n4 p3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
+Nb4p p4 n3 vring vdd pmos_lvt nfin=3 l=42n asej=4374a adej=4374a psej=162n pdej=162n m=52
+Nb4n p4 n3 vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=52
 
 * LATCHES
-Nk1ap n1 p1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk1an n1 p1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk1bp p1 n1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk1bn p1 n1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk2ap n2 p2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk2an n2 p2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk2bp p2 n2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk2bn p2 n2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk3ap n3 p3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk3an n3 p3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk3bp p3 n3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk3bn p3 n3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk4ap n4 p4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk4an n4 p4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk4bp p4 n4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
-Nk4bn p4 n4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=39
+Nk1ap n1 p1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk1an n1 p1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk1bp p1 n1 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk1bn p1 n1 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk2ap n2 p2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk2an n2 p2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk2bp p2 n2 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk2bn p2 n2 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk3ap n3 p3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk3an n3 p3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk3bp p3 n3 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk3bn p3 n3 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk4ap n4 p4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk4an n4 p4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk4bp p4 n4 vring vdd pmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
+Nk4bn p4 n4 vss vss nmos_lvt nfin=1 l=42n asej=1458a adej=1458a psej=54n pdej=54n m=78
 
 * LEVEL RESTORERS
 * The ring swings only from ground to vring (0.27 to 0.38 V), so the restorer inputs are AC

@@ -59,6 +59,14 @@ class Outputs:
     nsel: int
 
 
+# BAND-STEP CHARGE
+# A band step moves charge into vring as it switches a leg: the ring bench measures it
+# (hop_charge_fc), always out of vring on a step up and into it on a step down. The model
+# takes it at the row's limit of 2.5 fC with those signs, as a phase step of Kico times
+# the charge in ring cycles.
+HOP_CHARGE = {+1: -2.5e-15, -1: +2.5e-15}
+
+
 @dataclass
 class PlantModel(LoopModel):
     """The loop model around the controller: ring from a band map, preset, sampler and duty trims.
@@ -124,6 +132,8 @@ class PlantModel(LoopModel):
         if not 0 <= outputs.nsel <= 3:
             raise ModelError(f"nsel {outputs.nsel} does not exist")
         self.p.n_div = 10 + 2 * outputs.nsel
+        if outputs.band != self.band and not self.preset:
+            self.phase += self.p.kico * HOP_CHARGE[1 if outputs.band > self.band else -1]
         self.band = outputs.band
         self.code = float(outputs.dac)
         self.preset = outputs.preset

@@ -10,7 +10,7 @@ from model import controller  # noqa: E402
 from model.cocotb_ctrl import read_outputs  # noqa: E402
 from model.logic import LogicError  # noqa: E402
 from model.loop import LoopParameters, ModelError  # noqa: E402
-from model.plant import Outputs, PlantModel, Temperature, Trims  # noqa: E402
+from model.plant import HOP_CHARGE, Outputs, PlantModel, Temperature, Trims  # noqa: E402
 from model.ring import BandMap, MapError  # noqa: E402
 
 TREF = 1 / 300e6
@@ -142,6 +142,21 @@ def test_divider_follows_the_band_map_and_nsel(nsel):
     assert spacing == pytest.approx(n_div / band_map.frequency(5, 90), rel=1e-9)
     falls = np.asarray(model.div_falls[3:len(model.div_edges)]) - np.asarray(model.div_edges[3:])
     assert falls == pytest.approx(spacing[0] / 2, rel=1e-9)
+
+
+def test_band_step_moves_the_ring_phase_by_its_charge():
+    band_map = BandMap.geometric(2.8e9, 0.057, 0.12)
+    model = PlantModel.begin(tt_like(), band_map, Trims(), 2e-9, 0.1e-9)
+    run_cycles(model, Outputs(8, 64, 0, 16, 16, 3), 4)
+    held = model.phase
+    model.settle(Outputs(9, 64, 0, 16, 16, 3), 25.0)
+    assert model.phase - held == pytest.approx(model.p.kico * HOP_CHARGE[1])
+    assert HOP_CHARGE[1] < 0 < HOP_CHARGE[-1]
+    model.settle(Outputs(8, 64, 0, 16, 16, 3), 25.0)
+    assert model.phase == pytest.approx(held)
+    model.settle(Outputs(8, 64, 1, 16, 16, 3), 25.0)
+    model.settle(Outputs(7, 64, 1, 16, 16, 3), 25.0)
+    assert model.phase == pytest.approx(held)
 
 
 # ANALYSIS

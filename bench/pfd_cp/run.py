@@ -212,21 +212,29 @@ def seed_figures(corner, seed):
     # UP width at zero offset
     first = values["tfirst"]
     reset = point(workdir / "point0.txt", stops["reset"])
-    reset_delay = up_width(reset, level, first - 0.05e-9, stops["reset"])
+    together = up_width(reset, level, first - 0.05e-9, stops["reset"])
 
     # Pump charge over a period against the offset
+    # At lock the reference leads and DN rises last, as in these runs, so the reset delay
+    # of the design value is the UP width less the offset here. With both edges together
+    # the AND gate's stack sees a different input last, which moved the width by up to
+    # 10.5 ps (ss, seed 7).
     offsets = [values[f"charge{index}"] for index in (1, 2)]
     start = first - 0.05e-9
     stop = start + tref
-    charges, sinks = [], []
+    charges, sinks, leads = [], [], []
     for index, offset in enumerate(offsets, start=1):
         data = point(workdir / f"charge{index}", stops["charge"])
-        width = up_width(data, level, start, stop)
-        if abs(width - offset - reset_delay) > 10e-12:
-            raise spice.SimError(f"seed {seed}: UP width {width * 1e12:.1f} ps at offset {offset * 1e12:.0f} ps")
+        leads.append(up_width(data, level, start, stop) - offset)
         total, sink = period_charge(data, start, tref, values["quiet"])
         charges.append(total)
         sinks.append(sink)
+    if max(leads) - min(leads) > 10e-12:
+        raise spice.SimError(f"seed {seed}: UP width less the offset is " + " and ".join(
+            f"{lead * 1e12:.1f} ps at {offset * 1e12:.0f} ps" for lead, offset in zip(leads, offsets)))
+    reset_delay = float(np.mean(leads))
+    print(f"pfd_cp: seed {seed} reset delay {reset_delay * 1e12:.2f} ps with DN last, "
+          f"{together * 1e12:.2f} ps with both edges together", file=sys.stderr)
     zero, icp = zero_charge_offset(offsets, charges)
 
     # Trim and lock point

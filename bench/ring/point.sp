@@ -102,6 +102,9 @@ set noaskquit
 * With snapshot=1 the deck stops after its operating point and writes every node to
 * start.raw, which the mismatch runs read for their presets.
 if psnapshot gt 0
+  if psafe gt 0
+    option abstol=1e-12
+  end
   set filetype=ascii
   tran 1e-13 1e-13
   write start.raw

@@ -307,7 +307,16 @@ def start_state(tag, values, netlist, corner, workdir):
     """Nominal node voltages of a point at its operating point."""
     raw = workdir / "start.raw"
     raw.unlink(missing_ok=True)
-    spice.run(circuit("point.sp", {**values, "snapshot": 1}, netlist, corner), workdir, f"{tag}_start")
+    values = {**values, "snapshot": 1}
+    try:
+        spice.run(circuit("point.sp", values, netlist, corner), workdir, f"{tag}_start")
+    except spice.SimError as error:
+        if failure(error, workdir, f"{tag}_start") != "step":
+            raise
+        print(f"{tag}_start: no operating point, run again with the default current tolerance "
+              f"and vring started {NUDGE_V} V higher", file=sys.stderr)
+        again = {**values, "safe": 1, "vstart": f"{float(values['vstart']) + NUDGE_V:.4f}"}
+        spice.run(circuit("point.sp", again, netlist, corner), workdir, f"{tag}_start_again")
     if not raw.exists():
         raise spice.SimError(f"{tag}_start wrote no start.raw")
     return read_start(raw.read_text())
