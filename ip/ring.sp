@@ -7,17 +7,16 @@
 * jitter at tt. Any charge that reaches vbpf comes back into vring multiplied by gm times
 * Rf, about 450, so nothing that switches may couple to it. The logic closes the bypass
 * from reset through the bias wait, and the bypassed time constant is 11 ns at ss.
-Rf vbp vbpf {100k*rscale}
-Cf vbpf vdd {40p*cscale}
+Rf vbp vbpf {50k*rscale}
+Cf vbpf vdd {80p*cscale}
 Nfi fbb filter_bypass vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
 Nfn fbb filter_bypass vss vss nmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej=54n
-Nfsn vbp filter_bypass vbpf vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=48   $ NMOS and PMOS, vbp sits mid-rail
-Nfsp vbp fbb vbpf vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=48
+Nfsn vbp filter_bypass vbpf vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=96   $ NMOS and PMOS, vbp sits mid-rail
+Nfsp vbp fbb vbpf vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=96
 
 * LINE INVERTERS
-* Four fins, so that legb follows its line within a few ps. With one fin the on switch
-* turned on about 80 ps after the off switch had turned off, and the current the leg
-* missed in that gap was most of a band step's charge (3 to 6 fC).
+* Four fins, so that legb switches within about 20 ps of its line and the on switch's
+* charge meets the dummy's at nearly the same moment.
 Ni0p legb0 leg0 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
 Ni0n legb0 leg0 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
 Ni1p legb1 leg1 vdd vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n
@@ -55,84 +54,87 @@ Ni14n legb14 leg14 vss vss nmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n
 * charge on vbpf. Each copy carries 0.3 uA at tt over a resistor that drops about 80 mV
 * (two nVt), which cuts the legs' own noise to 0.6 of a plain mirror's and their gain from
 * vbpf three times. The bias diode is degenerated the same way, so the ratio stays one
-* of fins. At ss and band 15 a leg keeps 0.11 V across it. The steps are set for an equal
-* reach margin at every band, from 7.6 % at band 0 to 3.5 % at band 14 (ff, 105 C).
+* of fins. At ss and band 15 a leg keeps 0.11 V across it. The steps are set for an even
+* reach margin over the bands (3.1 % at least, ss, 105 C).
+* Each on switch has a dummy on vring, driven by the other phase, of 1.5 times its size.
+* One half cancels the switch's own gate charge. The rest stands in for the current that
+* the DAC misses while its reference follows vband after a step, about 2 fC at ss, 0 C.
 Rlbase vdd sbase {261k/788*rscale}
 Nlbase vring vbpf sbase vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=788   $ 240 uA at tt
 Rl1 vdd s1 {261k/112*rscale}
 Nl1 d1 vbpf s1 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=112
 Nlon1 vring legb0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=14   $ one switch copy to eight of the leg, 10 mV at ss
-Nldm1 vring leg0 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=7
+Nldm1 vring leg0 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=21
 Nloff1 dump leg0 d1 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=14
 Rl2 vdd s2 {261k/126*rscale}
 Nl2 d2 vbpf s2 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=126
 Nlon2 vring legb1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
-Nldm2 vring leg1 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Nldm2 vring leg1 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 Nloff2 dump leg1 d2 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
 Rl3 vdd s3 {261k/136*rscale}
 Nl3 d3 vbpf s3 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=136
 Nlon3 vring legb2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
-Nldm3 vring leg2 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=8
+Nldm3 vring leg2 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 Nloff3 dump leg2 d3 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=16
 Rl4 vdd s4 {261k/150*rscale}
 Nl4 d4 vbpf s4 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=150
 Nlon4 vring legb3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=18
-Nldm4 vring leg3 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=9
+Nldm4 vring leg3 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=27
 Nloff4 dump leg3 d4 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=18
 Rl5 vdd s5 {261k/162*rscale}
 Nl5 d5 vbpf s5 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=162
 Nlon5 vring legb4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=20
-Nldm5 vring leg4 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=10
+Nldm5 vring leg4 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=30
 Nloff5 dump leg4 d5 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=20
 Rl6 vdd s6 {261k/170*rscale}
 Nl6 d6 vbpf s6 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=170
 Nlon6 vring legb5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
-Nldm6 vring leg5 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Nldm6 vring leg5 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=33
 Nloff6 dump leg5 d6 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
 Rl7 vdd s7 {261k/182*rscale}
 Nl7 d7 vbpf s7 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=182
 Nlon7 vring legb6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
-Nldm7 vring leg6 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=11
+Nldm7 vring leg6 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=33
 Nloff7 dump leg6 d7 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=22
 Rl8 vdd s8 {261k/188*rscale}
 Nl8 d8 vbpf s8 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=188
 Nlon8 vring legb7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
-Nldm8 vring leg7 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nldm8 vring leg7 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=36
 Nloff8 dump leg7 d8 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 Rl9 vdd s9 {261k/194*rscale}
 Nl9 d9 vbpf s9 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=194
 Nlon9 vring legb8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
-Nldm9 vring leg8 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nldm9 vring leg8 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=36
 Nloff9 dump leg8 d9 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 Rl10 vdd s10 {261k/200*rscale}
 Nl10 d10 vbpf s10 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=200
 Nlon10 vring legb9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
-Nldm10 vring leg9 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nldm10 vring leg9 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=36
 Nloff10 dump leg9 d10 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 Rl11 vdd s11 {261k/202*rscale}
 Nl11 d11 vbpf s11 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=202
 Nlon11 vring legb10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
-Nldm11 vring leg10 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Nldm11 vring leg10 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=39
 Nloff11 dump leg10 d11 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
 Rl12 vdd s12 {261k/202*rscale}
 Nl12 d12 vbpf s12 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=202
 Nlon12 vring legb11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
-Nldm12 vring leg11 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=13
+Nldm12 vring leg11 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=39
 Nloff12 dump leg11 d12 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=26
 Rl13 vdd s13 {261k/200*rscale}
 Nl13 d13 vbpf s13 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=200
 Nlon13 vring legb12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
-Nldm13 vring leg12 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nldm13 vring leg12 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=36
 Nloff13 dump leg12 d13 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 Rl14 vdd s14 {261k/196*rscale}
 Nl14 d14 vbpf s14 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=196
 Nlon14 vring legb13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
-Nldm14 vring leg13 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nldm14 vring leg13 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=36
 Nloff14 dump leg13 d14 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 Rl15 vdd s15 {261k/192*rscale}
 Nl15 d15 vbpf s15 vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=192
 Nlon15 vring legb14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
-Nldm15 vring leg14 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=12
+Nldm15 vring leg14 vring vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=36
 Nloff15 dump leg14 d15 vdd pmos_lvt nfin=4 l=21n asej=5832a adej=5832a psej=216n pdej=216n m=24
 
 * VBAND REPLICA

@@ -72,7 +72,9 @@ Hsense sense 0 Vhold 1
 
 * KLU breaks .noise, so this deck keeps the sparse solver.
 .nodeset v(vbp)={vdd-0.31} v(xbias.vbpc)={vdd-0.27} v(vband)=0.45
-.options gminsteps=0
+* A 1 Tohm shunt on every node keeps source stepping from diverging (ss, 0 C). Its noise,
+* 0.13 fA/sqrt(Hz) a node, is far below the feed's.
+.options gminsteps=0 rshunt=1e12
 
 .control
 set noaskquit
