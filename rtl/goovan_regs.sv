@@ -64,27 +64,27 @@ module goovan_regs (
   localparam logic [3:0] COUNT     = 4'hB;
 
   // HOP RESET VALUES
-  // Codes from the ring bench's band sweeps at every corner, both temperature
-  // ends and both wire loads (CI run of 2026-12-21 at commit 7aa5137): the up
-  // value is the largest step in codes plus one and the down value the
-  // smallest less one, so that a hop lands the ring slow. Bands 15 up and 0
-  // down do not exist.
+  // Written by bench/ring/hop_tables.py from the ring bench's band sweeps at
+  // every corner, both temperature ends and both wire loads (signoff sim runs
+  // of 2026-12-22 on the ring at twice the current): the up value is the
+  // largest step in codes plus one and the down value the smallest less one,
+  // so that a hop lands the ring slow. Bands 15 up and 0 down do not exist.
   function automatic logic [6:0] hop_up_reset(input int index);
     case (index)
-      0: return 7'd57;   1: return 7'd64;   2: return 7'd62;   3: return 7'd60;
-      4: return 7'd59;   5: return 7'd57;   6: return 7'd56;   7: return 7'd54;
-      8: return 7'd52;   9: return 7'd51;  10: return 7'd48;  11: return 7'd41;
-      12: return 7'd33; 13: return 7'd25;  14: return 7'd16;
+      0: return 7'd67;  1: return 7'd68;  2: return 7'd65;  3: return 7'd64;
+      4: return 7'd62;  5: return 7'd59;  6: return 7'd57;  7: return 7'd53;
+      8: return 7'd50;  9: return 7'd48;  10: return 7'd45;  11: return 7'd42;
+      12: return 7'd39;  13: return 7'd36;  14: return 7'd34;
       default: return 7'd0;
     endcase
   endfunction
 
   function automatic logic [6:0] hop_dn_reset(input int index);
     case (index)
-      1: return 7'd47;   2: return 7'd54;   3: return 7'd53;   4: return 7'd51;
-      5: return 7'd50;   6: return 7'd49;   7: return 7'd48;   8: return 7'd46;
-      9: return 7'd44;  10: return 7'd44;  11: return 7'd42;  12: return 7'd35;
-      13: return 7'd27; 14: return 7'd20;  15: return 7'd12;
+      1: return 7'd55;  2: return 7'd56;  3: return 7'd54;  4: return 7'd53;
+      5: return 7'd52;  6: return 7'd49;  7: return 7'd48;  8: return 7'd45;
+      9: return 7'd43;  10: return 7'd41;  11: return 7'd38;  12: return 7'd36;
+      13: return 7'd33;  14: return 7'd30;  15: return 7'd28;
       default: return 7'd0;
     endcase
   endfunction

@@ -15,8 +15,8 @@ BAND, DAC, TRIM, SAMP_TRIM, STATUS, COUNT = range(6, 12)
 # STATES
 IDLE, BIAS, SEARCH, REACH, ACQUIRE, LOCKED, NO_BAND = range(7)
 
-HOP_UP_RESET = [57, 64, 62, 60, 59, 57, 56, 54, 52, 51, 48, 41, 33, 25, 16, 0]
-HOP_DN_RESET = [0, 47, 54, 53, 51, 50, 49, 48, 46, 44, 44, 42, 35, 27, 20, 12]
+HOP_UP_RESET = [67, 68, 65, 64, 62, 59, 57, 53, 50, 48, 45, 42, 39, 36, 34, 0]
+HOP_DN_RESET = [0, 55, 56, 54, 53, 52, 49, 48, 45, 43, 41, 38, 36, 33, 30, 28]
 
 
 def known(dut, name):
