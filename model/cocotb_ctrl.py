@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 from model.controller import band_of, code_of
 from model.logic import JOB_ENV, LogicError
 from model.loop import LoopParameters
-from model.plant import Outputs, PlantModel, Temperature, Trims
+from model.plant import Outputs, PlantModel, Reference, Temperature, Trims
 from model.ring import BandMap
 
 STATUS = 0xA
@@ -98,11 +98,12 @@ def read_outputs(dut):
 
 async def run_job(dut, job):
     p = LoopParameters(**job["params"])
-    tref = p.tref
     band_map = BandMap.from_dict(job["band_map"])
     trims = Trims(**job["trims"])
     profile = Temperature(job["temperature"])
-    release = FIRST_RISE + (HELD_CYCLES - 0.5) * tref
+    reference = Reference(job.get("reference", p.tref))
+    first_period = reference.period(-HELD_CYCLES)
+    release = FIRST_RISE + (HELD_CYCLES - 0.5) * first_period
     session = Session()
 
     # RESET
@@ -115,7 +116,8 @@ async def run_job(dut, job):
     await session.until(RESET_AT)
     dut.rst_n.value = 0
 
-    model = PlantModel.begin(p, band_map, trims, FIRST_RISE, job["phase"], temperature=profile.at(0.0))
+    model = PlantModel.begin(p, band_map, trims, FIRST_RISE, job["phase"], temperature=profile.at(0.0),
+                             period=first_period)
     record = {key: [] for key in ("rises", "band", "dac", "preset", "filter_bypass", "state", "lock",
                                   "temperature")}
     state = 0
@@ -125,10 +127,11 @@ async def run_job(dut, job):
     falls = []
     emitted = 0
     total = HELD_CYCLES + job["cycles"]
+    rises = reference.rises(FIRST_RISE, total, HELD_CYCLES)
 
     for index in range(total):
-        rise = FIRST_RISE + index * tref
-        next_rise = FIRST_RISE + (index + 1) * tref
+        rise = rises[index]
+        next_rise = rises[index + 1]
         fall = 0.5 * (rise + next_rise)
         cycle = index - HELD_CYCLES
 
@@ -192,7 +195,7 @@ async def run_job(dut, job):
         if no_band_cycle is not None and cycle - no_band_cycle >= NO_BAND_CYCLES and bus.done:
             break
 
-    await session.until(FIRST_RISE + (index + 1) * tref)
+    await session.until(rises[index + 1])
     return {"name": job["name"], "release_s": release, "lock_cycle": lock_cycle, "locked_codes": locked_codes,
             "div_edges": model.div_edges, "up_widths": model.up_widths, "reads": bus.reads, **record}
 

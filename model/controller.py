@@ -1,10 +1,11 @@
+import bisect
 import math
 
 import numpy as np
 
 from . import logic
 from .loop import ModelError
-from .plant import Temperature, Trims
+from .plant import Reference, Temperature, Trims
 from .ring import BandMap
 
 CTRL_SOURCES = [logic.ROOT / "rtl" / name for name in
@@ -20,6 +21,7 @@ LOCKED = 5
 BEFORE_HOP = 256
 AFTER_HOP = 500
 LEAST_BEFORE = 32
+BREAK_SETTLE = 64
 
 
 # BAND AND DAC LINES
@@ -93,6 +95,20 @@ def ramp_job(params, band_map, n_div, name="ramp", temperatures=(0.0, 105.0), ho
     return job
 
 
+def round_trip_job(params, band_map, n_div, low_period, name="round_trip", hold_cycles=1500, ramp_cycles=40000,
+                   dwell_cycles=1000, after_cycles=600, phase=0.0, temperature=25.0, trims=None):
+    """A start locked at tref, then the reference ramped to low_period, held there and ramped back."""
+    tref = params.tref
+    down = hold_cycles + ramp_cycles
+    up = down + dwell_cycles
+    job = start_job(params, band_map, n_div, name=name, phase=phase, temperature=temperature, trims=trims,
+                    cycles=up + ramp_cycles + after_cycles, after_lock=None)
+    job["reference"] = [(hold_cycles, tref), (down, float(low_period)), (up, float(low_period)),
+                        (up + ramp_cycles, tref)]
+    job["ramp"] = {"hold_cycles": hold_cycles, "ramp_cycles": ramp_cycles, "dwell_cycles": dwell_cycles}
+    return job
+
+
 def simulate(jobs, workdir):
     """Every job in one Verilator session; the answers with their lock time, states, phase and hops."""
     raw = logic.simulate(jobs, workdir, sources=CTRL_SOURCES, toplevel=CTRL_TOPLEVEL,
@@ -141,30 +157,50 @@ def hop_cycles(bands, states):
             if bands[cycle] != bands[cycle - 1] and states[cycle] == LOCKED and states[cycle - 1] == LOCKED]
 
 
-def hop_excursions(phase, states, hops, before=BEFORE_HOP, after=AFTER_HOP):
+def hop_excursions(phase, states, hops, before=BEFORE_HOP, after=AFTER_HOP, breaks=()):
     """Largest departure of the phase from its locked mean over the cycles after each hop.
 
     The mean is taken over the locked cycles before the hop, from the end of
     the previous hop's window at the earliest; a hop that follows another too
     closely keeps the earlier mean. The window ends after the given cycles or
     at the next hop.
+
+    breaks are the cycles at which the reference or the temperature changes its
+    slope. A ramp holds the phase at its own steady offset, so the mean starts
+    BREAK_SETTLE cycles after the last break, a mean from before that break is
+    never kept, and the window ends at the next break.
     """
     phase = np.asarray(phase, dtype=float)
     states = np.asarray(states)
+    breaks = sorted(breaks)
     found = []
     mean = None
+    taken_in = None
     for index, cycle in enumerate(hops):
-        first = max(cycle - before, hops[index - 1] + after if index else 0)
+        stretch = bisect.bisect_right(breaks, cycle)
+        settled = breaks[stretch - 1] + BREAK_SETTLE if stretch else 0
+        first = max(cycle - before, hops[index - 1] + after if index else 0, settled)
         window = phase[first:cycle][states[first:cycle] == LOCKED] if first < cycle else phase[:0]
         if window.size >= LEAST_BEFORE:
-            mean = window.mean()
-        elif mean is None:
-            raise ModelError(f"the hop at cycle {cycle} has only {window.size} locked cycles before it")
-        end = min(cycle + after, hops[index + 1] if index + 1 < len(hops) else phase.size)
+            mean, taken_in = window.mean(), stretch
+        elif mean is None or taken_in != stretch:
+            raise ModelError(f"the hop at cycle {cycle} has only {window.size} locked cycles before it"
+                             + (f" since the slope change at cycle {breaks[stretch - 1]}" if stretch else ""))
+        end = min(cycle + after, hops[index + 1] if index + 1 < len(hops) else phase.size,
+                  breaks[stretch] if stretch < len(breaks) else phase.size)
         if end - cycle < 1:
             raise ModelError(f"the hop at cycle {cycle} has no cycle after it")
         found.append(float(np.max(np.abs(phase[cycle:end] - mean))))
     return found
+
+
+def slope_breaks(job, rises, release):
+    """Cycles at which the job's reference or temperature changes its slope."""
+    breaks = Reference(job["reference"]).breaks() if "reference" in job else []
+    if "temperature" in job:
+        since = np.asarray(rises, dtype=float) - release
+        breaks += [int(np.searchsorted(since, t)) for t, _ in Temperature(job["temperature"]).points]
+    return sorted(set(breaks))
 
 
 def analyse(job, answer):
@@ -177,7 +213,8 @@ def analyse(job, answer):
     lock_cycle = answer["lock_cycle"]
     lock_s = None if lock_cycle is None else rises[lock_cycle]
     hops = hop_cycles(answer["band"], answer["state"])
-    excursions = hop_excursions(phase, answer["state"], hops)
+    breaks = slope_breaks(job, rises, answer["release_s"])
+    excursions = hop_excursions(phase, answer["state"], hops, breaks=breaks)
     result = {
         "name": job["name"], "n_div": job["n_div"], "release_s": answer["release_s"],
         "lock_s": lock_s, "lock_time_s": None if lock_s is None else lock_s - answer["release_s"],
@@ -191,6 +228,7 @@ def analyse(job, answer):
                   "to_band": answer["band"][cycle], "excursion_s": excursion}
                  for cycle, excursion in zip(hops, excursions)],
         "reads": answer["reads"], "temperature": answer["temperature"], "up_widths": answer["up_widths"],
+        "breaks": breaks,
     }
     result["lock_losses"] = sum(1 for now, later in zip(answer["lock"], answer["lock"][1:]) if now and not later)
     if "ramp" in job:

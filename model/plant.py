@@ -48,6 +48,56 @@ class Temperature:
         return points[-1][1]
 
 
+class Reference:
+    """Reference period against cycle, counted from reset release.
+
+    The frequency is linear in cycle between points and held beyond the end
+    points. Cycle k lasts the period at k.
+    """
+
+    def __init__(self, points):
+        if isinstance(points, (int, float)):
+            points = [(0, float(points))]
+        points = [(int(cycle), float(period)) for cycle, period in points]
+        if not points:
+            raise ModelError("a reference profile needs a point")
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise ModelError("reference points must come in rising cycle")
+        if any(not period > 0 for _, period in points):
+            raise ModelError("a reference period must be positive")
+        self.points = points
+
+    def period(self, cycle):
+        points = self.points
+        if cycle <= points[0][0]:
+            return points[0][1]
+        for (c0, p0), (c1, p1) in zip(points, points[1:]):
+            if cycle <= c1:
+                if p0 == p1 or cycle == c0:
+                    return p0
+                if cycle == c1:
+                    return p1
+                return 1 / (1 / p0 + (1 / p1 - 1 / p0) * (cycle - c0) / (c1 - c0))
+        return points[-1][1]
+
+    def rises(self, first, count, held=0):
+        """count + 1 rising edges from first, the first held of them before reset release."""
+        # Over a stretch of one period each edge is taken from the stretch's first
+        # edge and not summed, so a constant profile gives first + k*period exactly.
+        rises = [first]
+        anchor, since, stretch = first, 0, None
+        for index in range(count):
+            period = self.period(index - held)
+            if period != stretch:
+                anchor, since, stretch = rises[-1], index, period
+            rises.append(anchor + (index + 1 - since) * period)
+        return rises
+
+    def breaks(self):
+        """Cycles at which the reference's slope changes."""
+        return [cycle for cycle, _ in self.points]
+
+
 @dataclass
 class Outputs:
     """Codes from the controller for one reference cycle."""
@@ -84,14 +134,18 @@ class PlantModel(LoopModel):
     div_falls: list = field(default_factory=list)
 
     @classmethod
-    def begin(cls, p, band_map, trims, first_rise, lead, band=8, code=64, temperature=25.0):
-        """Ring free at the reset codes, with its first divider edge lead after first_rise."""
-        model = cls(replace(p), first_rise - p.tref / 2, 0.0, 0.0, Node(), float(code),
+    def begin(cls, p, band_map, trims, first_rise, lead, band=8, code=64, temperature=25.0, period=None):
+        """Ring free at the reset codes, with its first divider edge lead after first_rise.
+
+        period is the reference's first cycle, tref unless given.
+        """
+        half = (p.tref if period is None else period) / 2
+        model = cls(replace(p), first_rise - half, 0.0, 0.0, Node(), float(code),
                     band_map=band_map, trims=trims, band=band, temperature=temperature)
         model._tune()
-        if p.tref / 2 + lead - p.div_delay <= 0:
+        if half + lead - p.div_delay <= 0:
             raise ModelError("the first divider edge must fall after the start")
-        model.target = model.f_free * (p.tref / 2 + lead - p.div_delay)
+        model.target = model.f_free * (half + lead - p.div_delay)
         return model
 
     def _tune(self):

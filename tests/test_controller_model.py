@@ -7,10 +7,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import controller  # noqa: E402
-from model.cocotb_ctrl import read_outputs  # noqa: E402
+from model.cocotb_ctrl import FIRST_RISE, HELD_CYCLES, read_outputs  # noqa: E402
 from model.logic import LogicError  # noqa: E402
 from model.loop import LoopParameters, ModelError  # noqa: E402
-from model.plant import HOP_CHARGE, Outputs, PlantModel, Temperature, Trims  # noqa: E402
+from model.plant import HOP_CHARGE, Outputs, PlantModel, Reference, Temperature, Trims  # noqa: E402
 from model.ring import BandMap, MapError  # noqa: E402
 
 TREF = 1 / 300e6
@@ -108,6 +108,53 @@ def test_temperature_profile_interpolates_and_holds():
         Temperature([(2e-6, 0.0), (1e-6, 100.0)])
 
 
+# REFERENCE PROFILE
+
+def test_constant_reference_gives_evenly_spaced_edges_exactly():
+    rises = Reference(TREF).rises(FIRST_RISE, 3000, HELD_CYCLES)
+    assert rises == [FIRST_RISE + index * TREF for index in range(3001)]
+    assert Reference([(0, TREF)]).rises(FIRST_RISE, 40) == rises[:41]
+
+
+def test_reference_frequency_is_linear_between_points_and_held_beyond():
+    reference = Reference([(100, TREF), (300, TREF / 1.1), (400, TREF / 1.1), (500, TREF)])
+    assert reference.period(-2) == TREF and reference.period(100) == TREF
+    assert 1 / reference.period(150) == pytest.approx(300e6 * 1.025, rel=1e-12)
+    assert 1 / reference.period(200) == pytest.approx(300e6 * 1.05, rel=1e-12)
+    assert reference.period(350) == TREF / 1.1
+    assert 1 / reference.period(450) == pytest.approx(300e6 * 1.05, rel=1e-12)
+    assert reference.period(9000) == TREF
+    assert reference.breaks() == [100, 300, 400, 500]
+
+
+def test_reference_edges_sum_each_cycle_period():
+    reference = Reference([(10, TREF), (50, 1.2 * TREF)])
+    rises = np.asarray(reference.rises(1e-9, 80, 2))
+    spacing = np.diff(rises)
+    assert spacing == pytest.approx([reference.period(index - 2) for index in range(80)], rel=1e-9)
+    assert spacing[:13] == pytest.approx(TREF, rel=1e-12)
+    assert spacing[60:] == pytest.approx(1.2 * TREF, rel=1e-12)
+    assert rises[-1] - rises[0] == pytest.approx(sum(reference.period(index - 2) for index in range(80)), rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [[], [(10, TREF), (10, TREF)], [(10, TREF), (5, TREF)], [(0, 0.0)],
+                                    [(0, TREF), (9, -TREF)]])
+def test_bad_reference_profile_fails(points):
+    with pytest.raises(ModelError):
+        Reference(points)
+
+
+def test_plant_starts_half_the_first_period_before_the_first_rise():
+    band_map = BandMap.geometric(2.8e9, 0.057, 0.12)
+    today = PlantModel.begin(tt_like(), band_map, Trims(), 2e-9, 0.1e-9)
+    same = PlantModel.begin(tt_like(), band_map, Trims(), 2e-9, 0.1e-9, period=TREF)
+    longer = PlantModel.begin(tt_like(), band_map, Trims(), 2e-9, 0.1e-9, period=1.1 * TREF)
+    assert (same.time, same.target) == (today.time, today.target)
+    assert today.time == pytest.approx(2e-9 - TREF / 2, abs=1e-21)
+    assert longer.time == pytest.approx(2e-9 - 0.55 * TREF, abs=1e-21)
+    assert longer.target - today.target == pytest.approx(today.f_free * 0.05 * TREF, rel=1e-9)
+
+
 # PLANT
 
 def run_cycles(model, outputs, cycles, first=2e-9):
@@ -202,6 +249,54 @@ def test_hop_close_behind_another_keeps_the_earlier_mean():
     states = np.full(1000, 5)
     found = controller.hop_excursions(phase, states, [300, 340])
     assert found == pytest.approx([50e-12, 30e-12], abs=1e-18)
+
+
+def ramp_phase(cycles=3000, offset=130e-12, ramp_offset=3e-12):
+    """Locked phase with a steady offset while the reference ramps from cycle 1000 to 2000."""
+    phase = np.full(cycles, offset)
+    phase[1000:2000] += ramp_offset
+    phase[::2] += 1e-12
+    return phase, np.full(cycles, 5)
+
+
+@pytest.mark.parametrize("ramp_offset", [4e-12, -4e-12])
+def test_hop_in_a_ramp_is_measured_from_the_ramp_mean_up_to_its_end(ramp_offset):
+    phase, states = ramp_phase(ramp_offset=ramp_offset)
+    phase[1800] += 25e-12
+    found = controller.hop_excursions(phase, states, [1700], breaks=[1000, 2000])
+    assert found == pytest.approx([25.5e-12], abs=1e-18)
+    phase[2100] += 60e-12
+    assert controller.hop_excursions(phase, states, [1700], breaks=[1000, 2000]) == pytest.approx([25.5e-12], abs=1e-18)
+    # without the breaks the hold after the ramp falls into the window
+    assert controller.hop_excursions(phase, states, [1700])[0] == pytest.approx(
+        abs(60e-12 + 0.5e-12 - ramp_offset), abs=1e-18)
+
+
+def test_mean_before_a_hop_leaves_out_the_cycles_before_the_ramp():
+    phase, states = ramp_phase(ramp_offset=6e-12)
+    phase[1150] += 20e-12
+    found = controller.hop_excursions(phase, states, [1120], breaks=[1000, 2000])
+    assert found == pytest.approx([20.5e-12], abs=1e-18)
+    # a mean over cycles 864 to 1119 would hold 136 cycles before the ramp
+    assert controller.hop_excursions(phase, states, [1120])[0] > 23e-12
+
+
+def test_hop_too_soon_after_a_slope_change_fails_rather_than_keep_an_older_mean():
+    phase, states = ramp_phase()
+    with pytest.raises(ModelError, match="slope change at cycle 1000"):
+        controller.hop_excursions(phase, states, [500, 1080], breaks=[1000, 2000])
+    assert len(controller.hop_excursions(phase, states, [500, 1100], breaks=[1000, 2000])) == 2
+
+
+def test_slope_breaks_come_from_the_reference_and_the_temperature():
+    rises = (FIRST_RISE + TREF * np.arange(HELD_CYCLES, HELD_CYCLES + 5000)).tolist()
+    release = FIRST_RISE + (HELD_CYCLES - 0.5) * TREF
+    job = {"reference": [(1500, TREF), (3000, 1.1 * TREF)],
+           "temperature": [(1000.7 * TREF, 0.0), (4000.2 * TREF, 105.0)]}
+    # cycle k rises (k + 0.5)*tref after release
+    assert controller.slope_breaks(job, rises, release) == [1001, 1500, 3000, 4000]
+    assert controller.slope_breaks({"temperature": 25.0}, rises, release) == [0]
+    assert controller.slope_breaks({}, rises, release) == []
 
 
 def test_hop_excursion_fails_without_a_locked_mean():
@@ -314,6 +409,12 @@ def cold_starts(tmp_path_factory):
     jobs = [controller.start_job(tt_like(), band_map, 16, name="n16", phase=0.3e-9, bus=reads),
             controller.start_job(tt_like(-3e-3), band_map, 12, name="n12", phase=1.7e-9,
                                  trims=Trims(duty_at_16=0.4725))]
+    constant = controller.start_job(tt_like(), band_map, 16, name="n16_constant", phase=0.3e-9, bus=reads)
+    constant["reference"] = [(0, TREF)]
+    # 0.2 % over 400 cycles moves the code about 1/200 a cycle, inside the tracking gain's slew
+    trip = controller.round_trip_job(tt_like(), band_map, 16, 1.002 * TREF, name="n16_trip", phase=0.3e-9,
+                                     hold_cycles=700, ramp_cycles=400, dwell_cycles=300, after_cycles=300)
+    jobs += [constant, trip]
     return band_map, controller.simulate(jobs, tmp_path_factory.mktemp("ctrl"))
 
 
@@ -363,6 +464,38 @@ def test_both_trims_settle_at_their_known_codes(cold_starts):
     assert codes["nsel"] == 1
     assert band_map.frequency(codes["band"], codes["dac"]) == pytest.approx(3.6e9, rel=2e-3)
     assert 1.5 <= controller.lock_time_us(answers[1]) <= 3.0
+
+
+def test_constant_reference_reproduces_evenly_spaced_edges(cold_starts):
+    _, answers = cold_starts
+    today, constant = answers[0], answers[2]
+    assert today["rises"] == [FIRST_RISE + (cycle + HELD_CYCLES) * TREF for cycle in range(len(today["rises"]))]
+    for key in ("rises", "div_edges", "up_widths", "phase_s", "band", "dac", "states", "release_s"):
+        assert constant[key] == today[key], key
+
+
+def test_reference_round_trip_moves_the_edges_and_the_loop_follows(cold_starts):
+    band_map, answers = cold_starts
+    answer = answers[3]
+    reference = Reference([(700, TREF), (1100, 1.002 * TREF), (1400, 1.002 * TREF), (1800, TREF)])
+    spacing = np.diff(answer["rises"])
+    assert spacing == pytest.approx([reference.period(cycle) for cycle in range(len(spacing))], rel=1e-9)
+    assert spacing[900] == pytest.approx(1.001 * TREF, rel=2e-6)
+    assert answer["lock_losses"] == 0 and answer["breaks"] == [0, 700, 1100, 1400, 1800]
+
+    def divider_period(first, last):
+        edges = np.asarray(answer["div_edges"])
+        inside = edges[(edges > answer["rises"][first]) & (edges < answer["rises"][last])]
+        return (inside[-1] - inside[0]) / (inside.size - 1)
+
+    assert divider_period(500, 700) == pytest.approx(TREF, rel=1e-4)
+    assert divider_period(1200, 1400) == pytest.approx(1.002 * TREF, rel=2e-4)
+    assert divider_period(1900, 2099) == pytest.approx(TREF, rel=1e-4)
+    band = answer["band"][1300]
+    assert answer["band"][500] == band
+    per_code = (band_map.frequency(band, 44) - band_map.frequency(band, 40)) / 4
+    drop = np.mean(answer["dac"][500:700]) - np.mean(answer["dac"][1200:1400])
+    assert drop == pytest.approx(0.002 * 4.8e9 / per_code, rel=0.25)
 
 
 def test_garbled_job_fails_the_run(tmp_path):

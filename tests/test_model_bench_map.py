@@ -240,6 +240,64 @@ def test_ramp_length_covers_the_drift():
     assert long >= bench.RAMP_CYCLES_PER_CODE * drift and long > bench.RAMP_CYCLES
 
 
+# REFERENCE ROUND TRIP
+def test_frequency_at_inverts_code_at():
+    row = geometric()[6]
+    for code in (16.0, 64.0, 112.0, 3.5):
+        assert bench.code_at(row, bench.frequency_at(row, code)) == pytest.approx(code, abs=1e-6)
+    assert bench.frequency_at(row, 0) == pytest.approx(row[0]) and bench.frequency_at(row, 127) == pytest.approx(row[2])
+
+
+def test_tracked_hops_keep_the_band_between_the_tracking_codes():
+    # bands 13 and 14 hold the target at codes 93 and 59
+    table = geometric(f_low=3.0e9, step=0.03, span=0.12)
+    assert bench.search_band(table, 4.8e9) == 14
+    low = bench.frequency_at(table[14], 15.0)
+    assert bench.tracked_hops(table, 14, [4.8e9, low * 1.002]) == (14, [])
+    assert bench.tracked_hops(table, 14, [4.8e9, low]) == (13, [(14, 13)])
+    assert bench.tracked_hops(table, 14, [low, 4.8e9]) == (13, [(14, 13)])
+    high = bench.frequency_at(table[13], 113.0)
+    assert bench.tracked_hops(table, 13, [high * 0.998]) == (13, [])
+    assert bench.tracked_hops(table, 13, [high]) == (14, [(13, 14)])
+    assert bench.tracked_hops(table, 15, [table[15][2] * 1.1]) == (15, [])
+    assert bench.tracked_hops(table, 0, [table[0][0] * 0.9]) == (0, [])
+
+
+def test_round_trip_goes_a_tenth_beyond_the_one_crossing_it_needs():
+    table = geometric()
+    trip = bench.round_trip_span(table, 4.8e9)
+    crossing = bench.frequency_at(table[8], 16)
+    assert trip["band"] == 8 and trip["down"] == [(8, 7)] and trip["up"] == [(7, 8)]
+    assert trip["low"] == pytest.approx(4.8e9 - 1.1 * (4.8e9 - crossing), rel=1e-12)
+    assert bench.code_at(table[7], 4.8e9 - 0.1 * (4.8e9 - trip["low"])) > 112
+
+
+def test_round_trip_goes_on_down_until_the_way_back_hops_up():
+    # band 12 holds the target at code 116, too near 112 to be sure of a hop up
+    table = geometric(f_low=2.7e9, step=0.04, span=0.12)
+    trip = bench.round_trip_span(table, 4.8e9)
+    assert 112 < bench.code_at(table[12], 4.8e9) < 120
+    assert trip["down"] == [(13, 12), (12, 11)] and trip["up"] == [(11, 12)]
+    crossing = bench.frequency_at(table[12], 16)
+    assert trip["low"] == pytest.approx(4.8e9 - 1.1 * (4.8e9 - crossing), rel=1e-12)
+    assert trip["low"] > bench.frequency_at(table[11], 16)
+
+
+@pytest.mark.parametrize("table, target", [(geometric(f_low=4.6e9, step=0.04, span=0.12), 4.8e9),
+                                           (geometric(f_low=2.5e9, step=0.04, span=0.12), 3.1e9)])
+def test_round_trip_fails_below_band_0_or_below_the_range(table, target):
+    with pytest.raises(SimError, match="no round trip"):
+        bench.round_trip_span(table, target)
+
+
+def test_round_trip_ramps_take_512_cycles_a_code():
+    table = geometric()
+    drift = bench.code_at(table[8], 4.8e9) - bench.code_at(table[8], 4.4e9)
+    cycles = bench.round_trip_cycles(table, 8, 4.8e9, 4.4e9)
+    assert cycles % 1000 == 0 and 512 * drift <= cycles < 512 * drift + 1000
+    assert bench.round_trip_cycles(table, 8, 4.8e9, 4.6e9) <= cycles / 2 + 1000
+
+
 # DC GAINS
 def test_dc_gains_in_either_order():
     low = {"dv": -0.02, "code": 48, "igm": -9.6e-6, "idac": 48e-6}
@@ -297,6 +355,9 @@ def loop_parameters(n_div):
                                 kdac=6e6)
 
 
+TRIP_HOPS = [(20000, 30e-12, 13, 12), (45000, 28e-12, 12, 11), (70000, 25e-12, 11, 12)]
+
+
 def fake_answers(hops_by_name, lock_us=1.948, never=()):
     def simulate(jobs, workdir):
         answers = []
@@ -304,6 +365,7 @@ def fake_answers(hops_by_name, lock_us=1.948, never=()):
             locked = job["name"] not in never
             release = 10e-9
             lock_us = locks.get(job["name"], 1.948)
+            hops = hops_by_name.get(job["name"], TRIP_HOPS if job["name"].startswith("round_trip") else [])
             answers.append({
                 "name": job["name"], "release_s": release, "lock_s": release + lock_us * 1e-6 if locked else None,
                 "lock_time_s": lock_us * 1e-6 if locked else None,
@@ -312,8 +374,8 @@ def fake_answers(hops_by_name, lock_us=1.948, never=()):
                            [408, 1.37e-6, 5]],
                 "lock": [[0, 8e-9, 0], [584, release + lock_us * 1e-6, 1]], "no_band": False,
                 "temperature": [float(cycle % 106) for cycle in range(2000)],
-                "hops": [{"cycle": cycle, "from_band": 3, "to_band": 2, "excursion_s": excursion}
-                         for cycle, excursion in hops_by_name.get(job["name"], [])]})
+                "hops": [{"cycle": hop[0], "from_band": hop[2] if len(hop) > 2 else 3,
+                          "to_band": hop[3] if len(hop) > 2 else 2, "excursion_s": hop[1]} for hop in hops]})
         return answers
     locks = lock_us if isinstance(lock_us, dict) else {}
     return simulate
@@ -338,11 +400,27 @@ def test_controller_runs_print_the_worst_lock_and_the_largest_hop(monkeypatch, t
     assert "band search 0.767 us" in out
 
 
-def test_a_ramp_without_a_hop_prints_no_excursion(monkeypatch, tmp_path, capsys):
+def test_ramps_without_a_hop_leave_the_round_trip_hops(monkeypatch, tmp_path, capsys):
     run_controller(monkeypatch, tmp_path, {})
     out = capsys.readouterr().out
-    assert "lock_us = 1.948" in out and "hop_excursion_ps" not in out.replace("hop_excursion_ps is not", "")
-    assert "force no band hop" in out
+    assert "lock_us = 1.948\n" in out and "hop_excursion_ps = 30\n" in out
+    assert "warming ramp at N = 16: 0 hops" in out
+    assert "reference round trip at N = 16: 2 hops down, 1 up" in out
+
+
+def test_round_trip_hops_are_noted_at_their_ring_frequency_and_counted(monkeypatch, tmp_path, capsys):
+    hops = [(1000, 20e-12, 13, 12), (90000, 140e-12, 12, 13)]
+    run_controller(monkeypatch, tmp_path, {"ramp_n10_warming": [(900, 61e-12)], "round_trip_n16": hops})
+    out = capsys.readouterr().out
+    assert "hop_excursion_ps = 140\n" in out
+    assert "reference round trip at N = 16: band 13 to 12 at 4.8000 GHz, excursion 20.0 ps" in out
+    assert "reference round trip at N = 16: band 12 to 13 at 4.8000 GHz, excursion 140.0 ps" in out
+
+
+@pytest.mark.parametrize("hops", [[], [(20000, 30e-12, 13, 12)], [(70000, 25e-12, 11, 12)]])
+def test_round_trip_without_a_hop_each_way_fails(monkeypatch, tmp_path, hops):
+    with pytest.raises(SimError, match="round trip at N = 16 made"):
+        run_controller(monkeypatch, tmp_path, {"ramp_n10_warming": [(900, 61e-12)], "round_trip_n16": hops})
 
 
 def test_ramps_run_both_ways_at_both_chosen_n(monkeypatch, tmp_path):
@@ -363,6 +441,33 @@ def test_ramps_run_both_ways_at_both_chosen_n(monkeypatch, tmp_path):
     for name, job in ramps.items():
         temperatures = [point[1] for point in job["temperature"]]
         assert temperatures == ([0.0, 105.0] if name.endswith("warming") else [105.0, 0.0])
+
+
+def test_round_trip_runs_at_the_corner_with_its_reference_profile(monkeypatch, tmp_path, capsys):
+    seen = []
+    answer = fake_answers({})
+
+    def simulate(jobs, workdir):
+        seen.extend(jobs)
+        return answer(jobs, workdir)
+
+    monkeypatch.setattr(bench.controller, "simulate", simulate)
+    corner = type("Corner", (), {"temp": 105.0, "workdir": tmp_path})()
+    params = {n_div: (loop_parameters(n_div), 40.0) for n_div in bench.TARGETS}
+    table = geometric()
+    bench.controller_runs(corner, params, table, {0.0: table, 105.0: table * 1.12})
+    job = next(job for job in seen if job["name"] == "round_trip_n16")
+    trip = bench.round_trip_span(table, 4.8e9)
+    cycles = bench.round_trip_cycles(table, trip["band"], 4.8e9, trip["low"])
+    tref = params[16][0].tref
+    low = tref * 4.8e9 / trip["low"]
+    hold, dwell = 1500, bench.ROUND_TRIP_DWELL
+    assert job["n_div"] == 16 and job["temperature"] == 105.0 and job["band_map"]["temperature"] == 105.0
+    assert job["reference"] == [(hold, tref), (hold + cycles, low), (hold + cycles + dwell, low),
+                                (hold + 2 * cycles + dwell, tref)]
+    assert job["cycles"] > hold + 2 * cycles + dwell + bench.controller.AFTER_HOP
+    out = capsys.readouterr().out
+    assert f"down to {trip['low'] / 1e9:.4f} GHz and back, {cycles} cycles each way; by the map band 8 to 7, band 7 to 8" in out
 
 
 def test_a_start_that_never_locks_fails(monkeypatch, tmp_path):

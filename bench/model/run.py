@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from goovan_bench import deck, spice  # noqa: E402
 from model import cases, controller, fit, logic, transfer  # noqa: E402
 from model.loop import LoopParameters, ModelError  # noqa: E402
+from model.plant import Reference  # noqa: E402
 from model.ring import BandMap  # noqa: E402
 
 T = deck.TREF
@@ -70,6 +71,14 @@ FINER = re.compile(r"^.*(doAnalyses: TRAN:\s+Timestep too small|tran simulation\
 TEMP_EVERY = 5
 RAMP_CYCLES = 40000
 RAMP_CYCLES_PER_CODE = 512
+# The tracking codes lie more than a band step apart, so the way back to the target does
+# not always undo a hop down. The round trip goes down band by band until the band
+# reached would hop up again short of the target, and passes its last crossing by a
+# tenth of its span.
+ROUND_TRIP_N = 16
+ROUND_TRIP_MARGIN = 0.1
+ROUND_TRIP_DWELL = 1000
+ROUND_TRIP_STEPS = 1000
 STATE_NAMES = {0: "idle", 1: "bias wait", 2: "band search", 3: "reach check", 4: "acquisition",
                5: "locked, duty SAR", 6: "no band"}
 
@@ -288,6 +297,53 @@ def predicted_hops(cold, hot, target, steps=105, codes=HOP_CODES):
             band += 1
             hops += 1
     return hops
+
+
+def frequency_at(row, code, codes=MAP_CODES):
+    """Ring frequency at a code of one band, on the quadratic through its map points."""
+    return float(np.polyval(np.polyfit(codes, row, 2), code))
+
+
+def tracked_hops(table, band, frequencies, codes=HOP_CODES):
+    """Band and hops (from, to) of the loop kept settled along the given ring
+    frequencies at one table, with at most one hop a step."""
+    table = np.asarray(table, dtype=float)
+    hops = []
+    for frequency in frequencies:
+        code = code_at(table[band], frequency)
+        if code < codes[0] and band > 0:
+            hops.append((band, band - 1))
+            band -= 1
+        elif code > codes[1] and band < len(table) - 1:
+            hops.append((band, band + 1))
+            band += 1
+    return band, hops
+
+
+def round_trip_span(table, target, margin=ROUND_TRIP_MARGIN, steps=ROUND_TRIP_STEPS, codes=HOP_CODES):
+    """Lowest ring frequency of a round trip from the target and back, with the hops
+    that the map gives it down and up. Each try goes one band further down and ends
+    margin of its span beyond the low code of the last band left. The try is taken
+    when its way back hops up even if stopped that margin short of the target."""
+    table = np.asarray(table, dtype=float)
+    start = search_band(table, target)
+    for lowest in range(start - 1, -1, -1):
+        crossing = frequency_at(table[lowest + 1], codes[0])
+        low = target - (1 + margin) * (target - crossing)
+        if not TARGETS[10] <= low < target:
+            break
+        band, down = tracked_hops(table, start, np.linspace(target, low, steps), codes)
+        _, up = tracked_hops(table, band, np.linspace(low, target - margin * (target - low), steps), codes)
+        if down and up:
+            return {"band": start, "low": low, "down": down, "up": up}
+    raise spice.SimError(f"no round trip from {target / 1e9:.4f} GHz down to {TARGETS[10] / 1e9:.1f} GHz "
+                         f"hops down and back up from band {start}")
+
+
+def round_trip_cycles(table, band, target, low):
+    """Cycles of each ramp of the round trip, at RAMP_CYCLES_PER_CODE a code of the band it starts in."""
+    drift = code_at(table[band], target) - code_at(table[band], low)
+    return int(math.ceil(RAMP_CYCLES_PER_CODE * drift / 1000) * 1000)
 
 
 def dc_gains(low, high):
@@ -620,6 +676,12 @@ def controller_runs(corner, params, table, ends):
     note("hops of slow ramps both ways by the map alone: "
          + ", ".join(f"N = {n} {h}" for n, h in predicted.items()))
     ramps = ramp_choice(predicted)
+    target = TARGETS[ROUND_TRIP_N]
+    trip = round_trip_span(table, target)
+    trip_cycles = round_trip_cycles(table, trip["band"], target, trip["low"])
+    note(f"reference round trip at N = {ROUND_TRIP_N}: ring {target / 1e9:.4f} GHz down to "
+         f"{trip['low'] / 1e9:.4f} GHz and back, {trip_cycles} cycles each way; by the map "
+         + ", ".join(f"band {a} to {b}" for a, b in trip["down"] + trip["up"]))
     jobs = [controller.start_job(params[n_div][0], nominal, n_div, name=f"start_n{n_div}", temperature=corner.temp)
             for n_div in TARGETS]
     for n_div in ramps:
@@ -627,6 +689,11 @@ def controller_runs(corner, params, table, ends):
             cycles = ramp_length(start, end, TARGETS[n_div])
             jobs.append(controller.ramp_job(params[n_div][0], ramp_map, n_div, name=f"ramp_n{n_div}_{way}",
                                             temperatures=temperatures, ramp_cycles=cycles))
+    trip_params = params[ROUND_TRIP_N][0]
+    trip_job = controller.round_trip_job(trip_params, nominal, ROUND_TRIP_N, trip_params.tref * target / trip["low"],
+                                         name=f"round_trip_n{ROUND_TRIP_N}", ramp_cycles=trip_cycles,
+                                         dwell_cycles=ROUND_TRIP_DWELL, temperature=corner.temp)
+    jobs.append(trip_job)
     started = time.process_time() + children_cpu()
     try:
         answers = {answer["name"]: answer for answer in controller.simulate(jobs, corner.workdir / "ctrl")}
@@ -656,12 +723,28 @@ def controller_runs(corner, params, table, ends):
                 note(f"{way} ramp at N = {n_div}: band {hop['from_band']} to {hop['to_band']} at "
                      f"{answer['temperature'][hop['cycle']]:.1f} C, excursion {hop['excursion_s'] * 1e12:.1f} ps")
                 excursions.append(hop["excursion_s"])
+    excursions += round_trip_hops(trip_job, answers[trip_job["name"]])
     spice.figure("lock_us", max(locks.values()))
-    if not excursions:
-        note(f"the ramps between {MAP_TEMPS[0]:g} and {MAP_TEMPS[1]:g} C force no band hop at N = "
-             + " or ".join(str(n_div) for n_div in ramps) + ", so hop_excursion_ps is not printed at this corner")
-        return
     spice.figure("hop_excursion_ps", max(excursions) * 1e12)
+
+
+def round_trip_hops(job, answer):
+    """Notes of the reference round trip and its hops' excursions; a trip without a hop down and one up fails."""
+    label = f"reference round trip at N = {job['n_div']}"
+    reference = Reference(job["reference"])
+    hops = answer["hops"]
+    lost = [change for change in answer["lock"] if change[2] == 0 and change[0] > 0]
+    down = sum(1 for hop in hops if hop["to_band"] < hop["from_band"])
+    note(f"{label}: {down} hops down, {len(hops) - down} up, lock output fell {len(lost)} times, "
+         f"NO_BAND {'reached' if answer['no_band'] else 'not reached'}")
+    for hop in hops:
+        ring = job["n_div"] / reference.period(hop["cycle"])
+        note(f"{label}: band {hop['from_band']} to {hop['to_band']} at {ring / 1e9:.4f} GHz, "
+             f"excursion {hop['excursion_s'] * 1e12:.1f} ps")
+    if down == 0 or down == len(hops):
+        raise spice.SimError(f"{label} made {down} hops down and {len(hops) - down} up, "
+                             "and the hop row needs at least one each way")
+    return [hop["excursion_s"] for hop in hops]
 
 
 def model_bench(corner):
