@@ -175,7 +175,9 @@ Cload_n clk_outb 0 100f
 * at ff and once at tt). A nonzero edge_chgtol is used from the start to just
 * after the first reference edge, and then around every reference edge, while
 * the ring runs at the tolerance of the options line in between.
-.options gminsteps=0
+* A 1 Tohm shunt on every node keeps source stepping from diverging (ff, with the
+* ring at twice the current).
+.options gminsteps=0 rshunt=1e12
 .options method=trap klu chgtol=1e-14
 .tran 1p {tstop} 0 {tmax}
 

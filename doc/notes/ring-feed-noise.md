@@ -28,6 +28,25 @@ Ring bench, `signoff sim signoff/goovan.toml ring --corner C`, schematic, nomina
 | ff, 0 °C, x2 | 1.516 | 1.137 | 0.768 | 0.486 | 0.425 | gm Rfp 0.736 |
 | ff, 105 °C, x1 | 1.342 | 1.073 | 0.661 | 0.354 | 0.296 | gm Rfp 0.682 |
 
-## Still open
+## Second attempt: the ring at twice the current
 
-The row is missed at tt, 0 °C and at every ff point. gm is the largest part everywhere. Besides Rfp, its degenerated input pairs give about 4kT times Gm on each side, and Gm is fixed by Gm times Rp (1.9), which sets the loop bandwidth. A larger Rfp with less gate capacitance would keep the pole and lower its noise current, but the follower's input capacitance sets how far the capacitance can fall. The other way is a lower Kico, a larger ring carrying more current at 4.8 GHz, which cuts every part in proportion. The loop's gain then falls with Kico unless the pump current rises with it, and the vband unit (22 to 25 µA near 4.8 GHz) is what the pump, the DAC and gm's tails mirror, so that change belongs to the whole loop and was not made here.
+The row was still missed at tt, 0 °C and at every ff point. gm was the largest part everywhere, and besides Rfp its degenerated input pairs give about 4kT times Gm on each side, with Gm fixed by Gm times Rp (1.9), which sets the loop bandwidth. Every part of the feed reaches the ring's phase through Kico, so we halved Kico instead.
+
+- The ring core, the legs and their switches, the vband replica and its diode are twice as wide, so the ring runs at about 1 mA at 4.8 GHz and Kico falls to 2.3 to 3.4 GHz/mA. Each vband unit keeps its current.
+- The pump, the DAC and the DAC's dump holder take twice the vband units, so the proportional gain (Icp times Rp times Gm times Kico) and the DAC's step in hertz stay as they were. The model bench reads a pump of 152 µA and Kico of 3.0 GHz/mA at N = 16 at ss, with bandwidths of 13.9 to 16.4 MHz over N, against 13.9 to 16.1 MHz before.
+- gm is unchanged, so its noise current is the same and its share of the jitter halves. The legs' and the DAC's noise currents grow by √2 and their shares fall by √2. The bias output diode is unchanged, so the bias share stays.
+- The filter is 50 kohm and 80 pF, the same 4 µs, so the legs' gain from vbpf (gm times Rf) stays near 450 with twice the legs.
+
+## Runs of the second attempt
+
+Ring bench, `signoff sim signoff/goovan.toml ring --corner C` on 2026-12-22, schematic, with the legs' dummies at 1.5 times the on switch and the DAC cells at 42 nm (note on the charge of a band step). feed_jitter_ps over the four points (0 and 105 °C, wire load x1 and x2):
+
+| Corner | feed_jitter_ps | Worst point | gm | legs | bias | DAC | Largest device |
+|---|---|---|---|---|---|---|---|
+| tt | 0.677 to 0.761 | 105 °C, x1 | 0.429 | 0.401 | 0.422 | 0.237 | gm Rfp 0.276 |
+| ss | 0.540 to 0.692 | 0 °C, x2 | 0.367 | 0.398 | 0.372 | 0.218 | gm Rfp 0.247 |
+| ff | 0.799 to 0.885 | 0 °C, x2 | 0.537 | 0.506 | 0.414 | 0.261 | gm Rfp 0.348 |
+
+The blocks are given at the worst point, as root-sum-square parts of the total.
+
+The row is met at every point with at least 26 % margin. The cost is power: ring_power_mw reads 1.15 to 2.10 mW over the corners.

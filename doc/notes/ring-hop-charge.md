@@ -25,3 +25,30 @@ Ring bench, `signoff sim signoff/goovan.toml ring --corner C`, schematic, nomina
 | ff | 0.04 to 1.14 | 0 °C, x2 |
 
 The fast and filter parts have opposite signs and each is about 1 fC at tt. The filter part follows the voltage between dump and vring, because a steered drain then moves by that voltage and couples it to vbpf. With an earlier DAC, whose dump sat 1.4 mV off vring at ff and 105 °C, the step read 1.8 to 2.2 fC there, about 1.5 fC a millivolt. The row therefore rests on the DAC's dump holder as much as on the legs.
+
+## With the ring at twice the current
+
+Doubling the legs, their switches and the DAC (note on the ring feed's noise) doubled the charge as well. The first run read up to 4.4 fC (ss, 0 °C) and 2.96 fC (tt, 105 °C).
+
+- The fast part was mostly not the switches. A probe of the hop deck at ss, 0 °C showed the leg's current in vring within 100 ps of the edge, then a slow rise of another 7 µA over about 2 ns. That is the DAC's share of the band step: the replica moves vband in about 0.3 ns, and pd, loaded by the gates of every cell, follows it more slowly.
+- Four-fin line inverters (legb within about 20 ps of its line) changed the fast part by less than 0.2 fC.
+- A 2 pF capacitor across the DAC reference's degeneration resistor, meant to speed pd, made it worse (12 fC at ss, 0 °C), because pd then settles with that resistor and capacitor.
+- The filter part follows the dump holder's offset from vring, as before, and with twice the legs on vbpf it grew to 3.3 to 4 fC at 105 °C.
+
+## Fix with the ring at twice the current
+
+- Each on switch has a dummy on vring with its drain and source joined, driven by the leg's own line, 1.5 times the switch's size. One half cancels the switch's own gate and channel charge. The other half puts in about as much charge as the DAC misses while pd settles, so it is sized for the slow corner (ss, 0 °C) and stands a little over at 105 °C.
+- The filter is 50 kohm and 80 pF, so the legs' gain from vbpf is back near 450 and the filter part is halved.
+- The DAC cells and pd are 42 nm long (note in the DAC's netlist), which gives pd less gate capacitance to move.
+
+## Runs with the ring at twice the current
+
+Ring bench, `signoff sim signoff/goovan.toml ring --corner C` on 2026-12-22, schematic, nominal point, four points a corner (0 and 105 °C, wire load x1 and x2).
+
+| Corner | hop_charge_fc over the four points | Worst point |
+|---|---|---|
+| tt | 0.86 to 1.89 | 105 °C, x2 (+1.89 fC up: +0.43 fast, +1.46 through the filter) |
+| ss | 0.05 to 1.67 | 0 °C, x2 (+1.67 fC down: +1.73 fast, -0.06 through the filter) |
+| ff | 0.34 to 1.76 | 105 °C, x1 (+1.76 fC up: +0.35 fast, +1.42 through the filter) |
+
+With the cells at 84 nm the same runs read up to 2.26 fC (tt, 105 °C). The filter part still rests on the dump holder, whose offset the DAC bench reads at up to 2.8 mV under mismatch (dump_offset_mv, 8 seeds at tt). At about 3 fC a millivolt (3.4 fC at 0.53 mV of offset before the filter was halved, tt, 105 °C), a seed at that offset would move the filter part by about 8 fC. That charge comes back over 20 µs, a current under 0.5 nA, which the loop removes well inside its bandwidth, so it does not reach the phase the way the fast part does. The row is judged at the nominal point.
