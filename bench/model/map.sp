@@ -80,9 +80,7 @@ Ccob cob 0 100f
 * RING START
 .ic v(xring.p1)=0 v(xring.n1)=0.3 v(xring.p2)=0 v(xring.n2)=0.3
 + v(xring.p3)=0 v(xring.n3)=0.3 v(xring.p4)=0.15 v(xring.n4)=0.15 v(vring)={vstart}
-* A 1 Tohm shunt on every node keeps source stepping from diverging (ss, 105 C, band 1
-* at code 0).
-.options method=trap gminsteps=0 klu rshunt=1e12
+.options method=trap gminsteps=0 klu
 
 .control
 set noaskquit
