@@ -34,18 +34,19 @@ Nsu2 kick vbn vdd vdd pmos_lvt nfin=1 l=84n asej=1458a adej=1458a psej=54n pdej=
 Nsu3 kick vbn vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n
 
 * OUTPUT STAGE
-* vbp is a diode of its own, sixteen times the core current and outside both loops, so it
-* pulls the ring's 80 pF filter down from vdd and settles it quickly while the bypass is
-* closed. At eight times, the ring's current took 86 ns to settle within 1 % at ss. The core's loops
+* vbp is a diode of its own, eight times the core current and outside both loops, so it
+* pulls the ring's 40 pF filter down from vdd and settles it quickly while the bypass is
+* closed. At four times, the ring's current took 85 ns to settle within 1 % at ss and the
+* ring ran for 13 ns on a rising current before its period steadied. The core's loops
 * would raise the diode's impedance about 1.7 times. The diode and the ring legs share
 * one density and one degeneration (80 mV at tt), so the legs copy it by their fin ratio.
 Npx nx vbpc vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=400
 Rnx nx2 vss {100k/200*rscale}
 Nnx nx nx nx2 vss nmos_lvt nfin=4 l=84n asej=5832a adej=5832a psej=216n pdej=216n m=200     $ 55 mV of degeneration for matching
-Rny ny2 vss {100k/3200*rscale}
-Nny vbp nx ny2 vss nmos_lvt nfin=4 l=84n asej=5832a adej=5832a psej=216n pdej=216n m=3200
-Rd vdd sd {261k/6400*rscale}
-Nd vbp vbp sd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=6400   $ 1.96 mA at tt
+Rny ny2 vss {100k/1600*rscale}
+Nny vbp nx ny2 vss nmos_lvt nfin=4 l=84n asej=5832a adej=5832a psej=216n pdej=216n m=1600
+Rd vdd sd {261k/3200*rscale}
+Nd vbp vbp sd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=3200   $ 980 uA at tt
 
 * WIRE LOAD
 Cwvbn vbn vss {0.15f*wscale}
