@@ -35,9 +35,8 @@ Nsu3 kick vbn vss vss nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej
 
 * OUTPUT STAGE
 * vbp is a diode of its own, eight times the core current and outside both loops, so it
-* pulls the ring's 40 pF filter down from vdd and settles it quickly while the bypass is
-* closed. At four times, the ring's current took 85 ns to settle within 1 % at ss and the
-* ring ran for 13 ns on a rising current before its period steadied. The core's loops
+* pulls the ring's 80 pF filter down from vdd and settles it within the bias wait while
+* the bypass is closed (86 ns after the supply at ss). The core's loops
 * would raise the diode's impedance about 1.7 times. The diode and the ring legs share
 * one density and one degeneration (80 mV at tt), so the legs copy it by their fin ratio.
 Npx nx vbpc vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=400

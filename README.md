@@ -24,7 +24,7 @@ The proportional path is analog and the integral path is digital. An offset-line
   vband replica biases the pump, gm and idac, so the loop gain follows the band.
 ```
 
-The controller decodes the band and the DAC code into registered thermometer lines (leg[14:0], seg[14:0] and bin[2:0]), so every line of a code change switches on one reference edge and the analog blocks hold no decoder. The ring's legs and the DAC's cells keep their gates and sources static and steer their drains between vring and a shared dump node, which the DAC holds on vring, so a band or code step moves almost no charge into the ring. The legs mirror vbp through a 100 kΩ and 40 pF filter inside the ring, whose resistor the controller bypasses (filter_bypass) from reset through the bias wait.
+The controller decodes the band and the DAC code into registered thermometer lines (leg[14:0], seg[14:0] and bin[2:0]), so every line of a code change switches on one reference edge and the analog blocks hold no decoder. The ring's legs and the DAC's cells keep their gates and sources static and steer their drains between vring and a shared dump node, which the DAC holds on vring, so a band or code step moves almost no charge into the ring. The legs mirror vbp through a 50 kΩ and 80 pF filter inside the ring, whose resistor the controller bypasses (filter_bypass) from reset through the bias wait. The ring runs at about 1 mA at 4.8 GHz, so that its gain in current (Kico, 2.3 to 3.4 GHz/mA) keeps the noise of its current feed to under a picosecond of jitter, and the pump and DAC carry twice the vband units to hold the loop's gain.
 
 Every device carries source and drain junction areas and perimeters by one rule a fin: 27 nm by 54 nm of area and 54 nm of perimeter on each side (asej = adej = 1458a, that is 1458 nm², and psej = pdej = 54n a fin). A fin's unshared diffusion is one fin pitch (27 nm) wide and reaches one gate pitch (54 nm) to its diffusion break. A device of n fins has an unshared diffusion n fin pitches wide with two end edges of one gate pitch, so its sidewall away from the gate is 2 × 54 nm + n × 27 nm, which the rule of two fin pitches a fin gives exactly at four fins, the usual count here. The kit's cards leave the junction section empty, so BSIM-CMG's default capacitances apply (0.5 fF/µm² and 0.5 fF/µm). `tests/test_junction.py` checks every device in `ip/` and in the benches against the rule.
 
@@ -125,7 +125,7 @@ The registers sit on an APB port without wait states, 4 address bits and 8 data 
 | 0xA | STATUS | 2:0 state, 4 lock, 5 no_band, 6 loss of lock | 0x00 | bit 6 is sticky and cleared by writing 1 |
 | 0xB | COUNT | 7:0 | 0 | the last window count of divider edges |
 
-The hop tables reset to the band steps measured by the ring bench over every corner, both temperature ends and both wire loads, less one code for a step down and plus one for a step up, so that a hop lands the ring slow of the target. The step shrinks from about 60 codes at the low bands to 15 at the top ones, so one value for every band would land some hops far off. The divider edges are counted on div_clk by an 8-bit Gray counter and brought into the ref_clk domain by two flip-flops.
+The hop tables reset to the band steps measured by the ring bench over every corner, both temperature ends and both wire loads, less one code for a step down and plus one for a step up, so that a hop lands the ring slow of the target. The step shrinks from 55 to 68 codes at the low bands to 28 to 34 at the top ones, so one value for every band would land some hops far off. `bench/ring/hop_tables.py` writes the reset values from the ring bench's run folders. The divider edges are counted on div_clk by an 8-bit Gray counter and brought into the ref_clk domain by two flip-flops.
 
 ## Sign-off
 
@@ -160,14 +160,13 @@ Each bench is a plain ngspice deck under `bench/NAME/` with its parameters at th
 
 | Bench | What runs | Figures |
 |---|---|---|
-| `ring` | bias, ring, idac and gm with the ring's loads, every band at DAC 0 and 127, then the range end points for each of 8 mismatch seeds; at 0 and 105 °C and wire load x1 and x2 | f_low_ghz, f_high_ghz (also per seed), overlap_pct, kv_ghz_per_v, kdac_mhz_per_lsb, ring_power_mw, f_mid_ghz, span_ratio, band_step_pct, dac_span_pct, reach_margin_pct |
-| `idac` | bias, ring replica, idac and gm at DC, every code step built from the cells, for each of 8 seeds | dnl_worst_lsb, negative_steps, gm_balance_lsb |
+| `ring` | bias, ring, idac and gm with the ring's loads, every band at DAC 0 and 127, the feed's noise with vring held (`.noise`), a band step up and down near 4.8 GHz with vring held, then the range end points for each of 8 mismatch seeds; at 0 and 105 °C and wire load x1 and x2 | f_low_ghz, f_high_ghz (also per seed), overlap_pct, kv_ghz_per_v, kdac_mhz_per_lsb, ring_power_mw, f_mid_ghz, span_ratio, band_step_pct, dac_span_pct, reach_margin_pct, kico_ghz_per_ma, unit_ua, vring_top_v, ck_rise_ps, ck_fall_ps, feed_jitter_ps, hop_charge_fc |
+| `idac` | bias, ring replica, idac and gm at DC, every code step built from the cells, for each of 8 seeds; code steps with every line switching on one edge into a held vring, without mismatch | dnl_worst_lsb, negative_steps, gm_balance_lsb, dump_offset_mv, glitch_fc |
 | `pfd_cp` | bias, pfd, cp, pfilt and sampler, the pump's net-zero-charge offset, the sampler's trim SAR and the trimmed lock point, for each of 8 seeds | offset_error_ps, reset_delay_ps, sink_ratio_pct, lock_error_ps, trim_shift_steps |
 | `startup` | bias and ring from a 10 ns supply ramp and from the equal-output state, bands 0 and 15, 8 seeds | ramp_start_ns, latch_start_ns |
 | `settle` | ring and dividers behavioural and fitted at the corner, transistor pfd, cp, pfilt, gm, sampler and idac, goovan_ctrl co-simulated in manual mode, 1 ns start error | start_error_ps, wander_ps, up_width_ps |
 | `loop` | every analog block on transistors at N = 16, goovan_ctrl co-simulated in manual mode, started in lock, then a 20 ps reference step | count_error, correction_pct, spur_dbc, power_mw |
-| `model` | every block measured at the corner with a band map of every band at DAC 0, 64 and 127 (and at 0 and 105 °C), the edge-by-edge model fitted and run at N = 10 to 16 with goovan_ctrl through cocotb and Verilator: the jitter transfer, a cold start from reset release at each N, and a ramp from 0 to 105 °C with its band hops | bw_min_mhz, bw_max_mhz, peaking_db, lock_us, hop_excursion_ps |
-| `agreement` | as `model`, then the transistor loop and the model with the same 20 ps reference step | step_error_pct |
+| `model` | every block measured at the corner with a band map of every band at DAC 0, 64 and 127 (and at 0 and 105 °C), the edge-by-edge model fitted and run at N = 10 to 16 with goovan_ctrl through cocotb and Verilator: the jitter transfer, a cold start from reset release at each N, ramps from 0 to 105 °C and back with their band hops, and a reference round trip at N = 16 that hops down and up at every corner; each band step moves the ring's phase by Kico times 2.5 fC | bw_min_mhz, bw_max_mhz, peaking_db, lock_us, hop_excursion_ps |
 | `logic` | goovan_ctrl through cocotb and Verilator around the model with the fixed tt-like figures of `tests/cases/`: 24 self-checking cases (lock at each N, reach check and NO_BAND, end bands, trims, hops, loss of lock, every register), and the Icarus reset test; no analog corner | failures, cases, unknown_outputs |
 
 The closed-loop benches and the model find the band and DAC code of each target at their corner by simulating the ring first, because benches share no results. The loop bench starts as from a supply step with the ring and the slow nodes preset (design note "Whole loop found no operating point"). `make behav-loop` runs the first closed loop, on behavioural blocks at tt.
