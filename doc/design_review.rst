@@ -384,3 +384,115 @@ read it up to a third high at the upper bands (note on the ring's gain read
 before the ring had settled). In the CI run of 2026-12-21 it gave 17.0 to
 17.4 MHz and 1.58 dB at tt, 15.4 to 17.5 MHz and 1.72 dB at ss and 13.5 to
 17.4 MHz and 1.51 dB at ff over N.
+
+Review of the controller landing
+--------------------------------
+
+The controller landing was read with the loop locked at every corner. The
+readers found circuits short of what the specification and the jitter row
+need: no junction areas, a noisy ring feed, DAC cells and band legs that kick
+the ring when they switch, transistor decoders that were a third of the IP's
+devices, and a CI close to its limit on the slower machine. The rows below
+give what was built against each finding and the runs that cover it. Figures
+come from ``signoff sim`` runs of 2026-12-22 at one corner each, on the
+schematic, as listed in the design notes named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ring's current feed carried 58 pA/√Hz at tt, about 5 ps of
+       jitter on its own, mostly from the bias and the legs' gate switches.
+     - serious
+     - Legs with static gates and sources and steered drains, vbp filtered
+       inside the ring (50 kΩ and 80 pF, bypassed through the bias wait),
+       degenerated legs and bias diode, and the ring at twice the current,
+       so Kico is 2.3 to 3.4 GHz/mA (notes on the ring feed's noise).
+     - ring bench, row feed_jitter (at most 1.2 ps): 0.68 to 0.76 ps at tt,
+       0.54 to 0.69 ps at ss and 0.80 to 0.89 ps at ff over both
+       temperature ends and both wire loads.
+   * - C2
+     - No device carried junction areas, and a conservative rule slowed the
+       top band by 13.5 %.
+     - serious
+     - One per-fin rule for every device in ip/ and the bench drivers (27 nm
+       by 54 nm of area and 54 nm of perimeter a fin, stated in the README),
+       and the bands re-centred.
+     - tests/test_junction.py on every device; ring bench rows osc_low,
+       osc_high, band_overlap and band_reach at every corner, both
+       temperature ends and both wire loads: band 0 at code 0 at most
+       2.75 GHz, band 15 at code 127 at least 5.29 GHz, overlap at least
+       50 % and reach margin at least 3.1 % (ss, 105 °C), for every seed.
+   * - C3
+     - DAC cells switched on and off put about 2 fC into vring at every
+       segment boundary.
+     - serious
+     - Cells steered between vring and a dump node that an amplifier holds
+       on vring, driven from the controller's registered lines.
+     - idac bench, row dac_glitch (at most 0.5 fC, every line switching on
+       one edge, across every segment boundary both ways): 0.12 to 0.13 fC
+       at every corner.
+   * - C4
+     - A band step up kicked 40 fC into vring through the legs' gate
+       switches, and the model's hop row had no kick and ramped only upward.
+     - serious
+     - Steered legs (D2), a dummy on vring beside each on switch, and the
+       filter's gain halved (note on the charge of a band step). The model
+       moves the ring's phase by Kico times 2.5 fC at every band step, ramps
+       the temperature both ways, and runs a reference round trip at N = 16
+       that hops down and up at every corner (note on the reference round
+       trip).
+     - ring bench, row hop_charge (at most 2.5 fC over five filter time
+       constants): 0.86 to 1.89 fC at tt, 0.05 to 1.67 fC at ss and 0.34 to
+       1.76 fC at ff. model bench, row hop_excursion at every corner.
+   * - C5
+     - The band and DAC decoders were 286 of the IP's 883 devices and raced
+       at the DAC's major carry.
+     - serious
+     - goovan_ctrl registers 15 leg lines, 15 segment lines and the 3 lower
+       DAC bits on ref_clk, and drives filter_bypass. No decoder is left in
+       ip/.
+     - tests/test_ctrl_rtl.py compares the lines with the binary codes on
+       every cycle of an Icarus run that forces all 16 bands and 128 codes;
+       the logic bench passes 24 of 24 cases with the new hop tables.
+   * - C13
+     - On the slower machine CI took 115 of its 120 minutes.
+     - serious
+     - Decoding in the logic, the agreement bench removed (its row waits for
+       the loop bench's own pair of runs), the settling run's first try at
+       12 ps, and every bench printing its CPU seconds.
+     - .ci/run prints each bench's CPU line; the times of the last CI run
+       are in the README.
+   * - D1
+     - A filtered vbp with a 1 MHz corner left half of a leg's step after
+       the bias wait, and the search climbed to the top bands.
+     - serious
+     - filter_bypass closes the filter's resistor from reset through the
+       bias wait.
+     - start-up bench with the lines at their reset values: the ring's
+       current settles within 1 % 85 to 87 ns after the supply at ss,
+       inside the 107 ns wait. The model's lock time includes the wait.
+   * - D2
+     - Legs switched at their sources would couple about 1.5 fC a leg onto
+       the filtered vbp.
+     - serious
+     - Each leg's gate and source are static and its drain is steered
+       between vring and the dump node.
+     - ring bench, row hop_charge, as in C4. The logic case of a middle band
+       whose DAC stays at a rail in acquisition is not built yet.
+   * - D5
+     - A spot reading of the feed at 20 MHz hid the filtered bias noise, and
+       the jitter coefficient was understated.
+     - serious
+     - The feed is judged by its integrated jitter from 100 kHz to 150 MHz
+       through a first-order 10 MHz high-pass, with its three largest
+       devices in the log. A known-answer test checks the integration
+       against the formula for a white density.
+     - ring bench, row feed_jitter, as in C1; the known-answer tests in
+       tests/test_ring_bench.py.

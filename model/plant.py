@@ -25,18 +25,23 @@ class Trims:
         return int(self.duty(trim) - 0.5 + self.dcc_offset > 0)
 
 
+def profile_points(points, cast, name, axis):
+    """(position, value) pairs of a profile, a single number standing for a constant."""
+    if isinstance(points, (int, float)):
+        points = [(0, float(points))]
+    points = [(cast(position), float(value)) for position, value in points]
+    if not points:
+        raise ModelError(f"a {name} profile needs a point")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise ModelError(f"{name} points must come in rising {axis}")
+    return points
+
+
 class Temperature:
     """Piecewise-linear temperature against time, held beyond its end points."""
 
     def __init__(self, points):
-        if isinstance(points, (int, float)):
-            points = [(0.0, float(points))]
-        points = [(float(t), float(value)) for t, value in points]
-        if not points:
-            raise ModelError("a temperature profile needs a point")
-        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-            raise ModelError("temperature points must come in rising time")
-        self.points = points
+        self.points = profile_points(points, float, "temperature", "time")
 
     def at(self, t):
         points = self.points
@@ -56,16 +61,9 @@ class Reference:
     """
 
     def __init__(self, points):
-        if isinstance(points, (int, float)):
-            points = [(0, float(points))]
-        points = [(int(cycle), float(period)) for cycle, period in points]
-        if not points:
-            raise ModelError("a reference profile needs a point")
-        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-            raise ModelError("reference points must come in rising cycle")
-        if any(not period > 0 for _, period in points):
+        self.points = profile_points(points, int, "reference", "cycle")
+        if any(not period > 0 for _, period in self.points):
             raise ModelError("a reference period must be positive")
-        self.points = points
 
     def period(self, cycle):
         points = self.points

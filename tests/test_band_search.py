@@ -153,7 +153,7 @@ def test_retry_tightens_the_charge_tolerance_of_the_deck():
     text = transistor_loop.DECK.read_text()
     tight = transistor_loop.tightened(text)
     options = [line for line in tight.splitlines() if line.startswith(".options")]
-    assert options == [".options gminsteps=0", ".options method=trap klu chgtol=1e-16"]
+    assert options == [".options gminsteps=0 rshunt=1e12", ".options method=trap klu chgtol=1e-16"]
     assert transistor_loop.CHGTOL not in tight
     assert len(tight.splitlines()) == len(text.splitlines())
 
@@ -257,4 +257,4 @@ def test_middle_tolerance_is_tried_before_the_tightest():
     assert transistor_loop.TOLERANCES[1] == ("chgtol=1e-14", 1e-15)
     middle = transistor_loop.tightened(text, 2)
     assert [line for line in middle.splitlines() if line.startswith(".options")] == \
-        [".options gminsteps=0", ".options method=trap klu chgtol=1e-15"]
+        [".options gminsteps=0 rshunt=1e12", ".options method=trap klu chgtol=1e-15"]

@@ -423,7 +423,8 @@ def test_round_trip_without_a_hop_each_way_fails(monkeypatch, tmp_path, hops):
         run_controller(monkeypatch, tmp_path, {"ramp_n10_warming": [(900, 61e-12)], "round_trip_n16": hops})
 
 
-def test_ramps_run_both_ways_at_both_chosen_n(monkeypatch, tmp_path):
+def jobs_of_a_run(monkeypatch, tmp_path, temp, table):
+    """Every job that controller_runs hands to the simulator at a corner of temperature temp."""
     seen = []
     answer = fake_answers({})
 
@@ -432,10 +433,14 @@ def test_ramps_run_both_ways_at_both_chosen_n(monkeypatch, tmp_path):
         return answer(jobs, workdir)
 
     monkeypatch.setattr(bench.controller, "simulate", simulate)
-    corner = type("Corner", (), {"temp": 25.0, "workdir": tmp_path})()
+    corner = type("Corner", (), {"temp": temp, "workdir": tmp_path})()
     params = {n_div: (loop_parameters(n_div), 40.0) for n_div in bench.TARGETS}
-    table = geometric()
     bench.controller_runs(corner, params, table, {0.0: table, 105.0: table * 1.12})
+    return seen
+
+
+def test_ramps_run_both_ways_at_both_chosen_n(monkeypatch, tmp_path):
+    seen = jobs_of_a_run(monkeypatch, tmp_path, 25.0, geometric())
     ramps = {job["name"]: job for job in seen if job["name"].startswith("ramp_")}
     assert "ramp_n16_warming" in ramps and "ramp_n16_cooling" in ramps and len(ramps) == 4
     for name, job in ramps.items():
@@ -444,22 +449,12 @@ def test_ramps_run_both_ways_at_both_chosen_n(monkeypatch, tmp_path):
 
 
 def test_round_trip_runs_at_the_corner_with_its_reference_profile(monkeypatch, tmp_path, capsys):
-    seen = []
-    answer = fake_answers({})
-
-    def simulate(jobs, workdir):
-        seen.extend(jobs)
-        return answer(jobs, workdir)
-
-    monkeypatch.setattr(bench.controller, "simulate", simulate)
-    corner = type("Corner", (), {"temp": 105.0, "workdir": tmp_path})()
-    params = {n_div: (loop_parameters(n_div), 40.0) for n_div in bench.TARGETS}
     table = geometric()
-    bench.controller_runs(corner, params, table, {0.0: table, 105.0: table * 1.12})
+    seen = jobs_of_a_run(monkeypatch, tmp_path, 105.0, table)
     job = next(job for job in seen if job["name"] == "round_trip_n16")
     trip = bench.round_trip_span(table, 4.8e9)
     cycles = bench.round_trip_cycles(table, trip["band"], 4.8e9, trip["low"])
-    tref = params[16][0].tref
+    tref = loop_parameters(16).tref
     low = tref * 4.8e9 / trip["low"]
     hold, dwell = 1500, bench.ROUND_TRIP_DWELL
     assert job["n_div"] == 16 and job["temperature"] == 105.0 and job["band_map"]["temperature"] == 105.0
