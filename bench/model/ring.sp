@@ -79,7 +79,9 @@ Iinj 0 vring PWL(0 0 {tstep} 0 {tstep+10p} {istep})
 * start pulls vbp through the legs and the bias takes over a nanosecond to recover.
 .ic v(xring.p1)=0 v(xring.n1)=0.3 v(xring.p2)=0 v(xring.n2)=0.3
 + v(xring.p3)=0 v(xring.n3)=0.3 v(xring.p4)=0.15 v(xring.n4)=0.15 v(vring)={vring0}
-.options method=trap
+* Source stepping alone, over a 1 Tohm shunt on every node, finds the operating point where
+* gmin stepping failed (tt, band 3 at code 64).
+.options method=trap gminsteps=0 rshunt=1e12
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control
