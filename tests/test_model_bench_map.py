@@ -468,3 +468,17 @@ def test_round_trip_runs_at_the_corner_with_its_reference_profile(monkeypatch, t
 def test_a_start_that_never_locks_fails(monkeypatch, tmp_path):
     with pytest.raises(SimError):
         run_controller(monkeypatch, tmp_path, {}, never=("start_n12",))
+
+
+# SHUNT FOR THE MAP'S SECOND TRY
+
+def test_shunted_map_deck_adds_the_shunt_once():
+    text = (bench.HERE / "map.sp").read_text()
+    shunted = bench.shunted(text)
+    assert shunted.count("rshunt=1e12") == 1 and "rshunt" not in text
+    assert len(shunted.splitlines()) == len(text.splitlines())
+
+
+def test_shunted_map_deck_needs_its_options_line():
+    with pytest.raises(SimError):
+        bench.shunted(".options method=gear\n")

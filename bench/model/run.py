@@ -97,6 +97,16 @@ SETTLE = 150
 WINDOW = 300
 
 
+def shunted(text):
+    """The map deck with a 1 Tohm shunt on every node. Neither deck finds every operating
+    point: without the shunt band 0 at code 0 failed (tt, 0 C), with it band 15 at code
+    127 (ss, 0 C)."""
+    options = ".options method=trap gminsteps=0 klu\n"
+    if text.count(options) != 1:
+        raise spice.SimError("the map deck has no single options line to add the shunt to")
+    return text.replace(options, ".options method=trap gminsteps=0 klu rshunt=1e12\n")
+
+
 def note(text):
     print(f"# {text}", flush=True)
 
@@ -428,7 +438,13 @@ class Blocks:
         if nominal is not None:
             text = with_nominal(text, nominal)
         before = children_cpu()
-        log = spice.run(text, folder, "map", ignore=FINER)
+        try:
+            log = spice.run(text, folder, "map", ignore=FINER)
+        except spice.SimError as error:
+            note(f"{folder.name}: {error}; the map runs again with a 1 Tohm shunt on every node")
+            for stale in folder.glob("map_b*_c*.dat"):
+                stale.unlink()
+            log = spice.run(shunted(text), folder, "map_shunt", ignore=FINER)
         self.count("map", children_cpu() - before)
         points = {}
         for band, code, tskip, tstop, tmax in map_lines(log):

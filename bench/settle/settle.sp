@@ -2,7 +2,7 @@ Goovan settling run at N = 16: fitted ring and dividers, transistor detector, pu
 .param tref=3.333333n        $ 300 MHz reference
 .param t0=1n                 $ first reference edge after the start-up burst
 .param edge=20p
-.param cycles=130               $ the pull-in from 1 ns takes about 75 cycles at ss
+.param cycles=170            $ the pull-in from 1 ns and its undershoot last about 130 cycles at ss
 .param start_error=1n        $ divider late at the first decision
 .param band=8
 .param preset_code=64
