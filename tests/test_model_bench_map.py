@@ -482,3 +482,12 @@ def test_shunted_map_deck_adds_the_shunt_once():
 def test_shunted_map_deck_needs_its_options_line():
     with pytest.raises(SimError):
         bench.shunted(".options method=gear\n")
+
+
+def test_nudged_map_deck_moves_only_the_first_shift():
+    text = (bench.HERE / "map.sp").read_text()
+    nudged = bench.nudged(text)
+    assert nudged.count("let vshift = 0.01") == 1 and "let vshift = 0\n" not in nudged
+    assert len(nudged.splitlines()) == len(text.splitlines())
+    with pytest.raises(SimError):
+        bench.nudged(".options method=gear\n")

@@ -97,10 +97,18 @@ SETTLE = 150
 WINDOW = 300
 
 
+def nudged(text):
+    """The map deck with its first point started 10 mV above the nominal map's vring.
+    Started exactly there, band 0 at code 0 found no operating point (tt, 0 C)."""
+    start = "let vshift = 0\n"
+    if text.count(start) != 1:
+        raise spice.SimError("the map deck has no single first shift to nudge")
+    return text.replace(start, "let vshift = 0.01\n")
+
+
 def shunted(text):
-    """The map deck with a 1 Tohm shunt on every node. Neither deck finds every operating
-    point: without the shunt band 0 at code 0 failed (tt, 0 C), with it band 15 at code
-    127 (ss, 0 C)."""
+    """The map deck with a 1 Tohm shunt on every node, which found operating points where
+    other starts failed in earlier rings but stopped band 15 at code 127 (ss, 0 C)."""
     options = ".options method=trap gminsteps=0 klu\n"
     if text.count(options) != 1:
         raise spice.SimError("the map deck has no single options line to add the shunt to")
@@ -438,13 +446,21 @@ class Blocks:
         if nominal is not None:
             text = with_nominal(text, nominal)
         before = children_cpu()
-        try:
-            log = spice.run(text, folder, "map", ignore=FINER)
-        except spice.SimError as error:
-            note(f"{folder.name}: {error}; the map runs again with a 1 Tohm shunt on every node")
-            for stale in folder.glob("map_b*_c*.dat"):
-                stale.unlink()
-            log = spice.run(shunted(text), folder, "map_shunt", ignore=FINER)
+        tries = [("map", text, None)]
+        if nominal is not None:
+            tries.append(("map_nudged", nudged(text), "its first point started 10 mV higher"))
+        tries.append(("map_shunt", shunted(text), "a 1 Tohm shunt on every node"))
+        for index, (name, variant, how) in enumerate(tries):
+            if how is not None:
+                for stale in folder.glob("map_b*_c*.dat"):
+                    stale.unlink()
+            try:
+                log = spice.run(variant, folder, name, ignore=FINER)
+                break
+            except spice.SimError as error:
+                if index == len(tries) - 1:
+                    raise
+                note(f"{folder.name}: {error}; the map runs again with {tries[index + 1][2]}")
         self.count("map", children_cpu() - before)
         points = {}
         for band, code, tskip, tstop, tmax in map_lines(log):

@@ -16,6 +16,14 @@ At lock the reference leads by about 110 ps and dn rises last, as in the offset 
 
 The bench takes the reset delay as the UP width less the offset, averaged over the two offset runs, and requires the two to agree within 10 ps, which checks that the pulse grows one for one with the offset. The delay with both edges together is still printed in the log for each seed.
 
-## Run
+## Runs
 
-`signoff sim signoff/goovan.toml pfd_cp --corner ss` with the pump at 150 µA (note on the ring feed's noise), 8 seeds: reset delay 44.9 to 51.3 ps with dn last, offset error -14.1 to -6.1 ps, lock error -0.3 to +4.6 ps, trim shift 0 to 1 step.
+`signoff sim signoff/goovan.toml pfd_cp --corner C` with the pump at 150 µA (note on the ring feed's noise), 8 seeds, on 2026-12-22:
+
+| Corner | Reset delay, dn last | offset_error_ps | lock_error_ps | trim_shift_steps |
+|---|---|---|---|---|
+| tt | 33.6 to 38.2 ps | -20.2 to -13.2 | +3.6 to +5.9 | 0 to 1 |
+| ss | 44.9 to 51.3 ps | -14.1 to -6.1 | -0.3 to +4.6 | 0 to 1 |
+| ff | 27.0 to 30.6 ps | -21.5 to -15.3 | +13.3 to +15.0 | 0 to 1 |
+
+The offset errors sit about 10 ps lower than in the CI run of 2026-12-21 (-7.0 to +9.1 ps), because the design value now takes the shorter reset delay with dn last, and because the sink reads 4.5 to 4.8 % of the UP current at tt and ff (4.9 to 5.1 % at ss) in these runs. A trial with the steering switches at twice their width to cut the UP side's drop broke the sampler's trim search at tt and ff (its threshold fell outside the searched range), so the switches stay at 24 fins.
