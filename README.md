@@ -30,47 +30,50 @@ Every device carries source and drain junction areas and perimeters by one rule 
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, commit 8951684) on schematic netlists with the estimated wire load of 0.15 fF a net, and twice it where the row says so. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+The figures below come from `signoff sim` runs of 2026-12-22, one bench at one corner each, on the circuits of this commit, with schematic netlists and the estimated wire load of 0.15 fF a net, and twice it where the row says so. CI runs the same benches whole. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.840 GHz (ff, 105 °C) | `ring`, every corner at 0 and 105 °C, wire load x1 and x2, nominal and 8 seeds |
-| Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.279 GHz (ss, 0 °C, wire load x2) | `ring`, as above |
-| Overlap of adjacent bands | at least 10 % | 53.3 % (ss, 0 °C) | `ring`, as above |
-| Band step inside the DAC span less 6.25 % (own row) | margin at least 0 | 3.45 % (ff, 105 °C) | `ring`, as above |
-| Net-zero-charge offset less its design value | within ±25 ps | -7.0 to +9.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed |
-| Lock point after the sampler trim (own row) | within ±25 ps | -8.1 to +8.6 ps | `pfd_cp`, as above |
+| Lowest frequency, band 0 at code 0 | at most 3.0 GHz | 2.748 GHz (ff, 105 °C) | `ring`, every corner at 0 and 105 °C, wire load x1 and x2, nominal and 8 seeds |
+| Highest frequency, band 15 at code 127 | at least 4.8 GHz | 5.293 GHz (ss, 105 °C, wire load x2) | `ring`, as above |
+| Overlap of adjacent bands | at least 10 % | 50.4 % (ss, 0 °C, wire load x2) | `ring`, as above |
+| Band step inside the DAC span less 6.25 % (own row) | margin at least 0 | 3.14 % (ss, 105 °C) | `ring`, as above |
+| Feed jitter, 100 kHz to 150 MHz through a 10 MHz high-pass (own row) | at most 1.2 ps | 0.885 ps (ff, 0 °C, wire load x2); 0.761 at tt, 0.692 at ss | `ring`, as above, nominal |
+| Charge of a band step into vring (own row) | at most 2.5 fC | 1.89 fC (tt, 105 °C, wire load x2); 1.67 at ss, 1.76 at ff | `ring`, as above, nominal |
+| Net-zero-charge offset less its design value | within ±25 ps | -21.5 to -6.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed |
+| Lock point after the sampler trim (own row) | within ±25 ps | -0.3 to +15.0 ps | `pfd_cp`, as above |
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
-| DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.39 to +0.42 LSB, no negative step | `idac`, every corner, 8 seeds |
-| gm output at balance (own row) | within ±10 LSB | -1.5 to +2.7 LSB | `idac`, as above |
-| Least bandwidth over N | at least 8 MHz | 14.6 MHz (ss) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
-| Greatest bandwidth over N | at most 24 MHz | 17.9 MHz (tt) | `model`, as above |
-| Greatest peaking over N | at most 2 dB | 1.73 dB (ss) | `model`, as above |
-| Reference spur at 4.8 GHz | at most -30 dBc | -33.0 dBc (ff); -37.8 at tt, -47.6 at ss | `loop`, every corner, ten cycles on transistors started in lock |
-| Reference spur, stretch | at most -35 dBc | -33.0 dBc (ff) (missed) | `loop`, as above |
-| Power at 4.8 GHz, typical | at most 20 mW | 1.90 mW | `loop`, tt |
+| DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.13 to +0.21 LSB, no negative step | `idac`, every corner, 8 seeds |
+| DAC code step with every line switching (own row) | within ±0.5 fC | 0.133 fC (ff) | `idac`, every corner, without mismatch |
+| gm output at balance (own row) | within ±10 LSB | -1.6 to +1.4 LSB | `idac`, every corner, 8 seeds |
+| Least bandwidth over N | at least 8 MHz | 13.8 MHz (ss) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
+| Greatest bandwidth over N | at most 24 MHz | MODEL_TT_BWMAX | `model`, as above |
+| Greatest peaking over N | at most 2 dB | 1.79 dB (ss) | `model`, as above |
+| Reference spur at 4.8 GHz | at most -30 dBc | -38.9 dBc (ff); -47.2 at tt, -46.8 at ss | `loop`, every corner, ten cycles on transistors started in lock |
+| Reference spur, stretch | at most -35 dBc | -38.9 dBc (ff) | `loop`, as above |
+| Power at 4.8 GHz, typical | at most 20 mW | 3.61 mW | `loop`, tt |
 | Count error, started in lock | 0 | 0 at every corner | `loop`, as above |
-| Share of a 20 ps step removed in five cycles | at least 20 % | 54.5 % (ss); 63.2 % at tt, 67.8 % at ff | `loop`, as above |
-| Phase error at the start of the settling run | at least 500 ps | 996 ps | `settle`, every corner, 130 cycles |
-| Phase wander over the last 30 cycles | at most 20 ps | 9.21 ps (ss); 7.90 ps at tt, 6.43 ps at ff | `settle`, as above |
-| Phase wander, own row | at most 5.6 ps | 9.21 ps (missed at every corner) | `settle`, as above |
-| UP pulse width at lock | 142 to 192 ps | 158.9 to 176.5 ps | `settle`, as above |
-| Model against the transistor loop | at most 20 % | no figure: the bench does not finish within its 20 minutes; 43.7 % at tt and 52.3 % at ss from its own transistor runs carried to their end by hand (unmet) | `agreement` |
-| Ring start after a 10 ns supply ramp (own row) | at most 107 ns | 0.114 ns (ff) | `startup`, every corner, bands 0 and 15, 8 seeds |
-| Ring start on release from the equal-output state (own row) | at most 107 ns | 0.43 ns (ss) |
+| Share of a 20 ps step removed in five cycles | at least 20 % | 44.2 % (ss); 51.1 % at tt, 63.7 % at ff | `loop`, as above |
+| Phase error at the start of the settling run | at least 500 ps | 990.8 ps (ss) | `settle`, every corner, 170 cycles |
+| Phase wander over the last 30 cycles | at most 20 ps | 8.79 ps (tt); 6.48 ps at ss, 4.27 ps at ff | `settle`, as above |
+| Phase wander, own row | at most 5.6 ps | 8.79 ps (missed at tt and ss) | `settle`, as above |
+| UP pulse width at lock | 142 to 192 ps | 163.0 to 183.6 ps | `settle`, as above |
+| Model against the transistor loop | at most 20 % | no figure: the loop bench does not print it yet (unmet) | `loop` |
+| Ring start after a 10 ns supply ramp (own row) | at most 107 ns | 87.5 ns (ss) | `startup`, every corner, bands 0 and 15, 8 seeds |
+| Ring start on release from the equal-output state (own row) | at most 107 ns | 0.87 ns (ss) | `startup`, as above |
 | Lock time from reset release, worst over N | at most 3 µs | 1.95 µs at every corner | `model`, cold starts of goovan_ctrl on the model with the corner's band map |
-| Phase excursion of a band hop (own row) | at most 127 ps | 53.9 ps (ff); 32.5 at tt, 23.8 at ss | `model`, ramp from 0 to 105 °C at N = 16 and at the N with the most hops |
+| Phase excursion of a band hop (own row) | at most 127 ps | MODEL_TT_HOP | `model`, ramps from 0 to 105 °C and back at N = 16 and at the N with the most hops, and a reference round trip at N = 16 |
 | Failed cases of the logic bench | 0 | 0 of 24 | `logic`, goovan_ctrl around the model |
 | Cases of the logic bench | at least 8 | 24 | `logic` |
-| Unknown outputs after reset | 0 | 0 | `logic`, Icarus | `startup`, as above |
+| Unknown outputs after reset | 0 | 0 | `logic`, Icarus |
 
-The CI run took 115 minutes on 8 cores, against the plan's 60 minutes. The settling run at ff (its 16 ps run stopped at 393 ns with a time step too small and the 8 ps fall-back ran it again), the loop bench at ff, the start-up bench and the settling runs are the longest, and signoff starts the start-up and DAC benches last because it takes the benches in the order of their rows.
+CI_TIME_PARAGRAPH
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Status
 
-Built: all twelve analog blocks on transistors, with the range repaired (a bias flat over temperature, 15 unary band legs, a segmented DAC), a follower transconductor, a 5-bit sampler trim, the controller goovan_ctrl (sequencer, band search with reach check, both trims, integral path, lock and band tracking, APB registers) co-simulated in the transistor loop and settling decks, the edge-by-edge loop model driving goovan_ctrl through cocotb and Verilator from reset release, the logic bench with its Icarus reset test, nine benches and three planted faults. Not built yet: the noise estimate (jitter), the OpenROAD flow of the controller, the duty bench, the wire-load report, the crossings of the blocks other than the ring, and the datasheet. `signoff/pending` lists each with its reason, and the rows that are built but unmet with their figures.
+Built: all twelve analog blocks on transistors, with the range repaired (a bias flat over temperature, 15 unary band legs, a segmented DAC), a follower transconductor, a 5-bit sampler trim, the controller goovan_ctrl (sequencer, band search with reach check, both trims, integral path, lock and band tracking, APB registers) co-simulated in the transistor loop and settling decks, the edge-by-edge loop model driving goovan_ctrl through cocotb and Verilator from reset release, the logic bench with its Icarus reset test, eight benches and three planted faults. The ring runs at about 1 mA at 4.8 GHz so that the noise of its current feed stays under a picosecond, and the hop tables are written from the ring bench's sweeps. Not built yet: the noise estimate (jitter), the OpenROAD flow of the controller, the duty bench, the wire-load report, the crossings of the blocks other than the ring, and the datasheet. `signoff/pending` lists each with its reason, and the rows that are built but unmet with their figures.
 
 ## Controller
 

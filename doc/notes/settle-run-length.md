@@ -20,6 +20,8 @@ The run is 170 cycles. A run of 170 cycles at ss, with the bias output then at s
 
 | Corner | start_error_ps | wander_ps | up_width_ps | CPU |
 |---|---|---|---|---|
-| tt | | | | |
-| ss | | | | |
-| ff | | | | |
+| tt | 999.7 | 8.79 | 169.7 | 526 s |
+| ss | 990.8 | 6.48 | 163.0 | 504 s |
+| ff | 1005 | 4.27 | 183.6 | 564 s |
+
+The specification's 20 ps is met at every corner. The project's 5.6 ps is met at ff and still missed at tt and ss (signoff/pending). The CPU seconds were read with about ten benches running side by side, where the pfd_cp bench at tt took 212 s against its 107 s on a quiet machine.
