@@ -165,8 +165,7 @@ def hop_excursions(phase, states, hops, before=BEFORE_HOP, after=AFTER_HOP, brea
     closely keeps the earlier mean. The window ends after the given cycles or
     at the next hop.
 
-    breaks are the cycles at which the reference or the temperature changes its
-    slope. A ramp holds the phase at its own steady offset, so the mean starts
+    breaks are the cycles at which the reference changes its slope. A ramp holds the phase at its own steady offset, so the mean starts
     BREAK_SETTLE cycles after the last break, a mean from before that break is
     never kept, and the window ends at the next break.
     """
@@ -195,12 +194,13 @@ def hop_excursions(phase, states, hops, before=BEFORE_HOP, after=AFTER_HOP, brea
 
 
 def slope_breaks(job, rises, release):
-    """Cycles at which the job's reference or temperature changes its slope."""
-    breaks = Reference(job["reference"]).breaks() if "reference" in job else []
-    if "temperature" in job:
-        since = np.asarray(rises, dtype=float) - release
-        breaks += [int(np.searchsorted(since, t)) for t, _ in Temperature(job["temperature"]).points]
-    return sorted(set(breaks))
+    """Cycles at which the job's reference changes its slope.
+
+    The locked phase follows the reference period, because the UP pulse that
+    balances the sink grows with it. A temperature ramp moves it by under a
+    picosecond, and a hop 9 cycles after the end of a ramp (tt) must keep the
+    mean from before, so the temperature's corners are not breaks."""
+    return sorted(set(Reference(job["reference"]).breaks())) if "reference" in job else []
 
 
 def analyse(job, answer):

@@ -288,14 +288,13 @@ def test_hop_too_soon_after_a_slope_change_fails_rather_than_keep_an_older_mean(
     assert len(controller.hop_excursions(phase, states, [500, 1100], breaks=[1000, 2000])) == 2
 
 
-def test_slope_breaks_come_from_the_reference_and_the_temperature():
+def test_slope_breaks_come_from_the_reference_alone():
     rises = (FIRST_RISE + TREF * np.arange(HELD_CYCLES, HELD_CYCLES + 5000)).tolist()
     release = FIRST_RISE + (HELD_CYCLES - 0.5) * TREF
     job = {"reference": [(1500, TREF), (3000, 1.1 * TREF)],
            "temperature": [(1000.7 * TREF, 0.0), (4000.2 * TREF, 105.0)]}
-    # cycle k rises (k + 0.5)*tref after release
-    assert controller.slope_breaks(job, rises, release) == [1001, 1500, 3000, 4000]
-    assert controller.slope_breaks({"temperature": 25.0}, rises, release) == [0]
+    assert controller.slope_breaks(job, rises, release) == [1500, 3000]
+    assert controller.slope_breaks({"temperature": [(0.0, 0.0), (3000 * TREF, 105.0)]}, rises, release) == []
     assert controller.slope_breaks({}, rises, release) == []
 
 
@@ -481,7 +480,7 @@ def test_reference_round_trip_moves_the_edges_and_the_loop_follows(cold_starts):
     spacing = np.diff(answer["rises"])
     assert spacing == pytest.approx([reference.period(cycle) for cycle in range(len(spacing))], rel=1e-9)
     assert spacing[900] == pytest.approx(1.001 * TREF, rel=2e-6)
-    assert answer["lock_losses"] == 0 and answer["breaks"] == [0, 700, 1100, 1400, 1800]
+    assert answer["lock_losses"] == 0 and answer["breaks"] == [700, 1100, 1400, 1800]
 
     def divider_period(first, last):
         edges = np.asarray(answer["div_edges"])

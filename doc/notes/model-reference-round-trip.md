@@ -18,7 +18,7 @@ A job can carry its reference as periods at given cycles, with the frequency lin
 
 ## Hop analysis with a ramping reference
 
-A ramp leaves the loop at a steady phase offset, and the locked phase also follows the period itself, because the UP pulse that balances the sink grows with the period. In the tt round trip the locked phase was 131.5 ps at 300 MHz and 150.4 ps in the hold at 271 MHz, and the ramps themselves added under 1 ps. The analysis therefore splits a run at every cycle where the reference or the temperature changes its slope. The mean before a hop is taken from 64 cycles after the last change at the earliest, and a mean from before that change is not kept for a later hop. The window after a hop ends at the next change. A hop with fewer than 32 locked cycles since the last change fails the analysis.
+A ramp leaves the loop at a steady phase offset, and the locked phase also follows the period itself, because the UP pulse that balances the sink grows with the period. In the tt round trip the locked phase was 131.5 ps at 300 MHz and 150.4 ps in the hold at 271 MHz, and the ramps themselves added under 1 ps. The analysis therefore splits a run at every cycle where the reference changes its slope. A temperature ramp moves the locked phase by under a picosecond, and splitting at the end of a ramp failed a hop that came 9 cycles after it (tt), so the temperature's corners do not split a run. The mean before a hop is taken from 64 cycles after the last change at the earliest, and a mean from before that change is not kept for a later hop. The window after a hop ends at the next change. A hop with fewer than 32 locked cycles since the last change fails the analysis.
 
 ## Runs
 
