@@ -47,7 +47,7 @@ The figures below come from `signoff sim` runs of 2026-12-22, one bench at one c
 | DAC code step with every line switching (own row) | within ±0.5 fC | 0.133 fC (ff) | `idac`, every corner, without mismatch |
 | gm output at balance (own row) | within ±10 LSB | -1.6 to +1.4 LSB | `idac`, every corner, 8 seeds |
 | Least bandwidth over N | at least 8 MHz | 13.8 MHz (ss) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
-| Greatest bandwidth over N | at most 24 MHz | MODEL_TT_BWMAX | `model`, as above |
+| Greatest bandwidth over N | at most 24 MHz | 17.2 MHz (ff); 17.1 at tt, 16.1 at ss | `model`, as above |
 | Greatest peaking over N | at most 2 dB | 1.79 dB (ss) | `model`, as above |
 | Reference spur at 4.8 GHz | at most -30 dBc | -38.9 dBc (ff); -47.2 at tt, -46.8 at ss | `loop`, every corner, ten cycles on transistors started in lock |
 | Reference spur, stretch | at most -35 dBc | -38.9 dBc (ff) | `loop`, as above |
@@ -62,7 +62,7 @@ The figures below come from `signoff sim` runs of 2026-12-22, one bench at one c
 | Ring start after a 10 ns supply ramp (own row) | at most 107 ns | 87.5 ns (ss) | `startup`, every corner, bands 0 and 15, 8 seeds |
 | Ring start on release from the equal-output state (own row) | at most 107 ns | 0.87 ns (ss) | `startup`, as above |
 | Lock time from reset release, worst over N | at most 3 µs | 1.95 µs at every corner | `model`, cold starts of goovan_ctrl on the model with the corner's band map |
-| Phase excursion of a band hop (own row) | at most 127 ps | MODEL_TT_HOP | `model`, ramps from 0 to 105 °C and back at N = 16 and at the N with the most hops, and a reference round trip at N = 16 |
+| Phase excursion of a band hop (own row) | at most 127 ps | 71.3 ps (tt); 31.6 at ss, 46.9 at ff | `model`, ramps from 0 to 105 °C and back at N = 16 and at the N with the most hops, and a reference round trip at N = 16 |
 | Failed cases of the logic bench | 0 | 0 of 24 | `logic`, goovan_ctrl around the model |
 | Cases of the logic bench | at least 8 | 24 | `logic` |
 | Unknown outputs after reset | 0 | 0 | `logic`, Icarus |

@@ -22,29 +22,22 @@ A ramp leaves the loop at a steady phase offset, and the locked phase also follo
 
 ## Runs
 
-| Run | Command | Result |
-|---|---|---|
-| tt | `signoff sim signoff/goovan.toml model --corner tt` | hop_excursion_ps = 82.54, 331 s CPU |
-| ss | `signoff sim signoff/goovan.toml model --corner ss` | failed in the band map, no figure, 81 s CPU |
+`signoff sim signoff/goovan.toml model --corner C` on 2026-12-22, with the ring at twice the current and the hop tables written from its sweeps. Every hop of each run:
 
-At tt the round trip went from 4.8000 to 4.3398 GHz and back, 41000 cycles each way, with no loss of lock.
+| Corner | Run | Hop | Excursion |
+|---|---|---|---|
+| tt | warming ramp, N = 10 | band 3 to 2 at 87.7 °C | 71.3 ps |
+| tt | cooling ramp, N = 10 | band 2 to 3 at 0.0 °C | 19.6 ps |
+| tt | round trip, N = 16 (4.8000 to 4.3398 GHz) | band 10 to 9 at 4.6209 GHz | 32.1 ps |
+| tt | | band 9 to 8 at 4.3828 GHz | 39.0 ps |
+| tt | | band 8 to 9 at 4.6472 GHz | 17.4 ps |
+| ss | round trip, N = 16 (4.8000 to 4.4321 GHz) | band 12 to 11 at 4.4650 GHz | 31.6 ps |
+| ss | | band 11 to 12 at 4.7346 GHz | 28.2 ps |
+| ff | warming ramp, N = 10 | band 1 to 0 at 99.7 °C | 18.2 ps |
+| ff | cooling ramp, N = 10 | band 0 to 1 at 26.2 °C | 39.3 ps |
+| ff | round trip, N = 16 (4.8000 to 4.4588 GHz) | band 7 to 6 at 4.4914 GHz | 46.9 ps |
+| ff | | band 6 to 7 at 4.7415 GHz | 20.0 ps |
 
-| Hop | Ring | Excursion |
-|---|---|---|
-| band 10 to 9 | 4.6210 GHz | 24.2 ps |
-| band 9 to 8 | 4.3827 GHz | 21.6 ps |
-| band 8 to 9 | 4.6469 GHz | 25.9 ps |
+At ss no temperature ramp hops, and the round trip gives the row its figure (31.6 ps). The ss and ff runs were made before the analysis stopped splitting at the temperature's corners, which moves no hop of theirs. The tt run took 360 s of CPU with about ten benches running side by side.
 
-The row's figure at tt is still the warming ramp at N = 10 (band 3 to 2 at 88.3 °C, 82.5 ps). The other figures of that run were lock_us = 1.948, bw_min_mhz = 15.33, bw_max_mhz = 17.02 and peaking_db = 1.655. Of the 331 s, the block decks took 249 s and the controller session 65 s. The round trip alone cost about 17 s, measured as a session of that one job (31.1 s) against a session of a 50-cycle start (14.0 s), which holds the same Verilator build.
-
-At ss the bench stopped before the controller runs. In the corner's band map at 105 °C, band 1 code 0 found no operating point ("Transient op failed, timestep too small"), and the map deck has no retry for a point whose operating point fails. This follows the ring of commit 27b0df3 (twice the current), whose operating point the ring bench also runs again with the default current tolerance. The hop row is therefore still unmeasured at ss.
-
-To check the round trip at ss regardless, we ran the controller session alone on the N = 16 start job of the earlier ss run quoted above (the ring before its current was doubled, 105 °C), with the round trip from `round_trip_span`, `round_trip_cycles` and `round_trip_job`. It went from 4.8000 to 4.4298 GHz and back, 39000 cycles each way.
-
-| Hop | Ring | Excursion |
-|---|---|---|
-| band 13 to 12 | 4.6330 GHz | 151.0 ps |
-| band 12 to 11 | 4.4630 GHz | 54.2 ps |
-| band 11 to 12 | 4.7270 GHz | 19.1 ps |
-
-The first hop breaks the row. The code landed at 43 in band 12 where the loop needed about 53, so the ring ran slow by about 10 codes and the phase rose to 268 ps within 8 cycles. That ring is not the one in ip/, so this does not judge the row, but it shows that the round trip reaches hops that the temperature ramps never made at ss.
+An earlier trial at ss, on the ring before its current was doubled and with the hop tables of that ring's time, hopped from band 13 to 12 with 151.0 ps of excursion: the code landed at 43 where the loop needed about 53. The tables now come from the ring's own sweeps (bench/ring/hop_tables.py), and their reset values miss the step of a corner by at most 9 codes at the low bands and 5 at the top ones.
