@@ -242,7 +242,7 @@ def log_text(lock_end="3.51333E-09"):
     lines = ["reset width 4.4E-11 tend 3E-10"]
     for kind in ("running", "quiet"):
         lines += [f"trim {kind} {trial} q {0.7 if high else 0.0} tend 2.7E-10" for trial, high in decisions(21)]
-    lines += [f"threshold {dv} first {dv} q 0.7 tend 1.8E-10" for dv in (0, 1e-3, 5e-4, 2.5e-4, 1.25e-4, 6e-5)]
+    lines += [f"threshold {dv} first {dv} q 0.7 tend 1.8E-10" for dv in (0, 1e-3, 5e-4, 2.5e-4, 1.25e-4, 6e-5, 3e-5)]
     lines += [f"lock 9.2E-11 first 1E-5 second -1E-3 q 0 tend {lock_end}",
               f"lock 1.5E-10 first 1E-5 second 1E-3 q 0.7 tend {lock_end}"]
     return "\n".join(lines) + "\n"

@@ -8,7 +8,7 @@ pfd_cp: pump offset, sampler trim and lock point for one mismatch seed
 .param charge1=100p charge2=150p
 .param tsample=0.1n tdivrun=20p tdecide=0.15n tafter=2p
 .param tlock=30p shift=30p
-.param vlow=-2m vhigh=3m
+.param vlow=-4m vhigh=6m    $ the threshold sits near 2 mV with the pump at 150 uA
 
 * STATE OF ONE RUN
 * The control section changes these with alterparam before each reset, and
@@ -253,7 +253,7 @@ let tread = tlock + tdecide
 let lower = vlow
 let upper = vhigh
 let count = 0
-dowhile count < 6
+dowhile count < 7
   let dv = (lower + upper)/2
   let amp = dv*0.8p/12p
   alter @iinj[pulse] = [ 0 $&amp 0 2p 2p 10p 1 ]

@@ -55,7 +55,7 @@ LINES = {
     "threshold": re.compile(r"^threshold (\S+) first (\S+) q (\S+) tend (\S+)$"),
     "lock": re.compile(r"^lock (\S+) first (\S+) second (\S+) q (\S+) tend (\S+)$"),
 }
-COUNTS = {"reset": 1, "running": TRIM_BITS, "quiet": TRIM_BITS, "threshold": 6, "lock": 2}
+COUNTS = {"reset": 1, "running": TRIM_BITS, "quiet": TRIM_BITS, "threshold": 7, "lock": 2}
 FAILED = re.compile(r"^\s*meas\b.*\bfailed!?\s*$", re.M | re.I)
 
 

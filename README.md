@@ -30,7 +30,7 @@ Every device carries source and drain junction areas and perimeters by one rule 
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-22, one bench at one corner each, on the circuits of this commit, with schematic netlists and the estimated wire load of 0.15 fF a net, and twice it where the row says so. CI runs the same benches whole. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+The figures below come from the CI run of 2026-12-22 (`bash .ci/run` on a clean clone with an empty HOME) on the circuits of this commit, with schematic netlists and the estimated wire load of 0.15 fF a net, and twice it where the row says so. The pfd_cp bench's threshold search was widened after that run (note on the PFD reset delay and the order of its edges), and its rows come from its own runs at each corner. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
@@ -44,16 +44,16 @@ The figures below come from `signoff sim` runs of 2026-12-22, one bench at one c
 | Lock point after the sampler trim (own row) | within ±25 ps | -0.3 to +15.0 ps | `pfd_cp`, as above |
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
 | DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.13 to +0.21 LSB, no negative step | `idac`, every corner, 8 seeds |
-| DAC code step with every line switching (own row) | within ±0.5 fC | 0.133 fC (ff) | `idac`, every corner, without mismatch |
+| DAC code step with every line switching (own row) | within ±0.5 fC | 0.134 fC (ff) | `idac`, every corner, without mismatch |
 | gm output at balance (own row) | within ±10 LSB | -1.6 to +1.4 LSB | `idac`, every corner, 8 seeds |
-| Least bandwidth over N | at least 8 MHz | 13.8 MHz (ss) | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
-| Greatest bandwidth over N | at most 24 MHz | 17.2 MHz (ff); 17.1 at tt, 16.1 at ss | `model`, as above |
-| Greatest peaking over N | at most 2 dB | 1.79 dB (ss) | `model`, as above |
-| Reference spur at 4.8 GHz | at most -30 dBc | -38.9 dBc (ff); -47.2 at tt, -46.8 at ss | `loop`, every corner, ten cycles on transistors started in lock |
+| Least bandwidth over N | at least 8 MHz | 13.8 MHz (ss); 14.5 at tt, 15.5 at ff | `model`, every corner, N = 10 to 16, model fitted to the corner's block runs |
+| Greatest bandwidth over N | at most 24 MHz | 17.1 MHz (ff); 17.1 at tt, 16.1 at ss | `model`, as above |
+| Greatest peaking over N | at most 2 dB | 1.83 dB (ss); 1.65 at tt, 1.61 at ff | `model`, as above |
+| Reference spur at 4.8 GHz | at most -30 dBc | -38.9 dBc (ff); -44.5 at tt, -47.4 at ss | `loop`, every corner, ten cycles on transistors started in lock |
 | Reference spur, stretch | at most -35 dBc | -38.9 dBc (ff) | `loop`, as above |
 | Power at 4.8 GHz, typical | at most 20 mW | 3.61 mW | `loop`, tt |
 | Count error, started in lock | 0 | 0 at every corner | `loop`, as above |
-| Share of a 20 ps step removed in five cycles | at least 20 % | 44.2 % (ss); 51.1 % at tt, 63.7 % at ff | `loop`, as above |
+| Share of a 20 ps step removed in five cycles | at least 20 % | 44.5 % (ss); 48.8 % at tt, 63.7 % at ff | `loop`, as above |
 | Phase error at the start of the settling run | at least 500 ps | 990.8 ps (ss) | `settle`, every corner, 170 cycles |
 | Phase wander over the last 30 cycles | at most 20 ps | 8.79 ps (tt); 6.48 ps at ss, 4.27 ps at ff | `settle`, as above |
 | Phase wander, own row | at most 5.6 ps | 8.79 ps (missed at tt and ss) | `settle`, as above |
@@ -62,7 +62,7 @@ The figures below come from `signoff sim` runs of 2026-12-22, one bench at one c
 | Ring start after a 10 ns supply ramp (own row) | at most 107 ns | 87.5 ns (ss) | `startup`, every corner, bands 0 and 15, 8 seeds |
 | Ring start on release from the equal-output state (own row) | at most 107 ns | 0.87 ns (ss) | `startup`, as above |
 | Lock time from reset release, worst over N | at most 3 µs | 1.95 µs at every corner | `model`, cold starts of goovan_ctrl on the model with the corner's band map |
-| Phase excursion of a band hop (own row) | at most 127 ps | 71.3 ps (tt); 31.6 at ss, 46.9 at ff | `model`, ramps from 0 to 105 °C and back at N = 16 and at the N with the most hops, and a reference round trip at N = 16 |
+| Phase excursion of a band hop (own row) | at most 127 ps | 71.3 ps (tt); 30.9 at ss, 46.6 at ff | `model`, ramps from 0 to 105 °C and back at N = 16 and at the N with the most hops, and a reference round trip at N = 16 |
 | Failed cases of the logic bench | 0 | 0 of 24 | `logic`, goovan_ctrl around the model |
 | Cases of the logic bench | at least 8 | 24 | `logic` |
 | Unknown outputs after reset | 0 | 0 | `logic`, Icarus |
