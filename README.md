@@ -41,7 +41,7 @@ The figures below come from the CI run of 2026-12-22 (`bash .ci/run` on a clean 
 | Feed jitter, 100 kHz to 150 MHz through a 10 MHz high-pass (own row) | at most 1.2 ps | 0.885 ps (ff, 0 °C, wire load x2); 0.761 at tt, 0.692 at ss | `ring`, as above, nominal |
 | Charge of a band step into vring (own row) | at most 2.5 fC | 1.89 fC (tt, 105 °C, wire load x2); 1.67 at ss, 1.76 at ff | `ring`, as above, nominal |
 | Net-zero-charge offset less its design value | within ±25 ps | -21.5 to -6.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed |
-| Lock point after the sampler trim (own row) | within ±25 ps | -0.3 to +15.0 ps | `pfd_cp`, as above |
+| Lock point after the sampler trim (own row) | within ±25 ps | -0.2 to +15.1 ps | `pfd_cp`, as above |
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
 | DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.13 to +0.21 LSB, no negative step | `idac`, every corner, 8 seeds |
 | DAC code step with every line switching (own row) | within ±0.5 fC | 0.134 fC (ff) | `idac`, every corner, without mismatch |
@@ -67,7 +67,7 @@ The figures below come from the CI run of 2026-12-22 (`bash .ci/run` on a clean 
 | Cases of the logic bench | at least 8 | 24 | `logic` |
 | Unknown outputs after reset | 0 | 0 | `logic`, Icarus |
 
-CI_TIME_PARAGRAPH
+The CI run took 34 minutes on 8 cores (the benches 23 minutes, the faults' reruns 11). On that run the planted fault of the doubled sink stopped the pfd_cp bench in its threshold search instead of failing its row, because with the pump at 150 µA the threshold sits near 2 mV and the fault moved it past the search's 3 mV. The search now spans -4 to +6 mV, and the fault reads an offset error of 134 to 144 ps at tt. The start-up bench (547 to 660 s of CPU a corner) and the settling run (502 to 554 s) take the longest and exceed the plan's CPU budgets, as signoff/pending lists under bench-time.
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
