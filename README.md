@@ -30,7 +30,7 @@ Every device carries source and drain junction areas and perimeters by one rule 
 
 ## Results
 
-The figures below come from the CI run of 2026-12-22 (`bash .ci/run` on a clean clone with an empty HOME) on the circuits of this commit, with schematic netlists and the estimated wire load of 0.15 fF a net, and twice it where the row says so. The pfd_cp bench's threshold search was widened after that run (note on the PFD reset delay and the order of its edges), and its rows come from its own runs at each corner. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
+The figures below come from the CI run of 2026-12-22 at commit 66a9d0f (`bash .ci/run` on a clean clone with an empty HOME), with schematic netlists and the estimated wire load of 0.15 fF a net, and twice it where the row says so. Every corner means tt, ss (0.665 V, 105 °C, R x1.2, C x1.15) and ff (0.735 V, 0 °C, R x0.8, C x0.85). Every figure is from transistors except the model rows and the settling run, whose ring and dividers are behavioural and fitted to the ring at that corner.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
@@ -67,7 +67,7 @@ The figures below come from the CI run of 2026-12-22 (`bash .ci/run` on a clean 
 | Cases of the logic bench | at least 8 | 24 | `logic` |
 | Unknown outputs after reset | 0 | 0 | `logic`, Icarus |
 
-The CI run took 34 minutes on 8 cores (the benches 23 minutes, the faults' reruns 11). On that run the planted fault of the doubled sink stopped the pfd_cp bench in its threshold search instead of failing its row, because with the pump at 150 µA the threshold sits near 2 mV and the fault moved it past the search's 3 mV. The search now spans -4 to +6 mV, and the fault reads an offset error of 134 to 144 ps at tt. The start-up bench (547 to 660 s of CPU a corner) and the settling run (502 to 554 s) take the longest and exceed the plan's CPU budgets, as signoff/pending lists under bench-time.
+That CI run took 35 minutes on 8 cores (the benches 23 minutes, the faults' reruns 11) and ended SIGNOFF OPEN. The run before it failed the planted fault of the doubled sink: with the pump at 150 µA the sampler's threshold sits near 2 mV, and the fault moved it past the threshold search's 3 mV, so the pfd_cp bench stopped instead of failing its row. The search now spans -4 to +6 mV, and the fault reads an offset error of 134 to 144 ps at tt. The start-up bench (548 to 648 s of CPU a corner) and the settling run (510 to 572 s) take the longest and exceed the plan's CPU budgets, as signoff/pending lists under bench-time.
 
 Random jitter and phase noise are not reported yet. They will be estimates from `.noise` and impulse sensitivity functions, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
