@@ -288,3 +288,16 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(run.spice.SimError):
         run.point(tmp_path / "charge1", 1e-9)
+
+
+# RESET DELAY WITH DN LAST
+
+def test_reset_delay_is_the_width_less_the_offset():
+    delay = run.delay_with_dn_last([136e-12, 187e-12], [100e-12, 150e-12])
+    assert delay == pytest.approx(36.5e-12)
+
+
+@pytest.mark.parametrize("widths", [[136e-12, 198e-12], [146.5e-12, 136e-12], [136e-12]])
+def test_reset_delay_fails_when_the_width_does_not_follow_the_offset(widths):
+    with pytest.raises(run.spice.SimError):
+        run.delay_with_dn_last(widths, [100e-12, 150e-12])

@@ -134,6 +134,23 @@ def zero_charge_offset(offsets, charges):
     return float(-intercept / slope), float(slope)
 
 
+def delay_with_dn_last(widths, offsets, spread=10e-12):
+    """Reset delay as the mean UP width less the offset over runs where DN rises last.
+
+    At lock the reference leads, as in these runs, so this is the delay of the design
+    value. With both edges together the reset NAND sees another input last, which moved
+    the width by up to 10.5 ps (ss, seed 7). The widths must grow one for one with the
+    offset, within spread.
+    """
+    leads = [width - offset for width, offset in zip(widths, offsets)]
+    if len(leads) < 2 or len(leads) != len(offsets):
+        raise spice.SimError("the reset delay needs an UP width at each of two offsets or more")
+    if max(leads) - min(leads) > spread:
+        raise spice.SimError("UP width less the offset is " + " and ".join(
+            f"{lead * 1e12:.1f} ps at {offset * 1e12:.0f} ps" for lead, offset in zip(leads, offsets)))
+    return float(np.mean(leads))
+
+
 def offset_error(zero, tref, reset_delay):
     """Net-zero-charge offset less its design value, Tref/20 less the reset delay."""
     return zero - (tref / 20 - reset_delay)
@@ -215,24 +232,20 @@ def seed_figures(corner, seed):
     together = up_width(reset, level, first - 0.05e-9, stops["reset"])
 
     # Pump charge over a period against the offset
-    # At lock the reference leads and DN rises last, as in these runs, so the reset delay
-    # of the design value is the UP width less the offset here. With both edges together
-    # the AND gate's stack sees a different input last, which moved the width by up to
-    # 10.5 ps (ss, seed 7).
     offsets = [values[f"charge{index}"] for index in (1, 2)]
     start = first - 0.05e-9
     stop = start + tref
-    charges, sinks, leads = [], [], []
+    charges, sinks, widths = [], [], []
     for index, offset in enumerate(offsets, start=1):
         data = point(workdir / f"charge{index}", stops["charge"])
-        leads.append(up_width(data, level, start, stop) - offset)
+        widths.append(up_width(data, level, start, stop))
         total, sink = period_charge(data, start, tref, values["quiet"])
         charges.append(total)
         sinks.append(sink)
-    if max(leads) - min(leads) > 10e-12:
-        raise spice.SimError(f"seed {seed}: UP width less the offset is " + " and ".join(
-            f"{lead * 1e12:.1f} ps at {offset * 1e12:.0f} ps" for lead, offset in zip(leads, offsets)))
-    reset_delay = float(np.mean(leads))
+    try:
+        reset_delay = delay_with_dn_last(widths, offsets)
+    except spice.SimError as error:
+        raise spice.SimError(f"seed {seed}: {error}") from None
     print(f"pfd_cp: seed {seed} reset delay {reset_delay * 1e12:.2f} ps with DN last, "
           f"{together * 1e12:.2f} ps with both edges together", file=sys.stderr)
     zero, icp = zero_charge_offset(offsets, charges)

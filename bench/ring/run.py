@@ -314,7 +314,7 @@ def start_state(tag, values, netlist, corner, workdir):
         if failure(error, workdir, f"{tag}_start") != "step":
             raise
         print(f"{tag}_start: no operating point, run again with the default current tolerance "
-              f"and vring started {NUDGE_V} V higher", file=sys.stderr)
+              f"and vring moved {NUDGE_V * 1e3:+.0f} mV", file=sys.stderr)
         again = {**values, "safe": 1, "vstart": f"{float(values['vstart']) + NUDGE_V:.4f}"}
         spice.run(circuit("point.sp", again, netlist, corner), workdir, f"{tag}_start_again")
     if not raw.exists():
