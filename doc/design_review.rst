@@ -496,3 +496,9 @@ schematic, as listed in the design notes named in each row.
        against the formula for a white density.
      - ring bench, row feed_jitter, as in C1; the known-answer tests in
        tests/test_ring_bench.py.
+   * - C14
+     - The pfd_cp rows' Run cell did not say that vband comes from the
+       bench's own fixture, which runs the pump above goovan_analog's current.
+     - minor
+     - The Run cell and the fixture's comment say so; no circuit changed.
+     - README results table; pfd_cp deck.

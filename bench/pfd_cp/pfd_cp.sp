@@ -63,9 +63,11 @@ Nenp en preset vdd vdd pmos_lvt nfin=1 l=21n asej=1458a adej=1458a psej=54n pdej
 Cen en 0 {0.15f*wscale}
 
 * VBAND FIXTURE
-* A copy of the bias's vbp diode feeds two band units as a diode, sized so that
-* one unit with its drain at 0.35 V carries 25 uA at tt, as the ring's replica
-* does at the 4.8 GHz band.
+* A PMOS on vbp with its source at vdd feeds two band units as a diode. It has
+* none of the source degeneration that the bias diode and the ring's replica
+* carry in goovan_analog, so it sets vband above the level that the replica
+* gives at the 4.8 GHz band, and the pump here runs above the current that
+* goovan_analog gives it. The offset, lock and trim figures are read at this bias.
 Nfx1 vband vbp vdd vdd pmos_lvt nfin=4 l=126n asej=5832a adej=5832a psej=216n pdej=216n m=194
 Nfx2 vband vband 0 0 nmos_lvt nfin=2 l=42n asej=2916a adej=2916a psej=108n pdej=108n m=2
 Cfx vband 0 1p

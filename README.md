@@ -40,7 +40,7 @@ The figures below come from the CI run of 2026-12-22 at commit 66a9d0f (`bash .c
 | Band step inside the DAC span less 6.25 % (own row) | margin at least 0 | 3.14 % (ss, 105 °C) | `ring`, as above |
 | Feed jitter, 100 kHz to 150 MHz through a 10 MHz high-pass (own row) | at most 1.2 ps | 0.885 ps (ff, 0 °C, wire load x2); 0.761 at tt, 0.692 at ss | `ring`, as above, nominal |
 | Charge of a band step into vring (own row) | at most 2.5 fC | 1.89 fC (tt, 105 °C, wire load x2); 1.67 at ss, 1.76 at ff | `ring`, as above, nominal |
-| Net-zero-charge offset less its design value | within ±25 ps | -21.5 to -6.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed |
+| Net-zero-charge offset less its design value | within ±25 ps | -21.5 to -6.1 ps | `pfd_cp`, every corner, 8 seeds, untrimmed, with vband from the bench's own fixture, which runs the pump above the current that goovan_analog gives it |
 | Lock point after the sampler trim (own row) | within ±25 ps | -0.2 to +15.1 ps | `pfd_cp`, as above |
 | Trim code with the PFD running against quiet (own row) | at most 1 step | 1 step | `pfd_cp`, as above |
 | DAC step less 1 LSB (own row) | within ±0.5 LSB | -0.13 to +0.21 LSB, no negative step | `idac`, every corner, 8 seeds |
